@@ -1,0 +1,50 @@
+"""Figures of the impulse bench: f0, Q, offset, gain at f0, selectivity and settling.
+
+Reads impulse.txt (clk, differential input, differential output) from the run folder.
+"""
+import sys
+
+import numpy as np
+
+from . import MeasureError
+from .bench import EARLY, PERIOD, edges, main, supply, table
+from .ringfit import fit_ringing, response_gain_db, selectivity_db, tail_mean
+from .settling import worst_settling
+from .waveform import held_samples
+
+F0 = 500e3
+
+
+def figures():
+    wave = table("impulse.txt", ["clk", "vin", "vout"])
+    time = wave["time"]
+    falls = edges(time, wave["clk"], supply() / 2, rising=False)
+    rises = edges(time, wave["clk"], supply() / 2, rising=True)
+    if len(falls) < 100:
+        raise MeasureError(f"only {len(falls)} clock periods in the record")
+    instants = falls - EARLY
+    vin = np.interp(instants, time, wave["vin"])
+    vout = np.interp(instants, time, wave["vout"])
+    baseline = np.median(vin[: len(vin) // 10])
+    pulse = np.nonzero(np.abs(vin - baseline) > 0.5 * np.max(np.abs(vin - baseline)))[0]
+    if len(pulse) != 1 or np.max(np.abs(vin - baseline)) < 1e-3:
+        raise MeasureError(f"the input holds {len(pulse)} pulse samples, not one")
+    start = pulse[0]
+    response = vout[start:]
+    stimulus = vin[start:] - baseline
+    if len(response) < 180:
+        raise MeasureError(f"only {len(response)} samples after the pulse; 24 us needs 192")
+    f0, q, _, _, equilibrium = fit_ringing(response[1:], PERIOD)
+    vos = tail_mean(response, PERIOD, F0)
+    quiet = response - vos
+    gain = response_gain_db(quiet, stimulus, PERIOD, F0)
+    away = [response_gain_db(quiet, stimulus, PERIOD, f) for f in (250e3, 1e6)]
+    ends = np.sort(np.concatenate([falls, rises])) - EARLY
+    ends = ends[(ends > instants[start] + PERIOD) & (ends < time[-1])]
+    settle = worst_settling(time, wave["vout"], ends, PERIOD / 2, 1e-3)
+    return {"f0_khz": f0 / 1e3, "q": q, "vos_mv": vos * 1e3, "vos_fit_mv": equilibrium * 1e3, "gain_db": gain,
+            "rej_db": selectivity_db(gain, away), "settle_pct": settle * 100, "ring_samples": len(response)}
+
+
+if __name__ == "__main__":
+    sys.exit(main(figures))

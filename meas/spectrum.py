@@ -1,0 +1,43 @@
+"""THD and gain of a tone from the held output, sampled once a clock period (R5).
+
+Sampling the held output once a period folds nothing onto the harmonics; the staircase's images at
+fs - f0 and fs + f0 would otherwise land on the 15th and 17th harmonic bins. The window holds a whole
+number of cycles of the tone, so each harmonic falls on its own bin with no leakage.
+"""
+import numpy as np
+
+from . import MeasureError
+
+
+def coherent_bins(samples, period, frequency, harmonics):
+    """Amplitude of the tone's harmonics 1..harmonics (peak, in the samples' unit)."""
+    y = np.asarray(samples, dtype=float)
+    if y.ndim != 1 or len(y) < 4 or not np.all(np.isfinite(y)):
+        raise MeasureError("the spectrum needs at least 4 finite samples")
+    cycles = len(y) * period * frequency
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise MeasureError(f"the window holds {cycles:.4f} cycles of the tone, not a whole number")
+    if harmonics * frequency * period >= 0.5:
+        raise MeasureError(f"harmonic {harmonics} lies at or above half the sampling rate")
+    spectrum = np.fft.rfft(y - y.mean()) * 2 / len(y)
+    return [abs(spectrum[int(round(cycles)) * k]) for k in range(1, harmonics + 1)]
+
+
+def thd_dbc(samples, period, frequency, harmonics=7):
+    """Power of harmonics 2..harmonics against the fundamental, in dBc."""
+    bins = coherent_bins(samples, period, frequency, harmonics)
+    if bins[0] == 0:
+        raise MeasureError("the fundamental is zero")
+    distortion = np.sqrt(np.sum(np.square(bins[1:])))
+    if distortion == 0:
+        return -400.0
+    return float(20 * np.log10(distortion / bins[0]))
+
+
+def tone_gain_db(output, stimulus, period, frequency):
+    """Output fundamental against input fundamental, in dB."""
+    out = coherent_bins(output, period, frequency, 1)[0]
+    into = coherent_bins(stimulus, period, frequency, 1)[0]
+    if into == 0 or out == 0:
+        raise MeasureError("the tone is missing at the input or the output")
+    return float(20 * np.log10(out / into))
