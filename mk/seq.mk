@@ -1,0 +1,43 @@
+# Wake-up sequencer: rtl/amaquad_seq.sv -> sg13g2_stdcell netlist (Verilog and SPICE) in build/seq.
+# Included by the top Makefile; also runs alone: make -f mk/seq.mk seq
+#   build/seq/amaquad_seq.v      Yosys netlist (typical Liberty, dfflibmap + abc, the lgcp kept)
+#   build/seq/amaquad_seq.spice  .subckt amaquad_seq clk pd bias_en clk_en rst_int fast ready vddd vss
+#                                in the kit's SPICE pin order (scripts/seq_spice.py checks each cell)
+
+# keep the including Makefile's default goal (this fragment's targets do not become it)
+SEQ_SAVED_GOAL := $(.DEFAULT_GOAL)
+
+SEQ_STD   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+SEQ_LIB   := $(SEQ_STD)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+SEQ_KIT_SP := $(SEQ_STD)/spice/sg13g2_stdcell.spice
+SEQ_KIT_V := $(SEQ_STD)/verilog/sg13g2_stdcell.v
+SEQ_OUT   := build/seq
+YOSYS     ?= yosys
+PYTHON3   ?= python3
+
+.PHONY: seq seq-clean seq-kit
+
+seq: $(SEQ_OUT)/amaquad_seq.spice
+
+seq-kit:
+	@test -n "$(PDK_ROOT)" || { echo "seq: PDK_ROOT is not set (the kit is \$$PDK_ROOT/ihp-sg13g2)" >&2; exit 1; }
+	@test -f $(SEQ_LIB) && test -f $(SEQ_KIT_SP) && test -f $(SEQ_KIT_V) \
+	    || { echo "seq: sg13g2_stdcell views missing under $(SEQ_STD)" >&2; exit 1; }
+
+# abc hangs where TERM is unset and TMPDIR is long: TMPDIR=/tmp.
+$(SEQ_OUT)/amaquad_seq.v: rtl/amaquad_seq.sv rtl/synth_seq.tcl | seq-kit
+	@mkdir -p $(SEQ_OUT)
+	TMPDIR=/tmp LIB=$(SEQ_LIB) OUT=$(SEQ_OUT) $(YOSYS) -q -l $(SEQ_OUT)/yosys.log -c rtl/synth_seq.tcl \
+	    || { rm -f $@ $(SEQ_OUT)/amaquad_seq.yosys.spice; exit 1; }
+
+$(SEQ_OUT)/amaquad_seq.yosys.spice: $(SEQ_OUT)/amaquad_seq.v
+
+$(SEQ_OUT)/amaquad_seq.spice: $(SEQ_OUT)/amaquad_seq.v $(SEQ_OUT)/amaquad_seq.yosys.spice \
+                              scripts/seq_spice.py | seq-kit
+	$(PYTHON3) scripts/seq_spice.py $(SEQ_OUT)/amaquad_seq.v $(SEQ_OUT)/amaquad_seq.yosys.spice \
+	    $(SEQ_KIT_SP) $(SEQ_KIT_V) $@
+
+seq-clean:
+	rm -rf $(SEQ_OUT)
+
+.DEFAULT_GOAL := $(SEQ_SAVED_GOAL)
