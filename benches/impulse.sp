@@ -1,0 +1,21 @@
+* impulse: amaquad's response to a one-period input pulse, released by its own sequencer (R1, R2, R10)
+* pd falls at 0.26 us, ready rises about 1.5 us later; the pulse (amp differential, one clock period)
+* starts at 2.03 us, mid-phase, and the output is recorded for 24 us. meas/impulse.py samples the
+* output once a period 2 ns before clk falls (the end of phase 1), fits the ringing with a constant
+* term, and takes gain and selectivity from the spectrum of the offset-free response.
+.include ../spice/integrators.spice
+.include ../spice/amaquad.spice
+.param tpd=0.26u amp=0.8 tpulse=2.03u
+vsp vsp 0 pulse({vdd/2} {vdd/2 + amp/2} {tpulse} 1n 1n 124n 1)
+vsn vsn 0 pulse({vdd/2} {vdd/2 - amp/2} {tpulse} 1n 1n 124n 1)
+.include fixture.spice
+.control
+save v(clk) v(inp) v(inn) v(outp) v(outn) v(ready)
+tran 1n 26.1u
+meas tran tready when v(ready)={vddd/2} rise=1
+let ready_us = tready * 1e6
+print ready_us
+wrdata impulse.txt v(clk) v(inp)-v(inn) v(outp)-v(outn)
+rusage everything
+.endc
+.end

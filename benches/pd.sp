@@ -1,0 +1,15 @@
+* pd: power-down current with the clock running (R7), from a transient
+* pd stays high; after 1 us of settling, meas/powerdown.py averages over 16 clock periods the
+* currents into vdda, vddd, the iref pin and the vcm pin, and adds their magnitudes.
+.include ../spice/integrators.spice
+.include ../spice/amaquad.spice
+.param tpd=10u
+vsp vsp 0 {vdd/2}
+vsn vsn 0 {vdd/2}
+.include fixture.spice
+.control
+save v(clk) i(vdda) i(vddd) i(viref) i(vcms)
+tran 1n 3.1u
+wrdata pd.txt v(clk) i(vdda) i(vddd) i(viref) i(vcms)
+.endc
+.end

@@ -1,0 +1,18 @@
+* tone: 400 mVpp differential at f0 (typical corner), whole macro woken by its sequencer (R5)
+* The tone starts at 2 us, after ready; 16 us settle it (5 ring time constants) and the next 16 us
+* (128 clock periods, 8 cycles of 500 kHz) are the window: meas/tone.py samples input and output
+* once a period 2 ns before clk falls, takes harmonics 2 to 7 and the gain, and averages the
+* vdda plus vddd current over the window's whole clock periods.
+.include ../spice/integrators.spice
+.include ../spice/amaquad.spice
+.param tpd=0.26u amp=0.4 ttone=2u
+vsp vsp 0 sin({vdd/2} {amp/4} 500k {ttone})
+vsn vsn 0 sin({vdd/2} {-amp/4} 500k {ttone})
+.include fixture.spice
+.control
+save v(clk) v(inp) v(inn) v(outp) v(outn) i(vdda) i(vddd)
+tran 1n 34.1u
+wrdata tone.txt v(clk) v(inp)-v(inn) v(outp)-v(outn) i(vdda) i(vddd)
+rusage everything
+.endc
+.end

@@ -1,0 +1,22 @@
+* wakeup: from a power-down state with its floating nodes drifted to a rail (R3, R13, R15) to ready
+* pd falls pd_skew_ns after the rising clock edge at 0.5 us. The switched plates of C3 and C5, left
+* floating by power-down, start at drift * vdda (.ic); everything that power-down parks starts where
+* it parks it. meas/wakeup.py prints the time to ready, the time until the output common mode stays
+* within 10 mV of its final value, and at the ready edge the output common-mode error, each virtual
+* ground's common-mode error from its settled value and the differential output.
+.include ../spice/integrators.spice
+.include ../spice/amaquad.spice
+.param pd_skew_ns=0 drift=0
+.param tpd={0.5u + pd_skew_ns * 1n}
+vsp vsp 0 {vdd/2}
+vsn vsn 0 {vdd/2}
+.include fixture.spice
+.ic v(xdut.xint.c5pb)={drift*vdd} v(xdut.xint.c5nb)={drift*vdd} v(xdut.xint.c3pb)={drift*vdd} v(xdut.xint.c3nb)={drift*vdd}
+.ic v(xdut.xint.c5pt)={drift*vdd} v(xdut.xint.c5nt)={drift*vdd} v(xdut.xint.c3pt)={drift*vdd} v(xdut.xint.c3nt)={drift*vdd}
+.control
+save v(clk) v(pd) v(ready) v(outp) v(outn) v(xdut.xint.g1p) v(xdut.xint.g1n) v(xdut.xint.g2p) v(xdut.xint.g2n)
+tran 1n 4.5u
+wrdata wakeup.txt v(clk) v(pd) v(ready) v(outp) v(outn) v(xdut.xint.g1p) v(xdut.xint.g1n) v(xdut.xint.g2p) v(xdut.xint.g2n)
+rusage everything
+.endc
+.end

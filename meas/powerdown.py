@@ -1,0 +1,29 @@
+"""Figure of the power-down bench: the mean current into vdda, vddd, iref and vcm (R7).
+
+Reads pd.txt (clk, i(vdda), i(vddd), i(viref), i(vcms)) from the run folder. Each pin's mean over
+16 whole clock periods from the first rising edge after 1 us; the figure adds their magnitudes, so
+that no pin's current can cancel another's.
+"""
+import sys
+
+from . import MeasureError
+from .bench import PERIOD, edges, main, supply, table
+from .waveform import mean_over_periods
+
+START = 1e-6
+PERIODS = 16
+
+
+def figures():
+    wave = table("pd.txt", ["clk", "idda", "iddd", "iref", "ivcm"])
+    time = wave["time"]
+    rises = edges(time, wave["clk"], supply() / 2, rising=True)
+    rises = rises[rises >= START]
+    if not len(rises):
+        raise MeasureError("no clock edge after 1 us: is the clock running?")
+    means = {name: mean_over_periods(time, wave[name], rises[0], PERIOD, PERIODS) for name in ("idda", "iddd", "iref", "ivcm")}
+    return {"ipd_ua": sum(abs(value) for value in means.values()) * 1e6} | {f"{name}_ua": value * 1e6 for name, value in means.items()}
+
+
+if __name__ == "__main__":
+    sys.exit(main(figures))

@@ -1,0 +1,41 @@
+"""Figures of the tone bench: THD and gain at f0 from held samples, and the running supply current.
+
+Reads tone.txt (clk, differential input, differential output, i(vdda), i(vddd)) from the run folder.
+The window is the 128 clock periods that start at the first rising clock edge after 18 us.
+"""
+import sys
+
+import numpy as np
+
+from . import MeasureError
+from .bench import EARLY, PERIOD, edges, main, supply, table
+from .spectrum import thd_dbc, tone_gain_db
+from .waveform import mean_over_periods
+
+F0 = 500e3
+WINDOW_START = 18e-6
+PERIODS = 128
+
+
+def figures():
+    wave = table("tone.txt", ["clk", "vin", "vout", "idda", "iddd"])
+    time = wave["time"]
+    rises = edges(time, wave["clk"], supply() / 2, rising=True)
+    falls = edges(time, wave["clk"], supply() / 2, rising=False)
+    start = rises[rises >= WINDOW_START]
+    if not len(start):
+        raise MeasureError("no clock edge after the settling time")
+    start = start[0]
+    instants = falls[(falls > start) & (falls < start + PERIODS * PERIOD)] - EARLY
+    if len(instants) != PERIODS:
+        raise MeasureError(f"the window holds {len(instants)} clock periods, not {PERIODS}")
+    vin = np.interp(instants, time, wave["vin"])
+    vout = np.interp(instants, time, wave["vout"])
+    # Supply current into the macro: the sources' currents are negative where they deliver.
+    idd = -(mean_over_periods(time, wave["idda"], start, PERIOD, PERIODS) + mean_over_periods(time, wave["iddd"], start, PERIOD, PERIODS))
+    return {"thd_dbc": thd_dbc(vout, PERIOD, F0), "gain_db": tone_gain_db(vout, vin, PERIOD, F0),
+            "vout_pp_mv": (vout.max() - vout.min()) * 1e3, "idd_ma": idd * 1e3}
+
+
+if __name__ == "__main__":
+    sys.exit(main(figures))

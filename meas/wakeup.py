@@ -1,0 +1,52 @@
+"""Figures of the wake-up bench (R3, R4, R13).
+
+Reads wakeup.txt (clk, pd, ready, outp, outn and the four virtual grounds) from the run folder.
+Final values are the means of held samples (2 ns before clk falls) over the last 4 clock periods.
+"""
+import sys
+
+import numpy as np
+
+from . import MeasureError
+from .bench import EARLY, PERIOD, edges, main, supply, table
+
+CM_BAND = 10e-3
+
+
+def settle_time(time, value, final, band, after):
+    """The last time after `after` at which |value - final| exceeds band (after itself if never)."""
+    outside = np.nonzero((np.abs(value - final) > band) & (time >= after))[0]
+    return after if not len(outside) else float(time[min(outside[-1] + 1, len(time) - 1)])
+
+
+def figures():
+    wave = table("wakeup.txt", ["clk", "pd", "ready", "outp", "outn", "g1p", "g1n", "g2p", "g2n"])
+    time, level = wave["time"], supply() / 2
+    pd_fall = edges(time, wave["pd"], level, rising=False)
+    ready_rise = edges(time, wave["ready"], level, rising=True)
+    if len(pd_fall) != 1:
+        raise MeasureError(f"pd falls {len(pd_fall)} times, not once")
+    if len(ready_rise) != 1 or ready_rise[0] < pd_fall[0]:
+        raise MeasureError("ready does not rise once after pd falls")
+    falls = edges(time, wave["clk"], level, rising=False) - EARLY
+    tail = falls[-4:]
+    if len(tail) < 4 or tail[0] < ready_rise[0]:
+        raise MeasureError("the record ends too soon after ready")
+    cm = (wave["outp"] + wave["outn"]) / 2
+    final = {name: float(np.mean(np.interp(tail, time, value))) for name, value in
+             (("cm", cm), ("vg1", (wave["g1p"] + wave["g1n"]) / 2), ("vg2", (wave["g2p"] + wave["g2n"]) / 2))}
+    at_ready = falls[falls >= ready_rise[0]]
+    if not len(at_ready):
+        raise MeasureError("no held sample after ready")
+    at = at_ready[0]
+    pick = lambda value: float(np.interp(at, time, value))
+    return {"ready_us": (ready_rise[0] - pd_fall[0]) * 1e6,
+            "cm_settle_us": (settle_time(time, cm, final["cm"], CM_BAND, pd_fall[0]) - pd_fall[0]) * 1e6,
+            "out_cm_err_mv": abs(pick(cm) - final["cm"]) * 1e3,
+            "vg1_cm_err_mv": abs(pick((wave["g1p"] + wave["g1n"]) / 2) - final["vg1"]) * 1e3,
+            "vg2_cm_err_mv": abs(pick((wave["g2p"] + wave["g2n"]) / 2) - final["vg2"]) * 1e3,
+            "vout_diff_mv": abs(pick(wave["outp"] - wave["outn"])) * 1e3}
+
+
+if __name__ == "__main__":
+    sys.exit(main(figures))

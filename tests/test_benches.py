@@ -1,0 +1,159 @@
+"""Tests of the benches' figure scripts on synthetic records with known answers.
+
+Each record is made here, as ngspice's wrdata would write it (a time column before each vector),
+in a temporary run folder; tests/cases holds none of them since they are computed.
+"""
+import math
+
+import numpy as np
+import pytest
+
+from meas import MeasureError, capacitors, impulse, powerdown, tone, wakeup
+
+T = 125e-9
+UNITS = dict(CA=23, CB=19, C1=4, C3=8, C4=4, C5=8, CF=24)
+
+
+def write(path, time, columns):
+    path.write_text("\n".join(" ".join(f"{t:.12e} {c[k]:.12e}" for c in columns) for k, t in enumerate(time)) + "\n")
+
+
+def clock_grid(periods, vdd=1.2, events=()):
+    """A time grid with points around every clock edge and each event, and the clock itself."""
+    base = np.arange(periods) * T
+    offsets = np.array([0.0, 0.3e-9, 10e-9, 30e-9, 55e-9, 62.5e-9, 62.8e-9, 63.5e-9, 64.5e-9, 90e-9, 110e-9, 120e-9])
+    time = (base[:, None] + offsets[None, :]).ravel()
+    time = np.unique(np.concatenate([time] + [[event - 0.05e-9, event + 0.05e-9] for event in events]))
+    phase = np.mod(time, T)
+    clk = np.where((phase >= 0.3e-9) & (phase < 62.5e-9), vdd, 0.0)
+    return time, clk
+
+
+@pytest.fixture
+def run_dir(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    return tmp_path
+
+
+def held(time, samples, change_after):
+    """A staircase that takes samples[n] from change_after + (n - 1) T on, so that it reads samples[n] at n T + T/2 - 2 ns."""
+    index = np.clip(np.floor((time - change_after) / T).astype(int), 0, len(samples) - 1)
+    return samples[index]
+
+
+def impulse_record(run_dir, offset, amp=0.8, start=16, periods=210):
+    time, clk = clock_grid(periods)
+    x = np.zeros(periods)
+    x[start] = amp
+    y = capacitors.charge_steps(UNITS, x) + offset
+    vout = held(time, y, 63.5e-9 - T)   # changes 1 ns after each falling edge
+    phase_start = start * T + 30e-9
+    vin = np.where((time >= phase_start) & (time < phase_start + T), amp, 0.0)
+    write(run_dir / "impulse.txt", time, [clk, vin, vout])
+
+
+@pytest.mark.parametrize("offset", [+3e-3, -3e-3])
+def test_impulse_figures_of_the_capacitor_model(run_dir, offset):
+    impulse_record(run_dir, offset)
+    got = impulse.figures()
+    expected = capacitors.figures(UNITS)
+    assert got["f0_khz"] == pytest.approx(expected["f0_khz"], rel=5e-4)
+    assert got["q"] == pytest.approx(expected["q"], rel=5e-4)
+    assert got["vos_mv"] == pytest.approx(offset * 1e3, abs=0.05)
+    assert got["gain_db"] == pytest.approx(expected["gain_db"], abs=0.05)
+    away = [20 * math.log10(abs(capacitors.transfer(UNITS, f)[1])) for f in (250e3, 1e6)]
+    assert got["rej_db"] == pytest.approx(-max(away), abs=0.1)
+
+
+def test_impulse_gain_follows_the_amplitude(run_dir):
+    impulse_record(run_dir, 0.0, amp=0.4)
+    assert impulse.figures()["gain_db"] == pytest.approx(capacitors.figures(UNITS)["gain_db"], abs=0.05)
+
+
+def test_impulse_without_a_pulse_fails(run_dir):
+    impulse_record(run_dir, 0.0, amp=0.0)
+    with pytest.raises(MeasureError):
+        impulse.figures()
+
+
+def test_impulse_without_a_record_fails(run_dir):
+    with pytest.raises(MeasureError):
+        impulse.figures()
+
+
+def tone_record(run_dir, gain, second, idda, iddd, periods=280):
+    time, clk = clock_grid(periods)
+    n = np.arange(periods)
+    vin_samples = 0.2 * np.sin(2 * math.pi * 500e3 * T * n)
+    vout_samples = gain * vin_samples + second * np.sin(2 * math.pi * 1e6 * T * n + 0.4)
+    vin = held(time, vin_samples, 63.5e-9 - T)
+    vout = held(time, vout_samples, 63.5e-9 - T)
+    ripple = np.sin(2 * math.pi * time / T)
+    write(run_dir / "tone.txt", time, [clk, vin, vout, -idda * (1 + 0.3 * ripple), -iddd * np.ones_like(time)])
+
+
+def test_tone_figures(run_dir):
+    tone_record(run_dir, 0.9, 0.002, 1.2e-3, 0.1e-3)
+    got = tone.figures()
+    assert got["gain_db"] == pytest.approx(20 * math.log10(0.9), abs=1e-3)
+    assert got["thd_dbc"] == pytest.approx(20 * math.log10(0.002 / 0.18), abs=0.01)
+    assert got["idd_ma"] == pytest.approx(1.3, rel=2e-3)
+
+
+def test_tone_needs_its_whole_window(run_dir):
+    tone_record(run_dir, 1.0, 0.0, 1e-3, 0.0, periods=200)
+    with pytest.raises(MeasureError):
+        tone.figures()
+
+
+def test_powerdown_adds_magnitudes(run_dir):
+    time, clk = clock_grid(30)
+    ones = np.ones_like(time)
+    write(run_dir / "pd.txt", time, [clk, -1.0e-6 * ones, -0.3e-6 * ones, 0.2e-6 * ones, 0.1e-6 * ones])
+    assert powerdown.figures()["ipd_ua"] == pytest.approx(1.6, rel=1e-6)
+    write(run_dir / "pd.txt", time, [clk, -1.0e-6 * ones, -0.3e-6 * ones, 0.2e-6 * ones, -0.1e-6 * ones])
+    assert powerdown.figures()["ipd_ua"] == pytest.approx(1.6, rel=1e-6)
+
+
+def test_powerdown_needs_a_running_clock(run_dir):
+    time, _ = clock_grid(30)
+    ones = np.ones_like(time)
+    write(run_dir / "pd.txt", time, [0 * ones, ones, ones, ones, ones])
+    with pytest.raises(MeasureError):
+        powerdown.figures()
+
+
+def wakeup_record(run_dir, tau, pd_at=10 * T, ready_at=22 * T + 1e-9, periods=40):
+    time, clk = clock_grid(periods, events=(pd_at, ready_at))
+    pd = np.where(time < pd_at, 1.2, 0.0)
+    ready = np.where(time < ready_at, 0.0, 1.2)
+    cm = 0.6 + 0.1 * np.exp(-np.clip(time - pd_at, 0, None) / tau) * (time >= pd_at) + 0.1 * (time < pd_at)
+    diff = 4e-3 * np.exp(-np.clip(time - pd_at, 0, None) / (3 * tau))
+    vg = 0.3 - 0.05 * np.exp(-np.clip(time - pd_at, 0, None) / tau)
+    write(run_dir / "wakeup.txt", time, [clk, pd, ready, cm + diff / 2, cm - diff / 2, vg, vg, vg + 0.01, vg + 0.01])
+
+
+def test_wakeup_figures(run_dir):
+    tau = 0.2e-6
+    wakeup_record(run_dir, tau)
+    got = wakeup.figures()
+    assert got["ready_us"] == pytest.approx((12 * T + 1e-9) * 1e6, abs=1e-4)
+    assert got["cm_settle_us"] == pytest.approx(tau * math.log(0.1 / 0.01) * 1e6, abs=0.02)
+    at = 22 * T + T / 2 - 2e-9 - 10 * T
+    assert got["out_cm_err_mv"] == pytest.approx(100 * math.exp(-at / tau), rel=0.02)
+    assert got["vg1_cm_err_mv"] == pytest.approx(50 * math.exp(-at / tau), rel=0.02)
+    assert got["vout_diff_mv"] == pytest.approx(4 * math.exp(-at / (3 * tau)), rel=0.02)
+
+
+def test_wakeup_with_a_slower_settling_reads_longer(run_dir):
+    wakeup_record(run_dir, 0.1e-6)
+    fast = wakeup.figures()["cm_settle_us"]
+    wakeup_record(run_dir, 0.3e-6)
+    assert wakeup.figures()["cm_settle_us"] > 2 * fast
+
+
+def test_wakeup_without_ready_fails(run_dir):
+    wakeup_record(run_dir, 0.2e-6, ready_at=1.0)
+    with pytest.raises(MeasureError):
+        wakeup.figures()
