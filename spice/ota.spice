@@ -1,0 +1,93 @@
+* ota: two-stage fully differential Miller OTA for the amaquad integrators (IHP SG13G2, sg13_lv only)
+*
+* .subckt ota inp inn outp outn cmfb vbn vbp pd rst vdda vss
+*   inp, inn   inputs, common mode vcmi (about 0.30 V): PMOS pair
+*   outp, outn outputs, common mode vcm = vdda/2 set by the external SC CMFB through cmfb
+*              sign: v(outp) - v(outn) = +A (v(inp) - v(inn))
+*   cmfb       CM control input (nominal vbcm, an NMOS gate level); a rise of cmfb lowers the
+*              first-stage load current, raises the first-stage outputs and so pulls the output
+*              CM down (one inversion in the second stage, one in the load mirror: loop negative)
+*   vbn, vbp   mirror gate lines from bias (NMOS 10 uA per 5u/2u; PMOS 10 uA per 8u/0.5u)
+*   pd         1 = power-down (all internal gates to their off rail; bias parks vbn/vbp itself)
+*   rst        1 = second stage parked (both output devices off, outputs high-impedance),
+*              first stage, cascode bias and CM branch keep running
+*
+* Topology: PMOS pair (bulk at its own source well) into cascoded NMOS loads; each load is
+* half a fixed mirror of vbn and half a mirror of node y, whose diode current the cmfb device
+* steers. Second stage NMOS common source with PMOS current-source loads, Miller capacitor with
+* a series rppd nulling resistor from each first-stage output to its own output.
+* Currents at tt: tail 80 uA, y branch 10 uA, cascode bias 5 uA, second stage 2 x 140 uA.
+* Junction areas: as=ad=W*0.34u, ps=pd=2*(W+0.34u) (upper estimate for multi-finger devices).
+
+.subckt ota inp inn outp outn cmfb vbn vbp pd rst vdda vss
+
+* ---- park logic: park = rst OR pd (NOR + inverter, minimum devices, static CMOS) ----
+xlp1 nor1  pd    vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlp2 parkb rst   nor1 vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xln1 parkb pd    vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xln2 parkb rst   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlp3 park  parkb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xln3 park  parkb vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ---- first stage ----
+* tail: 8 x the bias unit (8u/0.5u per 10 uA) = 80 uA; L=0.5u keeps the vbp line light
+xm0  tail vbp  vdda vdda sg13_lv_pmos w=64u l=0.5u ng=8 as=21.8p ad=21.8p ps=128.7u pd=128.7u
+* input pair: weak inversion (gm/Id about 17) for gm per uA; L=1u for ro (first-stage gain
+* about 100 with cascoded loads) and 120 um2 each for offset; drawn as two instances
+xm1  x1 inp  tail tail sg13_lv_pmos w=120u l=1u ng=12 as=40.8p ad=40.8p ps=240.7u pd=240.7u
+xm2  x2 inn  tail tail sg13_lv_pmos w=120u l=1u ng=12 as=40.8p ad=40.8p ps=240.7u pd=240.7u
+* NMOS cascodes: 40 uA in 10u/0.5u, moderate inversion, lift the load ro by gm*ro (about 20)
+xm3c x1 vcas c1 vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xm4c x2 vcas c2 vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+* loads: 20 uA fixed from vbn (2 x bias unit 5u/2u) + 20 uA from node y (4 x 2.5u/2u diode):
+* a large y share keeps the cmfb excursion (= output CM error) small for a given mismatch
+* between the PMOS tail and the NMOS mirrors (a 10 uA share left 50 mV of CM error at tt);
+* L=2u for ro and for low offset contribution (gm/Id about 9, half the pair's)
+xm3a c1 vbn vss vss sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xm3b c1 y   vss vss sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xm4a c2 vbn vss vss sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xm4b c2 y   vss vss sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+
+* ---- CM control branch: 10 uA into y; diode xm8 and cmfb device xm9 share it 5/5 when
+* cmfb = vbcm (bias makes vbcm with a diode of the same density, 2 uA/um at L=2u) ----
+xm7  y    vbp  vdda vdda sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xm8  y    y    vss  vss  sg13_lv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xm9  y    cmfb vss  vss  sg13_lv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+
+* ---- cascode gate: 5 uA into a long diode, vcas about Vgs(cascode) + 0.2 V ----
+xm13 vcas vbp  vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm12 vcas vcas vss  vss  sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---- second stage: 140 uA per side ----
+* NMOS common source: 24u/0.8u, gm/Id about 11 (gm about 1.5 mS for the non-dominant pole);
+* L=0.8u rather than 0.5u buys 1.7 dB of gain for 1.4 deg of margin
+xm5  outp x1 vss vss sg13_lv_nmos w=24u l=0.8u ng=4 as=8.16p ad=8.16p ps=48.7u pd=48.7u
+xm6  outn x2 vss vss sg13_lv_nmos w=24u l=0.8u ng=4 as=8.16p ad=8.16p ps=48.7u pd=48.7u
+* PMOS loads: 14 x the bias unit = 140 uA; Vsd(sat) about 0.15 V leaves vcm + 0.3 V at 1.08 V
+xm10 outp vbp2 vdda vdda sg13_lv_pmos w=112u l=0.5u ng=14 as=38.1p ad=38.1p ps=224.7u pd=224.7u
+xm11 outn vbp2 vdda vdda sg13_lv_pmos w=112u l=0.5u ng=14 as=38.1p ad=38.1p ps=224.7u pd=224.7u
+
+* ---- Miller compensation: Cc 2 pF (GBW = gm1/Cc about 55 MHz), bottom plate on the output
+* side (z), top plate on the high-impedance first-stage output; rppd nulling resistor ----
+xcc1 x1 z1 cap_cmim w=36.5u l=36.5u
+xcc2 x2 z2 cap_cmim w=36.5u l=36.5u
+* bottom-plate parasitic of Cc: about 10% of 2 pF to substrate on z
+xcb1 z1 vss cap_cmim w=11.5u l=11.5u
+xcb2 z2 vss cap_cmim w=11.5u l=11.5u
+xrz1 z1 outp vss rppd w=1u l=3u
+xrz2 z2 outn vss rppd w=1u l=3u
+
+* ---- park switches ----
+* first-stage outputs to vss: second-stage NMOS off (tail current then flows in the switch)
+xs1  x1 park vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2  x2 park vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* second-stage PMOS gates: local line vbp2, passed from vbp by a transmission gate and
+* pulled to vdda while parked
+xs3n vbp  parkb vbp2 vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs3p vbp  park  vbp2 vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs4  vbp2 parkb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* power-down only: y and vcas to vss (their PMOS feeds are off when bias parks vbp)
+xs5  y    pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs6  vcas pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+.ends ota
