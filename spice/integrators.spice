@@ -1,0 +1,108 @@
+* integrators: the two integrators of the high-Q SC biquad, their switch network and reset switches.
+* Parent cell: the decks .include it, and signoff supplies its leaf cells (ota, cmfb, tgate, caparray).
+*
+* Capacitors (whole 140 fF cap_cmim units, one half; from python3 -m meas.capacitors, which reads
+* them from spice/caparray.spice and derives f0, Q and gain from the charge equations of this phasing):
+*   CA 23, CB 19, C1 4, C3 8, C4 4, C5 8; CF 24 (fast mode only).
+*   f0 = 499.75 kHz (-0.05%), Q = 5.161 (+3.2%), gain at 500 kHz -0.0003 dB, residual zero at z = -1.000
+*   (C3 = 2 C4), |v1| / |vo| at f0 = 0.945. Prototype Q 4.874 reads Q = 5.00 after the bilinear map;
+*   no whole-unit set with the largest capacitor <= 24 comes closer than Q +3.1% at f0 within 0.6%.
+*   Fast mode (CF in parallel with C4): Q = 0.64, ring time constant 0.35 us.
+*
+* Phasing (p1 high while clk is high; p1d, p2d the delayed phases for bottom-plate sampling):
+*   C5 samples vo in phase 2 (bottom to vo on p2d, top to vcmi on p2) and dumps into integrator 1
+*      in phase 1 (bottom to vcm on p1d, top to the virtual ground on p1): non-inverting, same side.
+*   C3 samples v1 in phase 1 and dumps into integrator 2 in phase 2: inverting, crossed halves.
+*   C1 (vin to integrator 1, crossed: non-inverting) and C4 (v1 to integrator 2, same side:
+*      inverting) are unswitched. CF joins C4 through a switch while fast is high.
+*   The output is read at the end of phase 1 (clk falling).
+* Virtual grounds: g1p is OTA1's inn, whose feedback CA comes from v1p (likewise g1n, g2p, g2n).
+*
+* Reset (rst high; R13): every virtual-ground plate goes to vcmi and every output plate to vcm, so
+* CA and CB start with vcm - vcmi across them and no differential charge, and both OTAs start at
+* their designed input common mode. CA and CB are not shorted. The OTAs, open-loop with both inputs
+* at vcmi, park their second stage while rst is high (ota's rst pin), so the reset switches on the
+* outputs carry no current. CF's free plate goes to vcmi too, so reset clears it with the rest.
+*
+* Estimated parasitics (cap_cmim to vss, as the kit has no plain capacitor; they leave once the
+* array is extracted): 1.5 fF a unit on bottom plates (Metal5 plate to substrate about 0.7 fF for
+* 92 um2 at about 5 um height, plus its share of wiring), 0.5 fF a unit on top plates, and 20 fF of
+* route from each OTA to the array and 10 fF a switch node.
+.subckt integrators inp inn outp outn v1p v1n vcm vcmi vbn vbp vbcm
++ p1 p1b p1d p1db p2 p2b p2d p2db rst rstb fast fastb pd vdda vss
+
+* ---- OTAs and their common-mode feedback ---------------------------------------------------
+xota1 g1n g1p v1p v1n cm1 vbn vbp pd rst vdda vss ota
+xcmfb1 v1p v1n cm1 vcm vbcm p1 p1b p2 p2b rst rstb vdda vss cmfb
+xota2 g2n g2p outp outn cm2 vbn vbp pd rst vdda vss ota
+xcmfb2 outp outn cm2 vcm vbcm p1 p1b p2 p2b rst rstb vdda vss cmfb
+
+* ---- the unit array (top plate first on each pair) -----------------------------------------
+xarr g1p v1p g1n v1n  g2p outp g2n outn  g1n inp g1p inn
++ c3pt c3pb c3nt c3nb  g2p v1p g2n v1n  c5pt c5pb c5nt c5nb  cfpt v1p cfnt v1n caparray
+
+* ---- C5: vo into integrator 1 -------------------------------------------------------------
+* bottom-plate switches pass vo or vcm (mid-rail): two units, for R C <= 1 ns with 1.12 pF at tt
+xs5pb1 c5pb outp p2d p2db vdda vss tgate m=2
+xs5pb2 c5pb vcm p1d p1db vdda vss tgate m=2
+xs5nb1 c5nb outn p2d p2db vdda vss tgate m=2
+xs5nb2 c5nb vcm p1d p1db vdda vss tgate m=2
+* top-plate switches pass vcmi (0.3 V), where the NMOS has 0.3 V or more of overdrive: one unit
+xs5pt1 c5pt vcmi p2 p2b vdda vss tgate m=1
+xs5pt2 c5pt g1p p1 p1b vdda vss tgate m=1
+xs5nt1 c5nt vcmi p2 p2b vdda vss tgate m=1
+xs5nt2 c5nt g1n p1 p1b vdda vss tgate m=1
+
+* ---- C3: v1 into integrator 2 (crossed) ---------------------------------------------------
+xs3pb1 c3pb v1p p1d p1db vdda vss tgate m=2
+xs3pb2 c3pb vcm p2d p2db vdda vss tgate m=2
+xs3nb1 c3nb v1n p1d p1db vdda vss tgate m=2
+xs3nb2 c3nb vcm p2d p2db vdda vss tgate m=2
+xs3pt1 c3pt vcmi p1 p1b vdda vss tgate m=1
+xs3pt2 c3pt g2n p2 p2b vdda vss tgate m=1
+xs3nt1 c3nt vcmi p1 p1b vdda vss tgate m=1
+xs3nt2 c3nt g2p p2 p2b vdda vss tgate m=1
+
+* ---- CF: fast settling (R16), in parallel with C4 while fast is high ----------------------
+* The switch sits on the virtual-ground side, at vcmi, where it is strong; CF's free plate then
+* only follows v1 through CF and injects nothing. Its charge at the opening is common mode.
+xsfp cfpt g2p fast fastb vdda vss tgate m=1
+xsfn cfnt g2n fast fastb vdda vss tgate m=1
+xrfp cfpt vcmi rst rstb vdda vss tgate m=1
+xrfn cfnt vcmi rst rstb vdda vss tgate m=1
+
+* ---- reset: virtual grounds to vcmi, outputs to vcm (R13) ---------------------------------
+xr1gp g1p vcmi rst rstb vdda vss tgate m=1
+xr1gn g1n vcmi rst rstb vdda vss tgate m=1
+xr2gp g2p vcmi rst rstb vdda vss tgate m=1
+xr2gn g2n vcmi rst rstb vdda vss tgate m=1
+xr1op v1p vcm rst rstb vdda vss tgate m=1
+xr1on v1n vcm rst rstb vdda vss tgate m=1
+xr2op outp vcm rst rstb vdda vss tgate m=1
+xr2on outn vcm rst rstb vdda vss tgate m=1
+
+* ---- estimated parasitics ------------------------------------------------------------------
+* v1: bottom plates of CA, C4, CF (51 units) 77 fF + 20 fF of route = about 100 fF
+xpv1p v1p vss cap_cmim w=8.1u l=8.1u
+xpv1n v1n vss cap_cmim w=8.1u l=8.1u
+* vo: bottom plates of CB (19 units) 29 fF + 20 fF of route + 10 fF to the pin = about 60 fF
+xpvop outp vss cap_cmim w=6.3u l=6.3u
+xpvon outn vss cap_cmim w=6.3u l=6.3u
+* virtual grounds: top plates of CA or CB and C1 or C4 (23 to 27 units) 13 fF + 10 fF of route
+xpg1p g1p vss cap_cmim w=3.9u l=3.9u
+xpg1n g1n vss cap_cmim w=3.9u l=3.9u
+xpg2p g2p vss cap_cmim w=3.9u l=3.9u
+xpg2n g2n vss cap_cmim w=3.9u l=3.9u
+* switched plates: 8 units, 12 fF on a bottom plate or 4 fF on a top plate, plus 8 fF of switch wiring
+xpc5pb c5pb vss cap_cmim w=3.6u l=3.6u
+xpc5nb c5nb vss cap_cmim w=3.6u l=3.6u
+xpc3pb c3pb vss cap_cmim w=3.6u l=3.6u
+xpc3nb c3nb vss cap_cmim w=3.6u l=3.6u
+xpc5pt c5pt vss cap_cmim w=2.6u l=2.6u
+xpc5nt c5nt vss cap_cmim w=2.6u l=2.6u
+xpc3pt c3pt vss cap_cmim w=2.6u l=2.6u
+xpc3nt c3nt vss cap_cmim w=2.6u l=2.6u
+* CF's free top plate: 24 units 12 fF + 8 fF
+xpcfpt cfpt vss cap_cmim w=3.6u l=3.6u
+xpcfnt cfnt vss cap_cmim w=3.6u l=3.6u
+.ends integrators
