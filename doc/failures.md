@@ -1,0 +1,42 @@
+# Design failures
+
+A short note for each design failure met, with its cause and its fix (or why it stays open).
+
+## Switches
+- **Mid-rail transmission gate at ss_cold.** A gate of n 4 um / p 8 um passing 0.54 V at ss, 1.08 V,
+  -40 C measured 16.5 kOhm (1.06 kOhm at tt, 0.59 kOhm at 0.3 V): with body effect both devices sit
+  at or under threshold at mid-rail. Cause: 1.08 V gate drive against thresholds of 0.44 V (n) and
+  0.49 V (p) plus body effect. Fix at tt and ff_hot: unit tgate n 5 um / p 10 um, m = 2 on the
+  bottom-plate paths. ss_cold stays open (the settling and f0 rows at ss_cold are pending): it needs
+  a gate drive that keeps Vgs at vdda, such as a bootstrapped switch.
+
+## Capacitors
+- **Whole-unit quantisation leaves Q at +3.2%.** With the largest capacitor at most 24 units, no set
+  puts the pole within 2.5% of Q = 5 with f0 within 0.35%; the best (CA 23, CB 19, C1 4, C3 8, C4 4,
+  C5 8) reads f0 = 499.75 kHz and Q = 5.161. Kept: finite OTA gain and settling both lower Q, so
+  the +3.2% sits inside the Q window with room on both sides.
+
+## Sequencer
+- **Kit Verilog as Yosys input.** Yosys's reader fails on the kit's specify blocks; the cells are read
+  as Liberty black boxes, and the SPICE view is then built by pin name (write_spice's order matched
+  neither kit view: nand2b came out B Y A_N), with a check against the kit's subcircuits.
+- **One inverter on pd per flip-flop** from dfflibmap: an opt step before abc merges them.
+- **First R17 design too slow:** the enable flip-flop set at one ring code only (up to 16 edges to the
+  end state); it now sets on any code off 000, which bounds the walk at 12 edges.
+- **Johnson ring lock-up:** codes 010 and 101 looped on each other; a feedback term breaks the loop.
+
+## OTA, CMFB and bias
+- **Loop-gain sign in the bench:** Tian's formula was used with Ti = -Ia/Ib; the margin read 102 deg
+  with a false notch. Ti = +Ia/Ib, from a two-port model, gives 66 deg.
+- **Open-loop gain read through the injection probe** was wrong above a few MHz; now A = T / beta,
+  with beta from the current-injection run.
+- **Bench virtual grounds at 0.51 V:** a 1 GOhm DC feedback across CA let gate leakage move them; a
+  level-shifted DC feedback with 100 MOhm holds them at vcmi.
+- **CM loop broken at the wrong place:** broken at the cmfb wire it missed the path through CA and
+  the tail's output conductance; it now breaks at both outputs with symmetric injection.
+- **Output CM error of 50 mV** when the CMFB-controlled share of the first-stage load was cut to 25%
+  for margin; restored to 50%, with a trim capacitor on the cmfb node for the margin (68 deg).
+- **Slow vcmi:** a 15 uA follower left vcmi 0.36 us from final; 25 uA settles it in 0.28 us.
+- **DC gain 65.6 dB at tt (62.1 dB at ff_hot) against 66 dB:** the kit's NMOS intrinsic gain at
+  0.3-0.6 V is 20-30, so the second stage gives about 20. Open; options are a longer second-stage
+  load or gain enhancement in the first stage.
