@@ -10,11 +10,8 @@ vsp vsp 0 pulse({vdd/2} {vdd/2 + amp/2} {tpulse} 1n 1n 124n 1)
 vsn vsn 0 pulse({vdd/2} {vdd/2 - amp/2} {tpulse} 1n 1n 124n 1)
 .include fixture.spice
 .control
-save v(clk) v(inp) v(inn) v(outp) v(outn) v(ready)
-tran 1n 26.1u
-meas tran tready when v(ready)={vddd/2} rise=1
-let ready_us = tready * 1e6
-print ready_us
+save v(clk) v(inp) v(inn) v(outp) v(outn)
+tran 1n 26.1u uic
 wrdata impulse.txt v(clk) v(inp)-v(inn) v(outp)-v(outn)
 rusage everything
 .endc

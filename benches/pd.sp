@@ -9,7 +9,7 @@ vsn vsn 0 {vdd/2}
 .include fixture.spice
 .control
 save v(clk) i(vdda) i(vddd) i(viref) i(vcms)
-tran 1n 3.1u
+tran 1n 3.1u uic
 wrdata pd.txt v(clk) i(vdda) i(vddd) i(viref) i(vcms)
 .endc
 .end

@@ -7,7 +7,8 @@
 * rising edge (tpd).
 * Figures:
 *   ipd_na          mean vddd current, pd = 1 and the clock running (0.5-1.0 us, four periods)
-*   bias_us         pd falling to bias_en rising (clk_en is the same net)
+*   bias_us         pd falling to bias_en rising
+*   clk_en_lag_ns   bias_en rising to clk_en rising (clk_en's own sg13g2_buf_1 from bias_en)
 *   rst_release_us  pd falling to rst_int falling
 *   fast_us         fast high time (N_SETTLE = 4 periods, 0.5 us)
 *   ready_us        pd falling to ready rising
@@ -56,11 +57,13 @@ let tq = tend - 1u
 * timing, each from pd falling; a missing crossing leaves its vector undefined and voids the run
 meas tran t_pd when v(pd)=$&vh fall=1
 meas tran t_bias when v(bias_en)=$&vh rise=1
+meas tran t_clk_en when v(clk_en)=$&vh rise=1
 meas tran t_rel when v(rst_int)=$&vh fall=1
 meas tran t_fast_on when v(fast)=$&vh rise=1
 meas tran t_fast_off when v(fast)=$&vh fall=1
 meas tran t_ready when v(ready)=$&vh rise=1
 let bias_us = (t_bias - t_pd)*1e6
+let clk_en_lag_ns = (t_clk_en - t_bias)*1e9
 let rst_release_us = (t_rel - t_pd)*1e6
 let fast_us = (t_fast_off - t_fast_on)*1e6
 let ready_us = (t_ready - t_pd)*1e6
@@ -98,7 +101,7 @@ let e1[4] = abs(vt - y1)
 let pd_state_err_mv = 1e3*vecmax(e0)
 let end_state_err_mv = 1e3*vecmax(e1)
 print ipd_na iready_na
-print bias_us rst_release_us fast_us ready_us
+print bias_us clk_en_lag_ns rst_release_us fast_us ready_us
 print wake_cycles settle_cycles
 print pd_state_err_mv end_state_err_mv
 .endc

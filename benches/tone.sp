@@ -11,7 +11,7 @@ vsn vsn 0 sin({vdd/2} {-amp/4} 500k {ttone})
 .include fixture.spice
 .control
 save v(clk) v(inp) v(inn) v(outp) v(outn) i(vdda) i(vddd)
-tran 1n 34.1u
+tran 1n 34.1u uic
 wrdata tone.txt v(clk) v(inp)-v(inn) v(outp)-v(outn) i(vdda) i(vddd)
 rusage everything
 .endc

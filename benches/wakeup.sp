@@ -15,7 +15,7 @@ vsn vsn 0 {vdd/2}
 .ic v(xdut.xint.c5pt)={drift*vdd} v(xdut.xint.c5nt)={drift*vdd} v(xdut.xint.c3pt)={drift*vdd} v(xdut.xint.c3nt)={drift*vdd}
 .control
 save v(clk) v(pd) v(ready) v(outp) v(outn) v(xdut.xint.g1p) v(xdut.xint.g1n) v(xdut.xint.g2p) v(xdut.xint.g2n)
-tran 1n 4.5u
+tran 1n 4.5u uic
 wrdata wakeup.txt v(clk) v(pd) v(ready) v(outp) v(outn) v(xdut.xint.g1p) v(xdut.xint.g1n) v(xdut.xint.g2p) v(xdut.xint.g2n)
 rusage everything
 .endc

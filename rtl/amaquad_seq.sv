@@ -9,9 +9,10 @@
 //   e2 + N_WAKE + N_SETTLE  ready = 1, fast = 0; the clock gate closes (legal end state)
 // With the defaults (6, 4): bias at e2, release at e8, ready at e12.
 //
-// State: six flip-flops; bias_en, clk_en and ready are flip-flop outputs, rst_int one through an
-// inverter.
-//   b    bias_en = clk_en (one flip-flop, two pins)
+// State: six flip-flops; bias_en and ready are flip-flop outputs, clk_en one through a kit buffer
+// and rst_int one through an inverter.
+//   b    bias_en, and clk_en through its own sg13g2_buf_1 (one flip-flop, two pins, no port-to-port
+//        assign: that would become a 0 V source in the SPICE view)
 //   rel  rst_int = ~rel
 //   y    ready
 //   j    3-bit Johnson counter, free-running while the gate is open (one bit changes an edge)
@@ -96,9 +97,14 @@ module amaquad_seq #(
     end
 
     assign bias_en = b;
-    assign clk_en  = b;
     assign rst_int = ~rel;
     assign ready   = y;
+
+    // clk_en follows bias_en through its own kit cell, so that each output pin has a driver.
+    sg13g2_buf_1 u_clk_en (
+        .X(clk_en),
+        .A(b)
+    );
 
     // One cell, so that fast is a glitch-free function of two flip-flop outputs.
     sg13g2_nor2_1 u_fast (

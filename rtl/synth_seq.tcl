@@ -2,10 +2,10 @@
 # Run from the project root: yosys -c rtl/synth_seq.tcl, with LIB (the Liberty file) and OUT
 # (the output folder) in the environment; mk/seq.mk sets both.
 # The kit cells are blackboxes from the Liberty; those that the RTL instantiates by name
-# (sg13g2_lgcp_1, sg13g2_nor2_1) stay as they are. write_spice orders each instance's pins in the
-# blackbox's own order (neither the kit's SPICE order nor its Verilog order), so the SPICE view is
-# made by scripts/seq_spice.py from the Verilog netlist's named connections; amaquad_seq.yosys.spice
-# is kept only for that script's cross-check of the connections.
+# (sg13g2_lgcp_1, sg13g2_buf_1, sg13g2_nor2_1) stay as they are. write_spice orders each instance's
+# pins in the blackbox's own order (neither the kit's SPICE order nor its Verilog order), so the
+# SPICE view is made by scripts/seq_spice.py from the Verilog netlist's named connections;
+# amaquad_seq.yosys.spice is kept only for that script's cross-check of the connections.
 yosys -import
 
 set lib $::env(LIB)

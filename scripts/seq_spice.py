@@ -7,7 +7,8 @@ supplies appended. Fails (exit 1, no output written) when:
   - a cell is not a subcircuit of the kit's SPICE netlist,
   - an instance's pin names or pin count differ from that subcircuit's (less VDD VSS),
   - a kit subcircuit does not end in VDD VSS, or the kit's Verilog port order differs from it,
-  - the netlist holds a constant, an unknown net or an assign other than one port to another,
+  - the netlist holds a constant, an unknown net or any assign (a port joined to another net would
+    become an ideal 0 V source in the IP; each output pin must be driven by a kit cell),
   - the write_spice view of Yosys (positional) connects any cell to other nets than this one does.
 
 Usage: seq_spice.py NETLIST.v YOSYS.spice KIT.spice KIT.v OUT.spice
@@ -187,9 +188,8 @@ def build(netlist_v, yosys_spice, kit_spice, kit_v, out):
         count[cell] += 1
         mine[(cell, tuple(sorted(n for n in nodes if not n.startswith("nc_"))))] += 1
     for lhs, rhs in assigns:
-        if lhs not in PORTS or lhs in ("clk", "pd"):
-            errors.append("assign %s = %s: only an output port may be assigned" % (lhs, rhs))
-        lines.append("V%s %s %s DC 0" % (lhs, lhs, rhs))
+        errors.append("assign %s = %s: would be a 0 V source; drive %s from a kit cell"
+                      % (lhs, rhs, lhs))
     if errors:
         raise NetlistError("\n".join(errors))
 
@@ -198,8 +198,8 @@ def build(netlist_v, yosys_spice, kit_spice, kit_v, out):
     if theirs != mine:
         diff = (theirs - mine) + (mine - theirs)
         raise NetlistError("write_spice and the Verilog netlist disagree: %s" % dict(diff))
-    if jumpers != sorted(tuple(sorted(a)) for a in assigns):
-        raise NetlistError("write_spice jumpers %s differ from the assigns %s" % (jumpers, assigns))
+    if jumpers:
+        raise NetlistError("write_spice joins nets by 0 V sources %s" % jumpers)
 
     transistors = sum(kit[c][1] * n for c, n in count.items())
     head = [

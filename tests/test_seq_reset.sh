@@ -5,8 +5,9 @@
 #   RTL, N_WAKE = 3, N_SETTLE = 2: the same with other parameters (R17 bound 14 edges: the six-code
 #     ring, not N_WAKE + N_SETTLE + 2, sets it away from the defaults)
 #   synthesised netlist build/seq/amaquad_seq.v (kit cell models): power-down and wake-up
-#   scripts/seq_spice.py: refuses a netlist pin that the kit's subcircuit lacks, and a kit SPICE
-#     pin order that differs from the kit's Verilog
+#   scripts/seq_spice.py: refuses a netlist pin that the kit's subcircuit lacks, a kit SPICE
+#     pin order that differs from the kit's Verilog, and an assign (a 0 V source in the SPICE view);
+#     the SPICE view holds no voltage source
 # Exits non-zero on any failure, unknown output or missing tool. Run from the project root.
 set -eu
 
@@ -56,5 +57,18 @@ if python3 scripts/seq_spice.py build/seq/amaquad_seq.v build/seq/amaquad_seq.yo
         >"$OUT/bad_kit.log" 2>&1; then
     fail "seq_spice.py accepted a swapped kit pin order"
 fi
-echo "seq_spice: wrong pin name and swapped pin order refused"
+# and a port joined to another net by an assign (it would be a 0 V source in the SPICE view)
+sed 's/^endmodule/  assign clk_en = bias_en;\nendmodule/' build/seq/amaquad_seq.v \
+    | sed '/sg13g2_buf_1 u_clk_en (/,/);/d' >"$OUT/assign.v"
+grep -q "^  assign clk_en = bias_en;" "$OUT/assign.v" || fail "assign.v not made"
+grep -q "u_clk_en" "$OUT/assign.v" && fail "assign.v still holds u_clk_en"
+if python3 scripts/seq_spice.py "$OUT/assign.v" build/seq/amaquad_seq.yosys.spice \
+        "$STD/spice/sg13g2_stdcell.spice" "$STD/verilog/sg13g2_stdcell.v" "$OUT/bad.spice" \
+        >"$OUT/assign.log" 2>&1; then
+    fail "seq_spice.py accepted an assign between two nets"
+fi
+grep -q "would be a 0 V source" "$OUT/assign.log" \
+    || { cat "$OUT/assign.log" >&2; fail "assign refused for another reason"; }
+grep -q "^[Vv]" build/seq/amaquad_seq.spice && fail "build/seq/amaquad_seq.spice holds a voltage source"
+echo "seq_spice: wrong pin name, swapped pin order and an assign refused"
 echo "test_seq_reset: PASS"
