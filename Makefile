@@ -16,7 +16,7 @@ caps:
 	$(PYTHON) -m meas.capacitors
 
 sim: seq
-	signoff sim signoff/amaquad.toml impulse --corner tt
+	signoff sim signoff/amaquad.toml impulse --corner tt --samples 0
 
 unit:
 	$(PYTHON) -m pytest -q tests
