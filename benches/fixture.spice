@@ -1,15 +1,17 @@
 * fixture: what every whole-macro bench puts around amaquad, as the receiver would (architecture,
 * "Top level"). .included by the decks after they set tpd (pd's fall), amp and the input sources.
-* Supplies: vdda, vddd (the corner's vddd) and the bench's own supply vbench for the iref mirror.
+* Supplies: vdda, vddd (the corner's vddd), the bench's own supply vbench for the iref mirror and
+* vdrv for the clk and pd drivers, so that the macro's pin currents exclude the bench's own.
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vbench vbench 0 {vdd}
-* clk: 8 MHz through a kit inverter on vddd, 0.3 ns source edges; clk rises at t = 0, 125 ns, ...
+vdrv vdrv 0 {vddd}
+* clk: 8 MHz through a kit inverter on the vddd level, 0.3 ns source edges; clk rises at t = 0, 125 ns, ...
 vcki cki 0 pulse({vddd} 0 0 0.3n 0.3n 62.2n 125n)
-xdrvc clk cki vddd 0 sg13g2_inv_2
+xdrvc clk cki vdrv 0 sg13g2_inv_2
 * pd: through a kit inverter; high (power-down) until tpd
 vpdi pdi 0 pwl(0 0 {tpd} 0 {tpd + 0.3n} {vddd})
-xdrvp pd pdi vddd 0 sg13g2_inv_2
+xdrvp pd pdi vdrv 0 sg13g2_inv_2
 * iref: 10 uA from a kit PMOS mirror (1:1, L = 2 um for output resistance) on the bench's supply;
 * the pin current is measured by viref.
 iset mref 0 10u

@@ -5,11 +5,17 @@
 * term, and takes gain and selectivity from the spectrum of the offset-free response.
 .include ../spice/integrators.spice
 .include ../spice/amaquad.spice
+* the sequencer in co-simulation (R14)
+.include ../build/seq/amaquad_seq_cosim.spice
 .param tpd=0.26u amp=0.8 tpulse=2.03u
 vsp vsp 0 pulse({vdd/2} {vdd/2 + amp/2} {tpulse} 1n 1n 124n 1)
 vsn vsn 0 pulse({vdd/2} {vdd/2 - amp/2} {tpulse} 1n 1n 124n 1)
 .include fixture.spice
 .control
+set num_threads=1
+* the sequencer's bridges and d_cosim are XSPICE A devices, which would lower trtol from 7 to 1 for
+* the whole circuit (1.7 times the timepoints); keep the transistor view's 7
+set xtrtol=7
 save v(clk) v(inp) v(inn) v(outp) v(outn)
 tran 1n 26.1u uic
 wrdata impulse.txt v(clk) v(inp)-v(inn) v(outp)-v(outn)

@@ -3,11 +3,14 @@
 * currents into vdda, vddd, the iref pin and the vcm pin, and adds their magnitudes.
 .include ../spice/integrators.spice
 .include ../spice/amaquad.spice
+* the sequencer at transistor level (R14)
+.include ../build/seq/amaquad_seq.spice
 .param tpd=10u
 vsp vsp 0 {vdd/2}
 vsn vsn 0 {vdd/2}
 .include fixture.spice
 .control
+set num_threads=1
 save v(clk) i(vdda) i(vddd) i(viref) i(vcms)
 tran 1n 3.1u uic
 wrdata pd.txt v(clk) i(vdda) i(vddd) i(viref) i(vcms)

@@ -1,6 +1,6 @@
 * seq bench: the synthesised wake-up sequencer alone, at transistor level (kit stdcells).
-* signoff supplies the cell amaquad_seq (build/seq/amaquad_seq.spice, made by `make seq`), the kit's
-* stdcell netlists, models, temperature and {vddd}. clk (8 MHz) and pd reach the sequencer through
+* The deck .includes amaquad_seq (build/seq/amaquad_seq.spice, made by `make seq`); signoff supplies
+* the kit's stdcell netlists, models, temperature and {vddd}. clk (8 MHz) and pd reach the sequencer through
 * kit inverters (sg13g2_inv_2) from 0.3 ns pulse sources, on their own supply, so that the
 * sequencer's supply source measures the sequencer alone; each output is loaded with about 50 fF of
 * cap_cmim. pd is high for the first 1 us with the clock running, then falls 20 ns after a clk
@@ -17,6 +17,8 @@
 *   iready_na       mean vddd current in the end state, gate closed, clock running (last 1 us)
 *   pd_state_err_mv worst distance of the five outputs from their power-down levels at 0.9 us
 *   end_state_err_mv worst distance of the five outputs from the end state at the end of the run
+
+.include ../build/seq/amaquad_seq.spice
 
 .param tclk = 125n
 .param tpd = 1.03u

@@ -5,11 +5,17 @@
 * vdda plus vddd current over the window's whole clock periods.
 .include ../spice/integrators.spice
 .include ../spice/amaquad.spice
+* the sequencer in co-simulation (R14)
+.include ../build/seq/amaquad_seq_cosim.spice
 .param tpd=0.26u amp=0.4 ttone=2u
 vsp vsp 0 sin({vdd/2} {amp/4} 500k {ttone})
 vsn vsn 0 sin({vdd/2} {-amp/4} 500k {ttone})
 .include fixture.spice
 .control
+set num_threads=1
+* the sequencer's bridges and d_cosim are XSPICE A devices, which would lower trtol from 7 to 1 for
+* the whole circuit (1.7 times the timepoints); keep the transistor view's 7
+set xtrtol=7
 save v(clk) v(inp) v(inn) v(outp) v(outn) i(vdda) i(vddd)
 tran 1n 34.1u uic
 wrdata tone.txt v(clk) v(inp)-v(inn) v(outp)-v(outn) i(vdda) i(vddd)

@@ -6,14 +6,17 @@
 * ground's common-mode error from its settled value and the differential output.
 .include ../spice/integrators.spice
 .include ../spice/amaquad.spice
+* the sequencer at transistor level (R14)
+.include ../build/seq/amaquad_seq.spice
 .param pd_skew_ns=0 drift=0
-.param tpd={0.5u + pd_skew_ns * 1n}
+.param tpd={0.5u+pd_skew_ns*1n}
 vsp vsp 0 {vdd/2}
 vsn vsn 0 {vdd/2}
 .include fixture.spice
 .ic v(xdut.xint.c5pb)={drift*vdd} v(xdut.xint.c5nb)={drift*vdd} v(xdut.xint.c3pb)={drift*vdd} v(xdut.xint.c3nb)={drift*vdd}
 .ic v(xdut.xint.c5pt)={drift*vdd} v(xdut.xint.c5nt)={drift*vdd} v(xdut.xint.c3pt)={drift*vdd} v(xdut.xint.c3nt)={drift*vdd}
 .control
+set num_threads=1
 save v(clk) v(pd) v(ready) v(outp) v(outn) v(xdut.xint.g1p) v(xdut.xint.g1n) v(xdut.xint.g2p) v(xdut.xint.g2n)
 tran 1n 4.5u uic
 wrdata wakeup.txt v(clk) v(pd) v(ready) v(outp) v(outn) v(xdut.xint.g1p) v(xdut.xint.g1n) v(xdut.xint.g2p) v(xdut.xint.g2n)

@@ -23,11 +23,13 @@ def figures():
     wave = table("wakeup.txt", ["clk", "pd", "ready", "outp", "outn", "g1p", "g1n", "g2p", "g2n"])
     time, level = wave["time"], supply() / 2
     pd_fall = edges(time, wave["pd"], level, rising=False)
-    ready_rise = edges(time, wave["ready"], level, rising=True)
     if len(pd_fall) != 1:
         raise MeasureError(f"pd falls {len(pd_fall)} times, not once")
-    if len(ready_rise) != 1 or ready_rise[0] < pd_fall[0]:
-        raise MeasureError("ready does not rise once after pd falls")
+    # The supplies start at full value (uic), so ready may twitch before the power-down reset takes hold.
+    ready_rise = edges(time, wave["ready"], level, rising=True)
+    ready_rise = ready_rise[ready_rise > pd_fall[0]]
+    if len(ready_rise) != 1:
+        raise MeasureError(f"ready rises {len(ready_rise)} times after pd falls, not once")
     falls = edges(time, wave["clk"], level, rising=False) - EARLY
     tail = falls[-4:]
     if len(tail) < 4 or tail[0] < ready_rise[0]:

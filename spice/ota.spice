@@ -81,10 +81,13 @@ xrz2 z2 outn vss rppd w=1u l=3u
 * first-stage outputs to vss: second-stage NMOS off (tail current then flows in the switch)
 xs1  x1 park vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs2  x2 park vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* second-stage PMOS gates: local line vbp2, passed from vbp by a transmission gate and
-* pulled to vdda while parked
-xs3n vbp  parkb vbp2 vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs3p vbp  park  vbp2 vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* second-stage PMOS gates: local line vbp2, passed from vbp by a long-channel transmission gate
+* and pulled to vdda while parked. At release the gate (about 70 kOhm at tt) and the loads' 1 pF
+* of gate capacitance ramp the second stage up over about 0.2 us, after the first stage and its
+* CM branch are back, so the outputs do not jump towards vdda and drag the virtual grounds (R13);
+* a fast gate dumped vbp2's charge onto the shared vbp line and starved every tail for a moment
+xs3n vbp  parkb vbp2 vss  sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs3p vbp  park  vbp2 vdda sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs4  vbp2 parkb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * power-down only: y and vcas to vss (their PMOS feeds are off when bias parks vbp)
 xs5  y    pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -153,6 +153,23 @@ def test_wakeup_with_a_slower_settling_reads_longer(run_dir):
     assert wakeup.figures()["cm_settle_us"] > 2 * fast
 
 
+def test_wakeup_ignores_a_twitch_of_ready_before_pd_falls(run_dir):
+    wakeup_record(run_dir, 0.2e-6)
+    table = np.loadtxt(run_dir / "wakeup.txt")
+    table[1, 5] = 1.2   # ready high for one point at the start
+    np.savetxt(run_dir / "wakeup.txt", table)
+    assert wakeup.figures()["ready_us"] == pytest.approx((12 * T + 1e-9) * 1e6, abs=1e-4)
+
+
+def test_wakeup_with_ready_rising_twice_fails(run_dir):
+    wakeup_record(run_dir, 0.2e-6)
+    table = np.loadtxt(run_dir / "wakeup.txt")
+    table[-3, 5] = 0.0  # ready drops for one point near the end
+    np.savetxt(run_dir / "wakeup.txt", table)
+    with pytest.raises(MeasureError):
+        wakeup.figures()
+
+
 def test_wakeup_without_ready_fails(run_dir):
     wakeup_record(run_dir, 0.2e-6, ready_at=1.0)
     with pytest.raises(MeasureError):
