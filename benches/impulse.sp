@@ -3,6 +3,10 @@
 * starts at 2.03 us, mid-phase, and the output is recorded for 24 us. meas/impulse.py samples the
 * output once a period 2 ns before clk falls (the end of phase 1), fits the ringing with a constant
 * term, and takes gain and selectivity from the spectrum of the offset-free response.
+* Cost (R14), tt, reltol 1e-3, method gear, 2026-12-23/24: with the sequencer as transistors (559 in
+* the macro: 281 analog, 278 in the sequencer; 6 more in the bench) 725 CPU-s for 54,976 accepted
+* timepoints; with the sequencer in co-simulation (301 transistors, the d_cosim of its netlist and
+* five kit buffers) 352 CPU-s for 54,290 timepoints alone, 391 CPU-s in a whole `signoff run`.
 .include ../spice/integrators.spice
 .include ../spice/amaquad.spice
 * the sequencer in co-simulation (R14)

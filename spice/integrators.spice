@@ -23,6 +23,10 @@
 * their designed input common mode. CA and CB are not shorted. The OTAs, open-loop with both inputs
 * at vcmi, park their second stage while rst is high (ota's rst pin), so the reset switches on the
 * outputs carry no current. CF's free plate goes to vcmi too, so reset clears it with the rest.
+* Of the two ways the architecture allows, this is the parked second stage: with it the outputs stay
+* within 3.5 mV of vdda/2 in reset (wakeup bench, tt, 2026-12-24, schematic). At release the OTA's load
+* gate line ramps up through a long-channel switch (spice/ota.spice), so the output common mode moves
+* by 0.07 V, not 0.35 V; the virtual grounds are still 16 and 23 mV off at ready (doc/failures.md).
 *
 * Estimated parasitics (cap_cmim to vss, as the kit has no plain capacitor; they leave once the
 * array is extracted): 1.5 fF a unit on bottom plates (Metal5 plate to substrate about 0.7 fF for

@@ -40,3 +40,33 @@ A short note for each design failure met, with its cause and its fix (or why it 
 - **DC gain 65.6 dB at tt (62.1 dB at ff_hot) against 66 dB:** the kit's NMOS intrinsic gain at
   0.3-0.6 V is 20-30, so the second stage gives about 20. Open; options are a longer second-stage
   load or gain enhancement in the first stage.
+
+## Whole macro
+- **Operating point of the whole macro failed** (gmin and source stepping, then the transient
+  fallback, gave NaN everywhere after 2.5 minutes). Cause not isolated; the block benches all
+  converge. Fix: the whole-macro benches start with `uic`: the supplies are at full value from t = 0
+  with pd held high (as the pin table asks while the supplies ramp), and the macro settles into
+  power-down before pd falls.
+- **A whole-macro transient cost 21 ms of CPU a timepoint at reltol 1e-4** (about 3,700 timepoints a
+  microsecond): 26 us of impulse would take about 30 CPU-minutes. reltol 1e-3 (with gear) halves the
+  timepoints; f0, Q and gain at tt then read 499.80 kHz, 5.248 and -0.06 dB, close to the charge
+  equations' 499.75 kHz and 5.16. Still 12 CPU-minutes an impulse against 6 (R14): the sequencer runs
+  in d_cosim in the impulse, tone and noise benches (352 CPU-s an impulse at tt, same figures to four
+  digits); any XSPICE device lowers trtol from 7 to 1 unless the deck sets xtrtol=7.
+- **The release from reset dragged the virtual grounds (R13).** At release the second stage's PMOS
+  loads came on at once (their gate line was switched onto the shared vbp line) while the NMOS
+  drivers' gates were still rising from their parked level: the output common mode jumped to 0.95 V
+  and, through CA, the virtual grounds to 0.51 and 0.63 V; the switched capacitors then restore them
+  only slowly, so at ready they were 24 and 45 mV off (tt). Attempts: (1) as built: 24.4 / 44.8 mV;
+  (2) a long-channel gate (L = 2 um) from vbp to the loads' gate line, ramping the loads up: 15.5 /
+  29.7 mV; (3) L = 8 um: 15.9 / 23.2 mV, output excursion down from 0.35 V to 0.07 V. What remains is
+  the CMFB's equilibrium 11 mV under vcm (reset holds the outputs at vcm) and the slow restoring of
+  the virtual-ground common mode by C3 and C5; the rows wakeup_vg1_cm and wakeup_vg2_cm stay pending.
+- **Power-down current at ff_hot 2.5 uA against 2 uA.** The macro's vcm pin carried 1.24 uA: in
+  power-down the reset switches tie the OTA outputs to vcm, and the parked output NMOS devices
+  (4 x 24 um, L = 0.8 um) leak to ground at 85 C (this kit's NMOS leaks more at longer L). The bench's
+  clk and pd drivers also sat on vddd (0.3 uA of their own); they now have their own supply. Open.
+- **Bench measure broken by a power-up twitch:** under uic, ready crossed mid-rail for 40 ps at t = 0
+  before the reset took hold; the wake-up script now counts ready's rises after pd falls only.
+- **signoff could not see a corner parameter** in `.param tpd={0.5u + pd_skew_ns * 1n}`: it reads
+  `=\S+`, so the spaces hid the name; written without spaces.

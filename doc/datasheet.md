@@ -1,0 +1,47 @@
+# amaquad datasheet (first page)
+
+Switched-capacitor band-pass biquad, fully differential, IHP SG13G2 sg13_lv devices.
+Centre frequency 500 kHz, Q 5, 0 dB at f0, clock 8 MHz, supply 1.08-1.32 V, -40 to 85 C.
+
+Every figure here is from the schematic (no extracted layout yet), from `signoff run
+signoff/amaquad.toml` on 2026-12-24; the README's results table lists every row at every corner.
+
+## Pins
+
+| pin | dir | level | function |
+|---|---|---|---|
+| vdda, vss | supply | 1.08-1.32 V | analog supply; ground and substrate |
+| vddd | supply | = vdda | sequencer supply, on in power-down |
+| inp, inn | in | vcm +- 100 mV | differential input (unswitched C1 into the first integrator) |
+| outp, outn | out | vcm +- 100 mV | differential output, up to 1 pF a side; read at the end of phase 1 (clk falling) |
+| vcm | in | vdda / 2 | output and signal-side common mode, source up to 1 kOhm |
+| iref | in | 0.3-0.7 V | 10 uA reference current, sunk |
+| clk | in | CMOS, vddd | 8 MHz clock |
+| pd | in | CMOS, vddd | 1 = power-down (asynchronous); its fall starts the wake-up; hold at 1 while the supplies ramp |
+| ready | out | CMOS, vddd | 1 = output valid |
+
+## Main figures at the typical corner (1.20 V, 27 C, schematic)
+
+| figure | value | bench |
+|---|---|---|
+| f0, Q (ringing of the impulse response) | 499.84 kHz, 5.25 | impulse |
+| gain at f0 | -0.06 dB (impulse spectrum), -0.44 dB (400 mVpp tone) | impulse, tone |
+| attenuation at 250 kHz and 1 MHz, the lesser | 17.7 dB | impulse |
+| THD at 400 mVpp differential out at f0 | -77 dBc | tone |
+| output offset, 20 mismatch samples | mean 0.05 mV, sigma 0.66 mV | impulse |
+| supply current, running | 0.92 mA | tone |
+| wake-up: pd falling to ready | 1.50 us (pd 0 ns after a clock edge) | wakeup |
+| output noise in 100 kHz about f0 (estimate) | 176 uVrms | noise |
+
+Power-down current at ff_hot is 2.30 uA (limit 2 uA, open), Q at ss_cold is 6.33 (limit 5.5,
+open); see `signoff/pending`.
+
+## Wake-up
+
+pd falls; the sequencer's clock gate opens, two edges later bias_en and clk_en rise with the
+integrators in reset (virtual grounds at vcmi, outputs at vcm), six cycles later reset falls and
+`fast` spoils Q to 0.64 for four cycles, then ready rises and the sequencer's clock stops.
+
+## Response
+
+![impulse response and magnitude at tt](impulse_tt.png)
