@@ -1,27 +1,37 @@
-# amaquad: build, main bench and tests.
+# amaquad: build, main bench and tests. Both main targets set up what they need on a fresh machine:
+# the Python packages (pinned) in build/venv, and the sequencer's views in build/seq.
+#   make sim    the impulse bench at the typical corner: f0, Q, gain and offset
+#   make test   unit tests, then `signoff run` on every configuration in signoff/, then signoff/pending
 #   make seq    synthesise the wake-up sequencer (build/seq)
 #   make caps   print f0, Q and gain of the capacitor integers in spice/caparray.spice
-#   make sim    the impulse bench at the typical corner: f0, Q, gain and offset
-#   make unit   the measurements' unit tests
-#   make test   unit tests, then `signoff run` on every configuration in signoff/, then signoff/pending
-PYTHON ?= python3
+#   make unit   the measurements' and the sequencer's unit tests
+VENV := build/venv
+BASE_PYTHON := $(firstword $(wildcard /usr/bin/python3) python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# signoff runs the benches' figure scripts as `python3 -m meas.NAME`: the venv's python3 comes first.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 include mk/seq.mk
 
-.PHONY: all caps sim unit test clean
+.PHONY: all venv caps sim unit test clean
 all: seq
 
-caps:
-	$(PYTHON) -m meas.capacitors
+venv: $(VENV)/.done
+$(VENV)/.done:
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check numpy==2.4.6 pytest==8.3.4
+	touch $@
 
-sim: seq
+caps: venv
+	python3 -m meas.capacitors
+
+sim: seq venv
 	signoff sim signoff/amaquad.toml impulse --corner tt --samples 0
 
-unit:
-	$(PYTHON) -m pytest -q tests
+unit: seq venv
+	python3 -m pytest -q tests
 
-test: seq unit
+test: unit
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \

@@ -90,7 +90,8 @@ run; "pending" means the row stands in ``signoff/pending``.
    * - R15
      - vcmi undefined in power-down and too weak
      - bias parks vcmi at vss, follower driver; ``benches/bias.sp`` with 12 pF more on vcmi, from 0 V
-     - vcmi within 1 mV 0.284 us after bias_en at tt, 0.267 us at ss_cold; ff_hot not run
+     - vcmi within 1 mV 0.284 us after bias_en at tt, 0.267 us at ss_cold, 0.292 us at ff_hot
+       (``signoff sim signoff/amaquad.toml bias --corner C``, 2026-12-24)
    * - R16
      - OTA offsets leave a free ring at f0 after ready
      - CF (24 units a half) in parallel with C4 while fast is high: Q 0.64, ring time constant 0.35 us

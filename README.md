@@ -85,8 +85,9 @@ The plot is from the same run's impulse bench at tt (schematic), made by `python
 
 ## Commands
 
-Set up a fresh machine and run the main bench (the impulse response at the typical corner: f0, Q,
-gain, offset):
+Each of these two commands sets up a fresh machine of this kind as it goes (the pinned Python
+packages in `build/venv`, the sequencer's synthesis in `build/seq`). Run the main bench, the impulse
+response at the typical corner (f0, Q, gain, offset):
 
     make sim
 
@@ -95,8 +96,8 @@ pending list):
 
     make test
 
-CI runs `.ci/run`, which installs the Python packages it uses (pinned, in `build/venv`), checks that
-the tools are present, calls `make test` and prints its wall time and the core count.
+CI runs `.ci/run`, which checks that the tools are present, installs Python's venv module from
+Debian's packages if it is missing, calls `make test` and prints its wall time and the core count.
 
 ## Tools the project needs
 
