@@ -98,6 +98,8 @@ pending list):
 
 CI runs `.ci/run`, which checks that the tools are present, installs Python's venv module from
 Debian's packages if it is missing, calls `make test` and prints its wall time and the core count.
+On a clean clone of this repository on 2026-12-24 it took 1,419 s of wall time on 8 cores (with one
+`make sim` running beside it) and ended `SIGNOFF OPEN`, every failing row being in `signoff/pending`.
 
 ## Tools the project needs
 
