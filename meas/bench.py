@@ -32,6 +32,15 @@ def edges(time, clock, level, rising):
     return time[index] + (level - clock[index]) * (time[index + 1] - time[index]) / (clock[index + 1] - clock[index])
 
 
+def first_rise(time, clock, after):
+    """The first rising edge of the clock at or after `after`, at mid-supply."""
+    rises = edges(time, clock, supply() / 2, rising=True)
+    rises = rises[rises >= after]
+    if not len(rises):
+        raise MeasureError(f"no rising clock edge after {after:g} s: is the clock running?")
+    return rises[0]
+
+
 def table(name, columns):
     return read_wrdata(run_file(name), columns)
 

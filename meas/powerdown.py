@@ -6,8 +6,7 @@ that no pin's current can cancel another's.
 """
 import sys
 
-from . import MeasureError
-from .bench import PERIOD, edges, main, supply, table
+from .bench import PERIOD, first_rise, main, table
 from .waveform import mean_over_periods
 
 START = 1e-6
@@ -17,11 +16,8 @@ PERIODS = 16
 def figures():
     wave = table("pd.txt", ["clk", "idda", "iddd", "iref", "ivcm"])
     time = wave["time"]
-    rises = edges(time, wave["clk"], supply() / 2, rising=True)
-    rises = rises[rises >= START]
-    if not len(rises):
-        raise MeasureError("no clock edge after 1 us: is the clock running?")
-    means = {name: mean_over_periods(time, wave[name], rises[0], PERIOD, PERIODS) for name in ("idda", "iddd", "iref", "ivcm")}
+    start = first_rise(time, wave["clk"], START)
+    means = {name: mean_over_periods(time, wave[name], start, PERIOD, PERIODS) for name in ("idda", "iddd", "iref", "ivcm")}
     return {"ipd_ua": sum(abs(value) for value in means.values()) * 1e6} | {f"{name}_ua": value * 1e6 for name, value in means.items()}
 
 

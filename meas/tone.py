@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from . import MeasureError
-from .bench import EARLY, PERIOD, edges, main, supply, table
+from .bench import EARLY, PERIOD, edges, first_rise, main, supply, table
 from .spectrum import thd_dbc, tone_gain_db
 from .waveform import mean_over_periods
 
@@ -20,12 +20,8 @@ PERIODS = 128
 def figures():
     wave = table("tone.txt", ["clk", "vin", "vout", "idda", "iddd"])
     time = wave["time"]
-    rises = edges(time, wave["clk"], supply() / 2, rising=True)
+    start = first_rise(time, wave["clk"], WINDOW_START)
     falls = edges(time, wave["clk"], supply() / 2, rising=False)
-    start = rises[rises >= WINDOW_START]
-    if not len(start):
-        raise MeasureError("no clock edge after the settling time")
-    start = start[0]
     instants = falls[(falls > start) & (falls < start + PERIODS * PERIOD)] - EARLY
     if len(instants) != PERIODS:
         raise MeasureError(f"the window holds {len(instants)} clock periods, not {PERIODS}")
