@@ -4,13 +4,13 @@
 * cells (ota, cmfb, bias, tgate, caparray), the models, the temperature and {vdd}.
 *
 * (a) OTAs. .noise on each OTA in its loop, frozen in one phase as in benches/stability.sp (same
-*     network copy, subckt noisenet; keep it in step with spice/integrators.spice): xa in phase 1
+*     network, subckt noisenet around spice/integrators.spice's scnet itself, R23): xa in phase 1
 *     for OTA1, xb in phase 2 for OTA2. A 0 V source in series with the OTA's inp pin is the
 *     .noise input, so inoise is the differential noise of everything in that frozen copy (OTA,
 *     bias, on switches, input and vcm resistors) referred to that OTA's input; the bench's DC paths
 *     are noiseless (noisy=0). inoise_total over 450-550 kHz is then taken to the output by the
 *     filter's gain from that OTA's input at f0, from the capacitor ratios of the integrators'
-*     header (CA 23, CB 19, C1 4, C3 8, C4 4, C5 8 units). With f << fs the charge equations read as
+*     header (CA 37, CB 24, C1 7, C3 10, C4 5.1595, C5 13 units). With f << fs the charge equations read as
 *     an active-RC analogue (T = 1/fs, a = C5/(CA T), b = C3/(CB T), k1 = C1/CA, k4 = C4/CB):
 *       v1 = (a/s) vo + (1 + k1 + a/s) vn1          (OTA1's input noise vn1 on its virtual ground)
 *       vo = -(k4 + b/s) v1 + (1 + k4 + b/s) vn2    (OTA2's vn2 likewise)
@@ -23,13 +23,15 @@
 *     wideband noise that C3 and C5 sample and fold into the band.
 * (b) kT/C: the sampled noise of the switched capacitors, about 10 kT/C_int in the band for each
 *     integrator (architecture: 100 kHz of the 4 MHz Nyquist band, both phases, both halves),
-*     with C_int = CA and CB at their nominal 140 fF a unit (not the corner's capacitance) and T
+*     with C_int = CA and CB at their nominal 139.8 fF a unit (not the corner's capacitance) and T
 *     the corner's temperature (read from a B-source on temper).
 * Figures: vn_uvrms = sqrt(vn_ota^2 + vn_ktc^2); vn_ota_uvrms = sqrt((G1 vi1)^2 + (G2 vi2)^2),
 * vn_ktc_uvrms; vi1_uvrms, vi2_uvrms (input-referred rms in the band), en1_nv, en2_nv (their
 * densities at 500 kHz, nV/rtHz), g1_ota, g2_ota, temp_c.
 * KLU breaks .noise: the Sparse solver is selected below.
 .option sparse
+
+.include ../spice/integrators.spice
 
 .subckt noisenet g1x g1n g2x g2n v1p v1n outp outn p1 p1b p1d p1db p2 p2b p2d p2db vdda vbench
 * ---- references: iref from a kit PMOS mirror on the bench's supply, the bias cell, vcm ----
@@ -55,61 +57,10 @@ xcmfb1 v1p v1n cm1 vcm vbcm 0 vdda vdda 0 0 vdda vdda 0 cmfb
 xota2 g2x g2p outp outn cm2 vbn vbp 0 0 vdda 0 ota
 xcmfb2 outp outn cm2 vcm vbcm 0 vdda vdda 0 0 vdda vdda 0 cmfb
 
-* ---- the unit array, wired as in spice/integrators.spice ----
-xarr g1p v1p g1n v1n  g2p outp g2n outn  g1n inp g1p inn
-+ c3pt c3pb c3nt c3nb  g2p v1p g2n v1n  c5pt c5pb c5nt c5nb  cfpt v1p cfnt v1n caparray
-
-* ---- C5 switches ----
-xs5pb1 c5pb outp p2d p2db vdda 0 tgate m=2
-xs5pb2 c5pb vcm p1d p1db vdda 0 tgate m=2
-xs5nb1 c5nb outn p2d p2db vdda 0 tgate m=2
-xs5nb2 c5nb vcm p1d p1db vdda 0 tgate m=2
-xs5pt1 c5pt vcmi p2 p2b vdda 0 tgate m=1
-xs5pt2 c5pt g1p p1 p1b vdda 0 tgate m=1
-xs5nt1 c5nt vcmi p2 p2b vdda 0 tgate m=1
-xs5nt2 c5nt g1n p1 p1b vdda 0 tgate m=1
-* ---- C3 switches ----
-xs3pb1 c3pb v1p p1d p1db vdda 0 tgate m=2
-xs3pb2 c3pb vcm p2d p2db vdda 0 tgate m=2
-xs3nb1 c3nb v1n p1d p1db vdda 0 tgate m=2
-xs3nb2 c3nb vcm p2d p2db vdda 0 tgate m=2
-xs3pt1 c3pt vcmi p1 p1b vdda 0 tgate m=1
-xs3pt2 c3pt g2n p2 p2b vdda 0 tgate m=1
-xs3nt1 c3nt vcmi p1 p1b vdda 0 tgate m=1
-xs3nt2 c3nt g2p p2 p2b vdda 0 tgate m=1
-* ---- CF switches (fast = 0) and reset switches (rst = 0): off, present for their junctions ----
-xsfp cfpt g2p 0 vdda vdda 0 tgate m=1
-xsfn cfnt g2n 0 vdda vdda 0 tgate m=1
-xrfp cfpt vcmi 0 vdda vdda 0 tgate m=1
-xrfn cfnt vcmi 0 vdda vdda 0 tgate m=1
-xr1gp g1p vcmi 0 vdda vdda 0 tgate m=1
-xr1gn g1n vcmi 0 vdda vdda 0 tgate m=1
-xr2gp g2p vcmi 0 vdda vdda 0 tgate m=1
-xr2gn g2n vcmi 0 vdda vdda 0 tgate m=1
-xr1op v1p vcm 0 vdda vdda 0 tgate m=1
-xr1on v1n vcm 0 vdda vdda 0 tgate m=1
-xr2op outp vcm 0 vdda vdda 0 tgate m=1
-xr2on outn vcm 0 vdda vdda 0 tgate m=1
-
-* ---- estimated parasitics of spice/integrators.spice ----
-xpv1p v1p 0 cap_cmim w=8.1u l=8.1u
-xpv1n v1n 0 cap_cmim w=8.1u l=8.1u
-xpvop outp 0 cap_cmim w=6.3u l=6.3u
-xpvon outn 0 cap_cmim w=6.3u l=6.3u
-xpg1p g1p 0 cap_cmim w=3.9u l=3.9u
-xpg1n g1n 0 cap_cmim w=3.9u l=3.9u
-xpg2p g2p 0 cap_cmim w=3.9u l=3.9u
-xpg2n g2n 0 cap_cmim w=3.9u l=3.9u
-xpc5pb c5pb 0 cap_cmim w=3.6u l=3.6u
-xpc5nb c5nb 0 cap_cmim w=3.6u l=3.6u
-xpc3pb c3pb 0 cap_cmim w=3.6u l=3.6u
-xpc3nb c3nb 0 cap_cmim w=3.6u l=3.6u
-xpc5pt c5pt 0 cap_cmim w=2.6u l=2.6u
-xpc5nt c5nt 0 cap_cmim w=2.6u l=2.6u
-xpc3pt c3pt 0 cap_cmim w=2.6u l=2.6u
-xpc3nt c3nt 0 cap_cmim w=2.6u l=2.6u
-xpcfpt cfpt 0 cap_cmim w=3.6u l=3.6u
-xpcfnt cfnt 0 cap_cmim w=3.6u l=3.6u
+* ---- the switched-capacitor network itself (spice/integrators.spice, subckt scnet; R23): phases
+* as the bench's pins give them, reset and fast low ----
+xnet g1p g1n g2p g2n v1p v1n outp outn inp inn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db
++ 0 vdda 0 vdda vdda 0 scnet
 
 * ---- bench-only DC paths (described in benches/stability.sp), noiseless ----
 rg1p g1p vcmi 100meg noisy=0
@@ -129,8 +80,6 @@ ecr1 cr1 0 vol='(v(v1p)+v(v1n))/2 + v(vbcm) - v(vcm)'
 ecr2 cr2 0 vol='(v(outp)+v(outn))/2 + v(vbcm) - v(vcm)'
 rcr1 cr1 cm1 10meg noisy=0
 rcr2 cr2 cm2 10meg noisy=0
-rcfp cfpt vcmi 1g noisy=0
-rcfn cfnt vcmi 1g noisy=0
 .ends noisenet
 
 vdd vdda 0 {vdd}
@@ -168,18 +117,18 @@ if (abs(f1c - 500e3) > 1) or (abs(f2c - 500e3) > 1)
   quit 1
 end
 * filter gains from each OTA's input at f0 (per period T: the a, b, k1, k4 of the header)
-let ka = 23
-let kb = 19
-let k1 = 4/ka
-let k4 = 4/kb
-let a = 8/ka
-let b = 8/kb
+let ka = 37
+let kb = 24
+let k1 = 7/ka
+let k4 = 5.1595/kb
+let a = 13/ka
+let b = 10/kb
 let w0 = sqrt(a*b)
 let g1_ota = sqrt((k4*w0)^2 + b^2) * sqrt(((1+k1)*w0)^2 + a^2) / (a*k4*w0)
 let g2_ota = sqrt(((1+k4)*w0)^2 + b^2) / (a*k4)
 let vno = sqrt((g1_ota*vi1)^2 + (g2_ota*vi2)^2)
 * (b) kT/C: 10 kT/CA + 10 kT/CB
-let cunit = 140e-15
+let cunit = 139.78e-15
 let vnk = sqrt(10*1.380649e-23*tempk*(1/(ka*cunit) + 1/(kb*cunit)))
 let vn = sqrt(vno^2 + vnk^2)
 let vi1_uvrms = 1e6*vi1

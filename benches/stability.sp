@@ -3,8 +3,9 @@
 * pm_cm2). signoff supplies the cells (ota, cmfb, bias, tgate, caparray), the models, the
 * temperature and {vdd}.
 *
-* Two independent copies of the integrators' network (subckt loopnet below, a copy of the switch
-* network, array wiring and estimated parasitics of spice/integrators.spice; keep it in step):
+* Two independent copies of the integrators (subckt loopnet below: the OTAs, CMFBs and references
+* around the network of spice/integrators.spice itself, its subckt scnet, with the loops broken at the
+* OTA outputs, outside the network; R23):
 *   xa frozen in phase 1 (p1, p1d high): C5 dumps into OTA1's virtual grounds, C3 samples v1.
 *      OTA1's loops are broken at its outputs.
 *   xb frozen in phase 2 (p2, p2d high): C3 dumps into OTA2's virtual grounds, C5 samples vo.
@@ -12,7 +13,8 @@
 * Each copy holds both OTAs, both CMFBs, its own bias cell with iref from a kit PMOS mirror, vcm
 * behind 500 Ohm with 10 pF and the inputs behind 200 Ohm (as benches/fixture.spice), and the 1 pF
 * cap_cmim loads on the output. Every switch is the real tgate with its gates tied to the phase's
-* levels; plates of the other phase sit where the on switches put them. CF is out (fast low).
+* levels; plates of the other phase sit where the on switches put them. CF is out (fast low); its free
+* plate sits where the off switches' leakage puts it.
 * The CMFB switches are held in phase 2 (refresh caps across the outputs: the heavier CM load), as
 * in benches/ota_block.sp; with the integrators in phase 1 that combination does not occur in the
 * circuit: it puts both loads on at once.
@@ -23,7 +25,6 @@
 *   below 1 kHz);
 * - each cmfb node: 10 MOhm from output CM + vbcm - vcm (VCVS), standing in at DC for the refresh
 *   (corner near 10 kHz with the 1.7 pF on that node);
-* - CF's free top plate: 1 GOhm to vcmi, the level that reset leaves on it.
 * Loop gain: Middlebrook's general method (voltage and current injection at the same break, as in
 * benches/ota_block.sp): T = (Tv Ti - 1)/(Tv + Ti + 2), Ti = Ia/(2 - Ia) for unit injection
 * on both outputs, antisymmetric for the DM loop and symmetric for the CM loop. Both copies are
@@ -33,6 +34,8 @@
 * 10 Hz, where the bench's DC paths above set the feedback: about 1/2 on the DM loops, the VCVS
 * reference on the CM loops); t1_f0_db, t2_f0_db (DM loop gain at 500 kHz, the filter's f0);
 * vocm1_v, vocm2_v, vg1_v, vg2_v, vod1_mv, vod2_mv (operating point of each broken loop).
+
+.include ../spice/integrators.spice
 
 .subckt loopnet o1p o1n v1p v1n o2p o2n outp outn p1 p1b p1d p1db p2 p2b p2d p2db vdda vbench
 * ---- references: iref from a kit PMOS mirror on the bench's supply, the bias cell, vcm ----
@@ -57,61 +60,10 @@ xcmfb1 v1p v1n cm1 vcm vbcm 0 vdda vdda 0 0 vdda vdda 0 cmfb
 xota2 g2n g2p o2p o2n cm2 vbn vbp 0 0 vdda 0 ota
 xcmfb2 outp outn cm2 vcm vbcm 0 vdda vdda 0 0 vdda vdda 0 cmfb
 
-* ---- the unit array, wired as in spice/integrators.spice ----
-xarr g1p v1p g1n v1n  g2p outp g2n outn  g1n inp g1p inn
-+ c3pt c3pb c3nt c3nb  g2p v1p g2n v1n  c5pt c5pb c5nt c5nb  cfpt v1p cfnt v1n caparray
-
-* ---- C5 switches ----
-xs5pb1 c5pb outp p2d p2db vdda 0 tgate m=2
-xs5pb2 c5pb vcm p1d p1db vdda 0 tgate m=2
-xs5nb1 c5nb outn p2d p2db vdda 0 tgate m=2
-xs5nb2 c5nb vcm p1d p1db vdda 0 tgate m=2
-xs5pt1 c5pt vcmi p2 p2b vdda 0 tgate m=1
-xs5pt2 c5pt g1p p1 p1b vdda 0 tgate m=1
-xs5nt1 c5nt vcmi p2 p2b vdda 0 tgate m=1
-xs5nt2 c5nt g1n p1 p1b vdda 0 tgate m=1
-* ---- C3 switches ----
-xs3pb1 c3pb v1p p1d p1db vdda 0 tgate m=2
-xs3pb2 c3pb vcm p2d p2db vdda 0 tgate m=2
-xs3nb1 c3nb v1n p1d p1db vdda 0 tgate m=2
-xs3nb2 c3nb vcm p2d p2db vdda 0 tgate m=2
-xs3pt1 c3pt vcmi p1 p1b vdda 0 tgate m=1
-xs3pt2 c3pt g2n p2 p2b vdda 0 tgate m=1
-xs3nt1 c3nt vcmi p1 p1b vdda 0 tgate m=1
-xs3nt2 c3nt g2p p2 p2b vdda 0 tgate m=1
-* ---- CF switches (fast = 0) and reset switches (rst = 0): off, present for their junctions ----
-xsfp cfpt g2p 0 vdda vdda 0 tgate m=1
-xsfn cfnt g2n 0 vdda vdda 0 tgate m=1
-xrfp cfpt vcmi 0 vdda vdda 0 tgate m=1
-xrfn cfnt vcmi 0 vdda vdda 0 tgate m=1
-xr1gp g1p vcmi 0 vdda vdda 0 tgate m=1
-xr1gn g1n vcmi 0 vdda vdda 0 tgate m=1
-xr2gp g2p vcmi 0 vdda vdda 0 tgate m=1
-xr2gn g2n vcmi 0 vdda vdda 0 tgate m=1
-xr1op v1p vcm 0 vdda vdda 0 tgate m=1
-xr1on v1n vcm 0 vdda vdda 0 tgate m=1
-xr2op outp vcm 0 vdda vdda 0 tgate m=1
-xr2on outn vcm 0 vdda vdda 0 tgate m=1
-
-* ---- estimated parasitics of spice/integrators.spice ----
-xpv1p v1p 0 cap_cmim w=8.1u l=8.1u
-xpv1n v1n 0 cap_cmim w=8.1u l=8.1u
-xpvop outp 0 cap_cmim w=6.3u l=6.3u
-xpvon outn 0 cap_cmim w=6.3u l=6.3u
-xpg1p g1p 0 cap_cmim w=3.9u l=3.9u
-xpg1n g1n 0 cap_cmim w=3.9u l=3.9u
-xpg2p g2p 0 cap_cmim w=3.9u l=3.9u
-xpg2n g2n 0 cap_cmim w=3.9u l=3.9u
-xpc5pb c5pb 0 cap_cmim w=3.6u l=3.6u
-xpc5nb c5nb 0 cap_cmim w=3.6u l=3.6u
-xpc3pb c3pb 0 cap_cmim w=3.6u l=3.6u
-xpc3nb c3nb 0 cap_cmim w=3.6u l=3.6u
-xpc5pt c5pt 0 cap_cmim w=2.6u l=2.6u
-xpc5nt c5nt 0 cap_cmim w=2.6u l=2.6u
-xpc3pt c3pt 0 cap_cmim w=2.6u l=2.6u
-xpc3nt c3nt 0 cap_cmim w=2.6u l=2.6u
-xpcfpt cfpt 0 cap_cmim w=3.6u l=3.6u
-xpcfnt cfnt 0 cap_cmim w=3.6u l=3.6u
+* ---- the switched-capacitor network itself (spice/integrators.spice, subckt scnet; R23): phases
+* as the bench's pins give them, reset and fast low ----
+xnet g1p g1n g2p g2n v1p v1n outp outn inp inn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db
++ 0 vdda 0 vdda vdda 0 scnet
 
 * ---- bench-only DC paths (see the header) ----
 rg1p g1p vcmi 100meg noisy=0
@@ -131,8 +83,6 @@ ecr1 cr1 0 vol='(v(v1p)+v(v1n))/2 + v(vbcm) - v(vcm)'
 ecr2 cr2 0 vol='(v(outp)+v(outn))/2 + v(vbcm) - v(vcm)'
 rcr1 cr1 cm1 10meg noisy=0
 rcr2 cr2 cm2 10meg noisy=0
-rcfp cfpt vcmi 1g noisy=0
-rcfn cfnt vcmi 1g noisy=0
 .ends loopnet
 
 vdd vdda 0 {vdd}

@@ -12,9 +12,21 @@ With a = C5/CA, c = C3/CB, d = C4/CB, g = C1/CA and D = 1 - z^-1:
   vo_a  = vo_b - d D v1
 so   H(z) = vo_a / vin = -g (1 - z^-1) (d + (c - d) z^-1) / (1 + (a c + a d - 2) z^-1 + (1 - a d) z^-2),
 a band-pass zero at z = 1 and a residual zero at z = 1 - c/d, near z = -1 when C3 is about 2 C4.
+That is the held input: vin changes once a cycle. C1 and C4 are unswitched, so a continuous input
+(the tone) also moves v1 during phase 2, and C4 carries that change into vo before C5 samples it at
+the end of phase 2 (R20). With u_b the input at the end of phase 2 (u_b = z^-1/2 u for a tone) and
+v1_b = z^-1 v1_a + g (u_b - z^-1 u):
+  v1_a D = a vo_b + g D u,   vo_b = z^-1 vo_a - c z^-1 v1_a - d g (u_b - z^-1 u),
+  vo_a = vo_b - d (v1_a - v1_b),
+which the continuous transfer solves at each frequency; with u_b = z^-1 u it is the held case.
 The poles read as ringing through s = ln(z) / T give f0 = |s| / 2 pi and Q = |s| / (2 |Re s|).
 Scaling: a and c trade against each other at fixed a c and a d; CA, C3 and C4 all face v1, so the
 peaks of v1 and vo at f0 set that trade (General SC biquad (lecture notes), "Capacitor Scaling").
+
+Units: cap_cmim 9.6 um x 9.6 um (1.5 fF/um2 and 40 aF/um of perimeter: 140 fF). Whole units only,
+the largest capacitor up to 40, except one non-unit rectangle of one to two units in C4, drawn with
+the unit's perimeter-to-area ratio, so that its capacitance is the unit's times its area ratio (R22,
+R29): C4 sets Q at about 20% a unit, and the rectangle puts Q within 1% of 5.0.
 """
 import argparse
 import itertools
@@ -32,7 +44,36 @@ Q = 5.0             # quality factor read from the ringing
 FS = 8e6            # clock, Hz
 T = 1 / FS
 NAMES = ("CA", "CB", "C1", "C3", "C4", "C5", "CF")
-LARGEST = 24        # whole units, the largest capacitor of the biquad (CF, the fast-settling spoiler, aside)
+LARGEST = 40        # whole units, the largest capacitor of the biquad (CF, the fast-settling spoiler, aside)
+UNIT_UM = 9.6       # side of the unit, um
+AREA_F = 1.5e-15    # cap_cmim, F/um2
+EDGE_F = 40e-18     # cap_cmim, F/um of perimeter
+GRID_UM = 0.005     # drawing grid
+
+
+def mim(w, l):
+    """cap_cmim capacitance of a w x l um plate, F."""
+    return AREA_F * w * l + EDGE_F * 2 * (w + l)
+
+
+UNIT_F = mim(UNIT_UM, UNIT_UM)
+
+
+def rectangle(units):
+    """(w, l) in um, on the grid, of a rectangle of 1 to 2 units with the unit's perimeter-to-area ratio."""
+    if not 1 <= units <= 2:
+        raise MeasureError(f"a non-unit capacitor holds one to two units, not {units:.4g}")
+    area = units * UNIT_UM ** 2
+    half_sum = area * (4 / UNIT_UM) / 4           # (w + l) / 2 from perimeter / area = 4 / side
+    spread = math.sqrt(max(half_sum ** 2 - area, 0.0))
+    return tuple(round((half_sum + sign * spread) / GRID_UM) * GRID_UM for sign in (1, -1))
+
+
+# The chosen set (units per half), from search(): of the sets with CB at least 20 units (kT/C of
+# integrator 2) and C5 at most 13 (switch and OTA load), the smallest whose v1 and vo peaks lie within 5%.
+# C4 = 4 units and a rectangle of 1.1595 units (rectangle(1.159259) on the 5 nm grid).
+RECTANGLE = (15.255, 7.005)
+CHOSEN = {"CA": 37, "CB": 24, "C1": 7, "C3": 10, "C4": 4 + mim(*RECTANGLE) / UNIT_F, "C5": 13, "CF": 30}
 
 
 def coefficients(units, fast=False):
@@ -60,31 +101,48 @@ def ringing(b1, b2):
     return abs(s) / (2 * math.pi), abs(s) / (2 * -s.real)
 
 
-def transfer(units, frequency, fast=False):
-    """(v1 / vin, vo / vin) at a frequency, both read at the end of phase 1."""
+def transfer(units, frequency, fast=False, continuous=False):
+    """(v1 / vin, vo / vin) at a frequency, both read at the end of phase 1.
+
+    Held input by default (the impulse bench's one-period pulse); continuous=True for an input that
+    moves between sampling instants (the tone), solving the equations in the module's text.
+    """
     a, c, d, g = coefficients(units, fast)
     zi = np.exp(-2j * math.pi * frequency * T)
-    den = 1 + (a * c + a * d - 2) * zi + (1 - a * d) * zi ** 2
-    return g * (1 - zi) ** 2 / den, -g * (1 - zi) * (d + (c - d) * zi) / den
+    if not continuous:
+        den = 1 + (a * c + a * d - 2) * zi + (1 - a * d) * zi ** 2
+        return g * (1 - zi) ** 2 / den, -g * (1 - zi) * (d + (c - d) * zi) / den
+    zb = np.exp(-1j * math.pi * frequency * T)   # u_b / u: the end of phase 2 is T/2 before the read
+    lhs = np.array([[1 - zi, -a, 0], [c * zi, 1, -zi], [d * (1 - zi), -1, 1]], dtype=complex)
+    rhs = np.array([g * (1 - zi), -d * g * (zb - zi), d * g * (zb - zi)], dtype=complex)
+    v1, _, vo = np.linalg.solve(lhs, rhs)
+    return v1, vo
 
 
-def charge_steps(units, vin):
+def charge_steps(units, vin, vin_b=None):
     """vo at the end of phase 1 of each cycle, from the charge equations phase by phase.
 
-    vin[n] is the input during cycle n (the unswitched C1 passes its change whenever it comes).
+    vin[n] is the input at the end of phase 1 of cycle n; vin_b[n], if given, the input at the end of
+    its phase 2 (a continuous input), else the input is held: it changes once, in phase 1.
+    The unswitched C1 passes each change of the input, C4 each change of v1, whenever they come.
     A check of transfer(): the same circuit, stepped in time.
     """
     a, c, d, g = coefficients(units)
-    v1 = vo = held5 = 0.0
+    vin_b = vin if vin_b is None else vin_b
+    v1 = vo = 0.0
     previous, out = 0.0, []
-    for x in vin:
+    for n, x in enumerate(vin):
+        middle = previous if vin_b is vin else vin_b[n]
         held3 = v1                       # C3 holds v1 from the end of the last phase 1
         vo -= c * held3                  # phase 2: C3 dumps into INT2 (inverting)
+        step = g * (middle - previous)   # phase 2: C1 passes the input's change so far into v1
+        v1 += step
+        vo -= d * step                   # and C4 passes it on into INT2 (inverting)
         held5 = vo                       # C5 samples vo at the end of phase 2
-        step = a * held5 + g * (x - previous)   # phase 1: C5 dumps into INT1; C1 passes the input's change
+        step = a * held5 + g * (x - middle)     # phase 1: C5 dumps into INT1; C1 passes the rest
         previous = x
         v1 += step
-        vo -= d * step                   # C4 passes v1's change into INT2 (inverting)
+        vo -= d * step
         out.append(vo)
     return np.array(out)
 
@@ -94,8 +152,10 @@ def figures(units):
     a, c, d, g = coefficients(units)
     f0, q = ringing(*denominator(a, c, d)[1:])
     v1, vo = transfer(units, F0)
-    result = {"f0_khz": f0 / 1e3, "q": q, "gain_db": 20 * math.log10(abs(vo)), "zero": 1 - c / d,
-              "peak_v1_over_vo": abs(v1) / abs(vo)}
+    v1_tone, vo_tone = transfer(units, F0, continuous=True)
+    result = {"f0_khz": f0 / 1e3, "q": q, "gain_db": 20 * math.log10(abs(vo)),
+              "gain_tone_db": 20 * math.log10(abs(vo_tone)), "zero": 1 - c / d,
+              "peak_v1_over_vo": abs(v1_tone) / abs(vo_tone)}
     if units.get("CF"):
         af, cf, df, _ = coefficients(units, fast=True)
         b1, b2 = denominator(af, cf, df)[1:]
@@ -121,47 +181,96 @@ def prototype_q(f0=F0, q=Q):
 
 
 def search(largest=LARGEST):
-    """Integer sets ranked by their f0 and Q errors, with gain within 0.3 dB and the peaks within 40%."""
+    """Sets ranked by size: whole CA, CB, C1, C3, C5; C4 whole units plus one 1-2 unit rectangle, solved for Q.
+
+    C4 comes from a d = 1 - b2 of the target pole pair (f0 = 500 kHz, Q = 5.0 read as ringing), so Q
+    is then off only by a c; C1 puts the tone's gain (continuous input, R20) nearest 0 dB. Kept: f0
+    within 0.1%, Q within 0.2%, tone gain within 0.1 dB, v1 and vo peaks within 25% of each other.
+    """
+    w0 = 2 * math.pi * F0
+    pole = np.exp(complex(-w0 / (2 * Q), w0 * math.sqrt(1 - 1 / (4 * Q * Q))) * T)
+    ad, ac = 1 - abs(pole) ** 2, 2 - 2 * pole.real - (1 - abs(pole) ** 2)
     found = []
-    for ca, cb, c5, c3, c4 in itertools.product(range(6, largest + 1), range(6, largest + 1), *[range(1, largest + 1)] * 3):
-        a, c, d = c5 / ca, c3 / cb, c4 / cb
-        if not 0 < a * d < 0.5:
+    for ca, cb, c5, c3 in itertools.product(range(6, largest + 1), range(6, largest + 1), range(1, 21), range(1, 21)):
+        a, c = c5 / ca, c3 / cb
+        if abs(a * c / ac - 1) > 0.004:
             continue
-        try:
-            f0, q = ringing(*denominator(a, c, d)[1:])
-        except MeasureError:
+        c4 = ad / a * cb
+        if not 2 <= c4 <= largest + 1:
             continue
-        if abs(f0 / F0 - 1) > 0.006 or abs(q / Q - 1) > 0.05:
+        units = dict(zip(NAMES, (ca, cb, 1, c3, c4, c5)))
+        units["C1"] = round(1 / abs(transfer(units, F0, continuous=True)[1]))
+        if not 1 <= units["C1"] <= largest:
             continue
-        for c1 in range(1, largest + 1):
-            units = dict(zip(NAMES, (ca, cb, c1, c3, c4, c5)))
-            v1, vo = transfer(units, F0)
-            gain, peak = 20 * math.log10(abs(vo)), abs(v1) / abs(vo)
-            if abs(gain) < 0.3 and 1 / 1.4 < peak < 1.4:
-                found.append((abs(f0 / F0 - 1) + abs(q / Q - 1) / 4 + abs(gain) / 100, units))
+        got = figures(units)
+        if (abs(got["f0_khz"] / (F0 / 1e3) - 1) < 1e-3 and abs(got["q"] / Q - 1) < 2e-3
+                and abs(got["gain_tone_db"]) < 0.1 and 0.8 < got["peak_v1_over_vo"] < 1.25):
+            found.append((ca + cb + units["C1"] + c3 + c4 + c5, units))
     return [units for _, units in sorted(found, key=lambda item: item[0])]
 
 
+def write_netlist(units, path, rect=None):
+    """spice/caparray.spice for a set: one cap_cmim line a unit, C4's fraction as one rectangle."""
+    whole = {name: int(math.floor(units[name] + 1e-9)) for name in NAMES}
+    extra = units["C4"] - whole["C4"]
+    if extra > 1e-9:
+        whole["C4"] -= 1                     # the rectangle takes the last whole unit and the fraction
+        w, l = rect or rectangle(1 + extra)
+    lines = ["* caparray: the cap_cmim unit array of both integrators, both halves (the drawn block).",
+             "* Written by `python3 -m meas.capacitors --write spice/caparray.spice` (meas/capacitors.py, the",
+             "* generator, holds the set); do not edit by hand. One line a unit, so that each unit draws its own",
+             f"* mismatch. Unit: cap_cmim {UNIT_UM} um x {UNIT_UM} um = {UNIT_F * 1e15:.1f} fF, mismatch sigma 1%/sqrt(um2).",
+             "* Pins: NAME_HALF_t is the top plate (faces a virtual ground or a switch to one), NAME_HALF_b the",
+             "* bottom plate (faces an OTA output or a driven node). Plate parasitics are not here: the parent",
+             "* adds its estimate for the schematic, and extraction of the drawn array replaces it."]
+    roles = {"CA": "integrator 1 feedback", "CB": "integrator 2 feedback", "C1": "unswitched input, band-pass zero at DC",
+             "C3": "switched, v1 into integrator 2 (omega0 path)", "C4": "unswitched damping, v1 into integrator 2 (1/Q)",
+             "C5": "switched, vo into integrator 1 (omega0 path)", "CF": "fast-settling spoiler, in parallel with C4 while fast is high"}
+    for name in NAMES:
+        value = units[name]
+        lines.append(f"* {name} = {value:.4f} units = {value * UNIT_F * 1e12:.3f} pF per half: {roles[name]}")
+    if extra > 1e-9:
+        lines.append(f"* C4's rectangle: w {w:.3f} um x l {l:.3f} um = {mim(w, l) / UNIT_F:.4f} units, the unit's"
+                     " perimeter-to-area ratio (R29)")
+    ports = " ".join(f"{n.lower()}_{h}_{p}" for n in NAMES for h in "pn" for p in "tb")
+    lines.append(f".subckt caparray {ports}")
+    for name in NAMES:
+        for half in "pn":
+            node = f"{name.lower()}_{half}"
+            for k in range(1, whole[name] + 1):
+                lines.append(f"xu_{node}_{k} {node}_t {node}_b cap_cmim w={UNIT_UM}u l={UNIT_UM}u")
+            if name == "C4" and extra > 1e-9:
+                lines.append(f"xu_{node}_{whole[name] + 1} {node}_t {node}_b cap_cmim w={w:.3f}u l={l:.3f}u")
+    lines.append(".ends caparray")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def read_units(path):
-    """Unit counts per capacitor of one half, from the caparray netlist: instances xu_NAME_p_K ... cap_cmim."""
+    """Units per capacitor of one half, from the caparray netlist: instances xu_NAME_HALF_K ... cap_cmim
+    w=..u l=..u, each counted as its capacitance over the unit's (a non-unit rectangle is a fraction)."""
     text = Path(path).read_text() if Path(path).is_file() else None
     if text is None:
         raise MeasureError(f"{path}: no such file")
     counts = {}
-    for name, half in re.findall(r"(?im)^x?u_(c[a-z0-9]+)_([pn])_\d+\s.*\bcap_cmim\b", text):
-        counts.setdefault(name.upper(), {"P": 0, "N": 0})[half.upper()] += 1
+    pattern = r"(?im)^x?u_(c[a-z0-9]+)_([pn])_\d+\s.*\bcap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s*$"
+    for name, half, w, l in re.findall(pattern, text):
+        counts.setdefault(name.upper(), {"P": 0.0, "N": 0.0})[half.upper()] += mim(float(w), float(l)) / UNIT_F
     if any(counts.get(name) is None for name in NAMES[:6]):
         raise MeasureError(f"{path}: units of {', '.join(n for n in NAMES[:6] if n not in counts)} not found")
-    if any(pair["P"] != pair["N"] for pair in counts.values()):
+    if any(abs(pair["P"] - pair["N"]) > 1e-9 for pair in counts.values()):
         raise MeasureError(f"{path}: the two halves have different unit counts")
-    return {name: pair["P"] for name, pair in counts.items()}
+    return {name: round(pair["P"], 6) for name, pair in counts.items()}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--netlist", default="spice/caparray.spice", help="caparray netlist to read the unit counts from")
     parser.add_argument("--search", action="store_true", help="rank integer sets instead")
+    parser.add_argument("--write", metavar="NETLIST", help="write the chosen set (CHOSEN) as the caparray netlist")
     args = parser.parse_args(argv)
+    if args.write:
+        write_netlist(CHOSEN, args.write, RECTANGLE)
+        return 0
     qp = prototype_q()
     print(f"prototype_q = {qp:.4f}")
     if args.search:

@@ -1,14 +1,17 @@
 * integrators: the two integrators of the high-Q SC biquad, their switch network and reset switches.
 * Parent cell: the decks .include it, and signoff supplies its leaf cells (ota, cmfb, tgate, caparray).
 *
-* Capacitors (whole 140 fF cap_cmim units, one half; from python3 -m meas.capacitors, which reads
-* them from spice/caparray.spice and derives f0, Q and gain from the charge equations of this phasing):
-*   CA 23, CB 19, C1 4, C3 8, C4 4, C5 8; CF 24 (fast mode only).
-*   f0 = 499.75 kHz (-0.05%), Q = 5.161 (+3.2%), gain at 500 kHz -0.0003 dB, residual zero at z = -1.000
-*   (C3 = 2 C4), |v1| / |vo| at f0 = 0.945. Prototype Q 4.874 reads Q = 5.00 after the bilinear map;
-*   no whole-unit set with the largest capacitor <= 24 comes closer than Q +3.1% at f0 within 0.6%.
-*   Fast mode (CF in parallel with C4): Q = 0.64, ring time constant 0.35 us.
-*
+* Capacitors (140 fF cap_cmim units, one half; from python3 -m meas.capacitors, which reads them
+* from spice/caparray.spice and derives f0, Q and gain from the charge equations of this phasing):
+*   CA 37, CB 24, C1 7, C3 10, C4 5.1595 (4 units and one 1.1595-unit rectangle with the unit's
+*   perimeter-to-area ratio, R22/R29), C5 13; CF 30 (fast mode only).
+*   f0 = 499.97 kHz (-0.007%), Q = 5.000 (-0.005%), gain at 500 kHz +0.371 dB for a held input and
+*   +0.037 dB for a continuous one (the tone, R20), residual zero at z = -0.938,
+*   |v1| / |vo| at f0 = 0.955. Prototype Q 4.874 reads Q = 5.00 after the bilinear map.
+*   Fast mode (CF in parallel with C4): Q = 0.63, ring time constant 0.35 us.
+*   Noise that follows (architecture: about 10 kT/C_int of each integrator in the 100 kHz band):
+*   CA 5.17 pF and CB 3.36 pF per half give about 143 uVrms at 27 C (168 before, with 3.22 and 2.66 pF).
+
 * Phasing (p1 high while clk is high; p1d, p2d the delayed phases for bottom-plate sampling):
 *   C5 samples vo in phase 2 (bottom to vo on p2d, top to vcmi on p2) and dumps into integrator 1
 *      in phase 1 (bottom to vcm on p1d, top to the virtual ground on p1): non-inverting, same side.
@@ -40,6 +43,18 @@ xota1 g1n g1p v1p v1n cm1 vbn vbp pd rst vdda vss ota
 xcmfb1 v1p v1n cm1 vcm vbcm p1 p1b p2 p2b rst rstb vdda vss cmfb
 xota2 g2n g2p outp outn cm2 vbn vbp pd rst vdda vss ota
 xcmfb2 outp outn cm2 vcm vbcm p1 p1b p2 p2b rst rstb vdda vss cmfb
+
+* ---- the switched-capacitor network: array, switches, reset, estimated parasitics ----------
+xnet g1p g1n g2p g2n v1p v1n outp outn inp inn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db
++ rst rstb fast fastb vdda vss scnet
+.ends integrators
+
+* scnet: the switched-capacitor network of both integrators: the unit array, its switches, the reset
+* switches and the estimated parasitics. A subcircuit of its own so that the stability and noise
+* benches use this network itself, with the OTAs' loops broken outside it (R23).
+*   g1p g1n g2p g2n  virtual grounds (OTA inputs)     v1p v1n outp outn  OTA outputs
+.subckt scnet g1p g1n g2p g2n v1p v1n outp outn inp inn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db
++ rst rstb fast fastb vdda vss
 
 * ---- the unit array (top plate first on each pair) -----------------------------------------
 xarr g1p v1p g1n v1n  g2p outp g2n outn  g1n inp g1p inn
@@ -86,27 +101,29 @@ xr2op outp vcm rst rstb vdda vss tgate m=1
 xr2on outn vcm rst rstb vdda vss tgate m=1
 
 * ---- estimated parasitics ------------------------------------------------------------------
-* v1: bottom plates of CA, C4, CF (51 units) 77 fF + 20 fF of route = about 100 fF
-xpv1p v1p vss cap_cmim w=8.1u l=8.1u
-xpv1n v1n vss cap_cmim w=8.1u l=8.1u
-* vo: bottom plates of CB (19 units) 29 fF + 20 fF of route + 10 fF to the pin = about 60 fF
-xpvop outp vss cap_cmim w=6.3u l=6.3u
-xpvon outn vss cap_cmim w=6.3u l=6.3u
-* virtual grounds: top plates of CA or CB and C1 or C4 (23 to 27 units) 13 fF + 10 fF of route
-xpg1p g1p vss cap_cmim w=3.9u l=3.9u
-xpg1n g1n vss cap_cmim w=3.9u l=3.9u
-xpg2p g2p vss cap_cmim w=3.9u l=3.9u
-xpg2n g2n vss cap_cmim w=3.9u l=3.9u
-* switched plates: 8 units, 12 fF on a bottom plate or 4 fF on a top plate, plus 8 fF of switch wiring
-xpc5pb c5pb vss cap_cmim w=3.6u l=3.6u
-xpc5nb c5nb vss cap_cmim w=3.6u l=3.6u
-xpc3pb c3pb vss cap_cmim w=3.6u l=3.6u
-xpc3nb c3nb vss cap_cmim w=3.6u l=3.6u
-xpc5pt c5pt vss cap_cmim w=2.6u l=2.6u
-xpc5nt c5nt vss cap_cmim w=2.6u l=2.6u
-xpc3pt c3pt vss cap_cmim w=2.6u l=2.6u
-xpc3nt c3nt vss cap_cmim w=2.6u l=2.6u
-* CF's free top plate: 24 units 12 fF + 8 fF
-xpcfpt cfpt vss cap_cmim w=3.6u l=3.6u
-xpcfnt cfnt vss cap_cmim w=3.6u l=3.6u
-.ends integrators
+* v1: bottom plates of CA, C4, CF (72 units) 108 fF + 20 fF of route = about 128 fF
+xpv1p v1p vss cap_cmim w=9.2u l=9.2u
+xpv1n v1n vss cap_cmim w=9.2u l=9.2u
+* vo: bottom plates of CB (24 units) 36 fF + 20 fF of route + 10 fF to the pin = about 66 fF
+xpvop outp vss cap_cmim w=6.6u l=6.6u
+xpvon outn vss cap_cmim w=6.6u l=6.6u
+* virtual grounds: top plates of CA and C1 (44 units) 22 fF + 10 fF of route; of CB and C4 (29 units)
+* 15 fF + 10 fF
+xpg1p g1p vss cap_cmim w=4.5u l=4.5u
+xpg1n g1n vss cap_cmim w=4.5u l=4.5u
+xpg2p g2p vss cap_cmim w=4.0u l=4.0u
+xpg2n g2n vss cap_cmim w=4.0u l=4.0u
+* switched plates: C5 13 units, 20 fF on its bottom plate or 7 fF on its top plate, C3 10 units, 15 or
+* 5 fF, plus 8 fF of switch wiring each
+xpc5pb c5pb vss cap_cmim w=4.3u l=4.3u
+xpc5nb c5nb vss cap_cmim w=4.3u l=4.3u
+xpc3pb c3pb vss cap_cmim w=3.9u l=3.9u
+xpc3nb c3nb vss cap_cmim w=3.9u l=3.9u
+xpc5pt c5pt vss cap_cmim w=3.0u l=3.0u
+xpc5nt c5nt vss cap_cmim w=3.0u l=3.0u
+xpc3pt c3pt vss cap_cmim w=2.9u l=2.9u
+xpc3nt c3nt vss cap_cmim w=2.9u l=2.9u
+* CF's free top plate: 30 units 15 fF + 8 fF
+xpcfpt cfpt vss cap_cmim w=3.9u l=3.9u
+xpcfnt cfnt vss cap_cmim w=3.9u l=3.9u
+.ends scnet

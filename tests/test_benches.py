@@ -174,3 +174,15 @@ def test_wakeup_without_ready_fails(run_dir):
     wakeup_record(run_dir, 0.2e-6, ready_at=1.0)
     with pytest.raises(MeasureError):
         wakeup.figures()
+
+
+@pytest.mark.parametrize("deck", ["benches/stability.sp", "benches/noise.sp"])
+def test_loop_benches_use_the_network_itself(deck):
+    # R23: the stability and noise benches instantiate spice/integrators.spice's scnet, and hold no
+    # copy of its switches, array or parasitics
+    from pathlib import Path
+    text = Path(deck).read_text().replace("\n+", " ")
+    models = [line.split()[-1] for line in text.splitlines() if line[:1] in ("x", "X")]
+    assert ".include ../spice/integrators.spice" in text
+    assert models.count("scnet") == 1
+    assert not {"tgate", "caparray"} & set(models)

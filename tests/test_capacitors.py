@@ -1,4 +1,5 @@
-"""Tests of the capacitor script: the z-domain charge equations against a phase-by-phase stepping."""
+"""Tests of the capacitor script: the z-domain charge equations against a phase-by-phase stepping,
+with a held and a continuous input, the non-unit rectangle and the netlist that it writes."""
 import math
 
 import numpy as np
@@ -10,13 +11,34 @@ from meas import capacitors as cap
 UNITS = dict(CA=23, CB=19, C1=4, C3=8, C4=4, C5=8, CF=24)
 
 
+def response(h, f):
+    return np.sum(h * np.exp(-2j * math.pi * f * cap.T * np.arange(len(h))))
+
+
 def test_stepping_matches_the_transfer_function():
     x = np.zeros(512)
     x[0] = 1.0
     h = cap.charge_steps(UNITS, x)
     for f in (250e3, 500e3, 1e6):
-        z = np.sum(h * np.exp(-2j * math.pi * f * cap.T * np.arange(len(h))))
-        assert z == pytest.approx(cap.transfer(UNITS, f)[1], rel=1e-6)
+        assert response(h, f) == pytest.approx(cap.transfer(UNITS, f)[1], rel=1e-6)
+
+
+def test_continuous_input_matches_stepping_a_tone():
+    # a tone read at both phase ends, stepped for 2000 cycles; the last 800 cycles against the transfer
+    n = np.arange(2000)
+    for f in (400e3, 500e3, 625e3):
+        w = 2 * math.pi * f * cap.T
+        out = cap.charge_steps(UNITS, np.sin(w * n), np.sin(w * (n - 0.5)))
+        want = cap.transfer(UNITS, f, continuous=True)[1]
+        model = np.imag(want * np.exp(1j * w * n))
+        assert np.max(np.abs(out[-800:] - model[-800:])) < 1e-6 * np.max(np.abs(model))
+
+
+def test_continuous_input_lowers_the_gain_at_f0():
+    # known answer for the first cut's set: -0.324 dB against the held input's 0.000 dB
+    held = 20 * math.log10(abs(cap.transfer(UNITS, 500e3)[1]))
+    tone = 20 * math.log10(abs(cap.transfer(UNITS, 500e3, continuous=True)[1]))
+    assert held == pytest.approx(0.0, abs=0.002) and tone == pytest.approx(-0.324, abs=0.002)
 
 
 def test_ringing_of_a_known_pole_pair():
@@ -34,17 +56,32 @@ def test_prototype_q_reads_five():
 
 
 def test_chosen_set():
-    got = cap.figures(UNITS)
-    assert got["f0_khz"] == pytest.approx(499.75, abs=0.01)
-    assert got["q"] == pytest.approx(5.161, abs=0.002)
-    assert abs(got["gain_db"]) < 0.01
-    assert got["zero"] == pytest.approx(-1.0)
+    got = cap.figures(cap.CHOSEN)
+    assert got["f0_khz"] == pytest.approx(500.0, rel=1e-3)
+    assert got["q"] == pytest.approx(5.0, rel=0.01)           # R22: within 1% from the integers
+    assert abs(got["gain_tone_db"]) < 0.1                       # R20: the tone's gain centred
+    assert max(cap.CHOSEN[k] for k in cap.NAMES[:6]) <= cap.LARGEST
     assert got["q_fast"] < 0.8
+
+
+def test_search_finds_the_chosen_set():
+    found = cap.search()
+    assert any(all(abs(u[k] - cap.CHOSEN[k]) < 0.01 for k in cap.NAMES[:6]) for u in found)
 
 
 def test_more_damping_lowers_q_and_a_longer_loop_raises_f0():
     assert cap.figures(UNITS | {"C4": 5})["q"] < cap.figures(UNITS)["q"]
     assert cap.figures(UNITS | {"C5": 9})["f0_khz"] > cap.figures(UNITS)["f0_khz"]
+
+
+def test_rectangle_keeps_the_units_ratio():
+    for units in (1.0, 1.16, 1.5, 2.0):
+        w, l = cap.rectangle(units)
+        assert cap.mim(w, l) / cap.UNIT_F == pytest.approx(units, abs=2e-3)
+        assert 2 * (w + l) / (w * l) == pytest.approx(4 / cap.UNIT_UM, rel=2e-3)
+    for bad in (0.5, 2.5):
+        with pytest.raises(MeasureError):
+            cap.rectangle(bad)
 
 
 def test_read_units(tmp_path):
@@ -57,6 +94,19 @@ def test_read_units(tmp_path):
         cap.read_units(good)
     with pytest.raises(MeasureError):
         cap.read_units(tmp_path / "none.spice")
+
+
+def test_written_netlist_reads_back(tmp_path):
+    path = tmp_path / "caparray.spice"
+    cap.write_netlist(cap.CHOSEN, path, cap.RECTANGLE)
+    got = cap.read_units(path)
+    assert all(got[k] == pytest.approx(cap.CHOSEN[k], abs=1e-5) for k in cap.NAMES)
+    assert path.read_text().count("w=15.255u l=7.005u") == 2
+
+
+def test_committed_netlist_is_the_chosen_set():
+    got = cap.read_units("spice/caparray.spice")
+    assert all(got[k] == pytest.approx(cap.CHOSEN[k], abs=1e-5) for k in cap.NAMES)
 
 
 def test_a_set_without_a_capacitor_fails():
