@@ -5,6 +5,7 @@
 #   make seq    synthesise the wake-up sequencer (build/seq)
 #   make caps   print f0, Q and gain of the capacitor integers in spice/caparray.spice
 #   make unit   the measurements' and the sequencer's unit tests
+#   make plots  remake every committed PNG (runs the impulse at tt first if no run has left its records)
 VENV := build/venv
 BASE_PYTHON := $(firstword $(wildcard /usr/bin/python3) python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -13,13 +14,13 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 include mk/seq.mk
 
-.PHONY: all venv caps sim unit test clean
+.PHONY: all venv caps sim unit test plots clean
 all: seq
 
 venv: $(VENV)/.done
-$(VENV)/.done:
+$(VENV)/.done: Makefile
 	$(BASE_PYTHON) -m venv $(VENV)
-	$(VENV)/bin/python -m pip install -q --disable-pip-version-check numpy==2.4.6 pytest==8.3.4
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check numpy==2.4.6 pytest==8.3.4 matplotlib==3.10.8
 	touch $@
 
 caps: venv
@@ -36,6 +37,12 @@ test: unit
 	    signoff run $$config || status=1; \
 	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+# The impulse records of the last whole run, else of the last `make sim`.
+IMPULSE_SPEC = $(firstword $(foreach d,build/signoff/amaquad/spec build/signoff/amaquad.sim.impulse/spec,$(if $(wildcard $(d)/impulse/tt/impulse.txt),$(d))))
+plots: seq venv
+	$(if $(IMPULSE_SPEC),,signoff sim signoff/amaquad.toml impulse --corner tt --samples 0)
+	python3 doc/plots.py $(or $(IMPULSE_SPEC),build/signoff/amaquad.sim.impulse/spec)
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 * impulse: amaquad's response to a one-period input pulse, released by its own sequencer (R1, R2, R10)
-* pd falls at 0.26 us, ready rises about 1.5 us later; the pulse (amp differential, one clock period)
-* starts at 2.03 us, mid-phase, and the output is recorded for 24 us. meas/impulse.py samples the
+* pd falls at 0.26 us, ready rises about 1.5 us later; from ready to the pulse (1.8 us, 14 samples)
+* the output rings freely from the release (R16: ring_mv). The pulse (amp differential, one clock
+* period) starts at 3.53 us, mid-phase, and the output is recorded for 24 us after it. meas/impulse.py samples the
 * output once a period 2 ns before clk falls (the end of phase 1), fits the ringing with a constant
 * term, and takes gain and selectivity from the spectrum of the offset-free response.
 * Cost (R14), tt, reltol 1e-3, method gear, 2026-12-23/24: with the sequencer as transistors (559 in
@@ -11,7 +12,7 @@
 .include ../spice/amaquad.spice
 * the sequencer in co-simulation (R14)
 .include ../build/seq/amaquad_seq_cosim.spice
-.param tpd=0.26u amp=0.8 tpulse=2.03u
+.param tpd=0.26u amp=0.8 tpulse=3.53u
 vsp vsp 0 pulse({vdd/2} {vdd/2 + amp/2} {tpulse} 1n 1n 124n 1)
 vsn vsn 0 pulse({vdd/2} {vdd/2 - amp/2} {tpulse} 1n 1n 124n 1)
 .include fixture.spice
@@ -20,9 +21,9 @@ set num_threads=1
 * the sequencer's bridges and d_cosim are XSPICE A devices, which would lower trtol from 7 to 1 for
 * the whole circuit (1.7 times the timepoints); keep the transistor view's 7
 set xtrtol=7
-save v(clk) v(inp) v(inn) v(outp) v(outn)
-tran 1n 26.1u uic
-wrdata impulse.txt v(clk) v(inp)-v(inn) v(outp)-v(outn)
+save v(clk) v(inp) v(inn) v(outp) v(outn) v(ready)
+tran 1n 27.6u uic
+wrdata impulse.txt v(clk) v(inp)-v(inn) v(outp)-v(outn) v(ready)
 rusage everything
 .endc
 .end

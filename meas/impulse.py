@@ -1,6 +1,8 @@
 """Figures of the impulse bench: f0, Q, offset, gain at f0, selectivity and settling.
 
-Reads impulse.txt (clk, differential input, differential output) from the run folder.
+Reads impulse.txt (clk, differential input, differential output, ready) from the run folder.
+Between ready's rise and the pulse the output rings freely from the release (R16): ring_mv is that
+ring's amplitude at the first sample after ready, fitted with the pole pair that the impulse gives.
 """
 import sys
 
@@ -8,7 +10,7 @@ import numpy as np
 
 from . import MeasureError
 from .bench import EARLY, PERIOD, edges, main, supply, table
-from .ringfit import fit_ringing, response_gain_db, selectivity_db, tail_mean
+from .ringfit import fit_ringing, response_gain_db, ring_at, selectivity_db, tail_mean
 from .settling import worst_settling
 from .waveform import held_samples
 
@@ -16,7 +18,7 @@ F0 = 500e3
 
 
 def figures():
-    wave = table("impulse.txt", ["clk", "vin", "vout"])
+    wave = table("impulse.txt", ["clk", "vin", "vout", "ready"])
     time = wave["time"]
     falls = edges(time, wave["clk"], supply() / 2, rising=False)
     rises = edges(time, wave["clk"], supply() / 2, rising=True)
@@ -35,6 +37,14 @@ def figures():
     if len(response) < 180:
         raise MeasureError(f"only {len(response)} samples after the pulse; 24 us needs 192")
     f0, q, _, _, equilibrium = fit_ringing(response[1:], PERIOD)
+    ready = edges(time, wave["ready"], supply() / 2, rising=True)
+    ready = ready[ready < instants[start]]
+    if not len(ready):
+        raise MeasureError("ready does not rise before the pulse")
+    window = vout[(instants > ready[-1]) & (np.arange(len(instants)) < start)]
+    if len(window) < 8:
+        raise MeasureError(f"only {len(window)} samples between ready and the pulse; the ring needs 8")
+    ring, _ = ring_at(window, PERIOD, f0, q)
     vos = tail_mean(response, PERIOD, F0)
     quiet = response - vos
     gain = response_gain_db(quiet, stimulus, PERIOD, F0)
@@ -43,7 +53,8 @@ def figures():
     ends = ends[(ends > instants[start] + PERIOD) & (ends < time[-1])]
     settle = worst_settling(time, wave["vout"], ends, PERIOD / 2, 1e-3)
     return {"f0_khz": f0 / 1e3, "q": q, "vos_mv": vos * 1e3, "vos_fit_mv": equilibrium * 1e3, "gain_db": gain,
-            "rej_db": selectivity_db(gain, away), "settle_pct": settle * 100, "ring_samples": len(response)}
+            "rej_db": selectivity_db(gain, away), "settle_pct": settle * 100, "ring_samples": len(response),
+            "ring_mv": ring * 1e3, "ring_window": len(window)}
 
 
 if __name__ == "__main__":

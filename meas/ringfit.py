@@ -59,15 +59,22 @@ def selectivity_db(gain_at_f0, gains_away):
     return min(gain_at_f0 - gain for gain in gains_away)
 
 
-def ring_amplitude(samples, period):
-    """Amplitude of the free ring at the first sample, about its equilibrium, from the fitted pole pair.
+def ring_at(samples, period, f0, q):
+    """Amplitude at the first sample, and equilibrium, of a free ring whose pole pair is known (f0, Q).
 
-    With y[n] - e = A r^n cos(theta n + phi), two samples fix A and phi.
+    y[n] = e + r^n (B cos(theta n) + C sin(theta n)) with r and theta from s = ln(z) / T: a linear
+    least-squares fit of e, B and C, so that a ring of a few samples, or none, still reads (R16).
     """
-    f0, q, b1, b2, equilibrium = fit_ringing(samples, period)
-    r, theta = np.sqrt(b2), np.arccos(np.clip(-b1 / (2 * np.sqrt(b2)), -1, 1))
-    u0, u1 = samples[0] - equilibrium, samples[1] - equilibrium
-    # u0 = A cos(phi); u1 = A r cos(theta + phi) = A r (cos theta cos phi - sin theta sin phi)
-    a_cos = u0
-    a_sin = (a_cos * r * np.cos(theta) - u1) / (r * np.sin(theta))
-    return float(np.hypot(a_cos, a_sin)), equilibrium
+    y = np.asarray(samples, dtype=float)
+    if y.ndim != 1 or len(y) < 6 or not np.all(np.isfinite(y)):
+        raise MeasureError("the ring amplitude needs at least 6 finite samples")
+    if not (f0 > 0 and q > 0.5):
+        raise MeasureError(f"no ringing pole pair at f0 = {f0:.4g} Hz, Q = {q:.4g}")
+    w0 = 2 * np.pi * f0
+    sigma = -w0 / (2 * q)
+    n = np.arange(len(y))
+    decay = np.exp(sigma * period * n)
+    theta = np.sqrt(w0 ** 2 - sigma ** 2) * period
+    rows = np.column_stack([np.ones(len(y)), decay * np.cos(theta * n), decay * np.sin(theta * n)])
+    (e, b, c), *_ = np.linalg.lstsq(rows, y, rcond=None)
+    return float(np.hypot(b, c)), float(e)

@@ -42,15 +42,28 @@ def held(time, samples, change_after):
     return samples[index]
 
 
-def impulse_record(run_dir, offset, amp=0.8, start=16, periods=210):
-    time, clk = clock_grid(periods)
+def free_ring(amplitude, phase, count, f0, q):
+    """A free ring of the given pole pair, amplitude at n = 0, for count samples."""
+    w0 = 2 * math.pi * f0
+    sigma = -w0 / (2 * q)
+    n = np.arange(count)
+    return amplitude * np.exp(sigma * T * n) * np.cos(math.sqrt(w0 ** 2 - sigma ** 2) * T * n + phase)
+
+
+def impulse_record(run_dir, offset, amp=0.8, start=16, periods=210, ring=0.0, ready_at=4):
+    """Held output of the capacitor model: ready rises in period ready_at, a free ring of amplitude
+    ring (the filter's own pole pair) starts at the first read after it, the pulse comes in period start."""
+    time, clk = clock_grid(periods, events=[ready_at * T + 20e-9])
     x = np.zeros(periods)
     x[start] = amp
     y = capacitors.charge_steps(UNITS, x) + offset
+    expected = capacitors.figures(UNITS)
+    y[ready_at:] += free_ring(ring, 0.7, periods - ready_at, expected["f0_khz"] * 1e3, expected["q"])
     vout = held(time, y, 63.5e-9 - T)   # changes 1 ns after each falling edge
     phase_start = start * T + 30e-9
     vin = np.where((time >= phase_start) & (time < phase_start + T), amp, 0.0)
-    write(run_dir / "impulse.txt", time, [clk, vin, vout])
+    ready = np.where(time >= ready_at * T + 20e-9, 1.2, 0.0)
+    write(run_dir / "impulse.txt", time, [clk, vin, vout, ready])
 
 
 @pytest.mark.parametrize("offset", [+3e-3, -3e-3])
@@ -64,6 +77,23 @@ def test_impulse_figures_of_the_capacitor_model(run_dir, offset):
     assert got["gain_db"] == pytest.approx(expected["gain_db"], abs=0.05)
     away = [20 * math.log10(abs(capacitors.transfer(UNITS, f)[1])) for f in (250e3, 1e6)]
     assert got["rej_db"] == pytest.approx(-max(away), abs=0.1)
+
+
+@pytest.mark.parametrize("offset", [+3e-3, -3e-3])
+@pytest.mark.parametrize("ring", [2e-3, 0.0])
+def test_impulse_ring_after_ready(run_dir, offset, ring):
+    # R16: the free ring left after ready, read in the window before the pulse
+    impulse_record(run_dir, offset, ring=ring)
+    got = impulse.figures()
+    assert got["ring_mv"] == pytest.approx(ring * 1e3, abs=0.02)
+    assert got["ring_window"] == 12
+    assert got["q"] == pytest.approx(capacitors.figures(UNITS)["q"], rel=5e-4)
+
+
+def test_impulse_without_ready_before_the_pulse_fails(run_dir):
+    impulse_record(run_dir, 0.0, ready_at=20)
+    with pytest.raises(MeasureError):
+        impulse.figures()
 
 
 def test_impulse_gain_follows_the_amplitude(run_dir):

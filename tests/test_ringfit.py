@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from meas import MeasureError
-from meas.ringfit import dft, fit_ringing, response_gain_db, ring_amplitude, selectivity_db, tail_mean
+from meas import ringfit
+from meas.ringfit import dft, fit_ringing, response_gain_db, selectivity_db, tail_mean
 
 T = 125e-9
 
@@ -82,8 +83,23 @@ def test_selectivity_picks_the_lesser_attenuation_in_either_order():
         selectivity_db(0.0, [])
 
 
-@pytest.mark.parametrize("offset", [+4e-3, -4e-3])
-def test_ring_amplitude_with_an_offset_of_each_sign(offset):
-    amplitude, equilibrium = ring_amplitude(ringing(500e3, 5.0, offset, amplitude=8e-3, phase=1.1), T)
-    assert amplitude == pytest.approx(8e-3, rel=0.01)
-    assert equilibrium == pytest.approx(offset, abs=1e-6)
+@pytest.mark.parametrize("offset", [+5e-3, -5e-3])
+def test_ring_at_a_known_pole_pair(offset):
+    # R16: amplitude at the first sample of a short ring with a known pole pair, offset of each sign
+    f0, q, period = 500e3, 5.0, 125e-9
+    w0 = 2 * np.pi * f0
+    sigma = -w0 / (2 * q)
+    n = np.arange(14)
+    y = offset + 3e-3 * np.exp(sigma * period * n) * np.cos(np.sqrt(w0 ** 2 - sigma ** 2) * period * n - 1.1)
+    amplitude, equilibrium = ringfit.ring_at(y, period, f0, q)
+    assert amplitude == pytest.approx(3e-3, rel=1e-6) and equilibrium == pytest.approx(offset, rel=1e-6)
+    assert ringfit.ring_at(2 * (y - offset), period, f0, q)[0] == pytest.approx(6e-3, rel=1e-6)
+
+
+def test_ring_at_refuses_short_or_garbled_input():
+    with pytest.raises(MeasureError):
+        ringfit.ring_at([0.0] * 5, 125e-9, 500e3, 5.0)
+    with pytest.raises(MeasureError):
+        ringfit.ring_at([0.0] * 6 + [float("nan")], 125e-9, 500e3, 5.0)
+    with pytest.raises(MeasureError):
+        ringfit.ring_at([0.0] * 8, 125e-9, 500e3, 0.3)
