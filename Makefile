@@ -3,6 +3,7 @@
 #   make sim    the impulse bench at the typical corner: f0, Q, gain and offset
 #   make test   unit tests, then `signoff run` on every configuration in signoff/, then signoff/pending
 #   make seq    synthesise the wake-up sequencer (build/seq)
+#   make layout draw the capacitor array (build/layout/caparray.gds); make layout-plot renders it
 #   make caps   print f0, Q and gain of the capacitor integers in spice/caparray.spice
 #   make unit   the measurements' and the sequencer's unit tests
 VENV := build/venv
@@ -12,6 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 include mk/seq.mk
+include mk/layout.mk
 
 .PHONY: all venv caps sim unit test clean
 all: seq
