@@ -10,7 +10,7 @@
 # the half's centre; the only exceptions are the single odd units of CA, C1 and C5, the spare slot
 # (a dummy) and C4's rectangle, all placed next to the centre. The n half is the p half mirrored
 # about the array's vertical axis. One ring of dummy units surrounds both halves; every dummy has its
-# plates shorted and joined to the others (net dum).
+# plates shorted and joined to the others (net dum, labelled at the lower left corner).
 # Wiring, the same at every unit: one TopVia2 from the top plate to a TopMetal2 track over its column,
 # and one Metal5 tab with Via4 from the bottom plate to a Metal4 track under its column. A column
 # holds at most three capacitors, so three tracks of each kind (TopMetal2 at -4, 0, +4 um, Metal4 at
@@ -164,6 +164,10 @@ foreach layer {m6 m5} {
     rect $layer -20.5 [expr {-$P - 1}] -16 [expr {-$P + 1}]
 }
 rect via5 -19.9 [expr {-$P - 0.31}] -19.28 [expr {-$P + 0.31}]
+# the dummies' net, labelled dum for the port that the parent is to tie (not in the schematic yet)
+box values -20.5um [expr {-$P - 1}]um -18.5um [expr {-$P + 1}]um
+label dum c m5
+port make
 
 select top cell
 file mkdir build/layout
