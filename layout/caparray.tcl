@@ -7,8 +7,9 @@
 # cap_cmim of w 15.255 um x l 7.005 um (the unit's perimeter-to-area ratio, R29) over two slots.
 # Placement: the map below is the p half, 8 columns x 16 rows, top row first. Each capacitor's units
 # sit in point-symmetric pairs about the half's centre ((c, r) and (7-c, 15-r)), so each centroid is
-# the half's centre; the only exceptions are the single odd units of CA, C1 and C5, the spare slot
-# (a dummy) and C4's rectangle, all placed next to the centre. The n half is the p half mirrored
+# the half's centre. The exceptions sit in the middle two rows: the odd units of CA, C1 and C5, the
+# spare slot (a dummy) and C4's rectangle with two C4 units beside it. Centroids off the half's centre
+# (x, y): C1 (-6.0, +0.9) um, C5 (+3.2, -0.5), CA (-0.8, +0.2), C4 (0, +1.0); CB, C3, CF (0, 0). The n half is the p half mirrored
 # about the array's vertical axis. One ring of dummy units surrounds both halves; every dummy has its
 # plates shorted and joined to the others (net dum, labelled at the lower left corner).
 # Wiring, the same at every unit: one TopVia2 from the top plate to a TopMetal2 track over its column,
