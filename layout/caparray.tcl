@@ -3,15 +3,18 @@
 # Writes build/layout/caparray.gds.
 #
 # Every unit is the kit generator's cap_cmim, 9.6 um x 9.6 um (Metal5 bottom plate 10.8 um square,
-# TopMetal1 top plate over the MIM contact), on a 12 um pitch in x and y; C4's non-unit part is one
-# cap_cmim of w 15.255 um x l 7.005 um (the unit's perimeter-to-area ratio, R29) over two slots.
+# TopMetal1 top plate over the MIM contact), on a 12 um pitch in x and y. C4's non-unit part is one
+# cap_cmim asked of the generator as w 15.255 um x l 7.005 um (the unit's perimeter-to-area ratio,
+# R29) over two slots; the generator centres the plate on Magic's 5 nm grid, so it draws 15.26 um x
+# 7.01 um (0.1% more area; lvs matches sizes within 1%, and the extracted netlist carries the drawn one).
 # Placement: the map below is the p half, 8 columns x 16 rows, top row first. Each capacitor's units
 # sit in point-symmetric pairs about the half's centre ((c, r) and (7-c, 15-r)), so each centroid is
 # the half's centre. The exceptions sit in the middle two rows: the odd units of CA, C1 and C5, the
-# spare slot (a dummy) and C4's rectangle with two C4 units beside it. Centroids off the half's centre
-# (x, y): C1 (-6.0, +0.9) um, C5 (+3.2, -0.5), CA (-0.8, +0.2), C4 (0, +1.0); CB, C3, CF (0, 0). The n half is the p half mirrored
-# about the array's vertical axis. One ring of dummy units surrounds both halves; every dummy has its
-# plates shorted and joined to the others (net dum, labelled at the lower left corner).
+# spare slot (a dummy) and C4's rectangle with two C4 units beside it. Centroids off the half's
+# centre (x, y): C1 (-6.0, +0.9) um, C5 (+3.2, -0.5), CA (-0.8, +0.2), C4 (0, +1.0); CB, C3 and CF
+# (0, 0). The n half is the p half mirrored about the array's vertical axis. One ring of dummy units
+# surrounds both halves; every dummy has its plates shorted and joined to the others (net dum,
+# labelled at the lower left corner).
 # Wiring, the same at every unit: one TopVia2 from the top plate to a TopMetal2 track over its column,
 # and one Metal5 tab with Via4 from the bottom plate to a Metal4 track under its column. A column
 # holds at most three capacitors, so three tracks of each kind (TopMetal2 at -4, 0, +4 um, Metal4 at
