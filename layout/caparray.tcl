@@ -14,7 +14,7 @@
 # centre (x, y): C1 (-6.0, +0.9) um, C5 (+3.2, -0.5), CA (-0.8, +0.2), C4 (0, +1.0); CB, C3 and CF
 # (0, 0). The n half is the p half mirrored about the array's vertical axis. One ring of dummy units
 # surrounds both halves; every dummy has its plates shorted and joined to the others (net dum,
-# labelled at the lower left corner).
+# labelled at the lower left corner, where a substrate tie joins the substrate to it).
 # Wiring, the same at every unit: one TopVia2 from the top plate to a TopMetal2 track over its column,
 # and one Metal5 tab with Via4 from the bottom plate to a Metal4 track under its column. A column
 # holds at most three capacitors, so three tracks of each kind (TopMetal2 at -4, 0, +4 um, Metal4 at
@@ -168,6 +168,14 @@ foreach layer {m6 m5} {
     rect $layer -20.5 [expr {-$P - 1}] -16 [expr {-$P + 1}]
 }
 rect via5 -19.9 [expr {-$P - 0.31}] -19.28 [expr {-$P + 0.31}]
+# substrate tie on the same net, so that the substrate under the array is the dummies' net
+rect m5 -26 [expr {-$P - 1}] -20 [expr {-$P + 1}]
+rect psd -25.2 [expr {-$P - 0.7}] -23.8 [expr {-$P + 0.7}]
+rect psc -24.8 [expr {-$P - 0.3}] -24.2 [expr {-$P + 0.3}]
+foreach {via metal} {via1 m1 via2 m2 via3 m3 via4 m4} {
+    rect $metal -25.3 [expr {-$P - 0.8}] -23.7 [expr {-$P + 0.8}]
+    rect $via -24.8 [expr {-$P - 0.3}] -24.2 [expr {-$P + 0.3}]
+}
 # the dummies' net, labelled dum for the port that the parent is to tie (not in the schematic yet)
 box values -20.5um [expr {-$P - 1}]um -18.5um [expr {-$P + 1}]um
 label dum c m5
