@@ -168,13 +168,13 @@ foreach layer {m6 m5} {
     rect $layer -20.5 [expr {-$P - 1}] -16 [expr {-$P + 1}]
 }
 rect via5 -19.9 [expr {-$P - 0.31}] -19.28 [expr {-$P + 0.31}]
-# substrate tie on the same net, so that the substrate under the array is the dummies' net
-rect m5 -26 [expr {-$P - 1}] -20 [expr {-$P + 1}]
-rect psd -25.2 [expr {-$P - 0.7}] -23.8 [expr {-$P + 0.7}]
-rect psc -24.8 [expr {-$P - 0.3}] -24.2 [expr {-$P + 0.3}]
+# substrate tie on the same net, below that corner: the substrate under the array is the dummies' net
+rect m5 -20.5 [expr {-$P - 3.2}] -16 [expr {-$P}]
+rect psd -20.2 [expr {-$P - 2.9}] -18.8 [expr {-$P - 1.5}]
+rect psc -19.8 [expr {-$P - 2.5}] -19.2 [expr {-$P - 1.9}]
 foreach {via metal} {via1 m1 via2 m2 via3 m3 via4 m4} {
-    rect $metal -25.3 [expr {-$P - 0.8}] -23.7 [expr {-$P + 0.8}]
-    rect $via -24.8 [expr {-$P - 0.3}] -24.2 [expr {-$P + 0.3}]
+    rect $metal -20.3 [expr {-$P - 3.0}] -18.7 [expr {-$P - 1.4}]
+    rect $via -19.8 [expr {-$P - 2.5}] -19.2 [expr {-$P - 1.9}]
 }
 # the dummies' net, labelled dum for the port that the parent is to tie (not in the schematic yet)
 box values -20.5um [expr {-$P - 1}]um -18.5um [expr {-$P + 1}]um
