@@ -28,13 +28,13 @@ $(VENV)/.done: Makefile
 caps: venv
 	python3 -m meas.capacitors
 
-sim: seq venv
+sim: seq venv layout
 	signoff sim signoff/amaquad.toml impulse --corner tt --samples 0
 
 unit: seq venv
 	python3 -m pytest -q tests
 
-test: unit
+test: unit layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
@@ -42,7 +42,7 @@ test: unit
 
 # The impulse records of the last whole run, else of the last `make sim`.
 IMPULSE_SPEC = $(firstword $(foreach d,build/signoff/amaquad/spec build/signoff/amaquad.sim.impulse/spec,$(if $(wildcard $(d)/impulse/tt/impulse.txt),$(d))))
-plots: seq venv
+plots: seq venv layout-plot
 	$(if $(IMPULSE_SPEC),,signoff sim signoff/amaquad.toml impulse --corner tt --samples 0)
 	python3 doc/plots.py $(or $(IMPULSE_SPEC),build/signoff/amaquad.sim.impulse/spec)
 

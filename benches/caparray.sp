@@ -4,14 +4,12 @@ caparray alone: each capacitor's plate-to-plate capacitance (post: f0 and Q of t
 * the capacitance between its two plates, with every coupling to the other pins (grounded, as the
 * virtual grounds and driven nodes are for the charge they pass) left out. signoff supplies caparray
 * (the extracted netlist, build/extracted/caparray.spice, or the schematic) and the corner's models.
-* The dummies' net dum (also the substrate under the array) is held at 0 V through the inner node
-* xdut.dum, as the parent will hold it once caparray has that port (not in the schematic yet, where
-* the source meets no net of the cell and does nothing).
-* Prints cap_NAME_HALF in fF; benches/caparray_figures.py turns each half's set into f0 and Q with the
+* The dummies' net dum (also the substrate under the array) is held at 0 V, as the parent ties it
+* to vss.
+* Prints cap_NAME_HALF in fF; meas/caparray.py turns each half's set into f0 and Q with the
 * charge equations of meas/capacitors.py.
 .param vdd=1.2
-xdut ca_p_t ca_p_b ca_n_t ca_n_b cb_p_t cb_p_b cb_n_t cb_n_b c1_p_t c1_p_b c1_n_t c1_n_b c3_p_t c3_p_b c3_n_t c3_n_b c4_p_t c4_p_b c4_n_t c4_n_b c5_p_t c5_p_b c5_n_t c5_n_b cf_p_t cf_p_b cf_n_t cf_n_b caparray
-vdum xdut.dum 0 dc 0
+xdut ca_p_t ca_p_b ca_n_t ca_n_b cb_p_t cb_p_b cb_n_t cb_n_b c1_p_t c1_p_b c1_n_t c1_n_b c3_p_t c3_p_b c3_n_t c3_n_b c4_p_t c4_p_b c4_n_t c4_n_b c5_p_t c5_p_b c5_n_t c5_n_b cf_p_t cf_p_b cf_n_t cf_n_b 0 caparray
 vca_p_t ca_p_t 0 dc 0 ac 0
 vca_p_b ca_p_b 0 dc 0 ac 0
 vca_n_t ca_n_t 0 dc 0 ac 0

@@ -10,7 +10,7 @@
 *     bias, on switches, input and vcm resistors) referred to that OTA's input; the bench's DC paths
 *     are noiseless (noisy=0). inoise_total over 450-550 kHz is then taken to the output by the
 *     filter's gain from that OTA's input at f0, from the capacitor ratios of the integrators'
-*     header (CA 37, CB 24, C1 7, C3 10, C4 5.1595, C5 13 units). With f << fs the charge equations read as
+*     header (CA 37, CB 24, C1 7, C3 10, C4 5.1607, C5 13 units). With f << fs the charge equations read as
 *     an active-RC analogue (T = 1/fs, a = C5/(CA T), b = C3/(CB T), k1 = C1/CA, k4 = C4/CB):
 *       v1 = (a/s) vo + (1 + k1 + a/s) vn1          (OTA1's input noise vn1 on its virtual ground)
 *       vo = -(k4 + b/s) v1 + (1 + k4 + b/s) vn2    (OTA2's vn2 likewise)
@@ -120,7 +120,7 @@ end
 let ka = 37
 let kb = 24
 let k1 = 7/ka
-let k4 = 5.1595/kb
+let k4 = 5.1607/kb
 let a = 13/ka
 let b = 10/kb
 let w0 = sqrt(a*b)

@@ -4,9 +4,9 @@
 #
 # Every unit is the kit generator's cap_cmim, 9.6 um x 9.6 um (Metal5 bottom plate 10.8 um square,
 # TopMetal1 top plate over the MIM contact), on a 12 um pitch in x and y. C4's non-unit part is one
-# cap_cmim asked of the generator as w 15.255 um x l 7.005 um (the unit's perimeter-to-area ratio,
-# R29) over two slots; the generator centres the plate on Magic's 5 nm grid, so it draws 15.26 um x
-# 7.01 um (0.1% more area; lvs matches sizes within 1%, and the extracted netlist carries the drawn one).
+# cap_cmim of w 15.26 um x l 7.01 um (the unit's perimeter-to-area ratio within 0.1%, R29) over two
+# slots; the generator centres the plate on Magic's grid, so its sides are whole multiples of 10 nm,
+# and the schematic's rectangle is the same.
 # Placement: the map below is the p half, 8 columns x 16 rows, top row first. Each capacitor's units
 # sit in point-symmetric pairs about the half's centre ((c, r) and (7-c, 15-r)), so each centroid is
 # the half's centre. The exceptions sit in the middle two rows: the odd units of CA, C1 and C5, the
@@ -72,7 +72,7 @@ proc generate {name w l} {   ;# one cap_cmim from the kit's generator; returns i
     return $cell
 }
 set unit [generate unit0 9.6 9.6]
-set rectcell [generate rect0 15.255 7.005]
+set rectcell [generate rect0 15.26 7.01]
 select clear
 
 set ytop [expr {16 * $P + 9}]      ;# first TopMetal1 bus (centre)
@@ -176,7 +176,7 @@ foreach {via metal} {via1 m1 via2 m2 via3 m3 via4 m4} {
     rect $metal -20.3 [expr {-$P - 3.0}] -18.7 [expr {-$P - 1.4}]
     rect $via -19.8 [expr {-$P - 2.5}] -19.2 [expr {-$P - 1.9}]
 }
-# the dummies' net, labelled dum for the port that the parent is to tie (not in the schematic yet)
+# the dummies' net, labelled dum: the port that the parent ties to vss
 box values -20.5um [expr {-$P - 1}]um -18.5um [expr {-$P + 1}]um
 label dum c m5
 port make

@@ -48,7 +48,7 @@ LARGEST = 40        # whole units, the largest capacitor of the biquad (CF, the 
 UNIT_UM = 9.6       # side of the unit, um
 AREA_F = 1.5e-15    # cap_cmim, F/um2
 EDGE_F = 40e-18     # cap_cmim, F/um of perimeter
-GRID_UM = 0.005     # drawing grid
+GRID_UM = 0.01      # the generator centres a plate on the 5 nm grid: sides in whole 10 nm
 
 
 def mim(w, l):
@@ -71,8 +71,8 @@ def rectangle(units):
 
 # The chosen set (units per half), from search(): of the sets with CB at least 20 units (kT/C of
 # integrator 2) and C5 at most 13 (switch and OTA load), the smallest whose v1 and vo peaks lie within 5%.
-# C4 = 4 units and a rectangle of 1.1595 units (rectangle(1.159259) on the 5 nm grid).
-RECTANGLE = (15.255, 7.005)
+# C4 = 4 units and a rectangle of 1.1607 units (rectangle(1.159259) on the 10 nm grid).
+RECTANGLE = (15.26, 7.01)
 CHOSEN = {"CA": 37, "CB": 24, "C1": 7, "C3": 10, "C4": 4 + mim(*RECTANGLE) / UNIT_F, "C5": 13, "CF": 30}
 
 
@@ -222,7 +222,9 @@ def write_netlist(units, path, rect=None):
              f"* mismatch. Unit: cap_cmim {UNIT_UM} um x {UNIT_UM} um = {UNIT_F * 1e15:.1f} fF, mismatch sigma 1%/sqrt(um2).",
              "* Pins: NAME_HALF_t is the top plate (faces a virtual ground or a switch to one), NAME_HALF_b the",
              "* bottom plate (faces an OTA output or a driven node). Plate parasitics are not here: the parent",
-             "* adds its estimate for the schematic, and extraction of the drawn array replaces it."]
+             "* adds its estimate for the schematic, and extraction of the drawn array replaces it.",
+             "* dum: the drawn array's ring of dummy units (plates shorted) and the substrate under it; the parent",
+             "* ties it to vss. The schematic has no dummies, so here the pin meets nothing."]
     roles = {"CA": "integrator 1 feedback", "CB": "integrator 2 feedback", "C1": "unswitched input, band-pass zero at DC",
              "C3": "switched, v1 into integrator 2 (omega0 path)", "C4": "unswitched damping, v1 into integrator 2 (1/Q)",
              "C5": "switched, vo into integrator 1 (omega0 path)", "CF": "fast-settling spoiler, in parallel with C4 while fast is high"}
@@ -232,7 +234,7 @@ def write_netlist(units, path, rect=None):
     if extra > 1e-9:
         lines.append(f"* C4's rectangle: w {w:.3f} um x l {l:.3f} um = {mim(w, l) / UNIT_F:.4f} units, the unit's"
                      " perimeter-to-area ratio (R29)")
-    ports = " ".join(f"{n.lower()}_{h}_{p}" for n in NAMES for h in "pn" for p in "tb")
+    ports = " ".join(f"{n.lower()}_{h}_{p}" for n in NAMES for h in "pn" for p in "tb") + " dum"
     lines.append(f".subckt caparray {ports}")
     for name in NAMES:
         for half in "pn":

@@ -16,9 +16,6 @@ build/layout/caparray.gds: layout/caparray.tcl
 	    || { cat build/layout/magic.log >&2; rm -f $@; exit 1; }
 	@test -s $@ || { cat build/layout/magic.log >&2; echo "layout: Magic wrote no GDS" >&2; exit 1; }
 
-# signoff/caparray.toml judges the built GDS, so `make test` draws it first
-test: layout
-
 layout-plot: build/layout/caparray.gds
 	$(KLAYOUT_PYTHON) doc/layout_plot.py $< doc/caparray.png
 

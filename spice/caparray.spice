@@ -5,15 +5,17 @@
 * Pins: NAME_HALF_t is the top plate (faces a virtual ground or a switch to one), NAME_HALF_b the
 * bottom plate (faces an OTA output or a driven node). Plate parasitics are not here: the parent
 * adds its estimate for the schematic, and extraction of the drawn array replaces it.
+* dum: the drawn array's ring of dummy units (plates shorted) and the substrate under it; the parent
+* ties it to vss. The schematic has no dummies, so here the pin meets nothing.
 * CA = 37.0000 units = 5.172 pF per half: integrator 1 feedback
 * CB = 24.0000 units = 3.355 pF per half: integrator 2 feedback
 * C1 = 7.0000 units = 0.978 pF per half: unswitched input, band-pass zero at DC
 * C3 = 10.0000 units = 1.398 pF per half: switched, v1 into integrator 2 (omega0 path)
-* C4 = 5.1595 units = 0.721 pF per half: unswitched damping, v1 into integrator 2 (1/Q)
+* C4 = 5.1607 units = 0.721 pF per half: unswitched damping, v1 into integrator 2 (1/Q)
 * C5 = 13.0000 units = 1.817 pF per half: switched, vo into integrator 1 (omega0 path)
 * CF = 30.0000 units = 4.193 pF per half: fast-settling spoiler, in parallel with C4 while fast is high
-* C4's rectangle: w 15.255 um x l 7.005 um = 1.1595 units, the unit's perimeter-to-area ratio (R29)
-.subckt caparray ca_p_t ca_p_b ca_n_t ca_n_b cb_p_t cb_p_b cb_n_t cb_n_b c1_p_t c1_p_b c1_n_t c1_n_b c3_p_t c3_p_b c3_n_t c3_n_b c4_p_t c4_p_b c4_n_t c4_n_b c5_p_t c5_p_b c5_n_t c5_n_b cf_p_t cf_p_b cf_n_t cf_n_b
+* C4's rectangle: w 15.260 um x l 7.010 um = 1.1607 units, the unit's perimeter-to-area ratio (R29)
+.subckt caparray ca_p_t ca_p_b ca_n_t ca_n_b cb_p_t cb_p_b cb_n_t cb_n_b c1_p_t c1_p_b c1_n_t c1_n_b c3_p_t c3_p_b c3_n_t c3_n_b c4_p_t c4_p_b c4_n_t c4_n_b c5_p_t c5_p_b c5_n_t c5_n_b cf_p_t cf_p_b cf_n_t cf_n_b dum
 xu_ca_p_1 ca_p_t ca_p_b cap_cmim w=9.6u l=9.6u
 xu_ca_p_2 ca_p_t ca_p_b cap_cmim w=9.6u l=9.6u
 xu_ca_p_3 ca_p_t ca_p_b cap_cmim w=9.6u l=9.6u
@@ -174,12 +176,12 @@ xu_c4_p_1 c4_p_t c4_p_b cap_cmim w=9.6u l=9.6u
 xu_c4_p_2 c4_p_t c4_p_b cap_cmim w=9.6u l=9.6u
 xu_c4_p_3 c4_p_t c4_p_b cap_cmim w=9.6u l=9.6u
 xu_c4_p_4 c4_p_t c4_p_b cap_cmim w=9.6u l=9.6u
-xu_c4_p_5 c4_p_t c4_p_b cap_cmim w=15.255u l=7.005u
+xu_c4_p_5 c4_p_t c4_p_b cap_cmim w=15.260u l=7.010u
 xu_c4_n_1 c4_n_t c4_n_b cap_cmim w=9.6u l=9.6u
 xu_c4_n_2 c4_n_t c4_n_b cap_cmim w=9.6u l=9.6u
 xu_c4_n_3 c4_n_t c4_n_b cap_cmim w=9.6u l=9.6u
 xu_c4_n_4 c4_n_t c4_n_b cap_cmim w=9.6u l=9.6u
-xu_c4_n_5 c4_n_t c4_n_b cap_cmim w=15.255u l=7.005u
+xu_c4_n_5 c4_n_t c4_n_b cap_cmim w=15.260u l=7.010u
 xu_c5_p_1 c5_p_t c5_p_b cap_cmim w=9.6u l=9.6u
 xu_c5_p_2 c5_p_t c5_p_b cap_cmim w=9.6u l=9.6u
 xu_c5_p_3 c5_p_t c5_p_b cap_cmim w=9.6u l=9.6u

@@ -3,10 +3,10 @@
 *
 * Capacitors (140 fF cap_cmim units, one half; from python3 -m meas.capacitors, which reads them
 * from spice/caparray.spice and derives f0, Q and gain from the charge equations of this phasing):
-*   CA 37, CB 24, C1 7, C3 10, C4 5.1595 (4 units and one 1.1595-unit rectangle with the unit's
-*   perimeter-to-area ratio, R22/R29), C5 13; CF 30 (fast mode only).
-*   f0 = 499.97 kHz (-0.007%), Q = 5.000 (-0.005%), gain at 500 kHz +0.371 dB for a held input and
-*   +0.037 dB for a continuous one (the tone, R20), residual zero at z = -0.938,
+*   CA 37, CB 24, C1 7, C3 10, C4 5.1607 (4 units and one 1.1607-unit rectangle with the unit's
+*   perimeter-to-area ratio within 0.1%, R22/R29), C5 13; CF 30 (fast mode only).
+*   f0 = 499.97 kHz (-0.006%), Q = 4.999 (-0.03%), gain at 500 kHz +0.369 dB for a held input and
+*   +0.035 dB for a continuous one (the tone, R20), residual zero at z = -0.938,
 *   |v1| / |vo| at f0 = 0.955. Prototype Q 4.874 reads Q = 5.00 after the bilinear map.
 *   Fast mode (CF in parallel with C4): Q = 0.63, ring time constant 0.35 us.
 *   Noise that follows (architecture: about 10 kT/C_int of each integrator in the 100 kHz band):
@@ -31,10 +31,8 @@
 * gate line ramps up through a long-channel switch (spice/ota.spice), so the output common mode moves
 * by 0.07 V, not 0.35 V; the virtual grounds are still 16 and 23 mV off at ready (doc/failures.md).
 *
-* Estimated parasitics (cap_cmim to vss, as the kit has no plain capacitor; they leave once the
-* array is extracted): 1.5 fF a unit on bottom plates (Metal5 plate to substrate about 0.7 fF for
-* 92 um2 at about 5 um height, plus its share of wiring), 0.5 fF a unit on top plates, and 20 fF of
-* route from each OTA to the array and 10 fF a switch node.
+* Parasitics: the drawn array's come from its extracted netlist; the estimated route outside it
+* (cap_cmim to vss, as the kit has no plain capacitor) is at the end of scnet.
 .subckt integrators inp inn outp outn v1p v1n vcm vcmi vbn vbp vbcm
 + p1 p1b p1d p1db p2 p2b p2d p2db rst rstb fast fastb pd vdda vss
 
@@ -44,13 +42,13 @@ xcmfb1 v1p v1n cm1 vcm vbcm p1 p1b p2 p2b rst rstb vdda vss cmfb
 xota2 g2n g2p outp outn cm2 vbn vbp pd rst vdda vss ota
 xcmfb2 outp outn cm2 vcm vbcm p1 p1b p2 p2b rst rstb vdda vss cmfb
 
-* ---- the switched-capacitor network: array, switches, reset, estimated parasitics ----------
+* ---- the switched-capacitor network: array, switches, reset, estimated route -------------
 xnet g1p g1n g2p g2n v1p v1n outp outn inp inn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db
 + rst rstb fast fastb vdda vss scnet
 .ends integrators
 
 * scnet: the switched-capacitor network of both integrators: the unit array, its switches, the reset
-* switches and the estimated parasitics. A subcircuit of its own so that the stability and noise
+* switches and the estimated route. A subcircuit of its own so that the stability and noise
 * benches use this network itself, with the OTAs' loops broken outside it (R23).
 *   g1p g1n g2p g2n  virtual grounds (OTA inputs)     v1p v1n outp outn  OTA outputs
 .subckt scnet g1p g1n g2p g2n v1p v1n outp outn inp inn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db
@@ -58,7 +56,7 @@ xnet g1p g1n g2p g2n v1p v1n outp outn inp inn vcm vcmi p1 p1b p1d p1db p2 p2b p
 
 * ---- the unit array (top plate first on each pair) -----------------------------------------
 xarr g1p v1p g1n v1n  g2p outp g2n outn  g1n inp g1p inn
-+ c3pt c3pb c3nt c3nb  g2p v1p g2n v1n  c5pt c5pb c5nt c5nb  cfpt v1p cfnt v1n caparray
++ c3pt c3pb c3nt c3nb  g2p v1p g2n v1n  c5pt c5pb c5nt c5nb  cfpt v1p cfnt v1n vss caparray
 
 * ---- C5: vo into integrator 1 -------------------------------------------------------------
 * bottom-plate switches pass vo or vcm (mid-rail): two units, for R C <= 1 ns with 1.12 pF at tt
@@ -100,30 +98,28 @@ xr1on v1n vcm rst rstb vdda vss tgate m=1
 xr2op outp vcm rst rstb vdda vss tgate m=1
 xr2on outn vcm rst rstb vdda vss tgate m=1
 
-* ---- estimated parasitics ------------------------------------------------------------------
-* v1: bottom plates of CA, C4, CF (72 units) 108 fF + 20 fF of route = about 128 fF
-xpv1p v1p vss cap_cmim w=9.2u l=9.2u
-xpv1n v1n vss cap_cmim w=9.2u l=9.2u
-* vo: bottom plates of CB (24 units) 36 fF + 20 fF of route + 10 fF to the pin = about 66 fF
-xpvop outp vss cap_cmim w=6.6u l=6.6u
-xpvon outn vss cap_cmim w=6.6u l=6.6u
-* virtual grounds: top plates of CA and C1 (44 units) 22 fF + 10 fF of route; of CB and C4 (29 units)
-* 15 fF + 10 fF
-xpg1p g1p vss cap_cmim w=4.5u l=4.5u
-xpg1n g1n vss cap_cmim w=4.5u l=4.5u
-xpg2p g2p vss cap_cmim w=4.0u l=4.0u
-xpg2n g2n vss cap_cmim w=4.0u l=4.0u
-* switched plates: C5 13 units, 20 fF on its bottom plate or 7 fF on its top plate, C3 10 units, 15 or
-* 5 fF, plus 8 fF of switch wiring each
-xpc5pb c5pb vss cap_cmim w=4.3u l=4.3u
-xpc5nb c5nb vss cap_cmim w=4.3u l=4.3u
-xpc3pb c3pb vss cap_cmim w=3.9u l=3.9u
-xpc3nb c3nb vss cap_cmim w=3.9u l=3.9u
-xpc5pt c5pt vss cap_cmim w=3.0u l=3.0u
-xpc5nt c5nt vss cap_cmim w=3.0u l=3.0u
-xpc3pt c3pt vss cap_cmim w=2.9u l=2.9u
-xpc3nt c3nt vss cap_cmim w=2.9u l=2.9u
-* CF's free top plate: 30 units 15 fF + 8 fF
-xpcfpt cfpt vss cap_cmim w=3.9u l=3.9u
-xpcfnt cfnt vss cap_cmim w=3.9u l=3.9u
+* ---- estimated route outside the array -----------------------------------------------------
+* The array's own plate and wiring capacitance comes from its extracted netlist (signoff/amaquad.toml
+* gives caparray's layout); what stays is route between the array's ports and the OTAs and switches.
+* v1 and vo: 20 fF of route from each OTA to the array; vo 10 fF more to the pin
+xpv1p v1p vss cap_cmim w=3.6u l=3.6u
+xpv1n v1n vss cap_cmim w=3.6u l=3.6u
+xpvop outp vss cap_cmim w=4.4u l=4.4u
+xpvon outn vss cap_cmim w=4.4u l=4.4u
+* virtual grounds: 10 fF of route each
+xpg1p g1p vss cap_cmim w=2.5u l=2.5u
+xpg1n g1n vss cap_cmim w=2.5u l=2.5u
+xpg2p g2p vss cap_cmim w=2.5u l=2.5u
+xpg2n g2n vss cap_cmim w=2.5u l=2.5u
+* switched plates and CF's free plate: 8 fF of switch wiring each
+xpc5pb c5pb vss cap_cmim w=2.3u l=2.3u
+xpc5nb c5nb vss cap_cmim w=2.3u l=2.3u
+xpc3pb c3pb vss cap_cmim w=2.3u l=2.3u
+xpc3nb c3nb vss cap_cmim w=2.3u l=2.3u
+xpc5pt c5pt vss cap_cmim w=2.3u l=2.3u
+xpc5nt c5nt vss cap_cmim w=2.3u l=2.3u
+xpc3pt c3pt vss cap_cmim w=2.3u l=2.3u
+xpc3nt c3nt vss cap_cmim w=2.3u l=2.3u
+xpcfpt cfpt vss cap_cmim w=2.3u l=2.3u
+xpcfnt cfnt vss cap_cmim w=2.3u l=2.3u
 .ends scnet

@@ -101,7 +101,7 @@ def test_written_netlist_reads_back(tmp_path):
     cap.write_netlist(cap.CHOSEN, path, cap.RECTANGLE)
     got = cap.read_units(path)
     assert all(got[k] == pytest.approx(cap.CHOSEN[k], abs=1e-5) for k in cap.NAMES)
-    assert path.read_text().count("w=15.255u l=7.005u") == 2
+    assert path.read_text().count("w=15.260u l=7.010u") == 2
 
 
 def test_committed_netlist_is_the_chosen_set():
