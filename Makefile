@@ -7,6 +7,7 @@
 #   make caps   print f0, Q and gain of the capacitor integers in spice/caparray.spice
 #   make unit   the measurements' and the sequencer's unit tests
 #   make plots  remake every committed PNG (runs the impulse at tt first if no run has left its records)
+#   make crossings  block benches and the impulse at the specification's crossings (outside CI)
 VENV := build/venv
 BASE_PYTHON := $(firstword $(wildcard /usr/bin/python3) python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -48,3 +49,18 @@ plots: seq venv layout-plot
 
 clean:
 	rm -rf build
+
+# The specification's crossings, outside CI (crossings/amaquad.toml adds their corners): each block's
+# shortest bench at each crossing, and the impulse at ff, 1.08 V, 85 C (R8). Logs in build/crossings/;
+# doc/crossings.md records the results.
+CROSS_CORNERS := x_ss_cold_typ x_ff_hot_low x_ss_bcs x_ff_wcs
+CROSS_BENCHES := ota_block bias tgate switch clkgen seq stability
+.PHONY: crossings
+crossings: seq venv layout
+	@mkdir -p build/crossings; status=0; \
+	for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
+	    signoff sim crossings/amaquad.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	    tail -n 3 build/crossings/$$bench.$$corner.log; \
+	done; done; \
+	signoff sim crossings/amaquad.toml impulse --corner x_ff_hot_low --samples 0 > build/crossings/impulse.x_ff_hot_low.log 2>&1 || status=1; \
+	tail -n 12 build/crossings/impulse.x_ff_hot_low.log; exit $$status

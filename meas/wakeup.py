@@ -1,7 +1,8 @@
 """Figures of the wake-up bench (R3, R4, R13).
 
 Reads wakeup.txt (clk, pd, ready, outp, outn and the four virtual grounds) from the run folder.
-Final values are the means of held samples (2 ns before clk falls) over the last 4 clock periods.
+Final values are the means of held samples (2 ns before clk falls) over the last 4 clock periods;
+out_cm_offset_mv is the final output common mode less vdda / 2, the level of the vcm pin's source (R30).
 """
 import sys
 
@@ -47,7 +48,8 @@ def figures():
             "out_cm_err_mv": abs(pick(cm) - final["cm"]) * 1e3,
             "vg1_cm_err_mv": abs(pick((wave["g1p"] + wave["g1n"]) / 2) - final["vg1"]) * 1e3,
             "vg2_cm_err_mv": abs(pick((wave["g2p"] + wave["g2n"]) / 2) - final["vg2"]) * 1e3,
-            "vout_diff_mv": abs(pick(wave["outp"] - wave["outn"])) * 1e3}
+            "vout_diff_mv": abs(pick(wave["outp"] - wave["outn"])) * 1e3,
+            "out_cm_offset_mv": (final["cm"] - supply("VDD") / 2) * 1e3}
 
 
 if __name__ == "__main__":

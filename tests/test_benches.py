@@ -33,6 +33,7 @@ def clock_grid(periods, vdd=1.2, events=()):
 def run_dir(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     return tmp_path
 
 
@@ -154,11 +155,11 @@ def test_powerdown_needs_a_running_clock(run_dir):
         powerdown.figures()
 
 
-def wakeup_record(run_dir, tau, pd_at=10 * T, ready_at=22 * T + 1e-9, periods=40):
+def wakeup_record(run_dir, tau, pd_at=10 * T, ready_at=22 * T + 1e-9, periods=40, cm_offset=0.0):
     time, clk = clock_grid(periods, events=(pd_at, ready_at))
     pd = np.where(time < pd_at, 1.2, 0.0)
     ready = np.where(time < ready_at, 0.0, 1.2)
-    cm = 0.6 + 0.1 * np.exp(-np.clip(time - pd_at, 0, None) / tau) * (time >= pd_at) + 0.1 * (time < pd_at)
+    cm = 0.6 + cm_offset + 0.1 * np.exp(-np.clip(time - pd_at, 0, None) / tau) * (time >= pd_at) + 0.1 * (time < pd_at)
     diff = 4e-3 * np.exp(-np.clip(time - pd_at, 0, None) / (3 * tau))
     vg = 0.3 - 0.05 * np.exp(-np.clip(time - pd_at, 0, None) / tau)
     write(run_dir / "wakeup.txt", time, [clk, pd, ready, cm + diff / 2, cm - diff / 2, vg, vg, vg + 0.01, vg + 0.01])
@@ -174,6 +175,13 @@ def test_wakeup_figures(run_dir):
     assert got["out_cm_err_mv"] == pytest.approx(100 * math.exp(-at / tau), rel=0.02)
     assert got["vg1_cm_err_mv"] == pytest.approx(50 * math.exp(-at / tau), rel=0.02)
     assert got["vout_diff_mv"] == pytest.approx(4 * math.exp(-at / (3 * tau)), rel=0.02)
+
+
+@pytest.mark.parametrize("offset", [-10.5e-3, +4e-3])
+def test_wakeup_output_cm_offset_from_vcm(run_dir, offset):
+    # R30: the settled output common mode against vdda / 2, with its sign
+    wakeup_record(run_dir, 0.2e-6, cm_offset=offset)
+    assert wakeup.figures()["out_cm_offset_mv"] == pytest.approx(offset * 1e3, abs=0.01)
 
 
 def test_wakeup_with_a_slower_settling_reads_longer(run_dir):
