@@ -17,6 +17,14 @@ from .waveform import held_samples
 F0 = 500e3
 
 
+def settling_phases(falls, rises, pulse_read, record_end):
+    """Ends of the phases that settling is judged on: from the phase after the one that holds the
+    pulse's falling edge (which ends one period after the pulse's read, give or take rounding) on.
+    The margin of a quarter period keeps a phase end that ties with that instant out, either way."""
+    ends = np.sort(np.concatenate([falls, rises])) - EARLY
+    return ends[(ends > pulse_read + 1.25 * PERIOD) & (ends < record_end)]
+
+
 def figures():
     wave = table("impulse.txt", ["clk", "vin", "vout", "ready"])
     time = wave["time"]
@@ -49,8 +57,7 @@ def figures():
     quiet = response - vos
     gain = response_gain_db(quiet, stimulus, PERIOD, F0)
     away = [response_gain_db(quiet, stimulus, PERIOD, f) for f in (250e3, 1e6)]
-    ends = np.sort(np.concatenate([falls, rises])) - EARLY
-    ends = ends[(ends > instants[start] + PERIOD) & (ends < time[-1])]
+    ends = settling_phases(falls, rises, instants[start], time[-1])
     settle = worst_settling(time, wave["vout"], ends, PERIOD / 2, 1e-3)
     return {"f0_khz": f0 / 1e3, "q": q, "vos_mv": vos * 1e3, "vos_fit_mv": equilibrium * 1e3, "gain_db": gain,
             "rej_db": selectivity_db(gain, away), "settle_pct": settle * 100, "ring_samples": len(response),

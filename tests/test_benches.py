@@ -97,6 +97,18 @@ def test_impulse_without_ready_before_the_pulse_fails(run_dir):
         impulse.figures()
 
 
+@pytest.mark.parametrize("tie", [-1e-15, 0.0, 1e-15])
+def test_settling_skips_the_phase_of_the_pulses_falling_edge(tie):
+    # the phase ending one period after the pulse's read holds the input's own step: never judged,
+    # however rounding puts its end against that instant; the next phase is judged
+    falls = np.arange(10) * T + T / 2
+    rises = np.arange(10) * T + T
+    read = falls[2] - 2e-9
+    ends = impulse.settling_phases(falls + tie, rises + tie, read, 20 * T)
+    assert ends[0] == pytest.approx(rises[3] + tie - 2e-9)
+    assert np.all(ends > read + T + 1e-9)
+
+
 def test_impulse_gain_follows_the_amplitude(run_dir):
     impulse_record(run_dir, 0.0, amp=0.4)
     assert impulse.figures()["gain_db"] == pytest.approx(capacitors.figures(UNITS)["gain_db"], abs=0.05)

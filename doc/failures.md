@@ -11,10 +11,35 @@ A short note for each design failure met, with its cause and its fix (or why it 
   a gate drive that keeps Vgs at vdda, such as a bootstrapped switch.
 
 ## Capacitors
-- **Whole-unit quantisation leaves Q at +3.2%.** With the largest capacitor at most 24 units, no set
-  puts the pole within 2.5% of Q = 5 with f0 within 0.35%; the best (CA 23, CB 19, C1 4, C3 8, C4 4,
-  C5 8) reads f0 = 499.75 kHz and Q = 5.161. Kept: finite OTA gain and settling both lower Q, so
-  the +3.2% sits inside the Q window with room on both sides.
+- **Whole-unit quantisation left Q at +3.2% (R22).** With the largest capacitor at most 24 units, no
+  set put the pole within 2.5% of Q = 5 with f0 within 0.35%; the first cut's set (CA 23, CB 19, C1 4,
+  C3 8, C4 4, C5 8) read Q = 5.161, and settling raised it further (the review's "finite gain and
+  settling both lower Q" was wrong: incomplete settling raises it here, R28). Whole units up to 40
+  did not help either: C4 moves Q by about 20% a unit and C1 the gain by 2 dB a unit, so no whole set
+  held Q within 1% with the gain within 0.15 dB and the peaks within 30%. Fix: C4 takes one non-unit
+  rectangle of 1.16 units with the unit's perimeter-to-area ratio (R29), and C1 / C5 = 7 / 13 sets
+  the gain: CA 37, CB 24, C1 7, C3 10, C4 5.16, C5 13 reads Q = 4.999 and f0 = 499.97 kHz.
+- **The tone's gain sat 0.44 dB low with nothing predicting it (R20).** The charge equations took
+  the input as held for a cycle, but C1 and C4 are unswitched: a moving input changes v1 during
+  phase 2, and C4 carries that into vo before C5 samples it. The equations with a continuous input
+  give -0.324 dB for the first cut's set (the tone bench read -0.438 dB on transistors); the new set
+  is chosen for +0.035 dB on a tone (+0.369 dB for the impulse's held pulse).
+- **The rectangle was on a grid the generator cannot draw.** 15.255 x 7.005 um came out of Magic as
+  15.26 x 7.01 um (the generator centres a plate on the 5 nm grid, so its sides are whole 10 nm).
+  Fix: the capacitor script rounds to 10 nm and the schematic's rectangle is 15.26 x 7.01 um.
+
+## Drawn array
+- **Every unit drawn as the rectangle** in the first layout: the script took the generated cells in
+  the order Magic lists them, which is not the order they were made (DRC flagged M5.a and TM1.b
+  near the one real unit). Fix: each cell's name is taken from its own instance.
+- **Substrate node left untied in the extracted netlist.** Fix: a substrate tie on the dummies' net
+  inside the array's outline; the net is the port dum, which the parent ties to vss.
+- **The array's own wiring loads the switched plates.** With the extracted array in place of the
+  schematic's estimates the tt impulse read settle_pct 0.49% (0.21% with the estimates, first-cut
+  switches and OTA) and f0 501.2 kHz: the columns' tracks run about 220 um, so C3's bottom plate
+  carries about 250 fF of wiring (67 fF to the substrate, the rest to the v1 and vo plates beside
+  it) and the top plates couple by up to 53 fF to the virtual grounds. Kept as drawn; the switch
+  drive and the OTA are sized against the extracted array.
 
 ## Sequencer
 - **Kit Verilog as Yosys input.** Yosys's reader fails on the kit's specify blocks; the cells are read
