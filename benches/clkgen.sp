@@ -1,7 +1,10 @@
 * clkgen bench: clk from a kit inverter (sg13g2_inv_2 on vddd, fed with 0.3 ns edges), clk_en from
 * a kit inverter, 0 for the first three clock periods (parked, clock running) and 1 after 400 ns.
-* Each of the eight outputs carries the switch load of about 0.3 pF: 20 units of the real tgate
-* (true lines see the NMOS gates, complements the PMOS gates) plus a cap_cmim for the wiring.
+* Each of the eight outputs carries a switch load of about 0.3 pF: 100u of NMOS gate on each true line
+* and 200u of PMOS gate on each complement (the first cut's 20 tgate units) plus a cap_cmim for the
+* wiring. The switch network of spice/integrators.spice now loads the lines less (p1 and p2 about
+* 70 fF of NMOS gate, p1d and p2d the small gates of the bootstrap cells), so this load is an upper
+* bound.
 * Figures (50% crossings, vdda-normalised):
 *  nonoverlap_ns: least gap between the last line of the family that closes and the first line of
 *    the family that opens (complements counted inverted), at both clock edges of two periods
@@ -24,16 +27,21 @@ xien clk_en enin vddd vss sg13g2_inv_2
 
 xdut clk clk_en p1 p1b p1d p1db p2 p2b p2d p2db vdda vss clkgen
 
-* switch load per line: tgate m=20 gives about 130 fF on each true line and 220 fF on each
-* complement; cap_cmim (wiring across the integrators) tops each up to about 0.3 pF
+* switch load per line: 100u of NMOS gate gives about 130 fF on each true line and 200u of PMOS gate
+* about 220 fF on each complement (single kit devices, no m=, R18); cap_cmim (wiring across the
+* integrators) tops each up to about 0.3 pF
 * the load's n-wells sit on their own supply (vddl), so that idd and ipark are the generator's own
 * current (the switches' junction leakage belongs to the integrators)
 vddl vddl 0 {vdd}
 vcm vcm 0 {vdd/2}
-xl1 vcm vcm p1 p1b vddl vss tgate m=20
-xl2 vcm vcm p1d p1db vddl vss tgate m=20
-xl3 vcm vcm p2 p2b vddl vss tgate m=20
-xl4 vcm vcm p2d p2db vddl vss tgate m=20
+xl1n vcm p1 vcm vss sg13_lv_nmos w=100u l=0.13u ng=1 as=34p ad=34p ps=200.7u pd=200.7u
+xl1p vcm p1b vcm vddl sg13_lv_pmos w=200u l=0.13u ng=1 as=68p ad=68p ps=400.7u pd=400.7u
+xl2n vcm p1d vcm vss sg13_lv_nmos w=100u l=0.13u ng=1 as=34p ad=34p ps=200.7u pd=200.7u
+xl2p vcm p1db vcm vddl sg13_lv_pmos w=200u l=0.13u ng=1 as=68p ad=68p ps=400.7u pd=400.7u
+xl3n vcm p2 vcm vss sg13_lv_nmos w=100u l=0.13u ng=1 as=34p ad=34p ps=200.7u pd=200.7u
+xl3p vcm p2b vcm vddl sg13_lv_pmos w=200u l=0.13u ng=1 as=68p ad=68p ps=400.7u pd=400.7u
+xl4n vcm p2d vcm vss sg13_lv_nmos w=100u l=0.13u ng=1 as=34p ad=34p ps=200.7u pd=200.7u
+xl4p vcm p2db vcm vddl sg13_lv_pmos w=200u l=0.13u ng=1 as=68p ad=68p ps=400.7u pd=400.7u
 xc1 p1 vss cap_cmim w=10.6u l=10.6u
 xc2 p1d vss cap_cmim w=10.6u l=10.6u
 xc3 p2 vss cap_cmim w=10.6u l=10.6u

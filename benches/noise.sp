@@ -1,7 +1,7 @@
 * noise: an estimate of the output noise of amaquad in 100 kHz centred on f0 = 500 kHz (stretch
 * row noise). It is an estimate, not a simulation of the clocked filter: ngspice has no periodic
 * noise analysis, so the two parts below are computed apart and added in rms. signoff supplies the
-* cells (ota, cmfb, bias, tgate, caparray), the models, the temperature and {vdd}.
+* cells (ota, cmfb, bias, bootsw, boostline, caparray), the models, the temperature and {vdd}.
 *
 * (a) OTAs. .noise on each OTA in its loop, frozen in one phase as in benches/stability.sp (same
 *     network, subckt noisenet around spice/integrators.spice's scnet itself, R23): xa in phase 1
@@ -32,6 +32,10 @@
 .option sparse
 
 .include ../spice/integrators.spice
+* the boosted gates' levels over their channel at each corner (benches/switch.sp, lvl_boot_v and
+* lvl_bl1_v, schematic, 2026-12-24): ss_cold 1.08 V, tt 1.2 V, ff_hot 1.32 V
+.param lvlb = {vdd < 1.14 ? 0.7534 : (vdd < 1.26 ? 0.8000 : 0.8434)}
+.param lvll = {vdd < 1.14 ? 0.7246 : (vdd < 1.26 ? 0.7673 : 0.8126)}
 
 .subckt noisenet g1x g1n g2x g2n v1p v1n outp outn p1 p1b p1d p1db p2 p2b p2d p2db vdda vbench
 * ---- references: iref from a kit PMOS mirror on the bench's supply, the bias cell, vcm ----
@@ -59,8 +63,8 @@ xcmfb2 outp outn cm2 vcm vbcm 0 vdda vdda 0 0 vdda vdda 0 cmfb
 
 * ---- the switched-capacitor network itself (spice/integrators.spice, subckt scnet; R23): phases
 * as the bench's pins give them, reset and fast low ----
-xnet g1p g1n g2p g2n v1p v1n outp outn inp inn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db
-+ 0 vdda 0 vdda vdda 0 scnet
+xnet g1p g1n g2p g2n v1p v1n outp outn inp inn vcm vcmi p1 p1d p1db p2 p2d p2db
++ 0 vdda 0 0 vdda 0 g5p g5n g3p g3n bl1 bl2 blr scnet
 
 * ---- bench-only DC paths (described in benches/stability.sp), noiseless ----
 rg1p g1p vcmi 100meg noisy=0
@@ -80,6 +84,24 @@ ecr1 cr1 0 vol='(v(v1p)+v(v1n))/2 + v(vbcm) - v(vcm)'
 ecr2 cr2 0 vol='(v(outp)+v(outn))/2 + v(vbcm) - v(vcm)'
 rcr1 cr1 cm1 10meg noisy=0
 rcr2 cr2 cm2 10meg noisy=0
+* boosted gates (R27): .op sees the boost capacitors open, so each boosted gate gets a bench-only
+* DC path to the level that benches/switch.sp measures at its corner (gate minus channel at va = 0:
+* lvlb for a bootsw, lvll for a vcm line), through 1 MOhm; the source follows the switch's channel
+* (the OTA output, or vcm), as the bootstrap does, and sits at 0 while the gate's phase is low. With
+* about 0.1 pF on each gate node the corner is near 1.6 MHz, below every crossing; leakage of the
+* off devices on the node moves it by a few mV at ff_hot. Noiseless.
+eg5p lg5p 0 vol='v(p2d) > v(vdda)/2 ? v(outp) + lvlb : 0'
+eg5n lg5n 0 vol='v(p2d) > v(vdda)/2 ? v(outn) + lvlb : 0'
+eg3p lg3p 0 vol='v(p1d) > v(vdda)/2 ? v(v1p) + lvlb : 0'
+eg3n lg3n 0 vol='v(p1d) > v(vdda)/2 ? v(v1n) + lvlb : 0'
+ebl1 lbl1 0 vol='v(p1d) > v(vdda)/2 ? v(vcm) + lvll : 0'
+ebl2 lbl2 0 vol='v(p2d) > v(vdda)/2 ? v(vcm) + lvll : 0'
+rg5p g5p lg5p 1meg noisy=0
+rg5n g5n lg5n 1meg noisy=0
+rg3p g3p lg3p 1meg noisy=0
+rg3n g3n lg3n 1meg noisy=0
+rbl1 bl1 lbl1 1meg noisy=0
+rbl2 bl2 lbl2 1meg noisy=0
 .ends noisenet
 
 vdd vdda 0 {vdd}
@@ -101,6 +123,11 @@ set num_threads=1
 op
 let temp_c = v(tk)
 echo "temp_c = $&temp_c"
+* switch conductance at the operating point (R27, as benches/stability.sp)
+let g_b3_us = 1e6*@n.xa.xnet.xb3p.xms.nsg13_lv_nmos[gds]
+let g_b5_us = 1e6*@n.xb.xnet.xb5p.xms.nsg13_lv_nmos[gds]
+echo "g_b3_us = $&g_b3_us"
+echo "g_b5_us = $&g_b5_us"
 * (a) OTA1 in phase 1, OTA2 in phase 2: input-referred noise over 450-550 kHz (21 points)
 noise v(a_v1p,a_v1n) vna lin 21 450k 550k
 noise v(b_vop,b_von) vnb lin 21 450k 550k

@@ -1,6 +1,6 @@
 * stability: AC loop gain of each OTA's differential and common-mode loops in the integrators,
 * each OTA loaded by its switched capacitors in its heavier phase (rows pm_ota1, pm_ota2, pm_cm1,
-* pm_cm2). signoff supplies the cells (ota, cmfb, bias, tgate, caparray), the models, the
+* pm_cm2). signoff supplies the cells (ota, cmfb, bias, bootsw, boostline, caparray), the models, the
 * temperature and {vdd}.
 *
 * Two independent copies of the integrators (subckt loopnet below: the OTAs, CMFBs and references
@@ -12,8 +12,9 @@
 *      OTA2's loops are broken at its outputs.
 * Each copy holds both OTAs, both CMFBs, its own bias cell with iref from a kit PMOS mirror, vcm
 * behind 500 Ohm with 10 pF and the inputs behind 200 Ohm (as benches/fixture.spice), and the 1 pF
-* cap_cmim loads on the output. Every switch is the real tgate with its gates tied to the phase's
-* levels; plates of the other phase sit where the on switches put them. CF is out (fast low); its free
+* cap_cmim loads on the output. Every switch is the network's own (bootsw, NMOS on a boosted line,
+* NMOS at vcmi) with its clock inputs tied to the phase's levels and its boosted gate held by a DC path
+* (below, R27); plates of the other phase sit where the on switches put them. CF is out (fast low); its free
 * plate sits where the off switches' leakage puts it.
 * The CMFB switches are held in phase 2 (refresh caps across the outputs: the heavier CM load), as
 * in benches/ota_block.sp; with the integrators in phase 1 that combination does not occur in the
@@ -36,6 +37,10 @@
 * vocm1_v, vocm2_v, vg1_v, vg2_v, vod1_mv, vod2_mv (operating point of each broken loop).
 
 .include ../spice/integrators.spice
+* the boosted gates' levels over their channel at each corner (benches/switch.sp, lvl_boot_v and
+* lvl_bl1_v, schematic, 2026-12-24): ss_cold 1.08 V, tt 1.2 V, ff_hot 1.32 V
+.param lvlb = {vdd < 1.14 ? 0.7534 : (vdd < 1.26 ? 0.8000 : 0.8434)}
+.param lvll = {vdd < 1.14 ? 0.7246 : (vdd < 1.26 ? 0.7673 : 0.8126)}
 
 .subckt loopnet o1p o1n v1p v1n o2p o2n outp outn p1 p1b p1d p1db p2 p2b p2d p2db vdda vbench
 * ---- references: iref from a kit PMOS mirror on the bench's supply, the bias cell, vcm ----
@@ -62,8 +67,8 @@ xcmfb2 outp outn cm2 vcm vbcm 0 vdda vdda 0 0 vdda vdda 0 cmfb
 
 * ---- the switched-capacitor network itself (spice/integrators.spice, subckt scnet; R23): phases
 * as the bench's pins give them, reset and fast low ----
-xnet g1p g1n g2p g2n v1p v1n outp outn inp inn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db
-+ 0 vdda 0 vdda vdda 0 scnet
+xnet g1p g1n g2p g2n v1p v1n outp outn inp inn vcm vcmi p1 p1d p1db p2 p2d p2db
++ 0 vdda 0 0 vdda 0 g5p g5n g3p g3n bl1 bl2 blr scnet
 
 * ---- bench-only DC paths (see the header) ----
 rg1p g1p vcmi 100meg noisy=0
@@ -83,6 +88,24 @@ ecr1 cr1 0 vol='(v(v1p)+v(v1n))/2 + v(vbcm) - v(vcm)'
 ecr2 cr2 0 vol='(v(outp)+v(outn))/2 + v(vbcm) - v(vcm)'
 rcr1 cr1 cm1 10meg noisy=0
 rcr2 cr2 cm2 10meg noisy=0
+* boosted gates (R27): .op sees the boost capacitors open, so each boosted gate gets a bench-only
+* DC path to the level that benches/switch.sp measures at its corner (gate minus channel at va = 0:
+* lvlb for a bootsw, lvll for a vcm line), through 1 MOhm; the source follows the switch's channel
+* (the OTA output, or vcm), as the bootstrap does, and sits at 0 while the gate's phase is low. With
+* about 0.1 pF on each gate node the corner is near 1.6 MHz, below every crossing; leakage of the
+* off devices on the node moves it by a few mV at ff_hot. Noiseless.
+eg5p lg5p 0 vol='v(p2d) > v(vdda)/2 ? v(outp) + lvlb : 0'
+eg5n lg5n 0 vol='v(p2d) > v(vdda)/2 ? v(outn) + lvlb : 0'
+eg3p lg3p 0 vol='v(p1d) > v(vdda)/2 ? v(v1p) + lvlb : 0'
+eg3n lg3n 0 vol='v(p1d) > v(vdda)/2 ? v(v1n) + lvlb : 0'
+ebl1 lbl1 0 vol='v(p1d) > v(vdda)/2 ? v(vcm) + lvll : 0'
+ebl2 lbl2 0 vol='v(p2d) > v(vdda)/2 ? v(vcm) + lvll : 0'
+rg5p g5p lg5p 1meg noisy=0
+rg5n g5n lg5n 1meg noisy=0
+rg3p g3p lg3p 1meg noisy=0
+rg3n g3n lg3n 1meg noisy=0
+rbl1 bl1 lbl1 1meg noisy=0
+rbl2 bl2 lbl2 1meg noisy=0
 .ends loopnet
 
 vdd vdda 0 {vdd}
@@ -120,6 +143,16 @@ echo "vg1_v = $&vg1_v"
 echo "vg2_v = $&vg2_v"
 echo "vod1_mv = $&vod1_mv"
 echo "vod2_mv = $&vod2_mv"
+* switch conductance at the operating point (R27: against benches/switch.sp's g_*_us at va = 0):
+* C3's bootsw and C5's vcm switch in xa (phase 1), C5's bootsw and C3's vcm switch in xb (phase 2)
+let g_b3_us = 1e6*@n.xa.xnet.xb3p.xms.nsg13_lv_nmos[gds]
+let g_v5_us = 1e6*@n.xa.xnet.xs5pv.nsg13_lv_nmos[gds]
+let g_b5_us = 1e6*@n.xb.xnet.xb5p.xms.nsg13_lv_nmos[gds]
+let g_v3_us = 1e6*@n.xb.xnet.xs3pv.nsg13_lv_nmos[gds]
+echo "g_b3_us = $&g_b3_us"
+echo "g_v5_us = $&g_v5_us"
+echo "g_b5_us = $&g_b5_us"
+echo "g_v3_us = $&g_v3_us"
 
 * ---- DM loops: voltage injection, then current injection (antisymmetric) ----
 alter @vpa1[acmag]=1

@@ -1,5 +1,5 @@
 * integrators: the two integrators of the high-Q SC biquad, their switch network and reset switches.
-* Parent cell: the decks .include it, and signoff supplies its leaf cells (ota, cmfb, tgate, caparray).
+* Parent cell: the decks .include it, and signoff supplies its leaf cells (ota, cmfb, bootsw, boostline, caparray).
 *
 * Capacitors (140 fF cap_cmim units, one half; from python3 -m meas.capacitors, which reads them
 * from spice/caparray.spice and derives f0, Q and gain from the charge equations of this phasing):
@@ -36,7 +36,7 @@
 * 92 um2 at about 5 um height, plus its share of wiring), 0.5 fF a unit on top plates, and 20 fF of
 * route from each OTA to the array and 10 fF a switch node.
 .subckt integrators inp inn outp outn v1p v1n vcm vcmi vbn vbp vbcm
-+ p1 p1b p1d p1db p2 p2b p2d p2db rst rstb fast fastb pd vdda vss
++ p1 p1b p1d p1db p2 p2b p2d p2db rst rstb fast pd vdda vss
 
 * ---- OTAs and their common-mode feedback ---------------------------------------------------
 xota1 g1n g1p v1p v1n cm1 vbn vbp pd rst vdda vss ota
@@ -45,60 +45,110 @@ xota2 g2n g2p outp outn cm2 vbn vbp pd rst vdda vss ota
 xcmfb2 outp outn cm2 vcm vbcm p1 p1b p2 p2b rst rstb vdda vss cmfb
 
 * ---- the switched-capacitor network: array, switches, reset, estimated parasitics ----------
-xnet g1p g1n g2p g2n v1p v1n outp outn inp inn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db
-+ rst rstb fast fastb vdda vss scnet
+xnet g1p g1n g2p g2n v1p v1n outp outn inp inn vcm vcmi p1 p1d p1db p2 p2d p2db
++ rst rstb fast pd vdda vss g5p g5n g3p g3n bl1 bl2 blr scnet
 .ends integrators
 
 * scnet: the switched-capacitor network of both integrators: the unit array, its switches, the reset
 * switches and the estimated parasitics. A subcircuit of its own so that the stability and noise
 * benches use this network itself, with the OTAs' loops broken outside it (R23).
 *   g1p g1n g2p g2n  virtual grounds (OTA inputs)     v1p v1n outp outn  OTA outputs
-.subckt scnet g1p g1n g2p g2n v1p v1n outp outn inp inn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db
-+ rst rstb fast fastb vdda vss
+*   rst (rst_int), rstb, pd (1 = power-down: bias_en inverted), fast
+*   g5p g5n g3p g3n bl1 bl2 blr  boosted gate nodes, ports only so that the AC benches can give each
+*                    a bench-only DC path (R27); nothing outside connects to them in the macro
+*
+* Switches (R19, R25; spice/bootsw.spice, spice/boostline.spice; figures from benches/switch.sp):
+* - every switch that passes an OTA output (C5 bottom to vo on p2d, C3 bottom to v1 on p1d) is a
+*   bootsw: a 10u NMOS whose gate its own capacitor holds about 0.66 vdda above that output;
+* - every switch whose fixed side is vcm (C5 bottom on p1d, C3 bottom on p2d, the four output reset
+*   switches) is an NMOS on a boosted line shared per phase (bl1 on p1d, bl2 on p2d, blr while
+*   rst_int and bias_en are high), at about vcm + 0.65 vdda, in an isolated p-well tied to vcm
+*   (isolbox: isosub = the p-well, NWell = vdda, bn = vss), so no gate is more than k vdda over its
+*   bulk; a bulk at vss would see vcm + k vdda;
+* - the switches at vcmi (0.3 V: top plates, virtual-ground reset, CF) are NMOS only: gate vdda,
+*   0.48 V or more over the channel, body 0.3 V;
+* - R C of each path at ss_cold: C5 1.82 pF through the 10u bootsw (about 0.25 kOhm) and the 10u
+*   top switch (about 0.23 kOhm), C3 1.40 pF through the same: under 1 ns (switch.sp prints them).
+* Power-down and reset (R26, R21): plain 1u NMOS with their gate on rst (high in power-down and
+* reset, where no clock runs before bias_en) hold the C3 and C5 bottom plates at vcm, their top
+* plates at vcmi (parked at vss in power-down) and the four outputs at vcm. So no boosted switch
+* closes across more than the signal swing when the clock starts, whatever the plates held before,
+* and the boosted rst line (which needs bias_en: it is boosted once, when bias_en rises with
+* rst_int high) only has to hold the outputs over the 0.75 us of reset.
+.subckt scnet g1p g1n g2p g2n v1p v1n outp outn inp inn vcm vcmi p1 p1d p1db p2 p2d p2db
++ rst rstb fast pd vdda vss g5p g5n g3p g3n bl1 bl2 blr
 
 * ---- the unit array (top plate first on each pair) -----------------------------------------
 xarr g1p v1p g1n v1n  g2p outp g2n outn  g1n inp g1p inn
 + c3pt c3pb c3nt c3nb  g2p v1p g2n v1n  c5pt c5pb c5nt c5nb  cfpt v1p cfnt v1n caparray
 
+* ---- boosted lines: C5's vcm side on p1d, C3's on p2d, the output reset on rst and bias_en ----
+xbl1 vcm bl1 p1d p1db vdda vss boostline
+xbl2 vcm bl2 p2d p2db vdda vss boostline
+* rck = rst_int and bias_en = nor(rstb, pd); rckb its complement (kit cells on vdda)
+xrck rck rstb pd vdda vss sg13g2_nor2_1
+xrckb rckb rck vdda vss sg13g2_inv_1
+xblr vcm blr rck rckb vdda vss boostline
+
 * ---- C5: vo into integrator 1 -------------------------------------------------------------
-* bottom-plate switches pass vo or vcm (mid-rail): two units, for R C <= 1 ns with 1.12 pF at tt
-xs5pb1 c5pb outp p2d p2db vdda vss tgate m=2
-xs5pb2 c5pb vcm p1d p1db vdda vss tgate m=2
-xs5nb1 c5nb outn p2d p2db vdda vss tgate m=2
-xs5nb2 c5nb vcm p1d p1db vdda vss tgate m=2
-* top-plate switches pass vcmi (0.3 V), where the NMOS has 0.3 V or more of overdrive: one unit
-xs5pt1 c5pt vcmi p2 p2b vdda vss tgate m=1
-xs5pt2 c5pt g1p p1 p1b vdda vss tgate m=1
-xs5nt1 c5nt vcmi p2 p2b vdda vss tgate m=1
-xs5nt2 c5nt g1n p1 p1b vdda vss tgate m=1
+* bottom plate to vo on p2d: bootstrapped
+xb5p outp c5pb p2d p2db g5p vdda vss bootsw
+xb5n outn c5nb p2d p2db g5n vdda vss bootsw
+* bottom plate to vcm on p1d: 10u NMOS on bl1, in an isolated p-well tied to vcm (both halves)
+xs5pv c5pb bl1 vcm vcm sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xs5nv c5nb bl1 vcm vcm sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xw5v vcm vdda vss isolbox w=12u l=7u
+* top plate to vcmi on p2 and to the virtual ground on p1: 10u NMOS, gate vdda over 0.3 V
+xs5pt1 c5pt p2 vcmi vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xs5pt2 c5pt p1 g1p vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xs5nt1 c5nt p2 vcmi vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xs5nt2 c5nt p1 g1n vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * ---- C3: v1 into integrator 2 (crossed) ---------------------------------------------------
-xs3pb1 c3pb v1p p1d p1db vdda vss tgate m=2
-xs3pb2 c3pb vcm p2d p2db vdda vss tgate m=2
-xs3nb1 c3nb v1n p1d p1db vdda vss tgate m=2
-xs3nb2 c3nb vcm p2d p2db vdda vss tgate m=2
-xs3pt1 c3pt vcmi p1 p1b vdda vss tgate m=1
-xs3pt2 c3pt g2n p2 p2b vdda vss tgate m=1
-xs3nt1 c3nt vcmi p1 p1b vdda vss tgate m=1
-xs3nt2 c3nt g2p p2 p2b vdda vss tgate m=1
+xb3p v1p c3pb p1d p1db g3p vdda vss bootsw
+xb3n v1n c3nb p1d p1db g3n vdda vss bootsw
+xs3pv c3pb bl2 vcm vcm sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xs3nv c3nb bl2 vcm vcm sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xw3v vcm vdda vss isolbox w=12u l=7u
+xs3pt1 c3pt p1 vcmi vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xs3pt2 c3pt p2 g2n vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xs3nt1 c3nt p1 vcmi vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xs3nt2 c3nt p2 g2p vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * ---- CF: fast settling (R16), in parallel with C4 while fast is high ----------------------
-* The switch sits on the virtual-ground side, at vcmi, where it is strong; CF's free plate then
-* only follows v1 through CF and injects nothing. Its charge at the opening is common mode.
-xsfp cfpt g2p fast fastb vdda vss tgate m=1
-xsfn cfnt g2n fast fastb vdda vss tgate m=1
-xrfp cfpt vcmi rst rstb vdda vss tgate m=1
-xrfn cfnt vcmi rst rstb vdda vss tgate m=1
+* The switch sits on the virtual-ground side, at vcmi (NMOS only, 5u); CF's free plate then only
+* follows v1 through CF and injects nothing. Its charge at the opening is common mode.
+xsfp cfpt fast g2p vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xsfn cfnt fast g2n vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xrfp cfpt rst vcmi vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xrfn cfnt rst vcmi vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* ---- reset: virtual grounds to vcmi, outputs to vcm (R13) ---------------------------------
-xr1gp g1p vcmi rst rstb vdda vss tgate m=1
-xr1gn g1n vcmi rst rstb vdda vss tgate m=1
-xr2gp g2p vcmi rst rstb vdda vss tgate m=1
-xr2gn g2n vcmi rst rstb vdda vss tgate m=1
-xr1op v1p vcm rst rstb vdda vss tgate m=1
-xr1on v1n vcm rst rstb vdda vss tgate m=1
-xr2op outp vcm rst rstb vdda vss tgate m=1
-xr2on outn vcm rst rstb vdda vss tgate m=1
+* ---- reset: virtual grounds to vcmi (NMOS only, 5u), outputs to vcm (R13) ------------------
+xr1gp g1p rst vcmi vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xr1gn g1n rst vcmi vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xr2gp g2p rst vcmi vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xr2gn g2n rst vcmi vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* outputs: 4u NMOS on the boosted rst line (about 0.5 kOhm at ss_cold), one isolated p-well at vcm
+xr1op v1p blr vcm vcm sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xr1on v1n blr vcm vcm sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xr2op outp blr vcm vcm sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xr2on outn blr vcm vcm sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xwrv vcm vdda vss isolbox w=10u l=10u
+
+* ---- power-down and reset holders (R26): plain 1u NMOS, gate rst ---------------------------
+xh5pb c5pb rst vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xh5nb c5nb rst vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xh3pb c3pb rst vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xh3nb c3nb rst vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xh5pt c5pt rst vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xh5nt c5nt rst vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xh3pt c3pt rst vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xh3nt c3nt rst vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the outputs in power-down, where the boosted rst line is off (no bias_en, no clock)
+xh1op v1p rst vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xh1on v1n rst vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xh2op outp rst vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xh2on outn rst vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- estimated parasitics ------------------------------------------------------------------
 * v1: bottom plates of CA, C4, CF (72 units) 108 fF + 20 fF of route = about 128 fF

@@ -1,0 +1,58 @@
+* bootsw: bootstrapped NMOS switch of amaquad for a bottom plate to an OTA output (IHP SG13G2, sg13_lv
+* devices only). One cell a switch, its own boost capacitor (R19, R25).
+* Ports: a (the OTA output: the channel's reference and the switch's well), b (the capacitor's
+* bottom plate), ck (the delayed phase, high = on), ckb (its exact complement), g (the switch's gate,
+* a port only so that AC benches can give it a DC path, R27), vdda, vss.
+*
+* Operation. Off (ck low): mbo pulls the capacitor's bottom cb to vss and mt charges its top t to
+* vdda (mt's gate is g, held at vss by mg through the cascode mgc); my holds x, the gate of mp, at
+* vdda, so mp is off and t is kept apart from g. On (ck high): mz pulls x to cb, mp turns on and
+* shares t with g, mbi (gate g) connects cb to a, and cb rises to v(a): g settles at v(a) + k vdda,
+* k = cboot / (cboot + load on t and g), and x follows cb, so mp holds vdda*k across its oxide.
+*
+* Device limits (R26): no terminal pair of an oxide sees more than vdda.
+* - The switch ms and mbi have their gates boosted above v(a) by k vdda. Their bulks are isolated
+*   p-wells (nBuLay under an NWell ring, LVS layer iso_pwell), each modelled by the kit's isolbox
+*   (isosub = the p-well, NWell = vdda, bn = vss; cornerDIO loads diodes.lib in signoff's header):
+*   ms's well is tied to a, so its gate-to-bulk is k vdda when on and -v(a) when off; mbi's well is
+*   tied to cb, its source when on and vss (with its gate) when off. A bulk at vss would put
+*   v(a) + k vdda, up to 1.96 V at ff_hot, across the gate oxide to the bulk.
+* - k is sized so that the gate stays within vdda of b when ms closes across the largest step it
+*   sees, 0.3 V (the OTA's swing a side): k vdda + 0.3 <= vdda needs k <= 0.72 at 1.08 V; k is
+*   about 0.69 here (benches/switch.sp prints the boost at each corner).
+* - mgc (gate vdda) takes g's high level off mg: gate-to-drain of mgc is vdda - v(g) >= -(v(a) - 0.3).
+* - mt and mp sit in one n-well tied to t (the highest node when on).
+* - mz and my only see cb (<= v(a)), x and the phases.
+* Sizing (benches/switch.sp, schematic):
+* - ms 10u/0.13u: with k vdda of gate drive and no body effect it is about 0.2 kOhm at ss_cold; with
+*   the 10u NMOS top-plate switch (vcmi) the C5 path (1.82 pF) is about 0.8 ns, the C3 path (1.40 pF)
+*   about 0.6 ns, against 1 ns.
+* - cboot 6.8 x 6.8 um cap_cmim (70 fF) against about 30 fF on t and g (ms 14 fF, junctions, the
+*   n-well): k about 0.69. Top plate on t (the lighter plate), bottom plate on cb (driven).
+* - mbi 1u: cb follows a within the first nanosecond; mbo 1u returns it to vss in the off phase.
+* - mg, mgc 2u: g falls in about 0.3 ns, well inside the 1 ns non-overlap, so the switch opens
+*   before the other phase's switch on the same plate closes.
+* - mp 2u: g rises in about 0.5 ns; mt 1u recharges t in the off phase.
+* - mz, my 0.5u: they only move x (mp's gate).
+* Diffusions: as=ad=W*0.34u, ps=pd=2*(W+0.34u) (one finger, contact on each side).
+.subckt bootsw a b ck ckb g vdda vss
+* the switch, in an isolated p-well tied to a
+xms  b   g    a    a    sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xwms a vdda vss isolbox w=12u l=4.5u
+* cb to a while on, in an isolated p-well tied to cb
+xmbi cb  g    a    cb   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xwbi cb vdda vss isolbox w=4.5u l=4.5u
+* cb to vss while off
+xmbo cb  ckb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* g to vss while off, through a cascode with its gate at vdda
+xmgc g   vdda y    vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmg  y   ckb  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* t to vdda while off (gate g); t to g while on (gate x); n-well tied to t
+xmt  t   g    vdda t    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp  g   x    t    t    sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* x: to cb while on, to vdda while off
+xmz  x   ck   cb   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmy  x   ck   vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the boost capacitor, top plate on t
+xcb  t   cb   cap_cmim w=6.8u l=6.8u
+.ends bootsw
