@@ -10,9 +10,10 @@
 * The switches on the line are NMOS in one isolated p-well tied to lvl (in spice/integrators.spice),
 * so their gate-to-bulk is k vdda when on and -v(lvl) when off.
 *
-* Device limits (R26): as bootsw. mbi sits in an isolated p-well tied to cb (isolbox: isosub = the
-* p-well, NWell = vdda, bn = vss), mgc takes the line's high level off mg, mt and mp share an n-well
-* tied to t. k <= 0.72 keeps every switch's gate within vdda of a plate 0.3 V below vcm.
+* Device limits (R26): as bootsw. mbi sits in an isolated p-well tied to cb, modelled by its junction
+* capacitance to vdda as in bootsw (an isolbox there stalled the ss_cold impulse); mgc takes the
+* line's high level off mg; mt and mp share an n-well tied to t. k <= 0.72 keeps every switch's gate
+* within vdda of a plate 0.3 V below vcm.
 * Sizing (benches/switch.sp, schematic):
 * - cboot 9.6 x 9.6 um cap_cmim (one unit, 141 fF) against about 60 fF on t and line for two 10u
 *   switches (2 x 14 fF), the line's wiring (an estimated 10 fF, below) and the cell's junctions:
@@ -24,7 +25,9 @@
 .subckt boostline lvl line ck ckb vdda vss
 * cb to lvl while on, in an isolated p-well tied to cb
 xmbi cb   line lvl  cb   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwbi cb vdda vss isolbox w=4.5u l=4.5u
+* its well's junction to the NWell ring and nBuLay (at vdda): about 7 fF (isolbox of 4.5 x 4.5 um:
+* 5.8 um2 at 0.97 fF/um2 and 9.6 um at 0.44 fF/um, at about 1 V reverse), as a cap_cmim (see header)
+xwbi cb vdda cap_cmim w=2.2u l=2.2u
 * cb to vss while off
 xmbo cb   ckb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * line to vss while off, through a cascode with its gate at vdda

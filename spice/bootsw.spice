@@ -17,6 +17,11 @@
 *   ms's well is tied to a, so its gate-to-bulk is k vdda when on and -v(a) when off; mbi's well is
 *   tied to cb, its source when on and vss (with its gate) when off. A bulk at vss would put
 *   v(a) + k vdda, up to 1.96 V at ff_hot, across the gate oxide to the bulk.
+*   Model: ms's well (at a, which moves only with the signal) is the kit's isolbox. mbi's well swings
+*   between vss and v(a) every half period, and with an isolbox there the whole-macro impulse at
+*   ss_cold stopped 13.9 us in ('timestep too small' in the isolbox's dinner diode of that well,
+*   2026-12-24); it is modelled by its junction capacitance alone (a cap_cmim of the same 7 fF to
+*   vdda), leaving out the isolbox's reverse leakage, pA at these sizes.
 * - k is sized so that the gate stays within vdda of b when ms closes across the largest step it
 *   sees, 0.3 V (the OTA's swing a side): k vdda + 0.3 <= vdda needs k <= 0.72 at 1.08 V; k is
 *   about 0.69 here (benches/switch.sp prints the boost at each corner).
@@ -41,7 +46,9 @@ xms  b   g    a    a    sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68
 xwms a vdda vss isolbox w=12u l=4.5u
 * cb to a while on, in an isolated p-well tied to cb
 xmbi cb  g    a    cb   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwbi cb vdda vss isolbox w=4.5u l=4.5u
+* its well's junction to the NWell ring and nBuLay (at vdda): about 7 fF (isolbox of 4.5 x 4.5 um:
+* 5.8 um2 at 0.97 fF/um2 and 9.6 um at 0.44 fF/um, at about 1 V reverse), as a cap_cmim (see header)
+xwbi cb vdda cap_cmim w=2.2u l=2.2u
 * cb to vss while off
 xmbo cb  ckb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * g to vss while off, through a cascode with its gate at vdda
