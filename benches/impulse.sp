@@ -8,6 +8,12 @@
 * the macro: 281 analog, 278 in the sequencer; 6 more in the bench) 725 CPU-s for 54,976 accepted
 * timepoints; with the sequencer in co-simulation (301 transistors, the d_cosim of its netlist and
 * five kit buffers) 352 CPU-s for 54,290 timepoints alone, 391 CPU-s in a whole `signoff run`.
+* Cost with the boosted switch network (R25), `signoff sim signoff/amaquad.toml impulse --corner tt
+* --samples 0`, schematic cells with the extracted array, pulse at 3.53 us, 2026-12-24, run alone on a
+* shared 8-core machine: 345 transistors (325 analog: scnet 102, of which 4 bootsw of 9, 3 boostline
+* of 8 and the rst line's nor2 and inverter) 609 CPU-s for 59,358 accepted timepoints (287,278
+* iterations); the same bench with the first cut's tgate network (281 analog) read 449 CPU-s for
+* 57,272 timepoints. Over the 360 CPU-s budget: see the integrators' header.
 .include ../spice/integrators.spice
 .include ../spice/amaquad.spice
 * the sequencer in co-simulation (R14)

@@ -30,9 +30,9 @@ bsn vsn 0 v = {vdd/2} - (time > {ttone} ? (time < {ttone+2.2u} ? 2 : 1) * {amp/4
 set num_threads=1
 * the sequencer's bridges and d_cosim are XSPICE A devices (see benches/impulse.sp)
 set xtrtol=7
-save v(outn) v(outp) v(vcm) v(vdda) v(xdut.xint.v1n) v(xdut.xint.v1p)
-save v(xdut.xint.xnet.bl1) v(xdut.xint.xnet.bl2) v(xdut.xint.xnet.blr) v(xdut.xint.xnet.c3nb) v(xdut.xint.xnet.c3pb) v(xdut.xint.xnet.c5nb)
-save v(xdut.xint.xnet.c5pb) v(xdut.xint.xnet.g3n) v(xdut.xint.xnet.g3p) v(xdut.xint.xnet.g5n) v(xdut.xint.xnet.g5p) v(xdut.xint.xnet.xb3n.cb)
+save v(outn) v(outp) v(vcm) v(vdda) v(xdut.xint.bl1) v(xdut.xint.bl2)
+save v(xdut.xint.blr) v(xdut.xint.g3n) v(xdut.xint.g3p) v(xdut.xint.g5n) v(xdut.xint.g5p) v(xdut.xint.v1n)
+save v(xdut.xint.v1p) v(xdut.xint.xnet.c3nb) v(xdut.xint.xnet.c3pb) v(xdut.xint.xnet.c5nb) v(xdut.xint.xnet.c5pb) v(xdut.xint.xnet.xb3n.cb)
 save v(xdut.xint.xnet.xb3n.t) v(xdut.xint.xnet.xb3n.x) v(xdut.xint.xnet.xb3n.y) v(xdut.xint.xnet.xb3p.cb) v(xdut.xint.xnet.xb3p.t) v(xdut.xint.xnet.xb3p.x)
 save v(xdut.xint.xnet.xb3p.y) v(xdut.xint.xnet.xb5n.cb) v(xdut.xint.xnet.xb5n.t) v(xdut.xint.xnet.xb5n.x) v(xdut.xint.xnet.xb5n.y) v(xdut.xint.xnet.xb5p.cb)
 save v(xdut.xint.xnet.xb5p.t) v(xdut.xint.xnet.xb5p.x) v(xdut.xint.xnet.xb5p.y) v(xdut.xint.xnet.xbl1.cb) v(xdut.xint.xnet.xbl1.t) v(xdut.xint.xnet.xbl1.x)
@@ -44,9 +44,9 @@ let vgs_max_v = 0
 let vgd_max_v = 0
 let vgb_max_v = 0
 echo "device  max|vgs|  max|vgd|  max|vgb|  (V)"
-let s_xb5p_ms = vecmax(abs(v(xdut.xint.xnet.g5p) - v(outp)))
-let d_xb5p_ms = vecmax(abs(v(xdut.xint.xnet.g5p) - v(xdut.xint.xnet.c5pb)))
-let b_xb5p_ms = vecmax(abs(v(xdut.xint.xnet.g5p) - v(outp)))
+let s_xb5p_ms = vecmax(abs(v(xdut.xint.g5p) - v(outp)))
+let d_xb5p_ms = vecmax(abs(v(xdut.xint.g5p) - v(xdut.xint.xnet.c5pb)))
+let b_xb5p_ms = vecmax(abs(v(xdut.xint.g5p) - v(outp)))
 echo "xb5p.ms $&s_xb5p_ms $&d_xb5p_ms $&b_xb5p_ms"
 if s_xb5p_ms > vgs_max_v
 let vgs_max_v = s_xb5p_ms
@@ -57,9 +57,9 @@ end
 if b_xb5p_ms > vgb_max_v
 let vgb_max_v = b_xb5p_ms
 end
-let s_xb5p_mbi = vecmax(abs(v(xdut.xint.xnet.g5p) - v(outp)))
-let d_xb5p_mbi = vecmax(abs(v(xdut.xint.xnet.g5p) - v(xdut.xint.xnet.xb5p.cb)))
-let b_xb5p_mbi = vecmax(abs(v(xdut.xint.xnet.g5p) - v(xdut.xint.xnet.xb5p.cb)))
+let s_xb5p_mbi = vecmax(abs(v(xdut.xint.g5p) - v(outp)))
+let d_xb5p_mbi = vecmax(abs(v(xdut.xint.g5p) - v(xdut.xint.xnet.xb5p.cb)))
+let b_xb5p_mbi = vecmax(abs(v(xdut.xint.g5p) - v(xdut.xint.xnet.xb5p.cb)))
 echo "xb5p.mbi $&s_xb5p_mbi $&d_xb5p_mbi $&b_xb5p_mbi"
 if s_xb5p_mbi > vgs_max_v
 let vgs_max_v = s_xb5p_mbi
@@ -71,7 +71,7 @@ if b_xb5p_mbi > vgb_max_v
 let vgb_max_v = b_xb5p_mbi
 end
 let s_xb5p_mgc = vecmax(abs(v(vdda) - v(xdut.xint.xnet.xb5p.y)))
-let d_xb5p_mgc = vecmax(abs(v(vdda) - v(xdut.xint.xnet.g5p)))
+let d_xb5p_mgc = vecmax(abs(v(vdda) - v(xdut.xint.g5p)))
 let b_xb5p_mgc = vecmax(abs(v(vdda) - 0))
 echo "xb5p.mgc $&s_xb5p_mgc $&d_xb5p_mgc $&b_xb5p_mgc"
 if s_xb5p_mgc > vgs_max_v
@@ -83,9 +83,9 @@ end
 if b_xb5p_mgc > vgb_max_v
 let vgb_max_v = b_xb5p_mgc
 end
-let s_xb5p_mt = vecmax(abs(v(xdut.xint.xnet.g5p) - v(vdda)))
-let d_xb5p_mt = vecmax(abs(v(xdut.xint.xnet.g5p) - v(xdut.xint.xnet.xb5p.t)))
-let b_xb5p_mt = vecmax(abs(v(xdut.xint.xnet.g5p) - v(xdut.xint.xnet.xb5p.t)))
+let s_xb5p_mt = vecmax(abs(v(xdut.xint.g5p) - v(vdda)))
+let d_xb5p_mt = vecmax(abs(v(xdut.xint.g5p) - v(xdut.xint.xnet.xb5p.t)))
+let b_xb5p_mt = vecmax(abs(v(xdut.xint.g5p) - v(xdut.xint.xnet.xb5p.t)))
 echo "xb5p.mt $&s_xb5p_mt $&d_xb5p_mt $&b_xb5p_mt"
 if s_xb5p_mt > vgs_max_v
 let vgs_max_v = s_xb5p_mt
@@ -97,7 +97,7 @@ if b_xb5p_mt > vgb_max_v
 let vgb_max_v = b_xb5p_mt
 end
 let s_xb5p_mp = vecmax(abs(v(xdut.xint.xnet.xb5p.x) - v(xdut.xint.xnet.xb5p.t)))
-let d_xb5p_mp = vecmax(abs(v(xdut.xint.xnet.xb5p.x) - v(xdut.xint.xnet.g5p)))
+let d_xb5p_mp = vecmax(abs(v(xdut.xint.xnet.xb5p.x) - v(xdut.xint.g5p)))
 let b_xb5p_mp = vecmax(abs(v(xdut.xint.xnet.xb5p.x) - v(xdut.xint.xnet.xb5p.t)))
 echo "xb5p.mp $&s_xb5p_mp $&d_xb5p_mp $&b_xb5p_mp"
 if s_xb5p_mp > vgs_max_v
@@ -109,9 +109,9 @@ end
 if b_xb5p_mp > vgb_max_v
 let vgb_max_v = b_xb5p_mp
 end
-let s_xb5n_ms = vecmax(abs(v(xdut.xint.xnet.g5n) - v(outn)))
-let d_xb5n_ms = vecmax(abs(v(xdut.xint.xnet.g5n) - v(xdut.xint.xnet.c5nb)))
-let b_xb5n_ms = vecmax(abs(v(xdut.xint.xnet.g5n) - v(outn)))
+let s_xb5n_ms = vecmax(abs(v(xdut.xint.g5n) - v(outn)))
+let d_xb5n_ms = vecmax(abs(v(xdut.xint.g5n) - v(xdut.xint.xnet.c5nb)))
+let b_xb5n_ms = vecmax(abs(v(xdut.xint.g5n) - v(outn)))
 echo "xb5n.ms $&s_xb5n_ms $&d_xb5n_ms $&b_xb5n_ms"
 if s_xb5n_ms > vgs_max_v
 let vgs_max_v = s_xb5n_ms
@@ -122,9 +122,9 @@ end
 if b_xb5n_ms > vgb_max_v
 let vgb_max_v = b_xb5n_ms
 end
-let s_xb5n_mbi = vecmax(abs(v(xdut.xint.xnet.g5n) - v(outn)))
-let d_xb5n_mbi = vecmax(abs(v(xdut.xint.xnet.g5n) - v(xdut.xint.xnet.xb5n.cb)))
-let b_xb5n_mbi = vecmax(abs(v(xdut.xint.xnet.g5n) - v(xdut.xint.xnet.xb5n.cb)))
+let s_xb5n_mbi = vecmax(abs(v(xdut.xint.g5n) - v(outn)))
+let d_xb5n_mbi = vecmax(abs(v(xdut.xint.g5n) - v(xdut.xint.xnet.xb5n.cb)))
+let b_xb5n_mbi = vecmax(abs(v(xdut.xint.g5n) - v(xdut.xint.xnet.xb5n.cb)))
 echo "xb5n.mbi $&s_xb5n_mbi $&d_xb5n_mbi $&b_xb5n_mbi"
 if s_xb5n_mbi > vgs_max_v
 let vgs_max_v = s_xb5n_mbi
@@ -136,7 +136,7 @@ if b_xb5n_mbi > vgb_max_v
 let vgb_max_v = b_xb5n_mbi
 end
 let s_xb5n_mgc = vecmax(abs(v(vdda) - v(xdut.xint.xnet.xb5n.y)))
-let d_xb5n_mgc = vecmax(abs(v(vdda) - v(xdut.xint.xnet.g5n)))
+let d_xb5n_mgc = vecmax(abs(v(vdda) - v(xdut.xint.g5n)))
 let b_xb5n_mgc = vecmax(abs(v(vdda) - 0))
 echo "xb5n.mgc $&s_xb5n_mgc $&d_xb5n_mgc $&b_xb5n_mgc"
 if s_xb5n_mgc > vgs_max_v
@@ -148,9 +148,9 @@ end
 if b_xb5n_mgc > vgb_max_v
 let vgb_max_v = b_xb5n_mgc
 end
-let s_xb5n_mt = vecmax(abs(v(xdut.xint.xnet.g5n) - v(vdda)))
-let d_xb5n_mt = vecmax(abs(v(xdut.xint.xnet.g5n) - v(xdut.xint.xnet.xb5n.t)))
-let b_xb5n_mt = vecmax(abs(v(xdut.xint.xnet.g5n) - v(xdut.xint.xnet.xb5n.t)))
+let s_xb5n_mt = vecmax(abs(v(xdut.xint.g5n) - v(vdda)))
+let d_xb5n_mt = vecmax(abs(v(xdut.xint.g5n) - v(xdut.xint.xnet.xb5n.t)))
+let b_xb5n_mt = vecmax(abs(v(xdut.xint.g5n) - v(xdut.xint.xnet.xb5n.t)))
 echo "xb5n.mt $&s_xb5n_mt $&d_xb5n_mt $&b_xb5n_mt"
 if s_xb5n_mt > vgs_max_v
 let vgs_max_v = s_xb5n_mt
@@ -162,7 +162,7 @@ if b_xb5n_mt > vgb_max_v
 let vgb_max_v = b_xb5n_mt
 end
 let s_xb5n_mp = vecmax(abs(v(xdut.xint.xnet.xb5n.x) - v(xdut.xint.xnet.xb5n.t)))
-let d_xb5n_mp = vecmax(abs(v(xdut.xint.xnet.xb5n.x) - v(xdut.xint.xnet.g5n)))
+let d_xb5n_mp = vecmax(abs(v(xdut.xint.xnet.xb5n.x) - v(xdut.xint.g5n)))
 let b_xb5n_mp = vecmax(abs(v(xdut.xint.xnet.xb5n.x) - v(xdut.xint.xnet.xb5n.t)))
 echo "xb5n.mp $&s_xb5n_mp $&d_xb5n_mp $&b_xb5n_mp"
 if s_xb5n_mp > vgs_max_v
@@ -174,9 +174,9 @@ end
 if b_xb5n_mp > vgb_max_v
 let vgb_max_v = b_xb5n_mp
 end
-let s_xb3p_ms = vecmax(abs(v(xdut.xint.xnet.g3p) - v(xdut.xint.v1p)))
-let d_xb3p_ms = vecmax(abs(v(xdut.xint.xnet.g3p) - v(xdut.xint.xnet.c3pb)))
-let b_xb3p_ms = vecmax(abs(v(xdut.xint.xnet.g3p) - v(xdut.xint.v1p)))
+let s_xb3p_ms = vecmax(abs(v(xdut.xint.g3p) - v(xdut.xint.v1p)))
+let d_xb3p_ms = vecmax(abs(v(xdut.xint.g3p) - v(xdut.xint.xnet.c3pb)))
+let b_xb3p_ms = vecmax(abs(v(xdut.xint.g3p) - v(xdut.xint.v1p)))
 echo "xb3p.ms $&s_xb3p_ms $&d_xb3p_ms $&b_xb3p_ms"
 if s_xb3p_ms > vgs_max_v
 let vgs_max_v = s_xb3p_ms
@@ -187,9 +187,9 @@ end
 if b_xb3p_ms > vgb_max_v
 let vgb_max_v = b_xb3p_ms
 end
-let s_xb3p_mbi = vecmax(abs(v(xdut.xint.xnet.g3p) - v(xdut.xint.v1p)))
-let d_xb3p_mbi = vecmax(abs(v(xdut.xint.xnet.g3p) - v(xdut.xint.xnet.xb3p.cb)))
-let b_xb3p_mbi = vecmax(abs(v(xdut.xint.xnet.g3p) - v(xdut.xint.xnet.xb3p.cb)))
+let s_xb3p_mbi = vecmax(abs(v(xdut.xint.g3p) - v(xdut.xint.v1p)))
+let d_xb3p_mbi = vecmax(abs(v(xdut.xint.g3p) - v(xdut.xint.xnet.xb3p.cb)))
+let b_xb3p_mbi = vecmax(abs(v(xdut.xint.g3p) - v(xdut.xint.xnet.xb3p.cb)))
 echo "xb3p.mbi $&s_xb3p_mbi $&d_xb3p_mbi $&b_xb3p_mbi"
 if s_xb3p_mbi > vgs_max_v
 let vgs_max_v = s_xb3p_mbi
@@ -201,7 +201,7 @@ if b_xb3p_mbi > vgb_max_v
 let vgb_max_v = b_xb3p_mbi
 end
 let s_xb3p_mgc = vecmax(abs(v(vdda) - v(xdut.xint.xnet.xb3p.y)))
-let d_xb3p_mgc = vecmax(abs(v(vdda) - v(xdut.xint.xnet.g3p)))
+let d_xb3p_mgc = vecmax(abs(v(vdda) - v(xdut.xint.g3p)))
 let b_xb3p_mgc = vecmax(abs(v(vdda) - 0))
 echo "xb3p.mgc $&s_xb3p_mgc $&d_xb3p_mgc $&b_xb3p_mgc"
 if s_xb3p_mgc > vgs_max_v
@@ -213,9 +213,9 @@ end
 if b_xb3p_mgc > vgb_max_v
 let vgb_max_v = b_xb3p_mgc
 end
-let s_xb3p_mt = vecmax(abs(v(xdut.xint.xnet.g3p) - v(vdda)))
-let d_xb3p_mt = vecmax(abs(v(xdut.xint.xnet.g3p) - v(xdut.xint.xnet.xb3p.t)))
-let b_xb3p_mt = vecmax(abs(v(xdut.xint.xnet.g3p) - v(xdut.xint.xnet.xb3p.t)))
+let s_xb3p_mt = vecmax(abs(v(xdut.xint.g3p) - v(vdda)))
+let d_xb3p_mt = vecmax(abs(v(xdut.xint.g3p) - v(xdut.xint.xnet.xb3p.t)))
+let b_xb3p_mt = vecmax(abs(v(xdut.xint.g3p) - v(xdut.xint.xnet.xb3p.t)))
 echo "xb3p.mt $&s_xb3p_mt $&d_xb3p_mt $&b_xb3p_mt"
 if s_xb3p_mt > vgs_max_v
 let vgs_max_v = s_xb3p_mt
@@ -227,7 +227,7 @@ if b_xb3p_mt > vgb_max_v
 let vgb_max_v = b_xb3p_mt
 end
 let s_xb3p_mp = vecmax(abs(v(xdut.xint.xnet.xb3p.x) - v(xdut.xint.xnet.xb3p.t)))
-let d_xb3p_mp = vecmax(abs(v(xdut.xint.xnet.xb3p.x) - v(xdut.xint.xnet.g3p)))
+let d_xb3p_mp = vecmax(abs(v(xdut.xint.xnet.xb3p.x) - v(xdut.xint.g3p)))
 let b_xb3p_mp = vecmax(abs(v(xdut.xint.xnet.xb3p.x) - v(xdut.xint.xnet.xb3p.t)))
 echo "xb3p.mp $&s_xb3p_mp $&d_xb3p_mp $&b_xb3p_mp"
 if s_xb3p_mp > vgs_max_v
@@ -239,9 +239,9 @@ end
 if b_xb3p_mp > vgb_max_v
 let vgb_max_v = b_xb3p_mp
 end
-let s_xb3n_ms = vecmax(abs(v(xdut.xint.xnet.g3n) - v(xdut.xint.v1n)))
-let d_xb3n_ms = vecmax(abs(v(xdut.xint.xnet.g3n) - v(xdut.xint.xnet.c3nb)))
-let b_xb3n_ms = vecmax(abs(v(xdut.xint.xnet.g3n) - v(xdut.xint.v1n)))
+let s_xb3n_ms = vecmax(abs(v(xdut.xint.g3n) - v(xdut.xint.v1n)))
+let d_xb3n_ms = vecmax(abs(v(xdut.xint.g3n) - v(xdut.xint.xnet.c3nb)))
+let b_xb3n_ms = vecmax(abs(v(xdut.xint.g3n) - v(xdut.xint.v1n)))
 echo "xb3n.ms $&s_xb3n_ms $&d_xb3n_ms $&b_xb3n_ms"
 if s_xb3n_ms > vgs_max_v
 let vgs_max_v = s_xb3n_ms
@@ -252,9 +252,9 @@ end
 if b_xb3n_ms > vgb_max_v
 let vgb_max_v = b_xb3n_ms
 end
-let s_xb3n_mbi = vecmax(abs(v(xdut.xint.xnet.g3n) - v(xdut.xint.v1n)))
-let d_xb3n_mbi = vecmax(abs(v(xdut.xint.xnet.g3n) - v(xdut.xint.xnet.xb3n.cb)))
-let b_xb3n_mbi = vecmax(abs(v(xdut.xint.xnet.g3n) - v(xdut.xint.xnet.xb3n.cb)))
+let s_xb3n_mbi = vecmax(abs(v(xdut.xint.g3n) - v(xdut.xint.v1n)))
+let d_xb3n_mbi = vecmax(abs(v(xdut.xint.g3n) - v(xdut.xint.xnet.xb3n.cb)))
+let b_xb3n_mbi = vecmax(abs(v(xdut.xint.g3n) - v(xdut.xint.xnet.xb3n.cb)))
 echo "xb3n.mbi $&s_xb3n_mbi $&d_xb3n_mbi $&b_xb3n_mbi"
 if s_xb3n_mbi > vgs_max_v
 let vgs_max_v = s_xb3n_mbi
@@ -266,7 +266,7 @@ if b_xb3n_mbi > vgb_max_v
 let vgb_max_v = b_xb3n_mbi
 end
 let s_xb3n_mgc = vecmax(abs(v(vdda) - v(xdut.xint.xnet.xb3n.y)))
-let d_xb3n_mgc = vecmax(abs(v(vdda) - v(xdut.xint.xnet.g3n)))
+let d_xb3n_mgc = vecmax(abs(v(vdda) - v(xdut.xint.g3n)))
 let b_xb3n_mgc = vecmax(abs(v(vdda) - 0))
 echo "xb3n.mgc $&s_xb3n_mgc $&d_xb3n_mgc $&b_xb3n_mgc"
 if s_xb3n_mgc > vgs_max_v
@@ -278,9 +278,9 @@ end
 if b_xb3n_mgc > vgb_max_v
 let vgb_max_v = b_xb3n_mgc
 end
-let s_xb3n_mt = vecmax(abs(v(xdut.xint.xnet.g3n) - v(vdda)))
-let d_xb3n_mt = vecmax(abs(v(xdut.xint.xnet.g3n) - v(xdut.xint.xnet.xb3n.t)))
-let b_xb3n_mt = vecmax(abs(v(xdut.xint.xnet.g3n) - v(xdut.xint.xnet.xb3n.t)))
+let s_xb3n_mt = vecmax(abs(v(xdut.xint.g3n) - v(vdda)))
+let d_xb3n_mt = vecmax(abs(v(xdut.xint.g3n) - v(xdut.xint.xnet.xb3n.t)))
+let b_xb3n_mt = vecmax(abs(v(xdut.xint.g3n) - v(xdut.xint.xnet.xb3n.t)))
 echo "xb3n.mt $&s_xb3n_mt $&d_xb3n_mt $&b_xb3n_mt"
 if s_xb3n_mt > vgs_max_v
 let vgs_max_v = s_xb3n_mt
@@ -292,7 +292,7 @@ if b_xb3n_mt > vgb_max_v
 let vgb_max_v = b_xb3n_mt
 end
 let s_xb3n_mp = vecmax(abs(v(xdut.xint.xnet.xb3n.x) - v(xdut.xint.xnet.xb3n.t)))
-let d_xb3n_mp = vecmax(abs(v(xdut.xint.xnet.xb3n.x) - v(xdut.xint.xnet.g3n)))
+let d_xb3n_mp = vecmax(abs(v(xdut.xint.xnet.xb3n.x) - v(xdut.xint.g3n)))
 let b_xb3n_mp = vecmax(abs(v(xdut.xint.xnet.xb3n.x) - v(xdut.xint.xnet.xb3n.t)))
 echo "xb3n.mp $&s_xb3n_mp $&d_xb3n_mp $&b_xb3n_mp"
 if s_xb3n_mp > vgs_max_v
@@ -304,9 +304,9 @@ end
 if b_xb3n_mp > vgb_max_v
 let vgb_max_v = b_xb3n_mp
 end
-let s_xbl1_mbi = vecmax(abs(v(xdut.xint.xnet.bl1) - v(vcm)))
-let d_xbl1_mbi = vecmax(abs(v(xdut.xint.xnet.bl1) - v(xdut.xint.xnet.xbl1.cb)))
-let b_xbl1_mbi = vecmax(abs(v(xdut.xint.xnet.bl1) - v(xdut.xint.xnet.xbl1.cb)))
+let s_xbl1_mbi = vecmax(abs(v(xdut.xint.bl1) - v(vcm)))
+let d_xbl1_mbi = vecmax(abs(v(xdut.xint.bl1) - v(xdut.xint.xnet.xbl1.cb)))
+let b_xbl1_mbi = vecmax(abs(v(xdut.xint.bl1) - v(xdut.xint.xnet.xbl1.cb)))
 echo "xbl1.mbi $&s_xbl1_mbi $&d_xbl1_mbi $&b_xbl1_mbi"
 if s_xbl1_mbi > vgs_max_v
 let vgs_max_v = s_xbl1_mbi
@@ -318,7 +318,7 @@ if b_xbl1_mbi > vgb_max_v
 let vgb_max_v = b_xbl1_mbi
 end
 let s_xbl1_mgc = vecmax(abs(v(vdda) - v(xdut.xint.xnet.xbl1.y)))
-let d_xbl1_mgc = vecmax(abs(v(vdda) - v(xdut.xint.xnet.bl1)))
+let d_xbl1_mgc = vecmax(abs(v(vdda) - v(xdut.xint.bl1)))
 let b_xbl1_mgc = vecmax(abs(v(vdda) - 0))
 echo "xbl1.mgc $&s_xbl1_mgc $&d_xbl1_mgc $&b_xbl1_mgc"
 if s_xbl1_mgc > vgs_max_v
@@ -330,9 +330,9 @@ end
 if b_xbl1_mgc > vgb_max_v
 let vgb_max_v = b_xbl1_mgc
 end
-let s_xbl1_mt = vecmax(abs(v(xdut.xint.xnet.bl1) - v(vdda)))
-let d_xbl1_mt = vecmax(abs(v(xdut.xint.xnet.bl1) - v(xdut.xint.xnet.xbl1.t)))
-let b_xbl1_mt = vecmax(abs(v(xdut.xint.xnet.bl1) - v(xdut.xint.xnet.xbl1.t)))
+let s_xbl1_mt = vecmax(abs(v(xdut.xint.bl1) - v(vdda)))
+let d_xbl1_mt = vecmax(abs(v(xdut.xint.bl1) - v(xdut.xint.xnet.xbl1.t)))
+let b_xbl1_mt = vecmax(abs(v(xdut.xint.bl1) - v(xdut.xint.xnet.xbl1.t)))
 echo "xbl1.mt $&s_xbl1_mt $&d_xbl1_mt $&b_xbl1_mt"
 if s_xbl1_mt > vgs_max_v
 let vgs_max_v = s_xbl1_mt
@@ -344,7 +344,7 @@ if b_xbl1_mt > vgb_max_v
 let vgb_max_v = b_xbl1_mt
 end
 let s_xbl1_mp = vecmax(abs(v(xdut.xint.xnet.xbl1.x) - v(xdut.xint.xnet.xbl1.t)))
-let d_xbl1_mp = vecmax(abs(v(xdut.xint.xnet.xbl1.x) - v(xdut.xint.xnet.bl1)))
+let d_xbl1_mp = vecmax(abs(v(xdut.xint.xnet.xbl1.x) - v(xdut.xint.bl1)))
 let b_xbl1_mp = vecmax(abs(v(xdut.xint.xnet.xbl1.x) - v(xdut.xint.xnet.xbl1.t)))
 echo "xbl1.mp $&s_xbl1_mp $&d_xbl1_mp $&b_xbl1_mp"
 if s_xbl1_mp > vgs_max_v
@@ -356,9 +356,9 @@ end
 if b_xbl1_mp > vgb_max_v
 let vgb_max_v = b_xbl1_mp
 end
-let s_xbl2_mbi = vecmax(abs(v(xdut.xint.xnet.bl2) - v(vcm)))
-let d_xbl2_mbi = vecmax(abs(v(xdut.xint.xnet.bl2) - v(xdut.xint.xnet.xbl2.cb)))
-let b_xbl2_mbi = vecmax(abs(v(xdut.xint.xnet.bl2) - v(xdut.xint.xnet.xbl2.cb)))
+let s_xbl2_mbi = vecmax(abs(v(xdut.xint.bl2) - v(vcm)))
+let d_xbl2_mbi = vecmax(abs(v(xdut.xint.bl2) - v(xdut.xint.xnet.xbl2.cb)))
+let b_xbl2_mbi = vecmax(abs(v(xdut.xint.bl2) - v(xdut.xint.xnet.xbl2.cb)))
 echo "xbl2.mbi $&s_xbl2_mbi $&d_xbl2_mbi $&b_xbl2_mbi"
 if s_xbl2_mbi > vgs_max_v
 let vgs_max_v = s_xbl2_mbi
@@ -370,7 +370,7 @@ if b_xbl2_mbi > vgb_max_v
 let vgb_max_v = b_xbl2_mbi
 end
 let s_xbl2_mgc = vecmax(abs(v(vdda) - v(xdut.xint.xnet.xbl2.y)))
-let d_xbl2_mgc = vecmax(abs(v(vdda) - v(xdut.xint.xnet.bl2)))
+let d_xbl2_mgc = vecmax(abs(v(vdda) - v(xdut.xint.bl2)))
 let b_xbl2_mgc = vecmax(abs(v(vdda) - 0))
 echo "xbl2.mgc $&s_xbl2_mgc $&d_xbl2_mgc $&b_xbl2_mgc"
 if s_xbl2_mgc > vgs_max_v
@@ -382,9 +382,9 @@ end
 if b_xbl2_mgc > vgb_max_v
 let vgb_max_v = b_xbl2_mgc
 end
-let s_xbl2_mt = vecmax(abs(v(xdut.xint.xnet.bl2) - v(vdda)))
-let d_xbl2_mt = vecmax(abs(v(xdut.xint.xnet.bl2) - v(xdut.xint.xnet.xbl2.t)))
-let b_xbl2_mt = vecmax(abs(v(xdut.xint.xnet.bl2) - v(xdut.xint.xnet.xbl2.t)))
+let s_xbl2_mt = vecmax(abs(v(xdut.xint.bl2) - v(vdda)))
+let d_xbl2_mt = vecmax(abs(v(xdut.xint.bl2) - v(xdut.xint.xnet.xbl2.t)))
+let b_xbl2_mt = vecmax(abs(v(xdut.xint.bl2) - v(xdut.xint.xnet.xbl2.t)))
 echo "xbl2.mt $&s_xbl2_mt $&d_xbl2_mt $&b_xbl2_mt"
 if s_xbl2_mt > vgs_max_v
 let vgs_max_v = s_xbl2_mt
@@ -396,7 +396,7 @@ if b_xbl2_mt > vgb_max_v
 let vgb_max_v = b_xbl2_mt
 end
 let s_xbl2_mp = vecmax(abs(v(xdut.xint.xnet.xbl2.x) - v(xdut.xint.xnet.xbl2.t)))
-let d_xbl2_mp = vecmax(abs(v(xdut.xint.xnet.xbl2.x) - v(xdut.xint.xnet.bl2)))
+let d_xbl2_mp = vecmax(abs(v(xdut.xint.xnet.xbl2.x) - v(xdut.xint.bl2)))
 let b_xbl2_mp = vecmax(abs(v(xdut.xint.xnet.xbl2.x) - v(xdut.xint.xnet.xbl2.t)))
 echo "xbl2.mp $&s_xbl2_mp $&d_xbl2_mp $&b_xbl2_mp"
 if s_xbl2_mp > vgs_max_v
@@ -408,9 +408,9 @@ end
 if b_xbl2_mp > vgb_max_v
 let vgb_max_v = b_xbl2_mp
 end
-let s_xblr_mbi = vecmax(abs(v(xdut.xint.xnet.blr) - v(vcm)))
-let d_xblr_mbi = vecmax(abs(v(xdut.xint.xnet.blr) - v(xdut.xint.xnet.xblr.cb)))
-let b_xblr_mbi = vecmax(abs(v(xdut.xint.xnet.blr) - v(xdut.xint.xnet.xblr.cb)))
+let s_xblr_mbi = vecmax(abs(v(xdut.xint.blr) - v(vcm)))
+let d_xblr_mbi = vecmax(abs(v(xdut.xint.blr) - v(xdut.xint.xnet.xblr.cb)))
+let b_xblr_mbi = vecmax(abs(v(xdut.xint.blr) - v(xdut.xint.xnet.xblr.cb)))
 echo "xblr.mbi $&s_xblr_mbi $&d_xblr_mbi $&b_xblr_mbi"
 if s_xblr_mbi > vgs_max_v
 let vgs_max_v = s_xblr_mbi
@@ -422,7 +422,7 @@ if b_xblr_mbi > vgb_max_v
 let vgb_max_v = b_xblr_mbi
 end
 let s_xblr_mgc = vecmax(abs(v(vdda) - v(xdut.xint.xnet.xblr.y)))
-let d_xblr_mgc = vecmax(abs(v(vdda) - v(xdut.xint.xnet.blr)))
+let d_xblr_mgc = vecmax(abs(v(vdda) - v(xdut.xint.blr)))
 let b_xblr_mgc = vecmax(abs(v(vdda) - 0))
 echo "xblr.mgc $&s_xblr_mgc $&d_xblr_mgc $&b_xblr_mgc"
 if s_xblr_mgc > vgs_max_v
@@ -434,9 +434,9 @@ end
 if b_xblr_mgc > vgb_max_v
 let vgb_max_v = b_xblr_mgc
 end
-let s_xblr_mt = vecmax(abs(v(xdut.xint.xnet.blr) - v(vdda)))
-let d_xblr_mt = vecmax(abs(v(xdut.xint.xnet.blr) - v(xdut.xint.xnet.xblr.t)))
-let b_xblr_mt = vecmax(abs(v(xdut.xint.xnet.blr) - v(xdut.xint.xnet.xblr.t)))
+let s_xblr_mt = vecmax(abs(v(xdut.xint.blr) - v(vdda)))
+let d_xblr_mt = vecmax(abs(v(xdut.xint.blr) - v(xdut.xint.xnet.xblr.t)))
+let b_xblr_mt = vecmax(abs(v(xdut.xint.blr) - v(xdut.xint.xnet.xblr.t)))
 echo "xblr.mt $&s_xblr_mt $&d_xblr_mt $&b_xblr_mt"
 if s_xblr_mt > vgs_max_v
 let vgs_max_v = s_xblr_mt
@@ -448,7 +448,7 @@ if b_xblr_mt > vgb_max_v
 let vgb_max_v = b_xblr_mt
 end
 let s_xblr_mp = vecmax(abs(v(xdut.xint.xnet.xblr.x) - v(xdut.xint.xnet.xblr.t)))
-let d_xblr_mp = vecmax(abs(v(xdut.xint.xnet.xblr.x) - v(xdut.xint.xnet.blr)))
+let d_xblr_mp = vecmax(abs(v(xdut.xint.xnet.xblr.x) - v(xdut.xint.blr)))
 let b_xblr_mp = vecmax(abs(v(xdut.xint.xnet.xblr.x) - v(xdut.xint.xnet.xblr.t)))
 echo "xblr.mp $&s_xblr_mp $&d_xblr_mp $&b_xblr_mp"
 if s_xblr_mp > vgs_max_v
@@ -460,9 +460,9 @@ end
 if b_xblr_mp > vgb_max_v
 let vgb_max_v = b_xblr_mp
 end
-let s_xs5pv = vecmax(abs(v(xdut.xint.xnet.bl1) - v(vcm)))
-let d_xs5pv = vecmax(abs(v(xdut.xint.xnet.bl1) - v(xdut.xint.xnet.c5pb)))
-let b_xs5pv = vecmax(abs(v(xdut.xint.xnet.bl1) - v(vcm)))
+let s_xs5pv = vecmax(abs(v(xdut.xint.bl1) - v(vcm)))
+let d_xs5pv = vecmax(abs(v(xdut.xint.bl1) - v(xdut.xint.xnet.c5pb)))
+let b_xs5pv = vecmax(abs(v(xdut.xint.bl1) - v(vcm)))
 echo "xs5pv $&s_xs5pv $&d_xs5pv $&b_xs5pv"
 if s_xs5pv > vgs_max_v
 let vgs_max_v = s_xs5pv
@@ -473,9 +473,9 @@ end
 if b_xs5pv > vgb_max_v
 let vgb_max_v = b_xs5pv
 end
-let s_xs5nv = vecmax(abs(v(xdut.xint.xnet.bl1) - v(vcm)))
-let d_xs5nv = vecmax(abs(v(xdut.xint.xnet.bl1) - v(xdut.xint.xnet.c5nb)))
-let b_xs5nv = vecmax(abs(v(xdut.xint.xnet.bl1) - v(vcm)))
+let s_xs5nv = vecmax(abs(v(xdut.xint.bl1) - v(vcm)))
+let d_xs5nv = vecmax(abs(v(xdut.xint.bl1) - v(xdut.xint.xnet.c5nb)))
+let b_xs5nv = vecmax(abs(v(xdut.xint.bl1) - v(vcm)))
 echo "xs5nv $&s_xs5nv $&d_xs5nv $&b_xs5nv"
 if s_xs5nv > vgs_max_v
 let vgs_max_v = s_xs5nv
@@ -486,9 +486,9 @@ end
 if b_xs5nv > vgb_max_v
 let vgb_max_v = b_xs5nv
 end
-let s_xs3pv = vecmax(abs(v(xdut.xint.xnet.bl2) - v(vcm)))
-let d_xs3pv = vecmax(abs(v(xdut.xint.xnet.bl2) - v(xdut.xint.xnet.c3pb)))
-let b_xs3pv = vecmax(abs(v(xdut.xint.xnet.bl2) - v(vcm)))
+let s_xs3pv = vecmax(abs(v(xdut.xint.bl2) - v(vcm)))
+let d_xs3pv = vecmax(abs(v(xdut.xint.bl2) - v(xdut.xint.xnet.c3pb)))
+let b_xs3pv = vecmax(abs(v(xdut.xint.bl2) - v(vcm)))
 echo "xs3pv $&s_xs3pv $&d_xs3pv $&b_xs3pv"
 if s_xs3pv > vgs_max_v
 let vgs_max_v = s_xs3pv
@@ -499,9 +499,9 @@ end
 if b_xs3pv > vgb_max_v
 let vgb_max_v = b_xs3pv
 end
-let s_xs3nv = vecmax(abs(v(xdut.xint.xnet.bl2) - v(vcm)))
-let d_xs3nv = vecmax(abs(v(xdut.xint.xnet.bl2) - v(xdut.xint.xnet.c3nb)))
-let b_xs3nv = vecmax(abs(v(xdut.xint.xnet.bl2) - v(vcm)))
+let s_xs3nv = vecmax(abs(v(xdut.xint.bl2) - v(vcm)))
+let d_xs3nv = vecmax(abs(v(xdut.xint.bl2) - v(xdut.xint.xnet.c3nb)))
+let b_xs3nv = vecmax(abs(v(xdut.xint.bl2) - v(vcm)))
 echo "xs3nv $&s_xs3nv $&d_xs3nv $&b_xs3nv"
 if s_xs3nv > vgs_max_v
 let vgs_max_v = s_xs3nv
@@ -512,9 +512,9 @@ end
 if b_xs3nv > vgb_max_v
 let vgb_max_v = b_xs3nv
 end
-let s_xr1op = vecmax(abs(v(xdut.xint.xnet.blr) - v(vcm)))
-let d_xr1op = vecmax(abs(v(xdut.xint.xnet.blr) - v(xdut.xint.v1p)))
-let b_xr1op = vecmax(abs(v(xdut.xint.xnet.blr) - v(vcm)))
+let s_xr1op = vecmax(abs(v(xdut.xint.blr) - v(vcm)))
+let d_xr1op = vecmax(abs(v(xdut.xint.blr) - v(xdut.xint.v1p)))
+let b_xr1op = vecmax(abs(v(xdut.xint.blr) - v(vcm)))
 echo "xr1op $&s_xr1op $&d_xr1op $&b_xr1op"
 if s_xr1op > vgs_max_v
 let vgs_max_v = s_xr1op
@@ -525,9 +525,9 @@ end
 if b_xr1op > vgb_max_v
 let vgb_max_v = b_xr1op
 end
-let s_xr1on = vecmax(abs(v(xdut.xint.xnet.blr) - v(vcm)))
-let d_xr1on = vecmax(abs(v(xdut.xint.xnet.blr) - v(xdut.xint.v1n)))
-let b_xr1on = vecmax(abs(v(xdut.xint.xnet.blr) - v(vcm)))
+let s_xr1on = vecmax(abs(v(xdut.xint.blr) - v(vcm)))
+let d_xr1on = vecmax(abs(v(xdut.xint.blr) - v(xdut.xint.v1n)))
+let b_xr1on = vecmax(abs(v(xdut.xint.blr) - v(vcm)))
 echo "xr1on $&s_xr1on $&d_xr1on $&b_xr1on"
 if s_xr1on > vgs_max_v
 let vgs_max_v = s_xr1on
@@ -538,9 +538,9 @@ end
 if b_xr1on > vgb_max_v
 let vgb_max_v = b_xr1on
 end
-let s_xr2op = vecmax(abs(v(xdut.xint.xnet.blr) - v(vcm)))
-let d_xr2op = vecmax(abs(v(xdut.xint.xnet.blr) - v(outp)))
-let b_xr2op = vecmax(abs(v(xdut.xint.xnet.blr) - v(vcm)))
+let s_xr2op = vecmax(abs(v(xdut.xint.blr) - v(vcm)))
+let d_xr2op = vecmax(abs(v(xdut.xint.blr) - v(outp)))
+let b_xr2op = vecmax(abs(v(xdut.xint.blr) - v(vcm)))
 echo "xr2op $&s_xr2op $&d_xr2op $&b_xr2op"
 if s_xr2op > vgs_max_v
 let vgs_max_v = s_xr2op
@@ -551,9 +551,9 @@ end
 if b_xr2op > vgb_max_v
 let vgb_max_v = b_xr2op
 end
-let s_xr2on = vecmax(abs(v(xdut.xint.xnet.blr) - v(vcm)))
-let d_xr2on = vecmax(abs(v(xdut.xint.xnet.blr) - v(outn)))
-let b_xr2on = vecmax(abs(v(xdut.xint.xnet.blr) - v(vcm)))
+let s_xr2on = vecmax(abs(v(xdut.xint.blr) - v(vcm)))
+let d_xr2on = vecmax(abs(v(xdut.xint.blr) - v(outn)))
+let b_xr2on = vecmax(abs(v(xdut.xint.blr) - v(vcm)))
 echo "xr2on $&s_xr2on $&d_xr2on $&b_xr2on"
 if s_xr2on > vgs_max_v
 let vgs_max_v = s_xr2on
@@ -574,8 +574,9 @@ let vmax = vgb_max_v
 end
 let margin_mv = 1000*(vdd_v - vmax)
 * the output at the end: differential peak-to-peak over the last 2 us
-meas tran vod_max max v(outp,outn) from=4.4u to=6.4u
-meas tran vod_min min v(outp,outn) from=4.4u to=6.4u
+let vod = v(outp) - v(outn)
+meas tran vod_max max vod from=4.4u to=6.4u
+meas tran vod_min min vod from=4.4u to=6.4u
 let vod_pp_mv = 1000*(vod_max - vod_min)
 echo "vgs_max_v = $&vgs_max_v"
 echo "vgd_max_v = $&vgd_max_v"

@@ -14,13 +14,18 @@
 * capacitance to vdda as in bootsw (an isolbox there stalled the ss_cold impulse); mgc takes the
 * line's high level off mg; mt and mp share an n-well tied to t. k <= 0.72 keeps every switch's gate
 * within vdda of a plate 0.3 V below vcm.
-* Sizing (benches/switch.sp, schematic):
-* - cboot 9.6 x 9.6 um cap_cmim (one unit, 141 fF) against about 60 fF on t and line for two 10u
+* Sizing (`signoff sim signoff/amaquad.toml switch --corner C --samples 0`, schematic cells with the
+* extracted array, 2026-12-24):
+* - cboot 9.6 x 9.6 um cap_cmim (one unit, 141 fF) against about 70 fF on t and line for two 10u
 *   switches (2 x 14 fF), the line's wiring (an estimated 10 fF, below) and the cell's junctions:
-*   k about 0.69. For the rst line (four 4u switches, about 45 fF) k is about 0.74 (see switch.sp).
-* - mp 3u, mg and mgc 3u: the line's rise and fall take about 0.5 and 0.3 ns.
-* - over the 0.75 us of reset the rst line droops by the off-currents of mg, mgc and mt (printed by
-*   benches/switch.sp); mg and mgc are 0.2 um long to cut that leakage.
+*   k = 0.666 at ss_cold, 0.643 at tt, 0.613 at ff_hot; a 10u switch on bl1 or bl2 is 238, 140 and
+*   116 Ohm. For the rst line (four 4u switches) k is 0.694, 0.667 and 0.630 as reset starts.
+* - mp 3u, mg and mgc 3u: the line rises and falls within about 0.5 ns.
+* - over the 0.75 us of reset the rst line droops by the off-currents of mg, mgc and mt: 2.0 mV at
+*   ss_cold, 2.8 mV at tt, 80 mV at ff_hot (k 0.630 to 0.570), where an output reset switch still
+*   reads 363 Ohm at the end of reset (599 at ss_cold); mg and mgc are 0.2 um long for that leakage.
+* - the first p1d after clk_en boosts bl1 as fully as later ones (k 0.666, 0.644, 0.615), and in
+*   power-down every boosted node stays within 8 uV of vss.
 * Diffusions: as=ad=W*0.34u, ps=pd=2*(W+0.34u) (one finger, contact on each side).
 .subckt boostline lvl line ck ckb vdda vss
 * cb to lvl while on, in an isolated p-well tied to cb

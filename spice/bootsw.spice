@@ -23,17 +23,23 @@
 *   2026-12-24); it is modelled by its junction capacitance alone (a cap_cmim of the same 7 fF to
 *   vdda), leaving out the isolbox's reverse leakage, pA at these sizes.
 * - k is sized so that the gate stays within vdda of b when ms closes across the largest step it
-*   sees, 0.3 V (the OTA's swing a side): k vdda + 0.3 <= vdda needs k <= 0.72 at 1.08 V; k is
-*   about 0.69 here (benches/switch.sp prints the boost at each corner).
+*   sees, 0.3 V (the OTA's swing a side): k vdda + 0.3 <= vdda needs k <= 0.72 at 1.08 V. k falls
+*   as v(a) rises (the gate's charge grows with its overdrive); benches/switch.sp reads k over
+*   v(a) = vcm +- 0.3 V: 0.664-0.723 at ss_cold, 0.640-0.698 at tt, 0.608-0.670 at ff_hot, and the
+*   largest gate-to-plate voltage at a closing 1.020 V (ss_cold, vdda 1.08), 1.072 (tt, 1.2),
+*   1.110 (ff_hot, 1.32); k above 0.72 comes only with v(a) below vcm, where the plate (at vcm) is
+*   above v(a) and the gate-to-plate voltage is k vdda - |va|.
 * - mgc (gate vdda) takes g's high level off mg: gate-to-drain of mgc is vdda - v(g) >= -(v(a) - 0.3).
 * - mt and mp sit in one n-well tied to t (the highest node when on).
 * - mz and my only see cb (<= v(a)), x and the phases.
-* Sizing (benches/switch.sp, schematic):
-* - ms 10u/0.13u: with k vdda of gate drive and no body effect it is about 0.2 kOhm at ss_cold; with
-*   the 10u NMOS top-plate switch (vcmi) the C5 path (1.82 pF) is about 0.8 ns, the C3 path (1.40 pF)
-*   about 0.6 ns, against 1 ns.
+* Sizing (`signoff sim signoff/amaquad.toml switch --corner C --samples 0`, schematic cells with the
+* extracted array, 2026-12-24):
+* - ms 10u/0.13u: with k vdda of gate drive and no body effect it is 169-242 Ohm at ss_cold over
+*   v(a) = vcm +- 0.3 V (114-142 at tt, 100-117 at ff_hot); with the 10u NMOS top-plate switch at
+*   vcmi (205 Ohm at ss_cold) the C5 path (1.82 pF) is 0.81 ns and the C3 path (1.40 pF) 0.63 ns at
+*   ss_cold, against 1 ns (0.46 and 0.35 ns at tt).
 * - cboot 6.8 x 6.8 um cap_cmim (70 fF) against about 30 fF on t and g (ms 14 fF, junctions, the
-*   n-well): k about 0.69. Top plate on t (the lighter plate), bottom plate on cb (driven).
+*   n-well): k as above. Top plate on t (the lighter plate), bottom plate on cb (driven).
 * - mbi 1u: cb follows a within the first nanosecond; mbo 1u returns it to vss in the off phase.
 * - mg, mgc 2u: g falls in about 0.3 ns, well inside the 1 ns non-overlap, so the switch opens
 *   before the other phase's switch on the same plate closes.

@@ -57,16 +57,19 @@ xnet g1p g1n g2p g2n v1p v1n outp outn inp inn vcm vcmi p1 p1d p1db p2 p2d p2db
 *
 * Switches (R19, R25; spice/bootsw.spice, spice/boostline.spice; figures from benches/switch.sp):
 * - every switch that passes an OTA output (C5 bottom to vo on p2d, C3 bottom to v1 on p1d) is a
-*   bootsw: a 10u NMOS whose gate its own capacitor holds about 0.66 vdda above that output;
+*   bootsw: a 10u NMOS whose gate its own capacitor holds 0.61-0.72 vdda above that output;
 * - every switch whose fixed side is vcm (C5 bottom on p1d, C3 bottom on p2d, the four output reset
 *   switches) is an NMOS on a boosted line shared per phase (bl1 on p1d, bl2 on p2d, blr while
-*   rst_int and bias_en are high), at about vcm + 0.65 vdda, in an isolated p-well tied to vcm
+*   rst_int and bias_en are high), at vcm + 0.61-0.67 vdda, in an isolated p-well tied to vcm
 *   (isolbox: isosub = the p-well, NWell = vdda, bn = vss), so no gate is more than k vdda over its
 *   bulk; a bulk at vss would see vcm + k vdda;
 * - the switches at vcmi (0.3 V: top plates, virtual-ground reset, CF) are NMOS only: gate vdda,
 *   0.48 V or more over the channel, body 0.3 V;
-* - R C of each path at ss_cold: C5 1.82 pF through the 10u bootsw (about 0.25 kOhm) and the 10u
-*   top switch (about 0.23 kOhm), C3 1.40 pF through the same: under 1 ns (switch.sp prints them).
+* - R C of each path (the larger of its two phases, over vcm +- 0.3 V; `signoff sim
+*   signoff/amaquad.toml switch --corner C --samples 0`, extracted array, 2026-12-24): C5 (1.82 pF)
+*   0.81 ns at ss_cold, 0.46 at tt, 0.37 at ff_hot; C3 (1.40 pF) 0.63, 0.35, 0.28 ns. The first cut
+*   had 6.3 kOhm (m=2 tgate) on the bottom plate alone at ss_cold, about 11 ns.
+* - R18: no instance of a project subcircuit carries m=; tgate is no longer used.
 * Power-down and reset (R26, R21): plain 1u NMOS with their gate on rst (high in power-down and
 * reset, where no clock runs before bias_en) hold the C3 and C5 bottom plates at vcm, their top
 * plates at vcmi (parked at vss in power-down) and the four outputs at vcm. So no boosted switch
