@@ -20,7 +20,8 @@
 *   switches (2 x 14 fF), the line's wiring (an estimated 10 fF, below) and the cell's junctions:
 *   k = 0.666 at ss_cold, 0.643 at tt, 0.613 at ff_hot; a 10u switch on bl1 or bl2 is 238, 140 and
 *   116 Ohm. For the rst line (four 4u switches) k is 0.694, 0.667 and 0.630 as reset starts.
-* - mp 3u, mg and mgc 3u: the line rises and falls within about 0.5 ns.
+* - mp 3u, mg and mgc 3u: the line rises and falls within about 0.5 ns. mbo 4u takes cb (and so t)
+*   down with the line: with 1u, mt saw 1.353 V from line to t at ff_hot, 1.332 V with 4u.
 * - over the 0.75 us of reset the rst line droops by the off-currents of mg, mgc and mt: 2.0 mV at
 *   ss_cold, 2.8 mV at tt, 80 mV at ff_hot (k 0.630 to 0.570), where an output reset switch still
 *   reads 363 Ohm at the end of reset (599 at ss_cold); mg and mgc are 0.2 um long for that leakage.
@@ -34,7 +35,7 @@ xmbi cb   line lvl  cb   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 * 5.8 um2 at 0.97 fF/um2 and 9.6 um at 0.44 fF/um, at about 1 V reverse), as a cap_cmim (see header)
 xwbi cb vdda cap_cmim w=2.2u l=2.2u
 * cb to vss while off
-xmbo cb   ckb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbo cb   ckb  vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * line to vss while off, through a cascode with its gate at vdda
 xmgc line vdda y    vss  sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmg  y    ckb  vss  vss  sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u

@@ -40,7 +40,9 @@
 *   ss_cold, against 1 ns (0.46 and 0.35 ns at tt).
 * - cboot 6.8 x 6.8 um cap_cmim (70 fF) against about 30 fF on t and g (ms 14 fF, junctions, the
 *   n-well): k as above. Top plate on t (the lighter plate), bottom plate on cb (driven).
-* - mbi 1u: cb follows a within the first nanosecond; mbo 1u returns it to vss in the off phase.
+* - mbi 1u: cb follows a within the first nanosecond; mbo 4u returns it to vss in the off phase as
+*   fast as mg takes g down, so t falls with g: with mbo 1u, mt saw 1.336 V from g to t at ff_hot
+*   (switch bench, t against g at turn-off), 1.327 V with 4u.
 * - mg, mgc 2u: g falls in about 0.3 ns, well inside the 1 ns non-overlap, so the switch opens
 *   before the other phase's switch on the same plate closes.
 * - mp 2u: g rises in about 0.5 ns; mt 1u recharges t in the off phase.
@@ -56,7 +58,7 @@ xmbi cb  g    a    cb   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 * 5.8 um2 at 0.97 fF/um2 and 9.6 um at 0.44 fF/um, at about 1 V reverse), as a cap_cmim (see header)
 xwbi cb vdda cap_cmim w=2.2u l=2.2u
 * cb to vss while off
-xmbo cb  ckb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbo cb  ckb  vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * g to vss while off, through a cascode with its gate at vdda
 xmgc g   vdda y    vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmg  y   ckb  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -70,6 +70,14 @@ xnet g1p g1n g2p g2n v1p v1n outp outn inp inn vcm vcmi p1 p1d p1db p2 p2d p2db
 *   0.81 ns at ss_cold, 0.46 at tt, 0.37 at ff_hot; C3 (1.40 pF) 0.63, 0.35, 0.28 ns. The first cut
 *   had 6.3 kOhm (m=2 tgate) on the bottom plate alone at ss_cold, about 11 ns.
 * - R18: no instance of a project subcircuit carries m=; tgate is no longer used.
+* - R25, cost: 102 transistors here against the first cut's 56 (28 tgates): 16 NMOS-only vcmi
+*   switches, 8 NMOS on boosted lines, 4 bootsw (36), 3 boostline (24), 12 holders and the rst
+*   line's nor2 and inverter (6); fast lost its complement. The tt impulse took 609 CPU-s alone
+*   (59,358 timepoints) against 449 with the tgates on the same bench (benches/impulse.sp header):
+*   over the 360 CPU-s budget, as the tgate network already was with the extracted array. Not tried
+*   yet: the clock generator's complement paths (p1db, p2db now only drive the cells' pull-downs,
+*   p1b, p2b only the CMFBs' PMOS) as single inverters (about 24 devices less); isolbox diodes
+*   (7 wells, about 70 diodes) are a small share.
 * Power-down and reset (R26, R21): plain 1u NMOS with their gate on rst (high in power-down and
 * reset, where no clock runs before bias_en) hold the C3 and C5 bottom plates at vcm, their top
 * plates at vcmi (parked at vss in power-down) and the four outputs at vcm. So no boosted switch
