@@ -32,6 +32,13 @@
 * - mgc (gate vdda) takes g's high level off mg: gate-to-drain of mgc is vdda - v(g) >= -(v(a) - 0.3).
 * - mt and mp sit in one n-well tied to t (the highest node when on).
 * - mz and my only see cb (<= v(a)), x and the phases.
+* - Shown (`signoff sim signoff/amaquad.toml stress --corner ff_hot --at drift=D`, D = 0 and 1,
+*   2026-12-24, schematic cells, extracted array): through the wake-up and a tone at 423 mVpp
+*   differential out, the largest |vgs|, |vgd|, |vgb| of any boosted device from 0.2 us on is
+*   1.347 V at vdda 1.32 V, for either drift: mp's gate-to-drain (x at vdda against g at vss)
+*   when the phase edges' feedthrough takes x above vdda and g below vss for tens of ps (the
+*   clock lines themselves overshoot by 10 mV); static levels stay within vdda. Before 0.2 us the
+*   bench's uic start (plates at drift * vdda, vcm still at 0) reads 1.585 V: no state of the macro.
 * Sizing (`signoff sim signoff/amaquad.toml switch --corner C --samples 0`, schematic cells with the
 * extracted array, 2026-12-24):
 * - ms 10u/0.13u: with k vdda of gate drive and no body effect it is 169-242 Ohm at ss_cold over
