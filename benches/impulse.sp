@@ -13,7 +13,9 @@
 * shared 8-core machine: 345 transistors (325 analog: scnet 102, of which 4 bootsw of 9, 3 boostline
 * of 8 and the rst line's nor2 and inverter) 609 CPU-s for 59,358 accepted timepoints (287,278
 * iterations); the same bench with the first cut's tgate network (281 analog) read 449 CPU-s for
-* 57,272 timepoints. Over the 360 CPU-s budget: see the integrators' header.
+* 57,272 timepoints. A rerun with mbo 4u in the cells (59,615 timepoints, 285,891 iterations, the
+* same figures) took 938 CPU-s at a load average of 4: CPU-s on the shared machine spread by half,
+* timepoints and iterations do not. Over the 360 CPU-s budget: see the integrators' header.
 .include ../spice/integrators.spice
 .include ../spice/amaquad.spice
 * the sequencer in co-simulation (R14)
