@@ -39,8 +39,8 @@
 .include ../spice/integrators.spice
 * the boosted gates' levels over their channel at each corner (benches/switch.sp, lvl_boot_v and
 * lvl_bl1_v, schematic, 2026-12-24): ss_cold 1.08 V, tt 1.2 V, ff_hot 1.32 V
-.param lvlb = {vdd < 1.14 ? 0.7498 : (vdd < 1.26 ? 0.8034 : 0.8422)}
-.param lvll = {vdd < 1.14 ? 0.7194 : (vdd < 1.26 ? 0.7726 : 0.8109)}
+.param lvlb = {vdd < 1.14 ? 0.7565 : (vdd < 1.26 ? 0.8029 : 0.8409)}
+.param lvll = {vdd < 1.14 ? 0.7216 : (vdd < 1.26 ? 0.7674 : 0.8010)}
 
 .subckt loopnet o1p o1n v1p v1n o2p o2n outp outn p1 p1b p1d p1db p2 p2b p2d p2db vdda vbench
 * ---- references: iref from a kit PMOS mirror on the bench's supply, the bias cell, vcm ----
