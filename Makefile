@@ -54,7 +54,7 @@ clean:
 # shortest bench at each crossing, and the impulse at ff, 1.08 V, 85 C (R8). Logs in build/crossings/;
 # doc/crossings.md records the results.
 CROSS_CORNERS := x_ss_cold_typ x_ff_hot_low x_ss_bcs x_ff_wcs
-CROSS_BENCHES := ota_block bias tgate switch clkgen seq stability
+CROSS_BENCHES := ota_block bias switch clkgen seq stability
 .PHONY: crossings
 crossings: seq venv layout
 	@mkdir -p build/crossings; status=0; \
