@@ -30,6 +30,10 @@
 * densities at 500 kHz, nV/rtHz), g1_ota, g2_ota, temp_c.
 * KLU breaks .noise: the Sparse solver is selected below.
 .option sparse
+* Bench-only, as in benches/stability.sp: 1 TOhm from every node to ground gives the boost cells'
+* capacitor-only nodes a DC level (the operating point failed at ss_cold without it, 2026-12-24);
+* its noise current, 0.1 fA/rtHz, is negligible against every node's impedance here.
+.option rshunt=1e12
 
 .include ../spice/integrators.spice
 * the boosted gates' levels over their channel at each corner (benches/switch.sp, lvl_boot_v and

@@ -37,6 +37,10 @@
 * vocm1_v, vocm2_v, vg1_v, vg2_v, vod1_mv, vod2_mv (operating point of each broken loop).
 
 .include ../spice/integrators.spice
+* Bench-only: 1 TOhm from every node to ground gives the boost cells' nodes that only capacitors reach
+* a DC level for .op; without it the operating point failed at ss_cold (gmin and source stepping, the
+* outputs left at vdda; 2026-12-24). Its corner lies far below 1 Hz on every node.
+.option rshunt=1e12
 * the boosted gates' levels over their channel at each corner (benches/switch.sp, lvl_boot_v and
 * lvl_bl1_v, schematic, 2026-12-24): ss_cold 1.08 V, tt 1.2 V, ff_hot 1.32 V
 .param lvlb = {vdd < 1.14 ? 0.7565 : (vdd < 1.26 ? 0.8029 : 0.8409)}
