@@ -1,6 +1,7 @@
 * pd: power-down current with the clock running (R7), from a transient
 * pd stays high; after 1 us of settling, meas/powerdown.py averages over 16 clock periods the
-* currents into vdda, vddd, the iref pin and the vcm pin, and adds their magnitudes.
+* currents into vdda, vddd, the iref pin and the vcm pin, prints each (vdda_ua, vddd_ua, iref_ua,
+* vcm_ua: positive into the macro) and their sum of magnitudes ipd_ua (row powerdown_current).
 .include ../spice/integrators.spice
 .include ../spice/amaquad.spice
 * the sequencer at transistor level (R14)

@@ -45,7 +45,11 @@ xmr  g    g    s    vss  sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68
 xr   s    vss  vss  rppd w=0.5u l=48u
 * follower at 25 uA (2.5 x the diode's W and current): its gm (about 0.6 mS) sets the final
 * approach into 20 pF (tau about 35 ns); 15 uA left vcmi 0.36 us from 1 mV
-xmf  vdda g    vcmi vss  sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xmf  fd   g    vcmi vss  sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+* head switch (R21): off when disabled, so the parked follower (gate and source at vss, drain
+* at vdda: 0.26 uA at ff_hot alone) leaks through a stack of two off devices; 4u/0.13u on at
+* 25 uA drops under 10 mV, and the follower needs only vcmi + Vgs + 0.1 V on its drain
+xmfs fd   enb  vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * follower sink: 25 uA (5 x 2.5u/2u at the vbn density)
 xmn3 vcmi vbn  vss  vss  sg13_lv_nmos w=12.5u l=2u ng=1 as=4.25p ad=4.25p ps=25.7u pd=25.7u
 * decoupling 8 pF (w=l=73u), bottom plate on vss

@@ -61,8 +61,13 @@ xm12 vcas vcas vss  vss  sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * ---- second stage: 140 uA per side ----
 * NMOS common source: 24u/0.8u, gm/Id about 11 (gm about 1.5 mS for the non-dominant pole);
 * L=0.8u rather than 0.5u buys 1.7 dB of gain for 1.4 deg of margin
-xm5  outp x1 vss vss sg13_lv_nmos w=24u l=0.8u ng=4 as=8.16p ad=8.16p ps=48.7u pd=48.7u
-xm6  outn x2 vss vss sg13_lv_nmos w=24u l=0.8u ng=4 as=8.16p ad=8.16p ps=48.7u pd=48.7u
+xm5  outp x1 f5 vss sg13_lv_nmos w=24u l=0.8u ng=4 as=8.16p ad=8.16p ps=48.7u pd=48.7u
+xm6  outn x2 f6 vss sg13_lv_nmos w=24u l=0.8u ng=4 as=8.16p ad=8.16p ps=48.7u pd=48.7u
+* foot switches (R21): off while parked, so that in power-down the parked NMOS, with vcm on
+* their drains through the output reset switches, leak through a stack of two off devices
+* (0.33 uA each alone at ff_hot); 20u/0.13u drops about 5 mV at 170 uA with its gate at vdda
+xm5f f5 parkb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=40.7u pd=40.7u
+xm6f f6 parkb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=40.7u pd=40.7u
 * PMOS loads: 14 x the bias unit = 140 uA; Vsd(sat) about 0.15 V leaves vcm + 0.3 V at 1.08 V
 xm10 outp vbp2 vdda vdda sg13_lv_pmos w=112u l=0.5u ng=14 as=38.1p ad=38.1p ps=224.7u pd=224.7u
 xm11 outn vbp2 vdda vdda sg13_lv_pmos w=112u l=0.5u ng=14 as=38.1p ad=38.1p ps=224.7u pd=224.7u

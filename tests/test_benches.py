@@ -116,10 +116,41 @@ def test_powerdown_adds_magnitudes(run_dir):
     assert powerdown.figures()["ipd_ua"] == pytest.approx(1.6, rel=1e-6)
 
 
+def test_powerdown_prints_each_pin_into_the_macro(run_dir):
+    """Known answer: sources that feed the macro read negative; viref reads positive into iref."""
+    time, clk = clock_grid(30)
+    ones = np.ones_like(time)
+    ripple = 0.5e-6 * np.sin(2 * np.pi * time / T)   # whole periods: averages out
+    write(run_dir / "pd.txt", time, [clk, -0.45e-6 * ones + ripple, -0.33e-6 * ones, 0.004e-6 * ones, 0.1e-6 * ones])
+    got = powerdown.figures()
+    assert got["vdda_ua"] == pytest.approx(0.45, abs=2e-3)
+    assert got["vddd_ua"] == pytest.approx(0.33, rel=1e-6)
+    assert got["iref_ua"] == pytest.approx(0.004, rel=1e-6)
+    assert got["vcm_ua"] == pytest.approx(-0.1, rel=1e-6)   # the vcm pin sources 0.1 uA
+    assert got["ipd_ua"] == pytest.approx(0.884, abs=2e-3)
+
+
 def test_powerdown_needs_a_running_clock(run_dir):
     time, _ = clock_grid(30)
     ones = np.ones_like(time)
     write(run_dir / "pd.txt", time, [0 * ones, ones, ones, ones, ones])
+    with pytest.raises(MeasureError):
+        powerdown.figures()
+
+
+@pytest.mark.parametrize("garble", ["word", "short row", "no file"])
+def test_powerdown_refuses_a_garbled_record(run_dir, garble):
+    time, clk = clock_grid(30)
+    ones = np.ones_like(time)
+    write(run_dir / "pd.txt", time, [clk, -1e-6 * ones, -1e-6 * ones, 1e-9 * ones, 1e-7 * ones])
+    lines = (run_dir / "pd.txt").read_text().splitlines()
+    if garble == "word":
+        lines[40] = lines[40].replace(lines[40].split()[3], "nan-ish", 1)
+    elif garble == "short row":
+        lines[40] = " ".join(lines[40].split()[:8])
+    (run_dir / "pd.txt").write_text("\n".join(lines) + "\n")
+    if garble == "no file":
+        (run_dir / "pd.txt").unlink()
     with pytest.raises(MeasureError):
         powerdown.figures()
 
