@@ -1,10 +1,11 @@
 * ota_block: one OTA with its SC CMFB and the bias block, loaded as INT1 of amaquad
 *
-* Load per side (OTA1): CA = 3.22 pF from each output back to the opposite input; input node
-* C1 0.56 pF (driven plate behind 200 Ohm) + C5 1.12 pF (to the step source behind 200 Ohm)
-* + 0.2 pF wiring; output C3 + C4 = 1.68 pF to an AC ground at 0.3 V + 0.6 pF bottom-plate
-* and wiring + the CMFB (sense caps, phase-2 refresh caps and their parasitics).
-* Fast-settling mode: 3.4 pF more per output (rfast switches it in).
+* Load per side (OTA1 in phase 1, capacitor set CA 37, C1 7, C3 10, C4 5.16, C5 13, CF 30 units
+* of 140 fF): CA = 5.18 pF from each output back to the opposite input; input node C1 0.98 pF
+* (driven plate behind 200 Ohm) + C5 1.82 pF (to the step source behind 200 Ohm) + 0.2 pF
+* wiring (feedback factor about 0.62); output C3 + C4 = 2.12 pF to an AC ground at 0.3 V + 0.6 pF
+* bottom-plate and wiring + the CMFB (sense caps, phase-2 refresh caps and their parasitics).
+* Fast-settling mode: CF 4.2 pF more per output (rfast switches it in).
 * The CMFB clocks are held in phase 2 (refresh caps on the outputs, the heavier CM load); a
 * 10 MOhm path from a bench-only reference (output CM + vbcm - vcm) stands in for the
 * refresh at DC only (its corner is near 20 kHz, far below every crossing measured).
@@ -17,7 +18,8 @@
 * wire: the output CM also reaches the pair's sources through CA and the virtual grounds (a
 * positive inner path through the tail's output conductance), and only the outputs carry both.
 * Figures: gain_db, ugf_mhz (open-loop A), fc_mhz, pm_deg (DM loop), fc_fast_mhz,
-* pm_fast_deg (fast mode), fc_cm_mhz, pm_cm_deg, tau_ns (small step), swing_mv (per side,
+* pm_fast_deg (fast mode), fc_cm_mhz, pm_cm_deg, tau_ns (small step: time to e^-5 over 5),
+* ts_ns (time from the step until the error stays within 0.05% of it, R28), swing_mv (per side,
 * largest output offset in 50 mV steps with the gain within 6 dB of gain_db), gain_sw_db (at +-300 mV per side), idd_ua (OTA), idd_bias_ua,
 * levels of vbn vbp vbcm vcmi cmfb and the output CM.
 
@@ -68,25 +70,25 @@ ipn 0 on dc 0 ac 0
 vpc cf_o cf_c dc 0
 
 * ---- feedback and input network (cap_cmim, w=l sized for the value) ----
-* CA 3.22 pF: top plate on the virtual ground, bottom plate on the output
-xcap vgp on cap_cmim w=46.3u l=46.3u
-xcan vgn op cap_cmim w=46.3u l=46.3u
-* C1 0.56 pF and C5 1.12 pF from the virtual ground to their driven plates
-xc1p vgp d1p cap_cmim w=19.3u l=19.3u
-xc1n vgn d1n cap_cmim w=19.3u l=19.3u
-xc5p vgp d5p cap_cmim w=27.3u l=27.3u
-xc5n vgn d5n cap_cmim w=27.3u l=27.3u
+* CA 5.18 pF: top plate on the virtual ground, bottom plate on the output
+xcap vgp on cap_cmim w=58.7u l=58.7u
+xcan vgn op cap_cmim w=58.7u l=58.7u
+* C1 0.98 pF and C5 1.82 pF from the virtual ground to their driven plates
+xc1p vgp d1p cap_cmim w=25.5u l=25.5u
+xc1n vgn d1n cap_cmim w=25.5u l=25.5u
+xc5p vgp d5p cap_cmim w=34.8u l=34.8u
+xc5n vgn d5n cap_cmim w=34.8u l=34.8u
 * virtual-ground wiring 0.2 pF
 xwgp vgp 0 cap_cmim w=11.5u l=11.5u
 xwgn vgn 0 cap_cmim w=11.5u l=11.5u
-* output: C3 + C4 = 1.68 pF to the next virtual ground, 0.6 pF bottom plate and wiring
-xc34p op vg2 cap_cmim w=33.4u l=33.4u
-xc34n on vg2 cap_cmim w=33.4u l=33.4u
+* output: C3 + C4 = 2.12 pF to the next virtual ground, 0.6 pF bottom plate and wiring
+xc34p op vg2 cap_cmim w=37.6u l=37.6u
+xc34n on vg2 cap_cmim w=37.6u l=37.6u
 xwop op 0 cap_cmim w=20u l=20u
 xwon on 0 cap_cmim w=20u l=20u
-* fast-settling mode: 3.4 pF more per output, in while rfast is small
-xcfp op fkp cap_cmim w=47.6u l=47.6u
-xcfn on fkn cap_cmim w=47.6u l=47.6u
+* fast-settling mode: CF 4.2 pF more per output, in while rfast is small
+xcfp op fkp cap_cmim w=52.9u l=52.9u
+xcfn on fkn cap_cmim w=52.9u l=52.9u
 rfkp fkp vg2 1e12
 rfkn fkn vg2 1e12
 * DC paths of the virtual grounds
@@ -96,8 +98,15 @@ rbgn vgn vcmi 100meg
 * grounds sit at vcmi as after the integrators' reset
 elsp lsp 0 vol='v(on) - v(vcm) + v(vcmi)'
 elsn lsn 0 vol='v(op) - v(vcm) + v(vcmi)'
-rfbp vgp lsp 100meg
-rfbn vgn lsn 100meg
+* each split in two 50 MOhm halves with 100 pF at the middle (corner about 60 Hz, far below every
+* crossing, transparent at 10 Hz): the path then holds its current over the 300 ns step, where the
+* output's 10 mV would drive 0.2 nA into CA and drift the output by 0.02% per 100 ns (R28's 0.05%)
+rfbp lsp mfbp 50meg
+rfbp2 mfbp vgp 50meg
+cfbp mfbp 0 100p
+rfbn lsn mfbn 50meg
+rfbn2 mfbn vgn 50meg
+cfbn mfbn 0 100p
 * driven plates: input step source (differential, about vcm) behind 200 Ohm per side
 vsp  sp 0 dc {vdd/2} pulse({vdd/2} {vdd/2+vstep/2} 50n 0.1n 0.1n 1u 2u)
 vsn  sn 0 dc {vdd/2} pulse({vdd/2} {vdd/2-vstep/2} 50n 0.1n 0.1n 1u 2u)
@@ -201,7 +210,7 @@ echo "cm_loop_dc_db = $&tcm_dc_db"
 alter @ipp[acmag]=0
 alter @ipn[acmag]=0
 
-* ---- fast-settling mode: 3.4 pF more per output ----
+* ---- fast-settling mode: CF 4.2 pF more per output ----
 alter rfkp=1e-3
 alter rfkn=1e-3
 alter @vpp[acmag]=1
@@ -275,8 +284,10 @@ meas tran v1 avg vod from=250n to=300n
 let errv = abs(vod - v1)/abs(v1 - v0)
 meas tran t2 when errv=0.1353 cross=last
 meas tran t5 when errv=0.006738 cross=last
+meas tran t05 when errv=5e-4 cross=last
 let tau_ns = (t5-50n)/5*1e9
 let tau2_ns = (t2-50n)/2*1e9
+let ts_ns = (t05-50n)*1e9
 meas tran iddo avg i(vdo) from=250n to=300n
 meas tran iddb avg i(vdd) from=250n to=300n
 let idd_ua = -iddo*1e6
@@ -284,6 +295,7 @@ let idd_bias_ua = -iddb*1e6
 let clgain = (v1-v0)/0.04
 echo "tau_ns = $&tau_ns"
 echo "tau2_ns = $&tau2_ns"
+echo "ts_ns = $&ts_ns"
 echo "step_gain = $&clgain"
 echo "idd_ua = $&idd_ua"
 echo "idd_bias_ua = $&idd_bias_ua"

@@ -72,15 +72,20 @@ xm6f f6 parkb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=40.7u p
 xm10 outp vbp2 vdda vdda sg13_lv_pmos w=112u l=0.5u ng=14 as=38.1p ad=38.1p ps=224.7u pd=224.7u
 xm11 outn vbp2 vdda vdda sg13_lv_pmos w=112u l=0.5u ng=14 as=38.1p ad=38.1p ps=224.7u pd=224.7u
 
-* ---- Miller compensation: Cc 2 pF (GBW = gm1/Cc about 55 MHz), bottom plate on the output
-* side (z), top plate on the high-impedance first-stage output; rppd nulling resistor ----
-xcc1 x1 z1 cap_cmim w=36.5u l=36.5u
-xcc2 x2 z2 cap_cmim w=36.5u l=36.5u
-* bottom-plate parasitic of Cc: about 10% of 2 pF to substrate on z
-xcb1 z1 vss cap_cmim w=11.5u l=11.5u
-xcb2 z2 vss cap_cmim w=11.5u l=11.5u
-xrz1 z1 outp vss rppd w=1u l=3u
-xrz2 z2 outn vss rppd w=1u l=3u
+* ---- Miller compensation (R28): Cc 1.49 pF, bottom plate on the output side (z), top plate on
+* the high-impedance first-stage output, with a series rppd of about 2.9 kOhm (11 squares), some
+* 4/gm2: its left-half-plane zero sits near the output pole under the integrators' load (CA,
+* C3 + C4 or C5, the CMFB, 1 pF out), which buys about 15 deg of margin; that margin is spent on a
+* smaller Cc (2 pF before), so the closed-loop crossing is about 40 MHz at every corner (26 MHz
+* before) with no more current. A larger rppd (12-13 squares) leaves a slow doublet at ss_cold,
+* a smaller one rings at ff_hot (ota_block ts_ns, schematic, 2026-12-24) ----
+xcc1 x1 z1 cap_cmim w=31.5u l=31.5u
+xcc2 x2 z2 cap_cmim w=31.5u l=31.5u
+* bottom-plate parasitic of Cc: about 10% of 1.5 pF to substrate on z
+xcb1 z1 vss cap_cmim w=10u l=10u
+xcb2 z2 vss cap_cmim w=10u l=10u
+xrz1 z1 outp vss rppd w=1u l=11u
+xrz2 z2 outn vss rppd w=1u l=11u
 
 * ---- park switches ----
 * first-stage outputs to vss: second-stage NMOS off (tail current then flows in the switch)
