@@ -48,11 +48,15 @@ xm3b c1 y   vss vss sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.
 xm4a c2 vbn vss vss sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 xm4b c2 y   vss vss sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
-* ---- CM control branch: 10 uA into y; diode xm8 and cmfb device xm9 share it 5/5 when
-* cmfb = vbcm (bias makes vbcm with a diode of the same density, 2 uA/um at L=2u) ----
+* ---- CM control branch: 10 uA into y; diode xm8 and cmfb device xm9 share it about 5/5 when
+* cmfb = vbcm (bias makes vbcm with a diode of 2 uA/um at L=2u) ----
 xm7  y    vbp  vdda vdda sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xm8  y    y    vss  vss  sg13_lv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xm9  y    cmfb vss  vss  sg13_lv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* xm9 2.3u, not the 2.5u of vbcm's density (R30): the loads (L=2u at only 0.14-0.23 V of drain)
+* carry a few % less than their references, so the balance leaves xm9 about 4.6 uA; at 2.5u the
+* output CM sat 3 to 19 mV below vcm, at 2.3u it sits within -8.5..+5 mV of it over the corners
+* (ota_block vocm_v, schematic, 2026-12-24)
+xm9  y    cmfb vss  vss  sg13_lv_nmos w=2.3u l=2u ng=1 as=0.78p ad=0.78p ps=5.28u pd=5.28u
 
 * ---- cascode gate: 5 uA into a long diode, vcas about Vgs(cascode) + 0.2 V ----
 xm13 vcas vbp  vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
