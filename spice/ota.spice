@@ -9,14 +9,18 @@
 *              CM down (one inversion in the second stage, one in the load mirror: loop negative)
 *   vbn, vbp   mirror gate lines from bias (NMOS 10 uA per 5u/2u; PMOS 10 uA per 8u/0.5u)
 *   pd         1 = power-down (all internal gates to their off rail; bias parks vbn/vbp itself)
-*   rst        1 = second stage parked (both output devices off, outputs high-impedance),
-*              first stage, cascode bias and CM branch keep running
+*   rst        1 = second stage parked (both output devices and their foot switches off,
+*              outputs high-impedance), first stage, cascode bias and CM branch keep running;
+*              in power-down (pd and rst both high) the output reset switches hold the outputs
+*              at vcm and each parked NMOS leaks only through its off foot switch (R21)
 *
 * Topology: PMOS pair (bulk at its own source well) into cascoded NMOS loads; each load is
 * half a fixed mirror of vbn and half a mirror of node y, whose diode current the cmfb device
 * steers. Second stage NMOS common source with PMOS current-source loads, Miller capacitor with
 * a series rppd nulling resistor from each first-stage output to its own output.
-* Currents at tt: tail 80 uA, y branch 10 uA, cascode bias 5 uA, second stage 2 x 140 uA.
+* Currents at tt: tail 80 uA, y branch 10 uA, cascode bias 5 uA, second stage 2 x 140 uA
+* (nominal 375 uA; ota_block reads 431 uA at tt, the L=0.5u PMOS mirrors at more Vsd than
+* their reference diode).
 * Junction areas: as=ad=W*0.34u, ps=pd=2*(W+0.34u) (upper estimate for multi-finger devices).
 
 .subckt ota inp inn outp outn cmfb vbn vbp pd rst vdda vss
@@ -52,11 +56,11 @@ xm4b c2 y   vss vss sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.
 * cmfb = vbcm (bias makes vbcm with a diode of 2 uA/um at L=2u) ----
 xm7  y    vbp  vdda vdda sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xm8  y    y    vss  vss  sg13_lv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-* xm9 2.3u, not the 2.5u of vbcm's density (R30): the loads (L=2u at only 0.14-0.23 V of drain)
-* carry a few % less than their references, so the balance leaves xm9 about 4.6 uA; at 2.5u the
-* output CM sat 3 to 19 mV below vcm, at 2.3u it sits within -8.5..+5 mV of it over the corners
-* (ota_block vocm_v, schematic, 2026-12-24)
-xm9  y    cmfb vss  vss  sg13_lv_nmos w=2.3u l=2u ng=1 as=0.78p ad=0.78p ps=5.28u pd=5.28u
+* xm9 2.25u, not the 2.5u of vbcm's density (R30): the loads (L=2u at only 0.14-0.23 V of
+* drain) carry a few % less than their references, so the balance leaves xm9 about 4.5 uA; at
+* 2.5u the output CM sat 3 to 19 mV below vcm, at 2.25u it sits from -5.8 mV (ff_hot) to
+* +7.2 mV (ss_cold) of it (ota_block vocm_v, schematic, 2026-12-24)
+xm9  y    cmfb vss  vss  sg13_lv_nmos w=2.25u l=2u ng=1 as=0.77p ad=0.77p ps=5.18u pd=5.18u
 
 * ---- cascode gate: 5 uA into a long diode, vcas about Vgs(cascode) + 0.2 V ----
 xm13 vcas vbp  vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
