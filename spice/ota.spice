@@ -84,9 +84,10 @@ xm11 outn vbp2 vdda vdda sg13_lv_pmos w=112u l=0.5u ng=14 as=38.1p ad=38.1p ps=2
 * the high-impedance first-stage output, with a series rppd of about 2.9 kOhm (11 squares), some
 * 4/gm2: its left-half-plane zero sits near the output pole under the integrators' load (CA,
 * C3 + C4 or C5, the CMFB, 1 pF out), which buys about 15 deg of margin; that margin is spent on a
-* smaller Cc (2 pF before), so the closed-loop crossing is about 40 MHz at every corner (26 MHz
-* before) with no more current. A larger rppd (12-13 squares) leaves a slow doublet at ss_cold,
-* a smaller one rings at ff_hot (ota_block ts_ns, schematic, 2026-12-24) ----
+* smaller Cc (2 pF before), so the closed-loop crossing is 35-51 MHz over the corners and the
+* ff 1.08 V 85 C crossing (26 MHz before: a closed-loop time constant of 6.0-6.6 ns at ff_hot)
+* with no more current. A larger rppd (12-13 squares) leaves a slow doublet at ss_cold, a
+* smaller one rings at ff_hot (ota_block ts_ns, schematic, 2026-12-24) ----
 xcc1 x1 z1 cap_cmim w=31.5u l=31.5u
 xcc2 x2 z2 cap_cmim w=31.5u l=31.5u
 * bottom-plate parasitic of Cc: about 10% of 1.5 pF to substrate on z
