@@ -3,8 +3,11 @@
 #   make sim    the impulse bench at the typical corner: f0, Q, gain and offset
 #   make test   unit tests, then `signoff run` on every configuration in signoff/, then signoff/pending
 #   make seq    synthesise the wake-up sequencer (build/seq)
+#   make layout draw the capacitor array (build/layout/caparray.gds); make layout-plot renders it
 #   make caps   print f0, Q and gain of the capacitor integers in spice/caparray.spice
 #   make unit   the measurements' and the sequencer's unit tests
+#   make plots  remake every committed PNG (runs the impulse at tt first if no run has left its records)
+#   make crossings  block benches and the impulse at the specification's crossings (outside CI)
 VENV := build/venv
 BASE_PYTHON := $(firstword $(wildcard /usr/bin/python3) python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -12,30 +15,52 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 include mk/seq.mk
+include mk/layout.mk
 
-.PHONY: all venv caps sim unit test clean
+.PHONY: all venv caps sim unit test plots clean
 all: seq
 
 venv: $(VENV)/.done
-$(VENV)/.done:
+$(VENV)/.done: Makefile
 	$(BASE_PYTHON) -m venv $(VENV)
-	$(VENV)/bin/python -m pip install -q --disable-pip-version-check numpy==2.4.6 pytest==8.3.4
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check numpy==2.4.6 pytest==8.3.4 matplotlib==3.10.8
 	touch $@
 
 caps: venv
 	python3 -m meas.capacitors
 
-sim: seq venv
+sim: seq venv layout
 	signoff sim signoff/amaquad.toml impulse --corner tt --samples 0
 
 unit: seq venv
 	python3 -m pytest -q tests
 
-test: unit
+test: unit layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
+# The impulse records of the last whole run, else of the last `make sim`.
+IMPULSE_SPEC = $(firstword $(foreach d,build/signoff/amaquad/spec build/signoff/amaquad.sim.impulse/spec,$(if $(wildcard $(d)/impulse/tt/impulse.txt),$(d))))
+plots: seq venv layout-plot
+	$(if $(IMPULSE_SPEC),,signoff sim signoff/amaquad.toml impulse --corner tt --samples 0)
+	python3 doc/plots.py $(or $(IMPULSE_SPEC),build/signoff/amaquad.sim.impulse/spec)
+
 clean:
 	rm -rf build
+
+# The specification's crossings, outside CI (crossings/amaquad.toml adds their corners): each block's
+# shortest bench at each crossing, and the impulse at ff, 1.08 V, 85 C (R8). Logs in build/crossings/;
+# doc/crossings.md records the results.
+CROSS_CORNERS := x_ss_cold_typ x_ff_hot_low x_ss_bcs x_ff_wcs
+CROSS_BENCHES := ota_block bias tgate switch clkgen seq stability
+.PHONY: crossings
+crossings: seq venv layout
+	@mkdir -p build/crossings; status=0; \
+	for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
+	    signoff sim crossings/amaquad.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	    tail -n 3 build/crossings/$$bench.$$corner.log; \
+	done; done; \
+	signoff sim crossings/amaquad.toml impulse --corner x_ff_hot_low --samples 0 > build/crossings/impulse.x_ff_hot_low.log 2>&1 || status=1; \
+	tail -n 12 build/crossings/impulse.x_ff_hot_low.log; exit $$status

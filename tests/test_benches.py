@@ -33,6 +33,7 @@ def clock_grid(periods, vdd=1.2, events=()):
 def run_dir(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     return tmp_path
 
 
@@ -42,15 +43,28 @@ def held(time, samples, change_after):
     return samples[index]
 
 
-def impulse_record(run_dir, offset, amp=0.8, start=16, periods=210):
-    time, clk = clock_grid(periods)
+def free_ring(amplitude, phase, count, f0, q):
+    """A free ring of the given pole pair, amplitude at n = 0, for count samples."""
+    w0 = 2 * math.pi * f0
+    sigma = -w0 / (2 * q)
+    n = np.arange(count)
+    return amplitude * np.exp(sigma * T * n) * np.cos(math.sqrt(w0 ** 2 - sigma ** 2) * T * n + phase)
+
+
+def impulse_record(run_dir, offset, amp=0.8, start=16, periods=210, ring=0.0, ready_at=4):
+    """Held output of the capacitor model: ready rises in period ready_at, a free ring of amplitude
+    ring (the filter's own pole pair) starts at the first read after it, the pulse comes in period start."""
+    time, clk = clock_grid(periods, events=[ready_at * T + 20e-9])
     x = np.zeros(periods)
     x[start] = amp
     y = capacitors.charge_steps(UNITS, x) + offset
+    expected = capacitors.figures(UNITS)
+    y[ready_at:] += free_ring(ring, 0.7, periods - ready_at, expected["f0_khz"] * 1e3, expected["q"])
     vout = held(time, y, 63.5e-9 - T)   # changes 1 ns after each falling edge
     phase_start = start * T + 30e-9
     vin = np.where((time >= phase_start) & (time < phase_start + T), amp, 0.0)
-    write(run_dir / "impulse.txt", time, [clk, vin, vout])
+    ready = np.where(time >= ready_at * T + 20e-9, 1.2, 0.0)
+    write(run_dir / "impulse.txt", time, [clk, vin, vout, ready])
 
 
 @pytest.mark.parametrize("offset", [+3e-3, -3e-3])
@@ -64,6 +78,23 @@ def test_impulse_figures_of_the_capacitor_model(run_dir, offset):
     assert got["gain_db"] == pytest.approx(expected["gain_db"], abs=0.05)
     away = [20 * math.log10(abs(capacitors.transfer(UNITS, f)[1])) for f in (250e3, 1e6)]
     assert got["rej_db"] == pytest.approx(-max(away), abs=0.1)
+
+
+@pytest.mark.parametrize("offset", [+3e-3, -3e-3])
+@pytest.mark.parametrize("ring", [2e-3, 0.0])
+def test_impulse_ring_after_ready(run_dir, offset, ring):
+    # R16: the free ring left after ready, read in the window before the pulse
+    impulse_record(run_dir, offset, ring=ring)
+    got = impulse.figures()
+    assert got["ring_mv"] == pytest.approx(ring * 1e3, abs=0.02)
+    assert got["ring_window"] == 12
+    assert got["q"] == pytest.approx(capacitors.figures(UNITS)["q"], rel=5e-4)
+
+
+def test_impulse_without_ready_before_the_pulse_fails(run_dir):
+    impulse_record(run_dir, 0.0, ready_at=20)
+    with pytest.raises(MeasureError):
+        impulse.figures()
 
 
 def test_impulse_gain_follows_the_amplitude(run_dir):
@@ -155,11 +186,11 @@ def test_powerdown_refuses_a_garbled_record(run_dir, garble):
         powerdown.figures()
 
 
-def wakeup_record(run_dir, tau, pd_at=10 * T, ready_at=22 * T + 1e-9, periods=40):
+def wakeup_record(run_dir, tau, pd_at=10 * T, ready_at=22 * T + 1e-9, periods=40, cm_offset=0.0):
     time, clk = clock_grid(periods, events=(pd_at, ready_at))
     pd = np.where(time < pd_at, 1.2, 0.0)
     ready = np.where(time < ready_at, 0.0, 1.2)
-    cm = 0.6 + 0.1 * np.exp(-np.clip(time - pd_at, 0, None) / tau) * (time >= pd_at) + 0.1 * (time < pd_at)
+    cm = 0.6 + cm_offset + 0.1 * np.exp(-np.clip(time - pd_at, 0, None) / tau) * (time >= pd_at) + 0.1 * (time < pd_at)
     diff = 4e-3 * np.exp(-np.clip(time - pd_at, 0, None) / (3 * tau))
     vg = 0.3 - 0.05 * np.exp(-np.clip(time - pd_at, 0, None) / tau)
     write(run_dir / "wakeup.txt", time, [clk, pd, ready, cm + diff / 2, cm - diff / 2, vg, vg, vg + 0.01, vg + 0.01])
@@ -175,6 +206,13 @@ def test_wakeup_figures(run_dir):
     assert got["out_cm_err_mv"] == pytest.approx(100 * math.exp(-at / tau), rel=0.02)
     assert got["vg1_cm_err_mv"] == pytest.approx(50 * math.exp(-at / tau), rel=0.02)
     assert got["vout_diff_mv"] == pytest.approx(4 * math.exp(-at / (3 * tau)), rel=0.02)
+
+
+@pytest.mark.parametrize("offset", [-10.5e-3, +4e-3])
+def test_wakeup_output_cm_offset_from_vcm(run_dir, offset):
+    # R30: the settled output common mode against vdda / 2, with its sign
+    wakeup_record(run_dir, 0.2e-6, cm_offset=offset)
+    assert wakeup.figures()["out_cm_offset_mv"] == pytest.approx(offset * 1e3, abs=0.01)
 
 
 def test_wakeup_with_a_slower_settling_reads_longer(run_dir):
