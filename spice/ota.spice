@@ -9,14 +9,18 @@
 *              CM down (one inversion in the second stage, one in the load mirror: loop negative)
 *   vbn, vbp   mirror gate lines from bias (NMOS 10 uA per 5u/2u; PMOS 10 uA per 8u/0.5u)
 *   pd         1 = power-down (all internal gates to their off rail; bias parks vbn/vbp itself)
-*   rst        1 = second stage parked (both output devices off, outputs high-impedance),
-*              first stage, cascode bias and CM branch keep running
+*   rst        1 = second stage parked (both output devices and their foot switches off,
+*              outputs high-impedance), first stage, cascode bias and CM branch keep running;
+*              in power-down (pd and rst both high) the output reset switches hold the outputs
+*              at vcm and each parked NMOS leaks only through its off foot switch (R21)
 *
 * Topology: PMOS pair (bulk at its own source well) into cascoded NMOS loads; each load is
 * half a fixed mirror of vbn and half a mirror of node y, whose diode current the cmfb device
 * steers. Second stage NMOS common source with PMOS current-source loads, Miller capacitor with
 * a series rppd nulling resistor from each first-stage output to its own output.
-* Currents at tt: tail 80 uA, y branch 10 uA, cascode bias 5 uA, second stage 2 x 140 uA.
+* Currents at tt: tail 80 uA, y branch 10 uA, cascode bias 5 uA, second stage 2 x 140 uA
+* (nominal 375 uA; ota_block reads 431 uA at tt, the L=0.5u PMOS mirrors at more Vsd than
+* their reference diode).
 * Junction areas: as=ad=W*0.34u, ps=pd=2*(W+0.34u) (upper estimate for multi-finger devices).
 
 .subckt ota inp inn outp outn cmfb vbn vbp pd rst vdda vss
@@ -48,11 +52,15 @@ xm3b c1 y   vss vss sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.
 xm4a c2 vbn vss vss sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 xm4b c2 y   vss vss sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
-* ---- CM control branch: 10 uA into y; diode xm8 and cmfb device xm9 share it 5/5 when
-* cmfb = vbcm (bias makes vbcm with a diode of the same density, 2 uA/um at L=2u) ----
+* ---- CM control branch: 10 uA into y; diode xm8 and cmfb device xm9 share it about 5/5 when
+* cmfb = vbcm (bias makes vbcm with a diode of 2 uA/um at L=2u) ----
 xm7  y    vbp  vdda vdda sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xm8  y    y    vss  vss  sg13_lv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xm9  y    cmfb vss  vss  sg13_lv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* xm9 2.25u, not the 2.5u of vbcm's density (R30): the loads (L=2u at only 0.14-0.23 V of
+* drain) carry a few % less than their references, so the balance leaves xm9 about 4.5 uA; at
+* 2.5u the output CM sat 3 to 19 mV below vcm, at 2.25u it sits from -5.8 mV (ff_hot) to
+* +7.2 mV (ss_cold) of it (ota_block vocm_v, schematic, 2026-12-24)
+xm9  y    cmfb vss  vss  sg13_lv_nmos w=2.25u l=2u ng=1 as=0.77p ad=0.77p ps=5.18u pd=5.18u
 
 * ---- cascode gate: 5 uA into a long diode, vcas about Vgs(cascode) + 0.2 V ----
 xm13 vcas vbp  vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -61,21 +69,32 @@ xm12 vcas vcas vss  vss  sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * ---- second stage: 140 uA per side ----
 * NMOS common source: 24u/0.8u, gm/Id about 11 (gm about 1.5 mS for the non-dominant pole);
 * L=0.8u rather than 0.5u buys 1.7 dB of gain for 1.4 deg of margin
-xm5  outp x1 vss vss sg13_lv_nmos w=24u l=0.8u ng=4 as=8.16p ad=8.16p ps=48.7u pd=48.7u
-xm6  outn x2 vss vss sg13_lv_nmos w=24u l=0.8u ng=4 as=8.16p ad=8.16p ps=48.7u pd=48.7u
+xm5  outp x1 f5 vss sg13_lv_nmos w=24u l=0.8u ng=4 as=8.16p ad=8.16p ps=48.7u pd=48.7u
+xm6  outn x2 f6 vss sg13_lv_nmos w=24u l=0.8u ng=4 as=8.16p ad=8.16p ps=48.7u pd=48.7u
+* foot switches (R21): off while parked, so that in power-down the parked NMOS, with vcm on
+* their drains through the output reset switches, leak through a stack of two off devices
+* (0.33 uA each alone at ff_hot); 20u/0.13u drops about 5 mV at 170 uA with its gate at vdda
+xm5f f5 parkb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=40.7u pd=40.7u
+xm6f f6 parkb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=6.8p ad=6.8p ps=40.7u pd=40.7u
 * PMOS loads: 14 x the bias unit = 140 uA; Vsd(sat) about 0.15 V leaves vcm + 0.3 V at 1.08 V
 xm10 outp vbp2 vdda vdda sg13_lv_pmos w=112u l=0.5u ng=14 as=38.1p ad=38.1p ps=224.7u pd=224.7u
 xm11 outn vbp2 vdda vdda sg13_lv_pmos w=112u l=0.5u ng=14 as=38.1p ad=38.1p ps=224.7u pd=224.7u
 
-* ---- Miller compensation: Cc 2 pF (GBW = gm1/Cc about 55 MHz), bottom plate on the output
-* side (z), top plate on the high-impedance first-stage output; rppd nulling resistor ----
-xcc1 x1 z1 cap_cmim w=36.5u l=36.5u
-xcc2 x2 z2 cap_cmim w=36.5u l=36.5u
-* bottom-plate parasitic of Cc: about 10% of 2 pF to substrate on z
-xcb1 z1 vss cap_cmim w=11.5u l=11.5u
-xcb2 z2 vss cap_cmim w=11.5u l=11.5u
-xrz1 z1 outp vss rppd w=1u l=3u
-xrz2 z2 outn vss rppd w=1u l=3u
+* ---- Miller compensation (R28): Cc 1.49 pF, bottom plate on the output side (z), top plate on
+* the high-impedance first-stage output, with a series rppd of about 2.9 kOhm (11 squares), some
+* 4/gm2: its left-half-plane zero sits near the output pole under the integrators' load (CA,
+* C3 + C4 or C5, the CMFB, 1 pF out), which buys about 15 deg of margin; that margin is spent on a
+* smaller Cc (2 pF before), so the closed-loop crossing is 35-51 MHz over the corners and the
+* ff 1.08 V 85 C crossing (26 MHz before: a closed-loop time constant of 6.0-6.6 ns at ff_hot)
+* with no more current. A larger rppd (12-13 squares) leaves a slow doublet at ss_cold, a
+* smaller one rings at ff_hot (ota_block ts_ns, schematic, 2026-12-24) ----
+xcc1 x1 z1 cap_cmim w=31.5u l=31.5u
+xcc2 x2 z2 cap_cmim w=31.5u l=31.5u
+* bottom-plate parasitic of Cc: about 10% of 1.5 pF to substrate on z
+xcb1 z1 vss cap_cmim w=10u l=10u
+xcb2 z2 vss cap_cmim w=10u l=10u
+xrz1 z1 outp vss rppd w=1u l=11u
+xrz2 z2 outn vss rppd w=1u l=11u
 
 * ---- park switches ----
 * first-stage outputs to vss: second-stage NMOS off (tail current then flows in the switch)
