@@ -1,6 +1,10 @@
 """Figures of the wake-up bench (R3, R4, R13).
 
 Reads wakeup.txt (clk, pd, ready, outp, outn and the four virtual grounds) from the run folder.
+The output is read as the receiver reads it: held samples 2 ns before clk falls (the end of phase 1).
+cm_settle_us is the first such read after which every read of the output common mode stays within
+10 mV of its final value; cm_glitch_mv is the largest excursion of the continuous common mode after
+ready, between reads (switch edges), printed so that it is seen, not judged.
 Final values are the means of held samples (2 ns before clk falls) over the last 4 clock periods;
 out_cm_offset_mv is the final output common mode less vdda / 2, the level of the vcm pin's source (R30).
 """
@@ -14,10 +18,19 @@ from .bench import EARLY, PERIOD, edges, main, supply, table
 CM_BAND = 10e-3
 
 
-def settle_time(time, value, final, band, after):
-    """The last time after `after` at which |value - final| exceeds band (after itself if never)."""
-    outside = np.nonzero((np.abs(value - final) > band) & (time >= after))[0]
-    return after if not len(outside) else float(time[min(outside[-1] + 1, len(time) - 1)])
+def settle_time(reads, value, final, band, after):
+    """The first read at or after `after` from which every read has |value - final| within band."""
+    reads, value = np.asarray(reads), np.asarray(value)
+    keep = reads >= after
+    reads, value = reads[keep], value[keep]
+    if not len(reads):
+        raise MeasureError("no read after the start")
+    outside = np.nonzero(np.abs(value - final) > band)[0]
+    if not len(outside):
+        return float(reads[0])
+    if outside[-1] + 1 >= len(reads):
+        raise MeasureError("the common mode has not settled by the end of the record")
+    return float(reads[outside[-1] + 1])
 
 
 def figures():
@@ -43,8 +56,11 @@ def figures():
         raise MeasureError("no held sample after ready")
     at = at_ready[0]
     pick = lambda value: float(np.interp(at, time, value))
+    cm_reads = np.interp(falls, time, cm)
+    after_ready = time >= at
     return {"ready_us": (ready_rise[0] - pd_fall[0]) * 1e6,
-            "cm_settle_us": (settle_time(time, cm, final["cm"], CM_BAND, pd_fall[0]) - pd_fall[0]) * 1e6,
+            "cm_settle_us": (settle_time(falls, cm_reads, final["cm"], CM_BAND, pd_fall[0]) - pd_fall[0]) * 1e6,
+            "cm_glitch_mv": float(np.max(np.abs(cm[after_ready] - final["cm"]))) * 1e3,
             "out_cm_err_mv": abs(pick(cm) - final["cm"]) * 1e3,
             "vg1_cm_err_mv": abs(pick((wave["g1p"] + wave["g1n"]) / 2) - final["vg1"]) * 1e3,
             "vg2_cm_err_mv": abs(pick((wave["g2p"] + wave["g2n"]) / 2) - final["vg2"]) * 1e3,

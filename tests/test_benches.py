@@ -213,7 +213,11 @@ def test_wakeup_figures(run_dir):
     wakeup_record(run_dir, tau)
     got = wakeup.figures()
     assert got["ready_us"] == pytest.approx((12 * T + 1e-9) * 1e6, abs=1e-4)
-    assert got["cm_settle_us"] == pytest.approx(tau * math.log(0.1 / 0.01) * 1e6, abs=0.02)
+    # the first read after the common mode enters the 10 mV band: the record's clock falls through
+    # mid-supply at 58.75 ns into each period (its grid points 55 ns and 62.5 ns), so reads at 56.75 ns
+    crossing = 10 * T + tau * math.log(0.1 / 0.01)
+    first_read = math.ceil((crossing - 56.75e-9) / T) * T + 56.75e-9
+    assert got["cm_settle_us"] == pytest.approx((first_read - 10 * T) * 1e6, abs=1e-4)
     at = 22 * T + T / 2 - 2e-9 - 10 * T
     assert got["out_cm_err_mv"] == pytest.approx(100 * math.exp(-at / tau), rel=0.02)
     assert got["vg1_cm_err_mv"] == pytest.approx(50 * math.exp(-at / tau), rel=0.02)
@@ -225,6 +229,21 @@ def test_wakeup_output_cm_offset_from_vcm(run_dir, offset):
     # R30: the settled output common mode against vdda / 2, with its sign
     wakeup_record(run_dir, 0.2e-6, cm_offset=offset)
     assert wakeup.figures()["out_cm_offset_mv"] == pytest.approx(offset * 1e3, abs=0.01)
+
+
+def test_wakeup_reads_the_common_mode_at_the_reads_not_between(run_dir):
+    # a 20 mV spike 2 ns after a rising clock edge, late in the record: settling is judged at the
+    # reads, so it does not move; cm_glitch_mv shows it
+    wakeup_record(run_dir, 0.2e-6)
+    settled = wakeup.figures()["cm_settle_us"]
+    table = np.loadtxt(run_dir / "wakeup.txt")
+    spike = np.argmin(np.abs(table[:, 0] - (35 * T + 10e-9)))
+    table[spike, 7] += 0.02
+    table[spike, 9] += 0.02
+    np.savetxt(run_dir / "wakeup.txt", table)
+    got = wakeup.figures()
+    assert got["cm_settle_us"] == pytest.approx(settled, abs=1e-6)
+    assert got["cm_glitch_mv"] == pytest.approx(20.0, abs=0.5)
 
 
 def test_wakeup_with_a_slower_settling_reads_longer(run_dir):

@@ -9,9 +9,10 @@ integrators in reset, spoils Q for a few cycles so that the release transient di
 integrator, so the capacitor spread stays low at Q = 5 (General SC biquad (lecture notes), "High-Q
 biquad").
 
-This is a first cut: every analog block is transistors, working at the typical corner; the corners,
-the drawn capacitor array, the real-number model and the model bench are still to come (see
-`signoff/pending`).
+Every analog block is transistors and the capacitor array is drawn: every row below runs on the
+schematic cells with the array's extracted netlist, at the specification's three corners and over a
+20-sample mismatch run. Still to come: the real-number model and its bench, the sequencer's
+self-checking bench around it, and the full datasheet (see `signoff/pending`).
 
 ## Block diagram
 
@@ -30,11 +31,14 @@ the drawn capacitor array, the real-number model and the model bench are still t
   vcm -> output common mode and signal-side plates;   vcmi (0.3 V, from bias) -> virtual-ground plates
 ```
 
-Blocks, one file each under `spice/`: `ota` (two-stage Miller, PMOS input at vcmi), `cmfb`
-(switched-capacitor CMFB with reset), `bias` (mirrors of the 10 uA reference, vcmi follower,
-power-down parking), `clkgen` (non-overlapping phases with delayed phases), `tgate` (the unit
-switch), `caparray` (the cap_cmim unit array: CA 23, CB 19, C1 4, C3 8, C4 4, C5 8, CF 24 units of
-140 fF a half); parents `integrators` and `amaquad`. The sequencer is `rtl/amaquad_seq.sv`.
+Blocks, one file each under `spice/`: `ota` (two-stage Miller, PMOS input at vcmi, foot switches
+under its parked output stage), `cmfb` (switched-capacitor CMFB with reset), `bias` (mirrors of the
+10 uA reference, vcmi follower, power-down parking), `clkgen` (non-overlapping phases with delayed
+phases), `bootsw` (a bootstrapped NMOS for each switch that passes an OTA output), `boostline` (a
+boosted gate line a phase for the switches whose fixed side is vcm), `caparray` (the cap_cmim unit
+array: CA 37, CB 24, C1 7, C3 10, C4 5.16, C5 13, CF 30 units of 140 fF a half, C4 with one
+1.16-unit rectangle; drawn by `layout/caparray.tcl`); parents `integrators` (with the network
+`scnet`) and `amaquad`. The sequencer is `rtl/amaquad_seq.sv`.
 
 ## Results
 

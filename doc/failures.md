@@ -95,3 +95,37 @@ A short note for each design failure met, with its cause and its fix (or why it 
   before the reset took hold; the wake-up script now counts ready's rises after pd falls only.
 - **signoff could not see a corner parameter** in `.param tpd={0.5u + pd_skew_ns * 1n}`: it reads
   `=\S+`, so the spaces hid the name; written without spaces.
+
+## Switch drive
+- **Mid-rail switches at ss_cold (R19), closed.** The bootstrapped NMOS (spice/bootsw.spice) for the
+  switches that pass an OTA output and the boosted lines (spice/boostline.spice) for those whose
+  fixed side is vcm bring every switch path to R C <= 0.81 ns at ss_cold; Q there went from 6.33 to
+  4.79 (impulse, extracted array, 2026-12-24).
+- **An isolbox diode on a well that swings every half period** stopped the ss_cold impulse at
+  13.9 us ("timestep too small" in its diode). Fix: that one well (the device joining the boost
+  capacitor to the output) is modelled by its junction capacitance; the wells at vcm keep isolbox.
+- **Charge lost on a floating boosted node** with gear on a 0.5 ns step: one clock edge in twelve
+  read 0.91 vdda of boost at ff_hot. Fix: a 0.1 ns step in the switch and stress benches; the
+  whole-macro benches keep `tran 1n`, so a cycle there can read a wrong boost.
+- **1.353 V on the boost capacitor's charging PMOS** at turn-off (the capacitor's top node stayed
+  high while the gate fell). Fix: the capacitor-bottom pull-down 1u -> 4u (about 1.33 V). What
+  remains, a 27 mV spike of tens of ps on that PMOS's gate-to-drain at ff_hot, is the row
+  stress_margin, pending.
+- **Operating point of the stability and noise benches failed at ss_cold** once the boost cells
+  were in the network (nodes reached only through capacitors; the outputs went to vdda). Fix: 1 TOhm
+  shunts on every node of those two benches (`.option rshunt`), bench-only.
+- **Output common mode crossed 10 mV for about 1 ns after each rising clock edge** (16 mV at tt,
+  wakeup bench): the bootstrapped switches' charge at turn-off. The wake-up figure read the
+  continuous waveform and so gave cm_settle_us 3.88 us (limit 2). The output is defined at the read
+  instant (end of phase 1); the figure now reads the held output there (1.44 us at tt) and prints the
+  between-read excursion as cm_glitch_mv, which no row judges.
+
+## OTA (R21, R28)
+- **Power-down current 2.30 uA at ff_hot (R21), closed:** foot switches under the parked second
+  stage and a head switch on the vcmi follower: 0.96 uA (pd bench, ff_hot, 2026-12-24).
+- **Settling 0.21% at tt with the new capacitors (R28):** Cc 2 -> 1.49 pF with an 11-square
+  nulling rppd; the OTA block's 0.05% settling time went from 58 to 27 ns at tt. A nulling resistor
+  of 12-13 squares left a slow doublet, under 9 squares ff_hot rang.
+- **The OTA block bench's 100 MOhm DC path drifted the step** by 0.02% per 100 ns, so ts_ns read
+  about 60 ns whatever the OTA did. Fix: the path split with 100 pF at its middle.
+- **cmfb device at 2.3u stopped the ff_hot impulse** ("timestep too small" at 10.8 us); 2.25u runs.
