@@ -1,10 +1,13 @@
 Design review table
 ===================
 
-One line for each finding of the design review of the architecture (R1-R17) and for each case of
-the second review of the plan, with the test or run that shows it and its result. Figures are from
-the schematic, from ``signoff run signoff/amaquad.toml`` on 2026-12-24 unless the line names another
-run; "pending" means the row stands in ``signoff/pending``.
+One line for each finding of the design review of the architecture (R1-R17), of the review of the
+first cut (R18-R30) and for each case of the second review of the plan, with the test or run that
+shows it and its result. Lines R1-R17 give the first cut's figures (schematic, ``signoff run
+signoff/amaquad.toml``, 2026-12-24) unless they say otherwise; lines R18-R30 and the updated R8, R16
+give figures of schematic cells with the extracted capacitor array, from ``signoff run
+signoff/amaquad.toml`` of 2026-12-24 05:29 UTC (the whole run) or from the ``signoff sim`` run they
+name. "pending" means the row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -52,8 +55,9 @@ run; "pending" means the row stands in ``signoff/pending``.
    * - R8
      - OTA speed budgeted at the wrong corner
      - stability bench at every corner; the impulse at ff, 1.08 V, 85 C (crossing run)
-     - phase margins 62.4-82.9 deg (differential), 68.6-71.6 deg (CM): met; the crossing run is not
-       done yet (pending key crossings)
+     - first cut: phase margins 62.4-82.9 deg (differential), 68.6-71.6 deg (CM). With the OTA of
+       R28 and the extracted array see the README's table. The crossing run of the impulse at ff,
+       1.08 V, 85 C: see ``doc/crossings.md``
    * - R9
      - switches and OTA inputs at vcm lack headroom at ss_cold
      - vcmi from bias (0.313 V at tt, 0.290 V at ss_cold, ``benches/bias.sp``); ``benches/tgate.sp``
@@ -94,11 +98,13 @@ run; "pending" means the row stands in ``signoff/pending``.
        (``signoff sim signoff/amaquad.toml bias --corner C``, 2026-12-24)
    * - R16
      - OTA offsets leave a free ring at f0 after ready
-     - CF (24 units a half) in parallel with C4 while fast is high: Q 0.64, ring time constant 0.35 us
-       (``meas/capacitors.py``); ``meas.ringfit.ring_amplitude`` with its test (known ring with an
-       offset of each sign)
-     - the row of the ring left after ready over the mismatch run is not built yet (pending key
-       ring_after_ready)
+     - CF (30 units a half) in parallel with C4 while fast is high: Q 0.63, ring time constant 0.35 us
+       (``meas/capacitors.py``); the impulse bench reads the ring between ready and its pulse
+       (``meas.ringfit.ring_at``, fitted with the impulse's own pole pair; tests with a known ring and
+       an offset of each sign, ``tests/test_ringfit.py``, ``tests/test_benches.py``); row
+       ring_after_ready (project row, mean + 3 sigma over the 20 samples at tt, at most 10 mV)
+     - ring at the first read after ready, 20 samples at tt: 0.08 to 1.20 mV (whole run; the
+       README gives mean + 3 sigma): met
    * - R17
      - a supply ramp with pd low can lock the sequencer
      - ``tests/test_seq_reset.sh``: every one of the 64 flip-flop states loaded with pd = 0 and the
@@ -111,3 +117,83 @@ run; "pending" means the row stands in ``signoff/pending``.
        wakeup_vg2_cm
      - held for the plan; with the fix built the error at ready is still 15.9 / 23.2 mV at tt (the
        release transient, not the reset level): still open, listed
+   * - R18
+     - m= on a subcircuit of the project's own
+     - the netlists: the tgate cell is gone, no project instance carries m= (``benches/clkgen.sp``
+       loads each line with single kit devices)
+     - none left
+   * - R19
+     - mid-rail switches do not settle at ss_cold (row q)
+     - ``spice/bootsw.spice`` (bootstrapped NMOS on each OTA-output switch), ``spice/boostline.spice``
+       (a boosted line a phase for the vcm-side switches), both in isolated p-wells tied to their fixed
+       side; ``benches/switch.sp`` at every corner (``signoff sim signoff/amaquad.toml switch --corner
+       C``); impulse q and f0 at every corner (whole run)
+     - R C of C5's path 0.81 / 0.46 / 0.37 ns and C3's 0.63 / 0.35 / 0.28 ns at ss_cold / tt / ff_hot
+       (limit 1 ns); boosted nodes in power-down within 8 uV of vss; rst line droop 2-79 mV over reset;
+       q 4.79 / 4.83 / 4.84 and f0 497.1 / 497.4 / 497.3 kHz at ss_cold / tt / ff_hot: met (was 6.33 at
+       ss_cold)
+   * - R20
+     - the tone's gain at f0 was not predicted
+     - ``meas/capacitors.py`` with a continuous input (``tests/test_capacitors.py``: stepping a tone
+       phase by phase against the transfer, and the first cut's set at -0.324 dB); capacitor set
+       chosen for a tone gain of +0.035 dB
+     - the first cut's tone read -0.438 dB against -0.324 predicted (0.11 dB apart); now gain_tt reads
+       -0.330 dB against +0.035 predicted: the 0.1 dB and the +-0.25 dB aims are missed, because Q at
+       tt sits 3.4% low (R22 line); the row (+-0.5 dB) is met
+   * - R21
+     - power-down current over its limit (row powerdown_current)
+     - foot switches under the parked second stage, a head switch on the vcmi follower; outputs held
+       at vcm in power-down; pd bench prints each pin's current
+     - 0.958 uA at ff_hot (vdda 0.585, vddd 0.327, iref 0.004, vcm pin -0.041 uA): met, under the
+       1 uA aim
+   * - R22
+     - Q 5% high at tt, half its window used
+     - C4 of 4 units and a 1.16-unit rectangle, C1 / C5 = 7 / 13 (``meas/capacitors.py``, integers and
+       residues in the integrators' header); impulse q at tt
+     - Q from the capacitors 4.999 (-0.03%): met; Q at tt on the extracted array 4.831 (-3.4%):
+       the 3% aim is missed. The same bench on the schematic array reads 4.944 (``signoff sim
+       signoff/amaquad.toml impulse --corner tt --samples 0 --schematic``, 2026-12-24), so the drawn
+       array's coupling costs about 2.3% (``doc/failures.md``)
+   * - R23
+     - the stability and noise benches kept a hand copy of the network
+     - ``spice/integrators.spice`` split into ``integrators`` and the network ``scnet``; both benches
+       instantiate ``scnet`` itself; ``tests/test_benches.py::test_loop_benches_use_the_network_itself``
+       fails on any copy of its switches or array in those decks
+     - passes; phase margins from the one source in the README's table
+   * - R24
+     - a committed plot could not be remade
+     - matplotlib 3.10.8 pinned with numpy and pytest in the Makefile; ``make plots`` remakes
+       ``doc/impulse_tt.png`` (running the impulse first if no run left its records) and
+       ``doc/caparray.png``
+     - ``make plots`` not yet run on a clean clone (see the README)
+   * - R25
+     - the switch change pushes the impulse past its CPU budget
+     - device count (scnet 102 transistors, 345 in the macro) and the impulse's CPU-s in its header
+     - 609 CPU-s alone at tt (59,358 timepoints), 449 with the first cut's switches on the extracted
+       array: the 360 CPU-s budget is missed; CI wall time in the README
+   * - R26
+     - a boosted switch can put more than the supply across an oxide
+     - outputs and switched plates held at vcm (vcmi) in power-down; ``benches/stress.sp`` at ff_hot
+       from both drifted starts and a full-swing tone; row stress_margin (project row)
+     - worst 1.347 V on 1.32 V: a spike of tens of ps on one PMOS's gate-to-drain at a clock edge;
+       static levels within vdda: pending
+   * - R27
+     - AC and noise benches could not see a boosted gate
+     - bench-only DC paths to the levels that ``benches/switch.sp`` measures; both benches print the
+       switch conductance (g_*_us)
+     - within 1.1% of the transient bench at tt; at ff_hot the vcm-line switch reads 5% low (8096
+       against 8501-8536 uS), the bootstrapped ones within 1.2%
+   * - R28
+     - settling booked with the wrong sign; tt missed 0.05%
+     - OTA Cc 1.49 pF with a retuned nulling resistor (``benches/ota_block.sp`` ts_ns); impulse
+       settle_pct at every corner
+     - settle_pct 0.026% at tt, 0.015% at ff_hot: met; 0.23% at ss_cold: the 0.05% aim is missed there
+   * - R29
+     - a fractional unit smaller than a unit cannot keep the ratio
+     - the rectangle holds 1.16 units, 15.26 x 7.01 um (ratio within 0.1% of the unit's);
+       ``tests/test_capacitors.py::test_rectangle_keeps_the_units_ratio``; LVS sizes
+     - passes; signoff/caparray.toml: lvs match
+   * - R30
+     - output common mode 10.5 mV below vcm at tt
+     - cmfb device 2.25u; the wakeup bench prints out_cm_offset_mv at every corner
+     - -0.7 mV at tt, +6.4 mV at ss_cold, -7.2 mV at ff_hot (whole run)

@@ -12,16 +12,18 @@
 *
 * Device limits (R26): no terminal pair of an oxide sees more than vdda.
 * - The switch ms and mbi have their gates boosted above v(a) by k vdda. Their bulks are isolated
-*   p-wells (nBuLay under an NWell ring, LVS layer iso_pwell), each modelled by the kit's isolbox
-*   (isosub = the p-well, NWell = vdda, bn = vss; cornerDIO loads diodes.lib in signoff's header):
+*   p-wells (nBuLay under an NWell ring, LVS layer iso_pwell; the kit models one as isolbox
+*   with isosub = the p-well, NWell = vdda, bn = vss; here each is its junction capacitance, below):
 *   ms's well is tied to a, so its gate-to-bulk is k vdda when on and -v(a) when off; mbi's well is
 *   tied to cb, its source when on and vss (with its gate) when off. A bulk at vss would put
 *   v(a) + k vdda, up to 1.96 V at ff_hot, across the gate oxide to the bulk.
-*   Model: ms's well (at a, which moves only with the signal) is the kit's isolbox. mbi's well swings
-*   between vss and v(a) every half period, and with an isolbox there the whole-macro impulse at
-*   ss_cold stopped 13.9 us in ('timestep too small' in the isolbox's dinner diode of that well,
-*   2026-12-24); it is modelled by its junction capacitance alone (a cap_cmim of the same 7 fF to
-*   vdda), leaving out the isolbox's reverse leakage, pA at these sizes.
+*   Model: both wells are modelled by their junction capacitance to the NWell ring (vdda) alone, as
+*   cap_cmim, leaving out the isolbox's reverse leakage, pA at these sizes. With the kit's isolbox
+*   the whole-macro impulse stopped with 'timestep too small' in its diodes: on mbi's well (which
+*   swings between vss and v(a) every half period) at ss_cold 13.9 us in, and on ms's well (12 x
+*   4.5 um, at a) in two of the 20 mismatch samples at tt, 21.3 us in (whole run, 2026-12-24).
+*   ms's well: area (12 - 2.1) x (4.5 - 2.1) um at 0.97 fF/um2 and 24.6 um of edge at 0.44 fF/um,
+*   about 34 fF at 1 V reverse; mbi's 4.5 x 4.5 um well about 7 fF.
 * - k is sized so that the gate stays within vdda of b when ms closes across the largest step it
 *   sees, 0.3 V (the OTA's swing a side): k vdda + 0.3 <= vdda needs k <= 0.72 at 1.08 V. k falls
 *   as v(a) rises (the gate's charge grows with its overdrive); benches/switch.sp reads k over
@@ -58,7 +60,7 @@
 .subckt bootsw a b ck ckb g vdda vss
 * the switch, in an isolated p-well tied to a
 xms  b   g    a    a    sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xwms a vdda vss isolbox w=12u l=4.5u
+xwms a vdda cap_cmim w=4.7u l=4.7u
 * cb to a while on, in an isolated p-well tied to cb
 xmbi cb  g    a    cb   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * its well's junction to the NWell ring and nBuLay (at vdda): about 7 fF (isolbox of 4.5 x 4.5 um:
