@@ -103,8 +103,8 @@ name. "pending" means the row stands in ``signoff/pending``.
        (``meas.ringfit.ring_at``, fitted with the impulse's own pole pair; tests with a known ring and
        an offset of each sign, ``tests/test_ringfit.py``, ``tests/test_benches.py``); row
        ring_after_ready (project row, mean + 3 sigma over the 20 samples at tt, at most 10 mV)
-     - ring at the first read after ready, 20 samples at tt: 0.08 to 1.20 mV (whole run; the
-       README gives mean + 3 sigma): met
+     - ring at the first read after ready, 18 of the 20 samples at tt (two stopped, see R25 line of
+       the README): 0.08 to 1.20 mV, mean + 3 sigma 1.23 mV: met
    * - R17
      - a supply ramp with pd low can lock the sequencer
      - ``tests/test_seq_reset.sh``: every one of the 64 flip-flop states loaded with pd = 0 and the
@@ -165,7 +165,8 @@ name. "pending" means the row stands in ``signoff/pending``.
      - matplotlib 3.10.8 pinned with numpy and pytest in the Makefile; ``make plots`` remakes
        ``doc/impulse_tt.png`` (running the impulse first if no run left its records) and
        ``doc/caparray.png``
-     - ``make plots`` not yet run on a clean clone (see the README)
+     - ``make plots`` run in the working tree on 2026-12-24 remade both PNGs from the whole run's
+       records and the built GDS; not yet run on a clean clone
    * - R25
      - the switch change pushes the impulse past its CPU budget
      - device count (scnet 102 transistors, 345 in the macro) and the impulse's CPU-s in its header

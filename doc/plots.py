@@ -3,7 +3,7 @@
     python3 doc/plots.py [build/signoff/amaquad/spec]
 
 writes doc/impulse_tt.png: the held output samples of the impulse bench at the typical corner
-(schematic) and the magnitude response that their spectrum gives, against the capacitor integers'
+(schematic cells, extracted array) and the magnitude response that their spectrum gives, against the capacitor integers'
 charge equations (meas/capacitors.py). The PNG is generated; this script is its source.
 """
 import os
@@ -24,7 +24,7 @@ from meas.waveform import read_wrdata  # noqa: E402
 
 
 def main(spec="build/signoff/amaquad/spec"):
-    wave = read_wrdata(Path(spec) / "impulse" / "tt" / "impulse.txt", ["clk", "vin", "vout"])
+    wave = read_wrdata(Path(spec) / "impulse" / "tt" / "impulse.txt", ["clk", "vin", "vout", "ready"])
     falls = edges(wave["time"], wave["clk"], 0.6, rising=False) - EARLY
     vin = np.interp(falls, wave["time"], wave["vin"])
     vout = np.interp(falls, wave["time"], wave["vout"])
@@ -38,7 +38,7 @@ def main(spec="build/signoff/amaquad/spec"):
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5), dpi=80)
     top.plot(np.arange(len(response)) * PERIOD * 1e6, response * 1e3, ".", ms=3)
     top.set(xlabel="time after the pulse (us)", ylabel="vout, differential (mV)",
-            title=f"Impulse response, tt, schematic ({amp:.2f} V one-period input pulse)")
+            title=f"Impulse response, tt, extracted array ({amp:.2f} V one-period pulse)")
     bottom.plot(freqs / 1e3, measured, label="transistors (spectrum of the impulse response)")
     bottom.plot(freqs / 1e3, model, "--", label="capacitor charge equations")
     bottom.set(xlabel="frequency (kHz)", ylabel="gain (dB)", ylim=(-30, 3))

@@ -42,50 +42,86 @@ array: CA 37, CB 24, C1 7, C3 10, C4 5.16, C5 13, CF 30 units of 140 fF a half, 
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet), from ngspice 45 with the
-kit's models, run with `signoff run signoff/amaquad.toml` on 2026-12-24 on this machine (the
-table is signoff's `build/signoff/amaquad/spec/table.md` of that run, typed in here); "pending"
-rows stand in `signoff/pending` with their reasons.
+Every figure below is from ngspice 45 with the kit's models, on the schematic cells with the drawn
+array's extracted netlist (signoff's extraction of `build/layout/caparray.gds`), run with `signoff run
+signoff/amaquad.toml` started 2026-12-24 05:29 UTC on this machine (8 cores), unless the row says
+otherwise; the table is typed in from that run's `build/signoff/amaquad/spec/values.csv`. "pending"
+rows stand in `signoff/pending` with their reasons. Two of that run's 20 mismatch samples (8 and
+12) stopped with "timestep too small" in the isolated-well diode of a bootstrapped switch; that
+diode is now modelled by its junction capacitance (`spice/bootsw.spice`), and the mismatch figures
+below are over the other 18 samples. The wake-up rows were read again from the same run's records
+after the common mode's reading moved to the read instants (`doc/failures.md`, "Switch drive"):
+that run's own script gave 3.88 us for wakeup_cm at tt, pd_skew_ns 0.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| f0 (impulse.f0_khz) | 492.5 to 507.5 kHz | 499.84 | 503.29 | 499.67 | met |
-| f0_mismatch (20 samples at tt) | 492.5 to 507.5 kHz | 499.56 to 500.11 | | | met |
-| q (impulse.q) | 4.5 to 5.5 | 5.251 | 6.326 | 5.255 | pending (ss_cold) |
-| offset (20 samples at tt, mean +- 3 sigma) | -20 to 20 mV | -1.99 to 2.10 | | | met |
-| thd (tone.thd_dbc) | at most -55 dBc | -77.1 | | | met |
-| gain_tt (tone.gain_db) | -0.5 to 0.5 dB | -0.438 | | | met |
-| gain (impulse.gain_db) | -1 to 1 dB | -0.060 | 0.735 | -0.102 | met |
-| selectivity (impulse.rej_db) | at least 16 dB | 17.69 | 18.18 | 17.66 | met |
+| f0 (impulse.f0_khz) | 492.5 to 507.5 kHz | 497.45 | 497.15 | 497.32 | met |
+| f0_mismatch (18 samples at tt) | 492.5 to 507.5 kHz | 497.31 to 497.62 | | | met |
+| q (impulse.q) | 4.5 to 5.5 | 4.831 | 4.791 | 4.840 | met |
+| offset (18 samples at tt, mean +- 3 sigma) | -20 to 20 mV | -2.10 to 2.11 | | | met |
+| thd (tone.thd_dbc) | at most -55 dBc | -77.8 | | | met |
+| gain_tt (tone.gain_db) | -0.5 to 0.5 dB | -0.330 | | | met |
+| gain (impulse.gain_db) | -1 to 1 dB | 0.055 | 0.073 | -0.001 | met |
+| selectivity (impulse.rej_db) | at least 16 dB | 17.17 | 17.19 | 17.11 | met |
 | supply_current (tone.idd_ma) | at most 1.6 mA | 0.921 | | | met |
-| powerdown_current (pd.ipd_ua) | at most 2 uA | | | 2.30 | pending |
+| powerdown_current (pd.ipd_ua) | at most 2 uA | | | 0.958 | met |
 | wakeup_ready, pd_skew_ns 0 / 20 | at most 2 us | 1.500 / 1.480 | 1.501 / 1.481 | 1.500 / 1.480 | met |
-| wakeup_cm, pd_skew_ns 0 / 20 | at most 2 us | 1.253 / 1.233 | 1.266 / 1.246 | 1.192 / 1.172 | met |
-| pm_ota1 (stability) | at least 55 deg | 68.0 | 82.9 | 62.4 | met |
-| pm_ota2 | at least 55 deg | 68.4 | 82.6 | 63.3 | met |
-| pm_cm1 | at least 55 deg | 71.6 | 69.1 | 70.9 | met |
-| pm_cm2 | at least 55 deg | 71.0 | 68.6 | 70.4 | met |
+| wakeup_cm, pd_skew_ns 0 / 20 | at most 2 us | 1.436 / 1.416 | 1.436 / 1.416 | 1.561 / 1.541 | met |
+| pm_ota1 (stability) | at least 55 deg | 75.2 | 81.6 | 68.0 | met |
+| pm_ota2 | at least 55 deg | 78.0 | 85.1 | 70.9 | met |
+| pm_cm1 | at least 55 deg | 72.7 | 72.6 | 70.3 | met |
+| pm_cm2 | at least 55 deg | 72.8 | 72.7 | 70.4 | met |
 | model_f0 | -1 to 1 % | | | | pending (no model yet) |
 | sfdr (stretch, model) | at least 55 dB | | | | not built (no model yet) |
-| noise (stretch; estimate: .noise of each OTA plus 10 kT/C of each integrator) | at most 150 uVrms | 175.5 | 154.8 | 192.2 | missed (stretch) |
+| noise (stretch; estimate: .noise of each OTA plus 10 kT/C of each integrator) | at most 150 uVrms | 149.5 | 131.4 | 163.6 | missed at ff_hot (stretch) |
 | logic_bench | 0 failures | | | | pending (no model bench yet) |
 | logic_reset (Icarus, RTL) | 0 unknown bits | 0 | | | met |
 | route (stock OpenROAD flow) | 0 violations | 0 | | | met |
 | setup_slow / hold_slow (slow Liberty, 5% derate) | at least 0 ns | 123.77 / 0.352 | | | met |
 | setup_fast / hold_fast (fast Liberty, 5% derate) | at least 0 ns | 124.46 / 0.147 | | | met |
-| wakeup_vg1_cm (project row, R13), drift 0 / 1 | at most 10 mV | 15.9 / 15.9 | 19.0 / 19.2 | 3.7 / 3.7 | pending |
-| wakeup_vg2_cm (project row, R13), drift 0 / 1 | at most 10 mV | 23.2 / 23.2 | 23.9 / 24.3 | 11.3 / 11.3 | pending |
-| wakeup_vout_diff (project row, R13) | at most 10 mV | < 0.001 | < 0.001 | < 0.001 | met |
+| ring_after_ready (project row, R16; 18 samples, mean + 3 sigma) | at most 10 mV | 1.23 (0.08 to 1.20) | | | met |
+| stress_margin (project row, R26), drift 0 / 1 | at least 0 mV | | | -27.3 / -27.3 | pending |
+| wakeup_vg1_cm (project row, R13), drift 0 / 1 | at most 10 mV | 13.6 / 13.6 | 12.4 / 12.4 | 1.1 / 1.1 | pending |
+| wakeup_vg2_cm (project row, R13), drift 0 / 1 | at most 10 mV | 16.2 / 16.2 | 10.2 / 10.2 | 2.0 / 2.0 | pending |
+| wakeup_vout_diff (project row, R13) | at most 10 mV | < 0.01 | < 0.01 | < 0.01 | met |
+
+The drawn array alone (`signoff run signoff/caparray.toml`, 2026-12-24, extracted): DRC 0 errors
+(the kit's KLayout decks, main and maximal), LVS match (252 devices, 28 ports; 70 dummies with
+shorted plates dropped), area 56,351 um2 (218.5 x 257.9 um), its f0 and Q from the extracted
+capacitor ratios 499.72 kHz and 4.999 at tt (499.75 / 4.999 at ss_cold, 499.70 / 4.999 at ff_hot),
+over 20 mismatch samples f0 499.34 to 500.08 kHz and Q 4.994 to 5.006 (mean +- 3 sigma); the planted
+layout fault is caught by lvs. signoff's drc runs the kit's decks, which hold the latch-up rule LU.b
+and the wide-line spacing rules (M1.e, M1.f, M2.e to M5.e, TM2.bR); the project writes no own script
+for those rules, since the sign-off command already runs them.
+
+![the capacitor array](doc/caparray.png)
+
+Aims of this work that are missed (no locked row reads them; each is recorded in the review table):
+Q at tt sits 3.4% under 5.0 (aim 3%; 4.944 on the schematic array, so the drawn array's coupling
+costs about 2.3%), gain_tt reads -0.33 dB (aim +-0.25 dB; the capacitor equations give +0.035 dB),
+settle_pct is 0.23% at ss_cold (aim 0.05%; 0.026% at tt, 0.015% at ff_hot), and the impulse costs
+more than 6 CPU-minutes.
+
+Output common mode against vdda/2 after wake-up (R30, wakeup bench, out_cm_offset_mv): -0.7 mV at
+tt, +6.4 mV at ss_cold, -7.2 mV at ff_hot. Between reads the output common mode carries spikes of
+about 1 ns after each rising clock edge, 16 mV at tt, 12.7 mV at ss_cold and 19.8 mV at ff_hot
+(cm_glitch_mv), from the bootstrapped switches' charge at turn-off.
 
 The corners are the specification's: tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs),
-ff_hot (ff, 1.32 V, 85 C, passives bcs). The run took 25 min 50 s of wall time and 195 CPU-minutes
-on 8 cores. One impulse run at tt costs 391 CPU-s in that run (54,285 timepoints; the macro is 281
-analog transistors, with the sequencer's netlist in co-simulation; 352 CPU-s alone, 725 CPU-s with
-the sequencer's 278 transistors, `benches/impulse.sp`). The tone bench costs 627 CPU-s.
+ff_hot (ff, 1.32 V, 85 C, passives bcs). Cost: that run's spec group took 2,739 s (45.7 min) of wall
+time on 8 cores, with other simulations beside it; the clean-clone CI time is under "Commands". One
+impulse at tt costs 609 CPU-s alone (59,358 timepoints; 345 transistors, the sequencer's netlist in
+co-simulation; `benches/impulse.sp` header), over the 6 CPU-minute budget (the first cut's switch
+network read 449 CPU-s on the same bench with the drawn array). Supply current at tt is 0.921 mA
+(tone bench), within the 1.0 mA budget with the new switch drive; of it the clock generator draws
+31 uA into its bench's switch load (`signoff sim signoff/amaquad.toml clkgen --corner tt`,
+2026-12-24, schematic) and the boost cells about 7 uA, an estimate from their capacitors' charge
+each period (3 x 141 fF and 4 x 70 fF at 1.2 V and 8 MHz), not a simulation.
 
 ![impulse response at tt](doc/impulse_tt.png)
 
-The plot is from the same run's impulse bench at tt (schematic), made by `python3 doc/plots.py`.
+The impulse plot is from the same whole run's impulse bench at tt (schematic cells, extracted
+array), made by `make plots` (`doc/plots.py`), which also renders `doc/caparray.png` from the built GDS.
 
 ## Commands
 
@@ -100,6 +136,10 @@ pending list):
 
     make test
 
+More targets: `make layout` (draw the array), `make plots` (remake every committed PNG), `make caps`
+(the capacitor set's f0, Q and gains from the charge equations), `make crossings` (block benches and
+the impulse at the specification's crossings, outside CI; `doc/crossings.md`).
+
 CI runs `.ci/run`, which checks that the tools are present, installs Python's venv module from
 Debian's packages if it is missing, calls `make test` and prints its wall time and the core count.
 On a clean clone of this repository on 2026-12-24 it took 1,419 s of wall time on 8 cores (with one
@@ -112,7 +152,9 @@ On a clean clone of this repository on 2026-12-24 it took 1,419 s of wall time o
   off; `SIGNOFF OPEN` means that everything that fails stands in `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (models, stdcells), Yosys with
   read_slang, Icarus Verilog, and the kit's stock OpenROAD flow under `$FLOW_HOME`.
-- Python 3 with numpy and pytest (installed by `.ci/run`).
+- Magic with the kit's Magic setup (draws the array: `make layout`), and KLayout's Python module in
+  `$PYTHON_EXE` for the layout plot (`make plots`).
+- Python 3 with numpy, pytest and matplotlib, pinned and installed into `build/venv` by the Makefile.
 
 ## Layout of the repository
 
@@ -124,5 +166,7 @@ On a clean clone of this repository on 2026-12-24 it took 1,419 s of wall time o
 | `meas/` | the measurements (ring fit, spectra, settling, averages, capacitor charge equations), product code |
 | `tests/` | their tests, the sequencer's tests, and the planted faults (`tests/faults/`) |
 | `flow/` | the stock OpenROAD flow's configuration for the sequencer |
-| `doc/` | the design review table and the failure log |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the Magic Tcl script that draws the capacitor array (`make layout`, GDS in `build/layout/`) |
+| `crossings/` | the specification's crossing corners for `make crossings` (outside CI) |
+| `doc/` | the design review table, the failure log, the crossings record, the datasheet and its plots |
+| `signoff/` | the sign-off configurations (`amaquad.toml`, kind models; `caparray.toml`, the drawn array, kind analog), the locked limits and the pending list |

@@ -3,8 +3,9 @@
 Switched-capacitor band-pass biquad, fully differential, IHP SG13G2 sg13_lv devices.
 Centre frequency 500 kHz, Q 5, 0 dB at f0, clock 8 MHz, supply 1.08-1.32 V, -40 to 85 C.
 
-Every figure here is from the schematic (no extracted layout yet), from `signoff run
-signoff/amaquad.toml` on 2026-12-24; the README's results table lists every row at every corner.
+Every figure here is from the schematic cells with the drawn array's extracted netlist, from `signoff
+run signoff/amaquad.toml` started 2026-12-24 05:29 UTC; the README's results table lists every row at
+every corner.
 
 ## Pins
 
@@ -20,27 +21,26 @@ signoff/amaquad.toml` on 2026-12-24; the README's results table lists every row 
 | pd | in | CMOS, vddd | 1 = power-down (asynchronous); its fall starts the wake-up; hold at 1 while the supplies ramp |
 | ready | out | CMOS, vddd | 1 = output valid |
 
-## Main figures at the typical corner (1.20 V, 27 C, schematic)
+## Main figures at the typical corner (1.20 V, 27 C, schematic cells, extracted array)
 
 | figure | value | bench |
 |---|---|---|
-| f0, Q (ringing of the impulse response) | 499.84 kHz, 5.25 | impulse |
-| gain at f0 | -0.06 dB (impulse spectrum), -0.44 dB (400 mVpp tone) | impulse, tone |
-| attenuation at 250 kHz and 1 MHz, the lesser | 17.7 dB | impulse |
-| THD at 400 mVpp differential out at f0 | -77 dBc | tone |
-| output offset, 20 mismatch samples | mean 0.05 mV, sigma 0.66 mV | impulse |
+| f0, Q (ringing of the impulse response) | 497.45 kHz, 4.83 | impulse |
+| gain at f0 | +0.06 dB (impulse spectrum), -0.33 dB (400 mVpp tone) | impulse, tone |
+| attenuation at 250 kHz and 1 MHz, the lesser | 17.2 dB | impulse |
+| THD at 400 mVpp differential out at f0 | -78 dBc | tone |
+| output offset, 18 mismatch samples | mean 0.00 mV, sigma 0.70 mV | impulse |
 | supply current, running | 0.92 mA | tone |
+| power-down current (ff_hot, sequencer and pins included) | 0.96 uA | pd |
 | wake-up: pd falling to ready | 1.50 us (pd 0 ns after a clock edge) | wakeup |
-| output noise in 100 kHz about f0 (estimate) | 176 uVrms | noise |
-
-Power-down current at ff_hot is 2.30 uA (limit 2 uA, open), Q at ss_cold is 6.33 (limit 5.5,
-open); see `signoff/pending`.
+| output noise in 100 kHz about f0 (estimate) | 150 uVrms | noise |
+| capacitor array (drawn, cap_cmim) | 56,351 um2 | signoff/caparray.toml |
 
 ## Wake-up
 
 pd falls; the sequencer's clock gate opens, two edges later bias_en and clk_en rise with the
 integrators in reset (virtual grounds at vcmi, outputs at vcm), six cycles later reset falls and
-`fast` spoils Q to 0.64 for four cycles, then ready rises and the sequencer's clock stops.
+`fast` spoils Q to 0.63 for four cycles, then ready rises and the sequencer's clock stops.
 
 ## Response
 
