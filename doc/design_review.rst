@@ -56,8 +56,9 @@ name. "pending" means the row stands in ``signoff/pending``.
      - OTA speed budgeted at the wrong corner
      - stability bench at every corner; the impulse at ff, 1.08 V, 85 C (crossing run)
      - first cut: phase margins 62.4-82.9 deg (differential), 68.6-71.6 deg (CM). With the OTA of
-       R28 and the extracted array see the README's table. The crossing run of the impulse at ff,
-       1.08 V, 85 C: see ``doc/crossings.md``
+       R28 and the extracted array: 68.0-85.1 deg (differential), 70.3-72.8 deg (CM): met. At ff,
+       1.08 V, 85 C the stability bench reads 70.3 / 73.0 deg (``doc/crossings.md``); the impulse at
+       that crossing is not run yet (pending key crossings)
    * - R9
      - switches and OTA inputs at vcm lack headroom at ss_cold
      - vcmi from bias (0.313 V at tt, 0.290 V at ss_cold, ``benches/bias.sp``); ``benches/tgate.sp``
@@ -103,8 +104,8 @@ name. "pending" means the row stands in ``signoff/pending``.
        (``meas.ringfit.ring_at``, fitted with the impulse's own pole pair; tests with a known ring and
        an offset of each sign, ``tests/test_ringfit.py``, ``tests/test_benches.py``); row
        ring_after_ready (project row, mean + 3 sigma over the 20 samples at tt, at most 10 mV)
-     - ring at the first read after ready, 18 of the 20 samples at tt (two stopped, see R25 line of
-       the README): 0.08 to 1.20 mV, mean + 3 sigma 1.23 mV: met
+     - ring at the first read after ready, 18 of the 20 samples at tt (two stopped; see the README,
+       "Results"): 0.08 to 1.20 mV, mean + 3 sigma 1.23 mV: met
    * - R17
      - a supply ramp with pd low can lock the sequencer
      - ``tests/test_seq_reset.sh``: every one of the 64 flip-flop states loaded with pd = 0 and the
