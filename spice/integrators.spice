@@ -61,8 +61,13 @@ xnet g1p g1n g2p g2n v1p v1n outp outn inp inn vcm vcmi p1 p1d p1db p2 p2d p2db
 * - every switch whose fixed side is vcm (C5 bottom on p1d, C3 bottom on p2d, the four output reset
 *   switches) is an NMOS on a boosted line shared per phase (bl1 on p1d, bl2 on p2d, blr while
 *   rst_int and bias_en are high), at vcm + 0.61-0.67 vdda, in an isolated p-well tied to vcm
-*   (isolbox: isosub = the p-well, NWell = vdda, bn = vss), so no gate is more than k vdda over its
-*   bulk; a bulk at vss would see vcm + k vdda;
+*   (the kit's isolbox device: isosub = the p-well, NWell = vdda, bn = vss), so no gate is more
+*   than k vdda over its bulk; a bulk at vss would see vcm + k vdda. Each well is modelled by its
+*   junction capacitance to the NWell ring (vdda), as cap_cmim, leaving out the isolbox's reverse
+*   leakage (pA): with the kit's isolbox diodes one of the 20 mismatch impulses stopped with
+*   'timestep too small' in the dinner diode of xw5v, 11.3 us in (clean-clone run, 2026-12-24), as
+*   bootsw's wells had before. Area (w - 2.1) (l - 2.1) um at 0.97 fF/um2 and 2 (w + l) - 8.4 um
+*   of edge at 0.44 fF/um: 60 fF for a 12 x 7 um well, 74 fF for 10 x 10 um;
 * - the switches at vcmi (0.3 V: top plates, virtual-ground reset, CF) are NMOS only: gate vdda,
 *   0.48 V or more over the channel, body 0.3 V;
 * - R C of each path (the larger of its two phases, over vcm +- 0.3 V; `signoff sim
@@ -76,8 +81,7 @@ xnet g1p g1n g2p g2n v1p v1n outp outn inp inn vcm vcmi p1 p1d p1db p2 p2d p2db
 *   (59,358 timepoints) against 449 with the tgates on the same bench (benches/impulse.sp header):
 *   over the 360 CPU-s budget, as the tgate network already was with the extracted array. Not tried
 *   yet: the clock generator's complement paths (p1db, p2db now only drive the cells' pull-downs,
-*   p1b, p2b only the CMFBs' PMOS) as single inverters (about 24 devices less); isolbox diodes
-*   (7 wells, about 70 diodes) are a small share.
+*   p1b, p2b only the CMFBs' PMOS) as single inverters (about 24 devices less).
 * Power-down and reset (R26, R21): plain 1u NMOS with their gate on rst (high in power-down and
 * reset, where no clock runs before bias_en) hold the C3 and C5 bottom plates at vcm, their top
 * plates at vcmi (parked at vss in power-down) and the four outputs at vcm. So no boosted switch
@@ -106,7 +110,7 @@ xb5n outn c5nb p2d p2db g5n vdda vss bootsw
 * bottom plate to vcm on p1d: 10u NMOS on bl1, in an isolated p-well tied to vcm (both halves)
 xs5pv c5pb bl1 vcm vcm sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xs5nv c5nb bl1 vcm vcm sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xw5v vcm vdda vss isolbox w=12u l=7u
+xw5v vcm vdda cap_cmim w=6.3u l=6.3u
 * top plate to vcmi on p2 and to the virtual ground on p1: 10u NMOS, gate vdda over 0.3 V
 xs5pt1 c5pt p2 vcmi vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xs5pt2 c5pt p1 g1p vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -118,7 +122,7 @@ xb3p v1p c3pb p1d p1db g3p vdda vss bootsw
 xb3n v1n c3nb p1d p1db g3n vdda vss bootsw
 xs3pv c3pb bl2 vcm vcm sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xs3nv c3nb bl2 vcm vcm sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xw3v vcm vdda vss isolbox w=12u l=7u
+xw3v vcm vdda cap_cmim w=6.3u l=6.3u
 xs3pt1 c3pt p1 vcmi vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xs3pt2 c3pt p2 g2n vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xs3nt1 c3nt p1 vcmi vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -142,7 +146,7 @@ xr1op v1p blr vcm vcm sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u 
 xr1on v1n blr vcm vcm sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xr2op outp blr vcm vcm sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xr2on outn blr vcm vcm sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xwrv vcm vdda vss isolbox w=10u l=10u
+xwrv vcm vdda cap_cmim w=7.0u l=7.0u
 
 * ---- power-down and reset holders (R26): plain 1u NMOS, gate rst ---------------------------
 xh5pb c5pb rst vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
