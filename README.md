@@ -47,9 +47,11 @@ array's extracted netlist (signoff's extraction of `build/layout/caparray.gds`),
 signoff/amaquad.toml` started 2026-12-24 05:29 UTC on this machine (8 cores), unless the row says
 otherwise; the table is typed in from that run's `build/signoff/amaquad/spec/values.csv`. "pending"
 rows stand in `signoff/pending` with their reasons. Two of that run's 20 mismatch samples (8 and
-12) stopped with "timestep too small" in the isolated-well diode of a bootstrapped switch; that
-diode is now modelled by its junction capacitance (`spice/bootsw.spice`), and the mismatch figures
-below are over the other 18 samples. The wake-up rows were read again from the same run's records
+12) stopped with "timestep too small" in the kit's isolated-well diode (isolbox) of a bootstrapped
+switch, and in a clean-clone run started 06:21 sample 12 stopped in the isolbox of a well at vcm;
+every isolated well is now modelled by its junction capacitance (`spice/bootsw.spice`,
+`spice/integrators.spice`), and the mismatch figures below are over the other 18 samples of the
+05:29 run. The wake-up rows were read again from the same run's records
 after the common mode's reading moved to the read instants (`doc/failures.md`, "Switch drive"):
 that run's own script gave 3.88 us for wakeup_cm at tt, pd_skew_ns 0.
 

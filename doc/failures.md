@@ -101,9 +101,12 @@ A short note for each design failure met, with its cause and its fix (or why it 
   switches that pass an OTA output and the boosted lines (spice/boostline.spice) for those whose
   fixed side is vcm bring every switch path to R C <= 0.81 ns at ss_cold; Q there went from 6.33 to
   4.79 (impulse, extracted array, 2026-12-24).
-- **An isolbox diode on a well that swings every half period** stopped the ss_cold impulse at
-  13.9 us ("timestep too small" in its diode). Fix: that one well (the device joining the boost
-  capacitor to the output) is modelled by its junction capacitance; the wells at vcm keep isolbox.
+- **The kit's isolbox diodes stopped impulses with "timestep too small".** First on the well that
+  swings every half period (the device joining the boost capacitor to the output), at ss_cold 13.9 us
+  in; then on the switch's well at the OTA output in mismatch samples 8 and 12 (whole run 05:29), and
+  on a well at vcm in sample 12 (clean-clone run 06:21). Fix: every isolated well is modelled by its
+  junction capacitance to the NWell ring (cap_cmim to vdda), leaving out the diodes' pA of reverse
+  leakage.
 - **Charge lost on a floating boosted node** with gear on a 0.5 ns step: one clock edge in twelve
   read 0.91 vdda of boost at ff_hot. Fix: a 0.1 ns step in the switch and stress benches; the
   whole-macro benches keep `tran 1n`, so a cycle there can read a wrong boost.
