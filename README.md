@@ -144,8 +144,11 @@ the impulse at the specification's crossings, outside CI; `doc/crossings.md`).
 
 CI runs `.ci/run`, which checks that the tools are present, installs Python's venv module from
 Debian's packages if it is missing, calls `make test` and prints its wall time and the core count.
-On a clean clone of this repository on 2026-12-24 it took 1,419 s of wall time on 8 cores (with one
-`make sim` running beside it) and ended `SIGNOFF OPEN`, every failing row being in `signoff/pending`.
+The first cut's clean clone took 1,419 s on 8 cores. This version's clean-clone run (HOME empty,
+CI=true, started 2026-12-24 06:21 UTC on 8 cores, beside other simulations) was still running at
+07:20 UTC, past 59 minutes, so the 30-minute aim is missed; in it one mismatch impulse (sample 12)
+stopped in an isolated-well diode, which the next commit replaced by its junction capacitance. No
+clean-clone run of the commit with that fix has finished yet.
 
 ## Tools the project needs
 
