@@ -145,10 +145,12 @@ the impulse at the specification's crossings, outside CI; `doc/crossings.md`).
 CI runs `.ci/run`, which checks that the tools are present, installs Python's venv module from
 Debian's packages if it is missing, calls `make test` and prints its wall time and the core count.
 The first cut's clean clone took 1,419 s on 8 cores. This version's clean-clone run (HOME empty,
-CI=true, started 2026-12-24 06:21 UTC on 8 cores, beside other simulations) was still running at
-07:20 UTC, past 59 minutes, so the 30-minute aim is missed; in it one mismatch impulse (sample 12)
-stopped in an isolated-well diode, which the next commit replaced by its junction capacitance. No
-clean-clone run of the commit with that fix has finished yet.
+CI=true, started 2026-12-24 06:21 UTC on 8 cores, beside other simulations) took 3,589 s, so the
+30-minute aim is missed. signoff/caparray.toml ended SIGNOFF PASS; signoff/amaquad.toml ended
+SIGNOFF FAIL only because one mismatch impulse (sample 12) stopped in an isolated-well diode (rows
+offset, f0_mismatch and ring_after_ready gave no value for it); every other failing row was in
+`signoff/pending`, and the Miller fault was caught. The next commit replaced that diode by its
+junction capacitance; no clean-clone run of the commit with that fix has finished yet.
 
 ## Tools the project needs
 
