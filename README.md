@@ -150,7 +150,9 @@ CI=true, started 2026-12-24 06:21 UTC on 8 cores, beside other simulations) took
 SIGNOFF FAIL only because one mismatch impulse (sample 12) stopped in an isolated-well diode (rows
 offset, f0_mismatch and ring_after_ready gave no value for it); every other failing row was in
 `signoff/pending`, and the Miller fault was caught. The next commit replaced that diode by its
-junction capacitance; no clean-clone run of the commit with that fix has finished yet.
+junction capacitance; a rerun of samples 1-12 at tt with it then stopped sample 5 with "timestep too
+small" at the bench's node mref, so offset, f0_mismatch and ring_after_ready stand in
+`signoff/pending` until that run is mended.
 
 ## Tools the project needs
 
