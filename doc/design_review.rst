@@ -105,7 +105,7 @@ name. "pending" means the row stands in ``signoff/pending``.
        an offset of each sign, ``tests/test_ringfit.py``, ``tests/test_benches.py``); row
        ring_after_ready (project row, mean + 3 sigma over the 20 samples at tt, at most 10 mV)
      - ring at the first read after ready, 18 of the 20 samples at tt (two stopped; see the README,
-       "Results"): 0.08 to 1.20 mV, mean + 3 sigma 1.23 mV: met
+       "Results"): 0.08 to 1.20 mV, mean + 3 sigma 1.23 mV; pending, as one sample stops
    * - R17
      - a supply ramp with pd low can lock the sequencer
      - ``tests/test_seq_reset.sh``: every one of the 64 flip-flop states loaded with pd = 0 and the
