@@ -114,6 +114,21 @@ A short note for each design failure met, with its cause and its fix (or why it 
   high while the gate fell). Fix: the capacitor-bottom pull-down 1u -> 4u (about 1.33 V). What
   remains, a 27 mV spike of tens of ps on that PMOS's gate-to-drain at ff_hot, is the row
   stress_margin, pending.
+- **stress_margin, second attempt: a capacitor on the PMOS's gate (x).** The switch bench at ff_hot
+  (`signoff sim signoff/amaquad.toml switch --corner ff_hot --samples 0`, schematic cells, extracted
+  array, 2026-12-24, with the largest gate-to-drain of that PMOS read from 0.7 us) shows the two
+  halves of the spike at the turn-on edge: the phase's rise feeds through the small x-node inverter
+  and lifts x 10-17 mV above vdda before it falls, while the falling complement, through the pull-
+  down's gate-to-drain and the cascode, takes the line 6-13 mV below vss: 1.342 V on 1.32 V. A
+  cap_cmim of 2.2 x 2.2 um or 3.5 x 3.5 um from x to vss cut the x-to-line peak to 1.329-1.335 V,
+  but x then fell later, so the boost capacitor's top rose before the line followed and the charging
+  PMOS saw 1.37-1.44 V from top to line. Rejected; the cells are unchanged.
+- **stress_margin, third attempt: a compensating device on x.** An NMOS of 0.3u or 0.6u with its
+  source and drain on x and its gate on the falling complement, to cancel the phase's feedthrough
+  (same bench and corner, 2026-12-24): the x-to-line peak stayed at 1.334-1.342 V (x still 7-10 mV
+  above vdda, the line 10-15 mV below vss). Rejected. With the three attempts above the row stays
+  pending with its best figure, -27 mV in the stress bench (1.342 V in the switch bench); the spike
+  lasts tens of ps at the phase edge and every static level holds within vdda.
 - **Operating point of the stability and noise benches failed at ss_cold** once the boost cells
   were in the network (nodes reached only through capacitors; the outputs went to vdda). Fix: 1 TOhm
   shunts on every node of those two benches (`.option rshunt`), bench-only.
