@@ -6,7 +6,7 @@
 #   make layout draw the capacitor array (build/layout/caparray.gds); make layout-plot renders it
 #   make caps   print f0, Q and gain of the capacitor integers in spice/caparray.spice
 #   make unit   the measurements' and the sequencer's unit tests
-#   make plots  remake every committed PNG (runs the impulse at tt first if no run has left its records)
+#   make plots  remake every committed PNG (runs the benches that they read first if no run has left their records)
 #   make crossings  block benches and the impulse at the specification's crossings (outside CI)
 VENV := build/venv
 BASE_PYTHON := $(firstword $(wildcard /usr/bin/python3) python3)
@@ -41,11 +41,23 @@ test: unit layout
 	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
-# The impulse records of the last whole run, else of the last `make sim`.
-IMPULSE_SPEC = $(firstword $(foreach d,build/signoff/amaquad/spec build/signoff/amaquad.sim.impulse/spec,$(if $(wildcard $(d)/impulse/tt/impulse.txt),$(d))))
+# The datasheet's curves (doc/plots.py) read the records of the last whole run
+# (build/signoff/amaquad/spec) where it left every record of a plot, else those of make plots' own
+# runs, which it makes first where none have left them: the impulse at three corners, the tone and
+# the wake-up at tt. signoff sim exits 1 when a row misses (wakeup_vg1_cm does at tt), so its status
+# is printed and doc/plots.py judges the runs: a record or a run's post.log that is missing stops it.
+WHOLE_RUN := build/signoff/amaquad/spec
+PLOT_RUNS := build/runs/plots
+IMPULSE_RECORDS := impulse/tt/impulse.txt impulse/ss_cold/impulse.txt impulse/ff_hot/impulse.txt
+TT_RECORDS := tone/tt/tone.txt wakeup/tt_pd_skew_ns_0/wakeup.txt
+# The first of the folders $(2) that holds every record of $(1), else nothing.
+holding = $(firstword $(foreach d,$(2),$(if $(strip $(foreach r,$(1),$(if $(wildcard $(d)/$(r)),,no))),,$(d))))
+IMPULSE_SPEC = $(call holding,$(IMPULSE_RECORDS),$(WHOLE_RUN) $(PLOT_RUNS)-impulse/spec)
+TT_SPEC = $(call holding,$(TT_RECORDS),$(WHOLE_RUN) $(PLOT_RUNS)-tt/spec)
 plots: seq venv layout-plot
-	$(if $(IMPULSE_SPEC),,signoff sim signoff/amaquad.toml impulse --corner tt --samples 0)
-	python3 doc/plots.py $(or $(IMPULSE_SPEC),build/signoff/amaquad.sim.impulse/spec)
+	$(if $(IMPULSE_SPEC),,signoff sim signoff/amaquad.toml impulse --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(PLOT_RUNS)-impulse || echo "plots: signoff sim exited $$?")
+	$(if $(TT_SPEC),,signoff sim signoff/amaquad.toml tone wakeup --corner tt --samples 0 -j 2 --out $(PLOT_RUNS)-tt || echo "plots: signoff sim exited $$?")
+	python3 doc/plots.py --impulse $(or $(IMPULSE_SPEC),$(PLOT_RUNS)-impulse/spec) --tt $(or $(TT_SPEC),$(PLOT_RUNS)-tt/spec)
 
 clean:
 	rm -rf build

@@ -25,11 +25,12 @@ def settling_phases(falls, rises, pulse_read, record_end):
     return ends[(ends > pulse_read + 1.25 * PERIOD) & (ends < record_end)]
 
 
-def figures():
-    wave = table("impulse.txt", ["clk", "vin", "vout", "ready"])
+def held_response(wave, level):
+    """(read instants, held vout, index of the pulse's read, held vin less its baseline) of a record:
+    reads 2 ns before each falling clock edge (through `level`); the pulse is the one read whose
+    input stands out from the baseline (the median of the first tenth) by more than half the largest."""
     time = wave["time"]
-    falls = edges(time, wave["clk"], supply() / 2, rising=False)
-    rises = edges(time, wave["clk"], supply() / 2, rising=True)
+    falls = edges(time, wave["clk"], level, rising=False)
     if len(falls) < 100:
         raise MeasureError(f"only {len(falls)} clock periods in the record")
     instants = falls - EARLY
@@ -39,11 +40,19 @@ def figures():
     pulse = np.nonzero(np.abs(vin - baseline) > 0.5 * np.max(np.abs(vin - baseline)))[0]
     if len(pulse) != 1 or np.max(np.abs(vin - baseline)) < 1e-3:
         raise MeasureError(f"the input holds {len(pulse)} pulse samples, not one")
-    start = pulse[0]
+    if len(vout) - pulse[0] < 180:
+        raise MeasureError(f"only {len(vout) - pulse[0]} samples after the pulse; 24 us needs 192")
+    return instants, vout, pulse[0], vin - baseline
+
+
+def figures():
+    wave = table("impulse.txt", ["clk", "vin", "vout", "ready"])
+    time = wave["time"]
+    instants, vout, start, vin = held_response(wave, supply() / 2)
+    falls = instants + EARLY
+    rises = edges(time, wave["clk"], supply() / 2, rising=True)
     response = vout[start:]
-    stimulus = vin[start:] - baseline
-    if len(response) < 180:
-        raise MeasureError(f"only {len(response)} samples after the pulse; 24 us needs 192")
+    stimulus = vin[start:]
     f0, q, _, _, equilibrium = fit_ringing(response[1:], PERIOD)
     ready = edges(time, wave["ready"], supply() / 2, rising=True)
     ready = ready[ready < instants[start]]

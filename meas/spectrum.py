@@ -9,18 +9,23 @@ import numpy as np
 from . import MeasureError
 
 
-def coherent_bins(samples, period, frequency, harmonics):
-    """Amplitude of the tone's harmonics 1..harmonics (peak, in the samples' unit)."""
+def amplitudes(samples):
+    """Peak amplitude of each DFT bin k = 0 .. N/2 (frequency k / (N T)) of the samples, their mean removed."""
     y = np.asarray(samples, dtype=float)
     if y.ndim != 1 or len(y) < 4 or not np.all(np.isfinite(y)):
         raise MeasureError("the spectrum needs at least 4 finite samples")
-    cycles = len(y) * period * frequency
+    return np.abs(np.fft.rfft(y - y.mean())) * 2 / len(y)
+
+
+def coherent_bins(samples, period, frequency, harmonics):
+    """Amplitude of the tone's harmonics 1..harmonics (peak, in the samples' unit)."""
+    spectrum = amplitudes(samples)
+    cycles = len(samples) * period * frequency
     if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
         raise MeasureError(f"the window holds {cycles:.4f} cycles of the tone, not a whole number")
     if harmonics * frequency * period >= 0.5:
         raise MeasureError(f"harmonic {harmonics} lies at or above half the sampling rate")
-    spectrum = np.fft.rfft(y - y.mean()) * 2 / len(y)
-    return [abs(spectrum[int(round(cycles)) * k]) for k in range(1, harmonics + 1)]
+    return [float(spectrum[int(round(cycles)) * k]) for k in range(1, harmonics + 1)]
 
 
 def thd_dbc(samples, period, frequency, harmonics=7):

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from . import MeasureError
-from .bench import EARLY, PERIOD, edges, first_rise, main, supply, table
+from .bench import EARLY, PERIOD, edges, main, supply, table
 from .spectrum import thd_dbc, tone_gain_db
 from .waveform import mean_over_periods
 
@@ -17,16 +17,26 @@ WINDOW_START = 18e-6
 PERIODS = 128
 
 
-def figures():
-    wave = table("tone.txt", ["clk", "vin", "vout", "idda", "iddd"])
+def window(wave, level):
+    """(start, read instants, held vin, held vout) of the window: PERIODS reads, 2 ns before each
+    falling clock edge (through `level`) after the first rising edge from WINDOW_START on."""
     time = wave["time"]
-    start = first_rise(time, wave["clk"], WINDOW_START)
-    falls = edges(time, wave["clk"], supply() / 2, rising=False)
+    rises = edges(time, wave["clk"], level, rising=True)
+    rises = rises[rises >= WINDOW_START]
+    if not len(rises):
+        raise MeasureError(f"no rising clock edge after {WINDOW_START:g} s: is the clock running?")
+    start = rises[0]
+    falls = edges(time, wave["clk"], level, rising=False)
     instants = falls[(falls > start) & (falls < start + PERIODS * PERIOD)] - EARLY
     if len(instants) != PERIODS:
         raise MeasureError(f"the window holds {len(instants)} clock periods, not {PERIODS}")
-    vin = np.interp(instants, time, wave["vin"])
-    vout = np.interp(instants, time, wave["vout"])
+    return start, instants, np.interp(instants, time, wave["vin"]), np.interp(instants, time, wave["vout"])
+
+
+def figures():
+    wave = table("tone.txt", ["clk", "vin", "vout", "idda", "iddd"])
+    time = wave["time"]
+    start, instants, vin, vout = window(wave, supply() / 2)
     # Supply current into the macro: the sources' currents are negative where they deliver.
     idd = -(mean_over_periods(time, wave["idda"], start, PERIOD, PERIODS) + mean_over_periods(time, wave["iddd"], start, PERIOD, PERIODS))
     return {"thd_dbc": thd_dbc(vout, PERIOD, F0), "gain_db": tone_gain_db(vout, vin, PERIOD, F0),

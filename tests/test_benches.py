@@ -286,3 +286,37 @@ def test_loop_benches_use_the_network_itself(deck):
     assert ".include ../spice/integrators.spice" in text
     assert models.count("scnet") == 1
     assert not {"tgate", "caparray"} & set(models)
+
+
+@pytest.mark.parametrize("amp", [0.8, -0.3])
+def test_impulse_held_response_finds_the_pulse_and_its_sign(run_dir, amp):
+    # the pulse's read is in period 16 (the pulse starts 30 ns into the period; the clock falls
+    # between 55 and 62.8 ns on this grid and the read is 2 ns before); the input is read less its baseline
+    impulse_record(run_dir, 2e-3, amp=amp)
+    wave = impulse.table("impulse.txt", ["clk", "vin", "vout", "ready"])
+    instants, vout, start, vin = impulse.held_response(wave, 0.6)
+    assert start == 16
+    assert 16 * T + 53e-9 < instants[start] < 16 * T + 61e-9
+    assert vin[start] == pytest.approx(amp, rel=1e-9)
+    assert np.max(np.abs(np.delete(vin, start))) < 1e-12
+    y = capacitors.charge_steps(UNITS, np.eye(210)[16] * amp) + 2e-3
+    assert vout == pytest.approx(y, abs=1e-9)
+
+
+def test_impulse_held_response_needs_its_24_us(run_dir):
+    impulse_record(run_dir, 0.0, start=60, periods=220)
+    wave = impulse.table("impulse.txt", ["clk", "vin", "vout", "ready"])
+    with pytest.raises(MeasureError):
+        impulse.held_response(wave, 0.6)
+
+
+def test_tone_window_reads_before_each_falling_edge(run_dir):
+    # the first rising edge at or after 18 us starts the window (period 144, its edge from 0 to 0.3 ns
+    # crosses mid-supply at 0.15 ns); one read a period, 2 ns before the falling edge (55 to 62.8 ns)
+    tone_record(run_dir, 1.0, 0.0, 1e-3, 0.0)
+    wave = tone.table("tone.txt", ["clk", "vin", "vout", "idda", "iddd"])
+    start, instants, vin, vout = tone.window(wave, 0.6)
+    assert start == pytest.approx(144 * T + 0.15e-9, abs=1e-12)
+    assert 144 * T + 53e-9 < instants[0] < 144 * T + 61e-9
+    assert len(instants) == 128 and np.allclose(np.diff(instants), T, atol=8e-9)
+    assert vin == pytest.approx(0.2 * np.sin(2 * math.pi * 500e3 * T * np.arange(144, 272)), abs=1e-9)

@@ -6,7 +6,7 @@ import pytest
 
 from meas import MeasureError
 from meas.settling import worst_settling
-from meas.spectrum import coherent_bins, thd_dbc, tone_gain_db
+from meas.spectrum import amplitudes, coherent_bins, thd_dbc, tone_gain_db
 from meas.waveform import held_samples, mean_over_periods, read_wrdata
 
 T = 125e-9
@@ -118,3 +118,19 @@ def test_read_wrdata(tmp_path):
             read_wrdata(bad, ["a", "b"])
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "missing.txt", ["a"])
+
+
+def test_amplitudes_put_a_tone_on_its_bin_at_its_peak_amplitude():
+    # 8 cycles in 128 samples: bin 8 holds 0.2 V, bin 24 (the 3rd) 2 mV; the 0.6 V mean is removed
+    spectrum = amplitudes(tone(0.2, [(3, 0.002)], offset=0.6))
+    assert len(spectrum) == 65
+    assert spectrum[8] == pytest.approx(0.2, rel=1e-9)
+    assert spectrum[24] == pytest.approx(0.002, rel=1e-9)
+    assert spectrum[0] == pytest.approx(0.0, abs=1e-12)
+    assert np.max(np.delete(spectrum, [8, 24])) < 1e-12
+
+
+@pytest.mark.parametrize("samples", [[0.1, 0.2, 0.3], [0.1, float("nan"), 0.2, 0.3, 0.4], [[0.1, 0.2], [0.3, 0.4]]])
+def test_amplitudes_refuse_short_or_garbled_samples(samples):
+    with pytest.raises(MeasureError):
+        amplitudes(samples)
