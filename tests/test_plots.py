@@ -1,0 +1,55 @@
+"""Tests of doc/plots.py: a missing run folder, record or post.log stops it with a message and no PNG;
+a whole record gives a PNG of the datasheet's size."""
+import importlib.util
+import struct
+from pathlib import Path
+
+import pytest
+
+from meas import MeasureError
+from test_benches import tone_record
+
+spec = importlib.util.spec_from_file_location("plots", Path(__file__).resolve().parent.parent / "doc" / "plots.py")
+plots = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(plots)
+
+
+def tone_run(root):
+    """A tone run folder as signoff leaves it: the record and the post script's post.log."""
+    folder = root / "spec" / "tone" / "tt"
+    folder.mkdir(parents=True)
+    tone_record(folder, 1.0, 0.002, 1e-3, 0.0)
+    (folder / "post.log").write_text("thd_dbc = -40\n")
+    return folder
+
+
+def test_tone_plot_is_small_and_of_the_datasheet_size(tmp_path):
+    tone_run(tmp_path)
+    path = plots.tone_spectrum(tmp_path / "spec", tmp_path)
+    head = path.read_bytes()[:24]
+    assert head[:8] == b"\x89PNG\r\n\x1a\n"
+    assert struct.unpack(">II", head[16:24]) == (480, 400)
+    assert path.stat().st_size < 60e3
+
+
+@pytest.mark.parametrize("missing", ["tone.txt", "post.log", "folder"])
+def test_tone_plot_stops_on_a_missing_file(tmp_path, missing):
+    folder = tone_run(tmp_path)
+    if missing == "folder":
+        for path in folder.iterdir():
+            path.unlink()
+        folder.rmdir()
+    else:
+        (folder / missing).unlink()
+    with pytest.raises(MeasureError, match="tone.txt|post.log|no run folder"):
+        plots.tone_spectrum(tmp_path / "spec", tmp_path)
+    assert not (tmp_path / "tone_spectrum.png").exists()
+
+
+def test_plots_exit_non_zero_and_name_the_missing_run(tmp_path, capsys):
+    tone_run(tmp_path)
+    (tmp_path / "spec" / "tone" / "tt" / "tone.txt").unlink()
+    # no impulse runs either: the first plot stops, and nothing is written
+    assert plots.main(["--impulse", str(tmp_path / "spec"), "--tt", str(tmp_path / "spec"), "--out", str(tmp_path)]) == 1
+    assert "impulse" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.png"))
