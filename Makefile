@@ -7,6 +7,7 @@
 #   make caps   print f0, Q and gain of the capacitor integers in spice/caparray.spice
 #   make unit   the measurements' and the sequencer's unit tests
 #   make plots  remake every committed PNG (runs the benches that they read first if no run has left their records)
+#   make figures  doc/figures.md, every row's figures, from the last whole signoff runs
 #   make crossings  block benches and the impulse at the specification's crossings (outside CI)
 VENV := build/venv
 BASE_PYTHON := $(firstword $(wildcard /usr/bin/python3) python3)
@@ -17,7 +18,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 include mk/seq.mk
 include mk/layout.mk
 
-.PHONY: all venv caps sim unit test plots clean
+.PHONY: all venv caps sim unit test plots figures clean
 all: seq
 
 venv: $(VENV)/.done
@@ -54,6 +55,9 @@ TT_RECORDS := tone/tt/tone.txt wakeup/tt_pd_skew_ns_0/wakeup.txt
 holding = $(firstword $(foreach d,$(2),$(if $(strip $(foreach r,$(1),$(if $(wildcard $(d)/$(r)),,no))),,$(d))))
 IMPULSE_SPEC = $(call holding,$(IMPULSE_RECORDS),$(WHOLE_RUN) $(PLOT_RUNS)-impulse/spec)
 TT_SPEC = $(call holding,$(TT_RECORDS),$(WHOLE_RUN) $(PLOT_RUNS)-tt/spec)
+figures:
+	python3 doc/figures.py
+
 plots: seq venv layout-plot
 	$(if $(IMPULSE_SPEC),,signoff sim signoff/amaquad.toml impulse --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(PLOT_RUNS)-impulse || echo "plots: signoff sim exited $$?")
 	$(if $(TT_SPEC),,signoff sim signoff/amaquad.toml tone wakeup --corner tt --samples 0 -j 2 --out $(PLOT_RUNS)-tt || echo "plots: signoff sim exited $$?")
