@@ -25,6 +25,24 @@ def settling_phases(falls, rises, pulse_read, record_end):
     return ends[(ends > pulse_read + 1.25 * PERIOD) & (ends < record_end)]
 
 
+def pulse_response(vin, vout):
+    """(index of the pulse sample, output from it on, input less its baseline from it on) of held
+    samples that hold one input pulse sample, and at least 180 samples from it (24 us is 192).
+    The model bench (meas/model.py) takes its impulse through this too, so both fit the same way."""
+    vin, vout = np.asarray(vin, dtype=float), np.asarray(vout, dtype=float)
+    if vin.shape != vout.shape or vin.ndim != 1 or len(vin) < 10 or not np.all(np.isfinite(vin) & np.isfinite(vout)):
+        raise MeasureError("the pulse response needs equal, finite input and output sample rows")
+    baseline = np.median(vin[: len(vin) // 10])
+    pulse = np.nonzero(np.abs(vin - baseline) > 0.5 * np.max(np.abs(vin - baseline)))[0]
+    if len(pulse) != 1 or np.max(np.abs(vin - baseline)) < 1e-3:
+        raise MeasureError(f"the input holds {len(pulse)} pulse samples, not one")
+    start = pulse[0]
+    response = vout[start:]
+    if len(response) < 180:
+        raise MeasureError(f"only {len(response)} samples after the pulse; 24 us needs 192")
+    return start, response, vin[start:] - baseline
+
+
 def figures():
     wave = table("impulse.txt", ["clk", "vin", "vout", "ready"])
     time = wave["time"]
@@ -35,15 +53,7 @@ def figures():
     instants = falls - EARLY
     vin = np.interp(instants, time, wave["vin"])
     vout = np.interp(instants, time, wave["vout"])
-    baseline = np.median(vin[: len(vin) // 10])
-    pulse = np.nonzero(np.abs(vin - baseline) > 0.5 * np.max(np.abs(vin - baseline)))[0]
-    if len(pulse) != 1 or np.max(np.abs(vin - baseline)) < 1e-3:
-        raise MeasureError(f"the input holds {len(pulse)} pulse samples, not one")
-    start = pulse[0]
-    response = vout[start:]
-    stimulus = vin[start:] - baseline
-    if len(response) < 180:
-        raise MeasureError(f"only {len(response)} samples after the pulse; 24 us needs 192")
+    start, response, stimulus = pulse_response(vin, vout)
     f0, q, _, _, equilibrium = fit_ringing(response[1:], PERIOD)
     ready = edges(time, wave["ready"], supply() / 2, rising=True)
     ready = ready[ready < instants[start]]

@@ -41,3 +41,24 @@ def tone_gain_db(output, stimulus, period, frequency):
     if into == 0 or out == 0:
         raise MeasureError("the tone is missing at the input or the output")
     return float(20 * np.log10(out / into))
+
+
+def sfdr_db(samples, period, frequency):
+    """Spurious-free dynamic range: the fundamental against the largest other bin from 1 to half the
+    sampling rate (DC, the offset, left out), in dB. The window must hold a whole number of cycles,
+    so every spur falls on its own bin. A spectrum whose spurs are all below 1e-15 of the
+    fundamental (a numerically pure tone) reads 300 dB."""
+    y = np.asarray(samples, dtype=float)
+    if y.ndim != 1 or len(y) < 16 or not np.all(np.isfinite(y)):
+        raise MeasureError("the spectrum needs at least 16 finite samples")
+    cycles = len(y) * period * frequency
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1 or frequency * period >= 0.5:
+        raise MeasureError(f"the window holds {cycles:.4f} cycles of the tone, not a whole number below half the rate")
+    spectrum = np.abs(np.fft.rfft(y - y.mean()))
+    k = int(round(cycles))
+    fundamental = spectrum[k]
+    if not fundamental > 1e-9 * np.max(spectrum):
+        raise MeasureError("the record holds no tone at that frequency")
+    spurs = np.delete(spectrum[1:], k - 1)
+    spur = max(float(np.max(spurs)), 1e-15 * fundamental)
+    return float(20 * np.log10(fundamental / spur))

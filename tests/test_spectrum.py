@@ -6,7 +6,7 @@ import pytest
 
 from meas import MeasureError
 from meas.settling import worst_settling
-from meas.spectrum import coherent_bins, thd_dbc, tone_gain_db
+from meas.spectrum import coherent_bins, sfdr_db, thd_dbc, tone_gain_db
 from meas.waveform import held_samples, mean_over_periods, read_wrdata
 
 T = 125e-9
@@ -118,3 +118,54 @@ def test_read_wrdata(tmp_path):
             read_wrdata(bad, ["a", "b"])
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "missing.txt", ["a"])
+
+
+# ---- SFDR (the model's tone, R-stretch row sfdr) -------------------------------------------
+def coherent_tone(amplitude, spurs=(), count=2048, cycles=127, offset=0.0):
+    n = np.arange(count)
+    y = offset + amplitude * np.sin(2 * math.pi * cycles * n / count + 0.3)
+    for k, level in spurs:
+        y = y + level * np.sin(2 * math.pi * k * n / count + 0.1 * k)
+    return y, cycles / (count * T)
+
+
+def test_sfdr_of_one_spur():
+    # 0.2 V tone, a spur of 0.2 mV at bin 381 (the 3rd harmonic): 60 dB; a spur twice as large, 54 dB
+    y, f = coherent_tone(0.2, [(381, 2e-4)], offset=0.6)
+    assert sfdr_db(y, T, f) == pytest.approx(60.0, abs=0.01)
+    y, f = coherent_tone(0.2, [(381, 4e-4)], offset=0.6)
+    assert sfdr_db(y, T, f) == pytest.approx(60.0 - 20 * math.log10(2), abs=0.01)
+
+
+@pytest.mark.parametrize("levels", [(2e-5, 2e-4), (2e-4, 2e-5)])
+def test_sfdr_takes_the_largest_spur_in_either_order(levels):
+    y, f = coherent_tone(0.2, [(254, levels[0]), (700, levels[1])])
+    assert sfdr_db(y, T, f) == pytest.approx(60.0, abs=0.01)
+
+
+def test_sfdr_leaves_out_dc_and_reads_a_spur_off_the_harmonics():
+    y, f = coherent_tone(0.2, [(5, 2e-3)], offset=0.5)
+    assert sfdr_db(y, T, f) == pytest.approx(40.0, abs=0.01)
+
+
+def test_sfdr_of_a_pure_tone_is_finite():
+    y, f = coherent_tone(0.2)
+    assert 250 < sfdr_db(y, T, f) <= 300
+
+
+def test_sfdr_rejects_a_window_that_is_not_coherent():
+    y, _ = coherent_tone(0.2)
+    with pytest.raises(MeasureError):
+        sfdr_db(y, T, 500.3e3)
+
+
+@pytest.mark.parametrize("bad", [[0.1] * 8, [0.1, float("nan")] * 1024, [[0.1, 0.2]] * 1024])
+def test_sfdr_rejects_garbled_samples(bad):
+    with pytest.raises(MeasureError):
+        sfdr_db(bad, T, F)
+
+
+def test_sfdr_rejects_a_missing_fundamental():
+    y, f = coherent_tone(0.0, [(300, 1e-3)])
+    with pytest.raises(MeasureError):
+        sfdr_db(y, T, f)

@@ -1,0 +1,315 @@
+// amaquad_model: real-number model of the amaquad switched-capacitor band-pass biquad.
+//
+// Icarus Verilog (iverilog -g2012); no synthesis. Two modules:
+//   amaquad_core_model  the analog part: the charge equations of both integrators, phase by phase
+//   amaquad_model       the macro's ports (spice/amaquad.spice), the RTL sequencer u_seq
+//                       (rtl/amaquad_seq.sv on the kit's stdcell Verilog) and the core u_core
+//
+// Parameters come from a text file named by the plusarg +amaquad_params=FILE, one `NAME VALUE` a
+// line, `#` starting a comment. Every name below must appear exactly once; a missing file, a
+// missing, repeated or unknown name, or a value that is not a plain number stops the run ($fatal).
+//   CA CB C1 C3 C4 C5 CF  capacitors of one half, in units (only their ratios count)
+//   A1 A2                 small-signal DC gain of OTA 1 and OTA 2, V/V
+//   VOS1 VOS2             input offset of each OTA, differential, V (the virtual ground's
+//                         differential voltage at which the OTA's differential output is zero)
+//   VSW1 VSW2             output limit of each OTA, differential, V (the tanh below)
+//   EPS1 EPS2             settling residue of each integrator: the fraction of each phase's step
+//                         left at the phase's end, 0 <= EPS < 1
+//   VCM_OFS               output common mode less vcm, V, while the bias is on
+//
+// What the model holds (differential quantities; v = outp - outn, u = inp - inn):
+// - Phasing of spice/clkgen.spice: phase 1 while clk is high, phase 2 while clk is low. A cycle is
+//   phase 2 then phase 1; a phase's results are formed at the clock edge that ends it (rising edge:
+//   end of phase 2; falling edge: end of phase 1), from the input at that edge. outp and outn
+//   change at that edge to the values the circuit holds at the end of the phase, so the output read
+//   at the end of phase 1 is the output just after clk falls.
+// - Charge at each virtual ground, kept exactly (the network of spice/integrators.spice):
+//     node g1:  CA (e1 - v1) + C1 (e1 + u) + C5 e1 [phase 1]
+//     node g2:  CB (e2 - vo) + (C4 + CF [fast]) (e2 - v1) + C3 e2 [phase 2]
+//   C1 (crossed) and C4 are unswitched, so the input counts as continuous between the sampling
+//   instants (R20): C1 passes any change of u whenever it comes. C5 samples vo at the end of phase 2
+//   and carries -C5 vo into g1 in phase 1 (same side); C3 samples v1 at the end of phase 1 and
+//   carries +C3 v1 into g2 in phase 2 (crossed). A capacitor that leaves a node takes its charge.
+//   CF joins g2 while fast is high with the charge its free plate held (zero after reset).
+// - Each OTA: v = VSW tanh(A (VOS - e) / VSW), so e = VOS - (VSW / A) atanh(v / VSW): gain A at
+//   small signal, falling with swing as 1 - (v / VSW)^2 (the model's only nonlinearity; the switches'
+//   and capacitors' nonlinearity is not in it). At each phase end the model solves the node's
+//   charge equation for the settled output v_inf (Newton in a bracket), then leaves EPS of the
+//   phase's step: v_end = v_inf + EPS (v_start - v_inf).
+// - Not in it: the virtual grounds' parasitic capacitance, charge injection, noise, the common-mode
+//   loops (the output common mode is vcm + VCM_OFS, exactly), the OTAs' output resistance.
+// - Control (levels from the sequencer): bias_en = 0 (power-down) puts both outputs at vcm and
+//   clears the state; rst_int = 1 holds every capacitor at zero differential charge (C1 at its
+//   input) with the outputs at vcm + VCM_OFS; clk_en = 0 stops the phases (the outputs hold).
+//   At the release the OTAs' offsets step the integrators towards their offset equilibrium.
+`timescale 1ns / 1ps
+
+module amaquad_core_model (
+    input  real  inp,
+    input  real  inn,
+    input  real  vcm,
+    input  logic clk,
+    input  logic bias_en,
+    input  logic clk_en,
+    input  logic rst_int,
+    input  logic fast,
+    output real  outp,
+    output real  outn
+);
+
+    // ---- parameters, from the file --------------------------------------------------------
+    localparam int NP = 16;
+    real CA, CB, C1, C3, C4, C5, CF, A1, A2, VOS1, VOS2, VSW1, VSW2, EPS1, EPS2, VCM_OFS;
+
+    function automatic string param_name(input int k);
+        case (k)
+            0: return "CA";    1: return "CB";    2: return "C1";    3: return "C3";
+            4: return "C4";    5: return "C5";    6: return "CF";    7: return "A1";
+            8: return "A2";    9: return "VOS1"; 10: return "VOS2"; 11: return "VSW1";
+           12: return "VSW2"; 13: return "EPS1"; 14: return "EPS2"; 15: return "VCM_OFS";
+            default: return "";
+        endcase
+    endfunction
+
+    task automatic read_params();
+        string file, line, name, value, rest;
+        real   p [NP];
+        int    seen [NP];
+        int    fd, n, k, hit, lineno, cut;
+        real   x;
+        if (!$value$plusargs("amaquad_params=%s", file))
+            $fatal(1, "amaquad_model: no parameter file: give +amaquad_params=FILE");
+        fd = $fopen(file, "r");
+        if (fd == 0)
+            $fatal(1, "amaquad_model: parameter file %s: cannot open it", file);
+        for (k = 0; k < NP; k++) seen[k] = 0;
+        lineno = 0;
+        while (!$feof(fd)) begin
+            line = "";
+            if ($fgets(line, fd) == 0) break;
+            lineno++;
+            cut = -1;
+            for (k = 0; k < line.len(); k++)
+                if (cut < 0 && line[k] == "#") cut = k;
+            if (cut == 0) continue;
+            if (cut > 0) line = line.substr(0, cut - 1);
+            name = ""; value = ""; rest = "";
+            n = $sscanf(line, "%s %s %s", name, value, rest);
+            if (n <= 0) continue;                                 // blank or comment only
+            if (n != 2)
+                $fatal(1, "amaquad_model: %s:%0d: expected `NAME VALUE`, got: %s", file, lineno, line);
+            hit = -1;
+            for (k = 0; k < NP; k++) if (name == param_name(k)) hit = k;
+            if (hit < 0)
+                $fatal(1, "amaquad_model: %s:%0d: unknown parameter %s", file, lineno, name);
+            if (seen[hit])
+                $fatal(1, "amaquad_model: %s:%0d: parameter %s given twice", file, lineno, name);
+            rest = "";
+            n = $sscanf(value, "%f%s", x, rest);
+            if (n != 1 || !(x == x) || x > 1e300 || x < -1e300)
+                $fatal(1, "amaquad_model: %s:%0d: %s: not a number: %s", file, lineno, name, value);
+            seen[hit] = 1;
+            p[hit] = x;
+        end
+        $fclose(fd);
+        for (k = 0; k < NP; k++)
+            if (!seen[k]) $fatal(1, "amaquad_model: %s: parameter %s missing", file, param_name(k));
+        CA = p[0]; CB = p[1]; C1 = p[2]; C3 = p[3]; C4 = p[4]; C5 = p[5]; CF = p[6];
+        A1 = p[7]; A2 = p[8]; VOS1 = p[9]; VOS2 = p[10]; VSW1 = p[11]; VSW2 = p[12];
+        EPS1 = p[13]; EPS2 = p[14]; VCM_OFS = p[15];
+        for (k = 0; k < 7; k++)
+            if (!(p[k] > 0)) $fatal(1, "amaquad_model: %s: %s = %g: a capacitor needs more than 0 units", file, param_name(k), p[k]);
+        if (!(A1 > 1 && A2 > 1)) $fatal(1, "amaquad_model: %s: A1 and A2 must exceed 1", file);
+        if (!(VSW1 > 0 && VSW2 > 0)) $fatal(1, "amaquad_model: %s: VSW1 and VSW2 must exceed 0", file);
+        if (!(EPS1 >= 0 && EPS1 < 1 && EPS2 >= 0 && EPS2 < 1))
+            $fatal(1, "amaquad_model: %s: EPS1 and EPS2 must lie in [0, 1)", file);
+    endtask
+
+    // ---- state ------------------------------------------------------------------------------
+    real  q1, q2;        // charge at g1 and g2 (units x V)
+    real  v1, vo;        // integrator outputs, differential (V)
+    real  qcf;           // charge on CF's free plate while it is off g2
+    logic c5_on, c3_on, cf_on;
+    logic ready_params = 1'b0;
+
+    // The OTA's settled output: solve q = ctot e - sx - cfb v with e = vos - (vsw / a) atanh(v / vsw).
+    // f(v) falls monotonically from +inf at -vsw to -inf at +vsw: Newton steps inside a bracket.
+    function automatic real settled(input real q, ctot, sx, cfb, a, vos, vsw);
+        real lo, hi, v, f, df, vn, r;
+        int  k;
+        lo = -vsw * (1 - 1e-12);
+        hi =  vsw * (1 - 1e-12);
+        v = (ctot * vos - sx - q) / (cfb + ctot / a);            // the linear OTA's answer
+        if (v <= lo || v >= hi) v = 0.0;
+        for (k = 0; k < 200; k++) begin
+            r = v / vsw;
+            f = ctot * (vos - vsw / a * $atanh(r)) - sx - cfb * v - q;
+            if (f > 0) lo = v; else hi = v;
+            df = -ctot / (a * (1 - r * r)) - cfb;
+            vn = v - f / df;
+            if (!(vn > lo && vn < hi)) vn = (lo + hi) / 2;
+            if (vn - v < 1e-14 && v - vn < 1e-14) return vn;
+            v = vn;
+        end
+        $fatal(1, "amaquad_model: the OTA equation did not converge (q = %g)", q);
+        return v;
+    endfunction
+
+    function automatic real ctot1();
+        return CA + C1 + (c5_on ? C5 : 0.0);
+    endfunction
+    function automatic real c4eff();
+        return C4 + (cf_on ? CF : 0.0);
+    endfunction
+    function automatic real ctot2();
+        return CB + c4eff() + (c3_on ? C3 : 0.0);
+    endfunction
+    // virtual-ground voltages from the charge and the present outputs
+    function automatic real e1(input real u);
+        return (q1 - C1 * u + CA * v1) / ctot1();
+    endfunction
+    function automatic real e2();
+        return (q2 + c4eff() * v1 + CB * vo) / ctot2();
+    endfunction
+
+    task automatic update_out();
+        if (bias_en !== 1'b1) begin
+            outp = vcm;
+            outn = vcm;
+        end else begin
+            outp = vcm + VCM_OFS + vo / 2;
+            outn = vcm + VCM_OFS - vo / 2;
+        end
+    endtask
+
+    // Reset: every capacitor at zero differential charge, C1 holding its input, outputs at the CM.
+    task automatic clear();
+        v1 = 0.0;
+        vo = 0.0;
+        q1 = C1 * (inp - inn);
+        q2 = 0.0;
+        qcf = 0.0;
+    endtask
+
+    // The results of the phase that ends now: integrator 1, then integrator 2 (which sees v1's end).
+    task automatic end_phase();
+        real u, vinf;
+        u = inp - inn;
+        vinf = settled(q1, ctot1(), -C1 * u, CA, A1, VOS1, VSW1);
+        v1 = vinf + EPS1 * (v1 - vinf);
+        vinf = settled(q2, ctot2(), c4eff() * v1, CB, A2, VOS2, VSW2);
+        vo = vinf + EPS2 * (vo - vinf);
+    endtask
+
+    initial begin
+        read_params();
+        c5_on = 1'b0;
+        c3_on = 1'b0;
+        cf_on = 1'b0;
+        clear();
+        ready_params = 1'b1;
+        update_out();
+    end
+
+    // rising edge: phase 2 ends, phase 1 starts (C3 leaves g2, C5 samples vo and joins g1)
+    always @(posedge clk) if (ready_params && bias_en === 1'b1 && clk_en === 1'b1) begin
+        if (rst_int !== 1'b0) clear();
+        else begin
+            end_phase();
+            if (c3_on) q2 = q2 - C3 * e2();
+            q1 = q1 - C5 * vo;
+        end
+        c3_on = 1'b0;
+        c5_on = 1'b1;
+        update_out();
+    end
+
+    // falling edge: phase 1 ends, phase 2 starts (C5 leaves g1, C3 samples v1 and joins g2)
+    always @(negedge clk) if (ready_params && bias_en === 1'b1 && clk_en === 1'b1) begin
+        if (rst_int !== 1'b0) clear();
+        else begin
+            end_phase();
+            if (c5_on) q1 = q1 - C5 * e1(inp - inn);
+            q2 = q2 + C3 * v1;
+        end
+        c5_on = 1'b0;
+        c3_on = 1'b1;
+        update_out();
+    end
+
+    // the phases (re)start with clk_en: the phase of the clock's present level
+    always @(posedge clk_en) begin
+        c5_on = (clk === 1'b1);
+        c3_on = (clk === 1'b0);
+    end
+
+    // reset and power-down as levels; a release takes C1's charge at the input of that instant
+    always @(rst_int or bias_en) if (ready_params) begin
+        clear();
+        if (bias_en !== 1'b1) begin
+            c5_on = 1'b0;
+            c3_on = 1'b0;
+            cf_on = 1'b0;
+        end
+        update_out();
+    end
+
+    // CF in parallel with C4 while fast is high: it brings and takes its free plate's charge
+    always @(fast) if (ready_params) begin
+        if (fast === 1'b1 && !cf_on) begin
+            q2 = q2 + qcf;
+            cf_on = 1'b1;
+        end else if (fast !== 1'b1 && cf_on) begin
+            qcf = CF * (e2() - v1);
+            q2 = q2 - qcf;
+            cf_on = 1'b0;
+        end
+    end
+
+    always @(vcm) if (ready_params) update_out();
+
+endmodule
+
+
+// The macro: ports of spice/amaquad.spice. The sequencer is the project's RTL (so ready follows
+// N_WAKE and N_SETTLE exactly); iref and the supplies are ports only (the model draws no current
+// and does not check their levels).
+module amaquad_model (
+    input  real  inp,
+    input  real  inn,
+    output real  outp,
+    output real  outn,
+    input  real  vcm,
+    input  real  iref,
+    input  logic clk,
+    input  logic pd,
+    output logic ready,
+    input  real  vdda,
+    input  real  vddd,
+    input  real  vss
+);
+    logic bias_en, clk_en, rst_int, fast;
+
+    amaquad_seq u_seq (
+        .clk    (clk),
+        .pd     (pd),
+        .bias_en(bias_en),
+        .clk_en (clk_en),
+        .rst_int(rst_int),
+        .fast   (fast),
+        .ready  (ready)
+    );
+
+    amaquad_core_model u_core (
+        .inp    (inp),
+        .inn    (inn),
+        .vcm    (vcm),
+        .clk    (clk),
+        .bias_en(bias_en),
+        .clk_en (clk_en),
+        .rst_int(rst_int),
+        .fast   (fast),
+        .outp   (outp),
+        .outn   (outn)
+    );
+endmodule
