@@ -35,6 +35,12 @@
 //                    16 us later (five free-ring time constants 2Q/w0 = 3.2 us)
 //   pd_out   in power-down (after the 3-period hold), |outp - vcm| and |outn - vcm| <= 1 mV
 //
+// Run on 2026-12-24, `signoff sim signoff/amaquad.toml logic --corner tt` (RTL and model, parameters
+// benches/seq_tb.params): 51764 checks, 0 failures; from the model, at ready (outp - outn) / 2 =
+// -0.75 mV and the common mode vcm - 7.20 mV, 16 us later -0.50 mV. With the planted fault
+// tests/faults/seq_ready_early.patch (ready one edge early): 1410 failures (ready, fast,
+// gated_edges, order_fast, ready_time).
+//
 // Each failed check prints `FAIL <check> at <time>: <what>`; the end prints `RESULT failures N`,
 // `RESULT checks M` and last `END seq_tb`. A missing plusarg, parameter file or VCM_OFS line, or a
 // time-out, stops the run with $fatal before END.
