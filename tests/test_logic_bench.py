@@ -4,7 +4,9 @@ model, benches/seq_tb.sv). Run from the project root by `make unit`.
 Known answers:
   the product as it is                     bench_failures = 0, every planned check made
   tests/faults/seq_ready_early.patch       ready one edge early: failures, and ready_time among them
-  the clock gate left open after ready     only gated_edges fails (a mutant made here)
+  the clock gate left open after ready     only gated_edges fails (mutants made here, in tmp_path)
+  fast pulsed for zero time at e2          only fast_glitch fails, once in each of the 83 wake-ups
+  a plain AND as the clock gate            a gated edge at once when pd falls with clk high
   OTA offsets of 20 mV (tests/cases)       the differential output at ready is about 20 x the
                                            0.75 mV of 1 mV: ready_diff fails at all 90 readies
   model outputs at vcm + VCM_OFS in power-down   pd_out fails at all 139 power-downs
@@ -28,6 +30,18 @@ PLANNED = 51764
 FULL_WAKEUPS = 2 + 55 + 26          # full, after each abort, each clock stop
 READIES = FULL_WAKEUPS + 3 + 4      # and the aborts after e12 (mid-high and later) and after e13
 POWER_DOWNS = 1 + 2 + 2 * 55 + 26   # first, after each full, abort and its full, each stop
+
+
+NOR_FAST = """    sg13g2_nor2_1 u_fast (
+        .Y(fast),
+        .A(rst_int),
+        .B(ready)
+    );"""
+ICG = """    sg13g2_lgcp_1 u_icg (
+        .GCLK(gclk),
+        .CLK (clk),
+        .GATE(gate)
+    );"""
 
 
 def run(tmp_path, *args, env=None, name="run"):
@@ -88,6 +102,30 @@ def test_gate_left_open(tmp_path):
     assert proc.returncode == 0, proc.stdout + proc.stderr
     assert figures(proc.stdout)["bench_failures"] > 0, proc.stdout
     assert failed_names(tmp_path, "gate_open")[0] == {"gated_edges"}
+
+
+def test_zero_width_glitch_on_fast(tmp_path):
+    """fast pulses high for zero time when bias_en rises: counted once in each full wake-up."""
+    rtl = mutant(RTL, tmp_path, "glitch", NOR_FAST,
+                 "    logic fast_r;\n"
+                 "    always @(b) begin fast_r = 1'b1; #0 fast_r = ~(rst_int | ready); end\n"
+                 "    always @(rst_int or ready) fast_r = ~(rst_int | ready);\n"
+                 "    assign fast = fast_r;")
+    proc = run(tmp_path, str(rtl), name="glitch")
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    assert figures(proc.stdout)["bench_failures"] == FULL_WAKEUPS, proc.stdout
+    assert failed_names(tmp_path, "glitch")[0] == {"fast_glitch"}
+
+
+def test_clock_gate_without_latch(tmp_path):
+    """A plain AND for the clock gate: pd falling with clk high gives a runt gated edge at once."""
+    rtl = mutant(RTL, tmp_path, "no_latch", ICG, "    assign gclk = clk & gate;")
+    proc = run(tmp_path, str(rtl), name="no_latch")
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    assert figures(proc.stdout)["bench_failures"] > 0, proc.stdout
+    names, log = failed_names(tmp_path, "no_latch")
+    assert "gated_edges" in names
+    assert "1 gated clock edges after 0 clock edges, expected 0 (full, pd falls with clk high)" in log
 
 
 def test_offset_at_ready(tmp_path):
