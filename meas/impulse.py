@@ -25,10 +25,29 @@ def settling_phases(falls, rises, pulse_read, record_end):
     return ends[(ends > pulse_read + 1.25 * PERIOD) & (ends < record_end)]
 
 
+def pulse_response(vin, vout):
+    """(index of the pulse sample, output from it on, input less its baseline from it on) of held
+    samples that hold one input pulse sample, and at least 180 samples from it (24 us is 192).
+    The model bench (meas/model.py) takes its impulse through this too, so both fit the same way."""
+    vin, vout = np.asarray(vin, dtype=float), np.asarray(vout, dtype=float)
+    if vin.shape != vout.shape or vin.ndim != 1 or len(vin) < 10 or not np.all(np.isfinite(vin) & np.isfinite(vout)):
+        raise MeasureError("the pulse response needs equal, finite input and output sample rows")
+    baseline = np.median(vin[: len(vin) // 10])
+    pulse = np.nonzero(np.abs(vin - baseline) > 0.5 * np.max(np.abs(vin - baseline)))[0]
+    if len(pulse) != 1 or np.max(np.abs(vin - baseline)) < 1e-3:
+        raise MeasureError(f"the input holds {len(pulse)} pulse samples, not one")
+    start = pulse[0]
+    response = vout[start:]
+    if len(response) < 180:
+        raise MeasureError(f"only {len(response)} samples after the pulse; 24 us needs 192")
+    return start, response, vin[start:] - baseline
+
+
 def held_response(wave, level):
     """(read instants, held vout, index of the pulse's read, held vin less its baseline) of a record:
     reads 2 ns before each falling clock edge (through `level`); the pulse is the one read whose
-    input stands out from the baseline (the median of the first tenth) by more than half the largest."""
+    input stands out from the baseline (the median of the first tenth) by more than half the largest
+    (pulse_response)."""
     time = wave["time"]
     falls = edges(time, wave["clk"], level, rising=False)
     if len(falls) < 100:
@@ -36,13 +55,8 @@ def held_response(wave, level):
     instants = falls - EARLY
     vin = np.interp(instants, time, wave["vin"])
     vout = np.interp(instants, time, wave["vout"])
-    baseline = np.median(vin[: len(vin) // 10])
-    pulse = np.nonzero(np.abs(vin - baseline) > 0.5 * np.max(np.abs(vin - baseline)))[0]
-    if len(pulse) != 1 or np.max(np.abs(vin - baseline)) < 1e-3:
-        raise MeasureError(f"the input holds {len(pulse)} pulse samples, not one")
-    if len(vout) - pulse[0] < 180:
-        raise MeasureError(f"only {len(vout) - pulse[0]} samples after the pulse; 24 us needs 192")
-    return instants, vout, pulse[0], vin - baseline
+    start, _, _ = pulse_response(vin, vout)
+    return instants, vout, start, vin - np.median(vin[: len(vin) // 10])
 
 
 def figures():
