@@ -7,7 +7,7 @@
 #   make caps   print f0, Q and gain of the capacitor integers in spice/caparray.spice
 #   make unit   the measurements' and the sequencer's unit tests
 #   make plots  remake every committed PNG (runs the benches that they read first if no run has left their records)
-#   make figures  doc/figures.md, every row's figures, from the last whole signoff runs
+#   make figures  doc/datasheet.md (from doc/datasheet.in.md) with every row's figures from the last whole signoff runs
 #   make crossings  block benches and the impulse at the specification's crossings (outside CI)
 VENV := build/venv
 BASE_PYTHON := $(firstword $(wildcard /usr/bin/python3) python3)

@@ -24,6 +24,12 @@
 vsp vsp 0 pulse({vdd/2} {vdd/2 + amp/2} {tpulse} 1n 1n 124n 1)
 vsn vsn 0 pulse({vdd/2} {vdd/2 - amp/2} {tpulse} 1n 1n 124n 1)
 .include fixture.spice
+* Absolute tolerances 10 uV and 10 pA (ngspice's defaults 1 uV and 1 pA; reltol 1e-3 of [spice] in
+* signoff/amaquad.toml, 0.6 mV at mid-rail, is the larger bound on every node that the fit reads):
+* with the defaults mismatch sample 5 at tt stopped with "timestep too small" in the clock generator
+* at a phase edge 7.25 us in, whatever bench capacitance was added on the reference mirror; with
+* these it runs through (f0 497.52 kHz, Q 4.830; 2026-12-24, doc/failures.md).
+.option vntol=1e-5 abstol=1e-11
 .control
 set num_threads=1
 * the sequencer's bridges and d_cosim are XSPICE A devices, which would lower trtol from 7 to 1 for

@@ -107,6 +107,16 @@ A short note for each design failure met, with its cause and its fix (or why it 
   on a well at vcm in sample 12 (clean-clone run 06:21). Fix: every isolated well is modelled by its
   junction capacitance to the NWell ring (cap_cmim to vdda), leaving out the diodes' pA of reverse
   leakage.
+- **A mismatch impulse still stopped with "timestep too small" once the wells were capacitances**
+  (sample 5 at tt, 7.25 us in; ngspice named the bench's reference-mirror node mref). The same run
+  stopped at the same instant with 2 pF on mref, with 1 pF on the iref pin and with `rshunt`, so
+  that node was not the cause: the nodes that jumped in the last accepted steps (read from a raw file
+  of 7.20-7.25 us) were the clock generator's non-overlap delay chain at a phase edge. 1 fF of wire
+  estimate on each delay-chain node let the impulse through, but then the clock generator's own
+  bench lost its operating point at ss_cold, so that change was dropped. Fix: the impulse bench sets
+  ngspice's absolute tolerances to 10 uV and 10 pA (`.option vntol=1e-5 abstol=1e-11`; reltol 1e-3
+  already bounds every node it reads at 0.6 mV); sample 5 then ran through (f0 497.52 kHz, Q 4.830,
+  offset -0.22 mV).
 - **Charge lost on a floating boosted node** with gear on a 0.5 ns step: one clock edge in twelve
   read 0.91 vdda of boost at ff_hot. Fix: a 0.1 ns step in the switch and stress benches; the
   whole-macro benches keep `tran 1n`, so a cycle there can read a wrong boost.
