@@ -35,8 +35,13 @@ name. "pending" means the row stands in ``signoff/pending``.
    * - R4
      - ready rose with the reset release
      - sequencer: ready N_SETTLE = 4 cycles after the release (``tests/test_seq_reset.sh``,
-       ``benches/seq.sp``); wakeup bench prints the output CM error at the ready edge
-     - cycle counts 6 and 4 at all three corners; CM error at ready 0.5-2.2 mV
+       ``benches/seq.sp``); wakeup bench prints the output CM error at the ready edge; the logic
+       bench ``benches/seq_tb.sv`` around the model checks every output's edge count and time in two
+       full wake-ups, 55 aborted ones and 26 clock stops (row logic_bench), with the planted fault
+       ``tests/faults/seq_ready_early.patch`` (ready one code early)
+     - cycle counts 6 and 4 at all three corners; CM error at ready 0.5-2.2 mV; logic bench 0
+       failures in 51,764 checks (``signoff sim signoff/amaquad.toml logic``, 2026-12-24 09:13 UTC);
+       the fault gives 1,410 failures: caught
    * - R5
      - THD read from the continuous staircase
      - ``tests/test_spectrum.py`` (known harmonics; a staircase sampled once a period); tone bench
