@@ -186,3 +186,9 @@ def test_coherent_frequency():
     assert model.coherent_frequency(500e3, 2048) in (127 / (2048 * 125e-9), 129 / (2048 * 125e-9))
     with pytest.raises(MeasureError):
         model.coherent_frequency(5e6, 2048)
+
+
+def test_committed_typical_parameters_load_and_ring(vvp, tmp_path):
+    path = Path(__file__).parent.parent / "model" / "amaquad_tt.params"
+    (f0, q), ready = impulse(vvp, path, tmp_path)
+    assert 495e3 < f0 < 505e3 and 4.5 < q < 5.5 and ready[-1] == 1

@@ -1,0 +1,351 @@
+"""The model bench: the real-number model's parameters from block simulations at the corner, one
+transistor impulse at the same corner, and the model's impulse and long tone (row model_f0 and the
+stretch row sfdr). A command bench (signoff/amaquad.toml, bench model): signoff runs it once per
+corner from the project's root with SIGNOFF_HEADER (the corner's models and options), SIGNOFF_NETLIST
+(the listed cells, the array as extracted), SIGNOFF_DIR (its run folder) and SIGNOFF_VDD/VDDD set.
+
+Steps, each in its own folder under SIGNOFF_DIR, each deck being the file under benches/ with the
+header, the cells and the kit's stdcell netlist put in front of it:
+  caps     benches/caparray.sp: each capacitor between its own plates (meas/caparray.py), in units
+           of the nominal 140 fF cap_cmim unit, the mean of the two halves
+  ota      benches/model_ota.sp: A (gain at zero output), VOS (input offset), VSW (the tanh limit
+           fitted to the gain against the output), VCM_OFS (output common mode less vcm)
+  settle   benches/model_settle.sp: EPS1 and EPS2, the median residue of each integrator's phases
+  impulse  benches/impulse.sp itself: f0 and Q of the transistors (meas/impulse.py)
+  model    the model with those parameters (meas/model.py): its impulse, fitted the same way; the
+           same with A1 = A2 = 1e9, so that f0_gain_pct and q_gain_pct are the shares of f0 and Q
+           that the OTAs' finite gain takes (the architecture's budget: 0.1% of f0, -1% of Q); and
+           a 2048-sample coherent tone at the model's f0, 400 mVpp differential out: gain and SFDR
+Prints `name = value` lines: the figures, every parameter fed to the model and the CPU seconds of
+each step. Any failed simulation or measurement prints the reason and exits non-zero.
+"""
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError
+from .bench import EARLY, PERIOD, edges, table
+from .capacitors import NAMES as CAP_NAMES
+from .capacitors import UNIT_F, transfer
+from .caparray import read_caps
+from . import impulse as transistor_impulse
+from . import model
+
+ROOT = Path(__file__).resolve().parent.parent
+TONE_SAMPLES = 2048
+TONE_SETTLE_NS = 100000.0        # 31 ring time constants (2 Q / w0 = 3.2 us) before the window
+TONE_OUT_PP = 0.4                # V, differential output, peak to peak
+FIT_SPAN = 0.6                   # V, differential output: the tanh fit's span (+-0.3 V per side)
+
+
+# ---- decks ------------------------------------------------------------------------------------
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def stdcell_netlist():
+    path = Path(env("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    return path
+
+
+def assemble(deck, folder):
+    """folder/run.sp: deck's title, the header, the cells, the kit's stdcells, then deck's lines with
+    each relative .include made absolute (a file that names $ROOT is copied with it filled in)."""
+    deck = ROOT / deck
+    if not deck.is_file():
+        raise MeasureError(f"{deck}: no such file")
+    lines = deck.read_text().splitlines()
+    out = [lines[0], f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}",
+           f".include {stdcell_netlist()}"]
+    for line in lines[1:]:
+        found = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
+        if found:
+            path = (deck.parent / found.group(1)).resolve()
+            if not path.is_file():
+                raise MeasureError(f"{deck}: includes {path}, which does not exist")
+            text = path.read_text()
+            if "$ROOT" in text:
+                copy = folder / path.name
+                copy.write_text(text.replace("$ROOT", str(ROOT)))
+                path = copy
+            line = f".include {path}"
+        out.append(line)
+    (folder / "run.sp").write_text("\n".join(out) + "\n")
+    return folder / "run.sp"
+
+
+def ngspice(deck, name):
+    """Run a deck in SIGNOFF_DIR/name with the kit's init file; its log. A failed run raises."""
+    folder = Path(env("SIGNOFF_DIR")) / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    init = Path(env("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not init.is_file():
+        raise MeasureError(f"{init}: no such file")
+    shutil.copy(init, folder / ".spiceinit")
+    run = assemble(deck, folder)
+    if shutil.which("ngspice") is None:
+        raise MeasureError("ngspice not found")
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              env=dict(os.environ, PDK="ihp-sg13g2"), timeout=3600)
+    text = (folder / "run.log").read_text(errors="replace")
+    check_log(text, f"{name}: ngspice", done.returncode)
+    return folder, text
+
+
+def check_log(text, what, returncode=0):
+    """A run fails on a non-zero exit, an error line, a stopped transient or a missing model."""
+    bad = [line for line in text.splitlines()
+           if re.search(r"(?i)^\s*error|timestep too small|simulation interrupted|unknown model type|"
+                        r"could not find|no such file|singular matrix|aborted", line)]
+    if returncode != 0 or bad:
+        raise MeasureError(f"{what} failed (exit {returncode}): {' | '.join(bad[:3])}")
+
+
+# ---- block figures -----------------------------------------------------------------------------
+def caps_units(log_path):
+    """Each capacitor in units of the nominal cap_cmim unit, the mean of its two halves."""
+    caps = read_caps(Path(log_path))
+    unit_ff = UNIT_F * 1e15
+    return {name: (caps[(name, "p")] + caps[(name, "n")]) / 2 / unit_ff for name in CAP_NAMES}
+
+
+def read_points(text):
+    """(vout, vin, gain) arrays of the `point VX VOUT VIN GAIN` lines, and the named levels."""
+    points = []
+    for line in text.splitlines():
+        if line.startswith("point"):
+            words = line.split()
+            try:
+                if len(words) != 5:
+                    raise ValueError
+                points.append([float(w) for w in words[1:]])
+            except ValueError:
+                raise MeasureError(f"model_ota: not `point VX VOUT VIN GAIN`: {line[:60]!r}") from None
+    if len(points) < 7:
+        raise MeasureError(f"model_ota: only {len(points)} points")
+    table_ = np.array(points)
+    if not np.all(np.isfinite(table_)):
+        raise MeasureError("model_ota: a point is not a finite number")
+    if len(np.unique(table_[:, 0])) != len(table_):
+        raise MeasureError("model_ota: a point is repeated")
+    order = np.argsort(table_[:, 1])
+    return table_[order, 1], table_[order, 2], table_[order, 3]
+
+
+def named(text, name):
+    """The one value printed as `name = value` in a log."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise MeasureError(f"{name}: {len(found)} values in the log, expected 1")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{name} = {found[0]} is no number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+def ota_figures(vout, vin, gain, span=FIT_SPAN):
+    """(A, VOS, VSW): the gain at zero output, the input where the output crosses zero, and L of
+    gain = A0 (1 - (vout / L)^2) fitted by least squares over |vout| <= span (the signal range)."""
+    vout, vin, gain = (np.asarray(x, dtype=float) for x in (vout, vin, gain))
+    if np.any(np.diff(vout) <= 0):
+        raise MeasureError("model_ota: the output does not rise with the input offset")
+    if not (vout[0] < 0 < vout[-1]):
+        raise MeasureError("model_ota: the points do not cross zero output")
+    zero = np.argmin(np.abs(vout))
+    if abs(vout[zero]) > 1e-3:
+        raise MeasureError("model_ota: no point at zero output")
+    a = gain[zero]
+    vos = float(np.interp(0.0, vout, vin))
+    inside = np.abs(vout) <= span * (1 + 1e-9)
+    if np.count_nonzero(inside) < 5 or np.max(np.abs(vout[inside])) < 0.5 * span:
+        raise MeasureError(f"model_ota: too few points within +-{span} V to fit the limit")
+    (a0, b), *_ = np.linalg.lstsq(np.column_stack([np.ones(np.count_nonzero(inside)), vout[inside] ** 2]),
+                                  gain[inside], rcond=None)
+    if not (a > 1 and a0 > 0 and b < 0):
+        raise MeasureError(f"model_ota: the gain does not fall with the output (A = {a:.4g}, slope {b:.4g})")
+    return float(a), vos, float(math.sqrt(-a0 / b))
+
+
+def residues(time_, value, starts, ends, least_step, spacing=6e-9):
+    """Settling residues of the phases [start, end] that step by least_step or more: the output at
+    its read instant (EARLY before end) less the value an exponential through three points spaced by
+    `spacing` up to that instant tends to, over the phase's step (from the read instant before the
+    phase). A phase whose last three points do not fall monotonically towards a limit (the residue
+    below the simulation's resolution, or a ringing tail) is left out. Returns the residues."""
+    out = []
+    for start, end in zip(starts, ends):
+        t_s, t_c = start - EARLY, end - EARLY
+        if t_s < time_[0] or t_c > time_[-1]:
+            raise MeasureError(f"the phase ending at {end:g} s lies outside the record")
+        v_s, v_a, v_b, v_c = np.interp([t_s, t_c - 2 * spacing, t_c - spacing, t_c], time_, value)
+        if abs(v_c - v_s) < least_step:
+            continue
+        d1, d2 = v_a - v_b, v_b - v_c
+        if d1 == 0 or not 0 < d2 / d1 < 1:
+            continue
+        ratio = d2 / d1
+        limit = v_c - d2 * ratio / (1 - ratio)
+        out.append((v_c - limit) / (v_s - limit))
+    return np.array(out)
+
+
+def settle_figures(time_, clk, v1, vo, vdd, after):
+    """(EPS1, EPS2, phases used): the median residue of v1 over phase 1 (the one it steps in with a
+    quiet input) and of vo over both phases, from the phases that start after `after` (the step)."""
+    all_rises = edges(time_, clk, vdd / 2, rising=True)
+    all_falls = edges(time_, clk, vdd / 2, rising=False)
+    rises, falls = all_rises[all_rises > after], all_falls[all_falls > after]
+    if len(rises) < 4 or len(falls) < 4:
+        raise MeasureError("the settling record holds fewer than 4 clock periods after the step")
+    # phase 1: a rise to the next fall; phase 2: a fall to the next rise
+    p1 = [(r, falls[falls > r][0]) for r in rises if np.any(falls > r)]
+    p2 = [(f, rises[rises > f][0]) for f in falls if np.any(rises > f)]
+    got = []
+    for value, phases in ((v1, p1), (vo, p1 + p2)):
+        step = 0.01 * np.max(np.abs(value[time_ > after]))
+        r = residues(time_, value, [p[0] for p in phases], [p[1] for p in phases], step)
+        if len(r) < 3:
+            raise MeasureError(f"only {len(r)} phases give a residue; 3 are needed")
+        got.append(r)
+    return float(np.median(got[0])), float(np.median(got[1])), (len(got[0]), len(got[1]))
+
+
+# ---- the bench ----------------------------------------------------------------------------------
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run():
+    figures, cpu = {}, {}
+    vdd = float(env("SIGNOFF_VDD"))
+
+    def step(name, function):
+        before = cpu_seconds()
+        result = function()
+        cpu[name] = cpu_seconds() - before
+        return result
+
+    # capacitors of the array (extracted when signoff supplies the layout's netlist)
+    folder, _ = step("caps", lambda: ngspice("benches/caparray.sp", "caps"))
+    units = caps_units(folder / "run.log")
+
+    # the OTA's DC figures
+    _, text = step("ota", lambda: ngspice("benches/model_ota.sp", "ota"))
+    a, vos_ota, vsw = ota_figures(*read_points(text))
+    vcm_ofs = named(text, "vocm_v") - named(text, "vcm_v")
+
+    # settling residues
+    folder, _ = step("settle", lambda: ngspice("benches/model_settle.sp", "settle"))
+    wave = model_table(folder / "settle.txt", ["clk", "v1", "vo"])
+    eps1_raw, eps2_raw, used = settle_figures(wave["time"], wave["clk"], wave["v1"], wave["vo"], vdd, 0.63e-6)
+
+    # the model's parameters: the OTA's sign (outp - outn = +A (inp - inn), inputs crossed onto the
+    # virtual grounds) makes the model's VOS the negative of the OTA's input offset
+    params = {name: units[name] for name in CAP_NAMES}
+    params.update({"A1": a, "A2": a, "VOS1": -vos_ota, "VOS2": -vos_ota, "VSW1": vsw, "VSW2": vsw,
+                   "EPS1": max(eps1_raw, 0.0), "EPS2": max(eps2_raw, 0.0), "VCM_OFS": vcm_ofs})
+
+    # one transistor impulse at this corner: benches/impulse.sp, meas/impulse.py
+    folder, _ = step("impulse", lambda: ngspice("benches/impulse.sp", "impulse"))
+    got = with_dir(folder, transistor_impulse.figures)
+    f0_t, q_t = got["f0_khz"] * 1e3, got["q"]
+
+    # the model
+    def model_runs():
+        mdir = Path(env("SIGNOFF_DIR")) / "model"
+        mdir.mkdir(exist_ok=True)
+        pfile = mdir / "amaquad.params"
+        model.write_params(pfile, params, [f"amaquad model parameters, corner {env('SIGNOFF_CORNER')}, "
+                                           "from the model bench's block simulations (meas/modelbench.py)"])
+        vvp = model.compile_model(mdir)
+        _, u, v, _ = model.run_model(vvp, pfile, mdir / "impulse.txt", mode="impulse", amp=0.8, vdda=vdd)
+        f0_m, q_m = model.impulse_figures(u, v)
+        # the same model with near-ideal OTA gain: the share of f0 and Q that the OTAs' gain takes
+        ideal = mdir / "ideal_gain.params"
+        model.write_params(ideal, params | {"A1": 1e9, "A2": 1e9}, ["as amaquad.params, with A1 = A2 = 1e9"])
+        _, u, v, _ = model.run_model(vvp, ideal, mdir / "impulse_ideal_gain.txt", mode="impulse", amp=0.8, vdda=vdd)
+        f0_i, q_i = model.impulse_figures(u, v)
+        shifts = (100 * (f0_m / f0_i - 1), 100 * (q_m / q_i - 1))
+        f = model.coherent_frequency(f0_m, TONE_SAMPLES)
+        gain = abs(transfer(params, f, continuous=True)[1])
+        amp = TONE_OUT_PP / 2 / gain
+        _, u, v, ready = model.run_model(vvp, pfile, mdir / "tone.txt", mode="tone", amp=amp, freq_hz=f,
+                                         samples=TONE_SAMPLES, settle_ns=TONE_SETTLE_NS, vdda=vdd)
+        if not np.all(ready == 1):
+            raise MeasureError("ready is low in the tone's window")
+        return f0_m, q_m, shifts, f, amp, model.tone_figures(u, v, f)
+
+    f0_m, q_m, shifts, f_tone, amp, tone = step("model", model_runs)
+    if abs(tone["vout_pp"] / TONE_OUT_PP - 1) > 0.05:
+        raise MeasureError(f"the tone reads {tone['vout_pp'] * 1e3:.1f} mVpp out, not 400 mVpp within 5%")
+
+    figures.update({f"cap_{n.lower()}_units": params[n] for n in CAP_NAMES})
+    figures.update({"a1": params["A1"], "a2": params["A2"], "a1_db": 20 * math.log10(params["A1"]),
+                    "vos1_mv": params["VOS1"] * 1e3, "vos2_mv": params["VOS2"] * 1e3,
+                    "vsw1_v": params["VSW1"], "vsw2_v": params["VSW2"],
+                    "eps1_ppm": eps1_raw * 1e6, "eps2_ppm": eps2_raw * 1e6,
+                    "eps1_phases": used[0], "eps2_phases": used[1], "vcm_ofs_mv": vcm_ofs * 1e3,
+                    "f0_transistors_khz": f0_t / 1e3, "q_transistors": q_t,
+                    "f0_model_khz": f0_m / 1e3, "q_model": q_m,
+                    "f0_gain_pct": shifts[0], "q_gain_pct": shifts[1],
+                    "f0_err_pct": 100 * (f0_m - f0_t) / f0_t, "q_err_pct": 100 * (q_m - q_t) / q_t,
+                    "tone_khz": f_tone / 1e3, "tone_in_mvpp": 2 * amp * 1e3, "tone_out_mvpp": tone["vout_pp"] * 1e3,
+                    "tone_gain_db": tone["gain_db"], "sfdr_db": tone["sfdr_db"]})
+    figures.update({f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
+    figures["cpu_s"] = sum(cpu.values())
+    return figures
+
+
+def model_table(path, names):
+    from .waveform import read_wrdata
+    return read_wrdata(path, names)
+
+
+def with_dir(folder, function):
+    """Run a figure function of meas/ that reads its files from SIGNOFF_DIR, in another folder."""
+    saved = os.environ.get("SIGNOFF_DIR")
+    os.environ["SIGNOFF_DIR"] = str(folder)
+    try:
+        return function()
+    finally:
+        os.environ["SIGNOFF_DIR"] = saved
+
+
+def main():
+    start = time.time()
+    try:
+        figures = run()
+    except (MeasureError, subprocess.TimeoutExpired, OSError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"model: error: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    print(f"# wall {time.time() - start:.0f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

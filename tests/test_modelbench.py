@@ -1,0 +1,146 @@
+"""Tests of the model bench's measurements (meas/modelbench.py): the OTA's gain, offset and tanh
+limit from its DC points, the settling residue of a phase, the log readers and the deck assembly."""
+import math
+
+import numpy as np
+import pytest
+
+from meas import MeasureError, modelbench
+from meas.bench import EARLY, PERIOD
+
+
+def tanh_points(a=2000.0, limit=1.2, vos=1e-4, span=0.8, count=17):
+    vout = np.linspace(-span, span, count)
+    vin = vos + limit / a * np.arctanh(vout / limit)
+    gain = a * (1 - (vout / limit) ** 2)
+    return vout, vin, gain
+
+
+def test_ota_figures_of_a_tanh():
+    a, vos, vsw = modelbench.ota_figures(*tanh_points())
+    assert a == pytest.approx(2000.0) and vos == pytest.approx(1e-4, rel=1e-3) and vsw == pytest.approx(1.2, rel=1e-6)
+    # half the limit: the fit tells the factor of 2
+    assert modelbench.ota_figures(*tanh_points(limit=0.6, span=0.5))[2] == pytest.approx(0.6, rel=1e-6)
+
+
+def test_ota_offset_sign():
+    assert modelbench.ota_figures(*tanh_points(vos=-3e-4))[1] == pytest.approx(-3e-4, rel=1e-3)
+
+
+def test_ota_gain_that_rises_with_swing_fails():
+    vout, vin, gain = tanh_points()
+    with pytest.raises(MeasureError):
+        modelbench.ota_figures(vout, vin, 4000 - gain)
+
+
+def test_ota_points_without_zero_or_out_of_order_fail():
+    vout, vin, gain = tanh_points(count=16)          # no point at zero output
+    with pytest.raises(MeasureError):
+        modelbench.ota_figures(vout, vin, gain)
+    vout, vin, gain = tanh_points()
+    with pytest.raises(MeasureError):
+        modelbench.ota_figures(vout[::-1], vin, gain)
+
+
+def test_read_points_sorts_and_rejects_garbled_lines():
+    text = "vocm_v = 0.6\n" + "".join(f"point {x} {2 * x} {x / 1000} {2000 - x * x}\n" for x in (0.1, -0.1, 0, 0.2, -0.2, 0.3, -0.3))
+    vout, vin, gain = modelbench.read_points(text)
+    assert list(vout) == sorted(vout) and gain[np.argmin(np.abs(vout))] == 2000
+    with pytest.raises(MeasureError):
+        modelbench.read_points(text + "point 0.4 0.8 nonsense 1900\n")
+    with pytest.raises(MeasureError):
+        modelbench.read_points("point 0 0 0 2000\n")
+    with pytest.raises(MeasureError):
+        modelbench.read_points(text + "point 0.1 0.2 0.0001 1999\n")
+
+
+def test_named_value():
+    assert modelbench.named("a = 1\nvocm_v = 0.601\n", "vocm_v") == pytest.approx(0.601)
+    for text in ("", "vocm_v = 0.6\nvocm_v = 0.6\n", "vocm_v = abc\n"):
+        with pytest.raises(MeasureError):
+            modelbench.named(text, "vocm_v")
+
+
+def settling_record(eps, tau=5e-9, periods=8, step=0.05):
+    """A clock and an output that steps by `step` at each phase start and settles exponentially
+    (time constant tau, from a delay of 2 ns), so that the residue at the read instant is eps."""
+    dt = 0.05e-9
+    t = np.arange(0, periods * PERIOD + 1e-12, dt)
+    clk = np.where((t % PERIOD) < PERIOD / 2, 1.2, 0.0)
+    v = np.zeros_like(t)
+    level = 0.0
+    half = PERIOD / 2
+    for k in range(2 * periods):
+        start = k * half
+        inside = (t >= start) & (t < start + half)
+        target = level + step * (1 if k % 2 else -1) * (1 + 0.3 * k)
+        # residue at the read instant (EARLY before the end): eps of the step
+        rate = -math.log(eps) / (half - EARLY)
+        tt = t[inside] - start
+        v[inside] = target + (level - target) * np.exp(-rate * tt)
+        level = target + (level - target) * math.exp(-rate * half)
+    return t, clk, v
+
+
+def test_residue_of_known_exponentials():
+    for eps in (1e-3, 2e-3):
+        t, clk, v = settling_record(eps)
+        starts = np.arange(2, 14) * PERIOD / 2
+        r = modelbench.residues(t, v, starts, starts + PERIOD / 2, 1e-3)
+        assert len(r) == 12
+        assert np.median(r) == pytest.approx(eps, rel=0.1)
+
+
+def test_residue_skips_a_phase_below_resolution_and_rejects_one_outside_the_record():
+    t = np.linspace(0, 1e-6, 20001)
+    v = np.where(t > 0.2e-6, 0.1, 0.0)                 # steps and is flat: no exponential to extrapolate
+    assert len(modelbench.residues(t, v, [0.1875e-6], [0.25e-6], 1e-3)) == 0
+    with pytest.raises(MeasureError):
+        modelbench.residues(t, v, [0.95e-6], [1.1e-6], 1e-3)
+
+
+def test_settle_figures_need_three_phases():
+    t, clk, v = settling_record(1e-3, periods=3)
+    with pytest.raises(MeasureError):
+        modelbench.settle_figures(t, clk, v, v, 1.2, 0.2e-6)
+
+
+def test_caps_units_of_a_log(tmp_path):
+    unit = modelbench.UNIT_F * 1e15
+    lines = []
+    for name, units in (("ca", 37), ("cb", 24), ("c1", 7), ("c3", 10), ("c4", 5.16), ("c5", 13), ("cf", 30)):
+        lines += [f"cap_{name}_p = {units * unit * 1.01}", f"cap_{name}_n = {units * unit * 0.99}"]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    got = modelbench.caps_units(tmp_path / "run.log")
+    assert got["CA"] == pytest.approx(37) and got["C4"] == pytest.approx(5.16)
+    (tmp_path / "run.log").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasureError):
+        modelbench.caps_units(tmp_path / "run.log")
+
+
+@pytest.mark.parametrize("text", ["Error: unknown subckt: ota\n", "doAnalyses: TRAN:  Timestep too small\n",
+                                  "Unknown model type psp103va - ignored\n"])
+def test_check_log_fails_on_errors(text):
+    with pytest.raises(MeasureError):
+        modelbench.check_log("ok\n" + text, "test")
+    with pytest.raises(MeasureError):
+        modelbench.check_log("ok\n", "test", returncode=1)
+    modelbench.check_log("Note: Simulation executed from .control section\n", "test")
+
+
+def test_assemble_makes_includes_absolute(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    run = modelbench.assemble("benches/impulse.sp", tmp_path)
+    text = run.read_text().splitlines()
+    assert text[1:3] == [".include /h.spice", ".include /n.spice"]
+    includes = [line.split()[1] for line in text if line.startswith(".include")]
+    assert all(path.startswith("/") for path in includes)
+    cosim = [p for p in includes if p.endswith("amaquad_seq_cosim.spice")]
+    assert cosim and "$ROOT" not in open(cosim[0]).read()
+
+
+def test_assemble_without_the_header_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(MeasureError):
+        modelbench.assemble("benches/impulse.sp", tmp_path)
