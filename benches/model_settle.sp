@@ -7,7 +7,7 @@
 * after the one at 500 ns (3 periods, not the sequencer's 6: the bias lines and vcmi settle within
 * 0.3 us, and the phases' settling is all this deck reads), fast stays low. A differential input
 * step of amp (V) 1 ns after the rising edge at 625 ns starts a ring at f0, so that each phase
-* after it steps; 5 periods are recorded after it (5 phase-1 and 10 phase ends of each output).
+* after it steps; 7 periods are recorded after it (6 whole phase 1s for v1, 12 phases for vo).
 * Run by the model bench (meas/modelbench.py), which puts the corner's header, the cells and the
 * kit's stdcell netlist in front. It writes settle.txt: clk, v1 = v(v1p) - v(v1n), vo = v(outp) -
 * v(outn). meas/modelbench.py reads each phase's residue from the last 14 ns before its read instant
@@ -53,7 +53,7 @@ xint inp inn outp outn v1p v1n vcm vcmi vbn vbp vbcm p1 p1b p1d p1db p2 p2b p2d 
 .control
 set num_threads=1
 save v(clk) v(v1p) v(v1n) v(outp) v(outn)
-tran 0.2n 1.3u uic
+tran 0.2n 1.5u uic
 wrdata settle.txt v(clk) v(v1p)-v(v1n) v(outp)-v(outn)
 rusage everything
 .endc

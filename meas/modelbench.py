@@ -287,10 +287,16 @@ def run():
         f0_i, q_i = model.impulse_figures(u, v)
         shifts = (100 * (f0_m / f0_i - 1), 100 * (q_m / q_i - 1))
         f = model.coherent_frequency(f0_m, TONE_SAMPLES)
-        gain = abs(transfer(params, f, continuous=True)[1])
-        amp = TONE_OUT_PP / 2 / gain
-        _, u, v, ready = model.run_model(vvp, pfile, mdir / "tone.txt", mode="tone", amp=amp, freq_hz=f,
-                                         samples=TONE_SAMPLES, settle_ns=TONE_SETTLE_NS, vdda=vdd)
+        # the input for 400 mVpp out: first from the capacitors' continuous transfer, then set again
+        # from the model's own output in a first run (a low OTA gain takes gain away at f0)
+        amp = TONE_OUT_PP / 2 / abs(transfer(params, f, continuous=True)[1])
+        for _ in range(2):
+            _, u, v, ready = model.run_model(vvp, pfile, mdir / "tone.txt", mode="tone", amp=amp, freq_hz=f,
+                                             samples=TONE_SAMPLES, settle_ns=TONE_SETTLE_NS, vdda=vdd)
+            pp = model.tone_figures(u, v, f)["vout_pp"]
+            if abs(pp / TONE_OUT_PP - 1) < 0.01:
+                break
+            amp *= TONE_OUT_PP / pp
         if not np.all(ready == 1):
             raise MeasureError("ready is low in the tone's window")
         return f0_m, q_m, shifts, f, amp, model.tone_figures(u, v, f)
