@@ -18,6 +18,9 @@ header, the cells and the kit's stdcell netlist put in front of it:
            a 2048-sample coherent tone at the model's f0, 400 mVpp differential out: gain and SFDR
 Prints `name = value` lines: the figures, every parameter fed to the model and the CPU seconds of
 each step. Any failed simulation or measurement prints the reason and exits non-zero.
+Cost (`signoff sim signoff/amaquad.toml model --corner C --samples 0`, 2026-12-24, on the shared
+8-core machine): tt 1,025 CPU-s (impulse 895, settle 121 with a 1.75 us record), ss_cold 908 CPU-s
+(impulse 804, settle 95 with 1.3 us), over the 10-12 CPU-minute aim: the impulse is most of it.
 """
 import math
 import os
