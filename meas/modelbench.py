@@ -46,6 +46,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TONE_SAMPLES = 2048
 TONE_SETTLE_NS = 100000.0        # 31 ring time constants (2 Q / w0 = 3.2 us) before the window
 TONE_OUT_PP = 0.4                # V, differential output, peak to peak
+RESOLUTION = 1e-4               # of a phase's step: a tail that moves less counts as settled
 FIT_SPAN = 0.6                   # V, differential output: the tanh fit's span (+-0.3 V per side)
 
 
@@ -192,8 +193,10 @@ def residues(time_, value, starts, ends, least_step, spacing=6e-9):
     """Settling residues of the phases [start, end] that step by least_step or more: the output at
     its read instant (EARLY before end) less the value an exponential through three points spaced by
     `spacing` up to that instant tends to, over the phase's step (from the read instant before the
-    phase). A phase whose last three points do not fall monotonically towards a limit (the residue
-    below the simulation's resolution, or a ringing tail) is left out. Returns the residues."""
+    phase). A phase whose last two changes add up to no more than RESOLUTION of its step counts as
+    settled (residue 0; ff_hot reads a few uV on 50 mV steps, at reltol 1e-4); one whose last three points
+    do not otherwise fall monotonically towards a limit (a ringing tail) is left out. Returns the
+    residues."""
     out = []
     for start, end in zip(starts, ends):
         t_s, t_c = start - EARLY, end - EARLY
@@ -203,6 +206,9 @@ def residues(time_, value, starts, ends, least_step, spacing=6e-9):
         if abs(v_c - v_s) < least_step:
             continue
         d1, d2 = v_a - v_b, v_b - v_c
+        if abs(d1) + abs(d2) <= RESOLUTION * abs(v_c - v_s):
+            out.append(0.0)             # settled within the simulation's resolution
+            continue
         if d1 == 0 or not 0 < d2 / d1 < 1:
             continue
         ratio = d2 / d1

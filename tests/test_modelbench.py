@@ -91,10 +91,12 @@ def test_residue_of_known_exponentials():
         assert np.median(r) == pytest.approx(eps, rel=0.1)
 
 
-def test_residue_skips_a_phase_below_resolution_and_rejects_one_outside_the_record():
+def test_residue_of_a_flat_tail_is_zero_a_ringing_tail_is_left_out_and_outside_fails():
     t = np.linspace(0, 1e-6, 20001)
-    v = np.where(t > 0.2e-6, 0.1, 0.0)                 # steps and is flat: no exponential to extrapolate
-    assert len(modelbench.residues(t, v, [0.1875e-6], [0.25e-6], 1e-3)) == 0
+    v = np.where(t > 0.2e-6, 0.1, 0.0)                 # steps and is flat: settled within resolution
+    assert list(modelbench.residues(t, v, [0.1875e-6], [0.25e-6], 1e-3)) == [0.0]
+    ring = v + np.where(t > 0.2e-6, 1e-4 * np.cos(2 * np.pi * (t - 0.2e-6) / 12e-9), 0.0)
+    assert len(modelbench.residues(t, ring, [0.1875e-6], [0.25e-6], 1e-3)) == 0
     with pytest.raises(MeasureError):
         modelbench.residues(t, v, [0.95e-6], [1.1e-6], 1e-3)
 
