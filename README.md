@@ -11,8 +11,10 @@ biquad").
 
 Every analog block is transistors and the capacitor array is drawn: every row below runs on the
 schematic cells with the array's extracted netlist, at the specification's three corners and over a
-20-sample mismatch run. Still to come: the real-number model and its bench, the sequencer's
-self-checking bench around it, and the full datasheet (see `signoff/pending`).
+20-sample mismatch run. The real-number model (`model/amaquad_model.sv`) with its command bench
+`model`, the sequencer's self-checking bench around it and the datasheet (`doc/datasheet.md`, made by
+`make figures` from the last whole runs) are built; no whole run of this version has finished yet,
+so the table below is from the 05:29 run with the later rows noted (see `signoff/pending`).
 
 ## Block diagram
 
@@ -73,10 +75,10 @@ that run's own script gave 3.88 us for wakeup_cm at tt, pd_skew_ns 0.
 | pm_ota2 | at least 55 deg | 78.0 | 85.1 | 70.9 | met |
 | pm_cm1 | at least 55 deg | 72.7 | 72.6 | 70.3 | met |
 | pm_cm2 | at least 55 deg | 72.8 | 72.7 | 70.4 | met |
-| model_f0 | -1 to 1 % | | | | pending (no model yet) |
-| sfdr (stretch, model) | at least 55 dB | | | | not built (no model yet) |
+| model_f0 (`signoff sim signoff/amaquad.toml model --corner C`, 2026-12-24, model against schematic cells) | -1 to 1 % | +0.379 | +0.432 | +0.366 | met |
+| sfdr (stretch, model only: OTA compression is its one nonlinearity) | at least 55 dB | 119.3 | 117.3 | 117.3 | met (stretch) |
 | noise (stretch; estimate: .noise of each OTA plus 10 kT/C of each integrator) | at most 150 uVrms | 149.5 | 131.4 | 163.6 | missed at ff_hot (stretch) |
-| logic_bench | 0 failures | | | | pending (no model bench yet) |
+| logic_bench (`signoff sim signoff/amaquad.toml logic`, 2026-12-24) | 0 failures | 0 (51,764 checks) | | | met |
 | logic_reset (Icarus, RTL) | 0 unknown bits | 0 | | | met |
 | route (stock OpenROAD flow) | 0 violations | 0 | | | met |
 | setup_slow / hold_slow (slow Liberty, 5% derate) | at least 0 ns | 123.77 / 0.352 | | | met |
