@@ -60,9 +60,9 @@ that run's own script gave 3.88 us for wakeup_cm at tt, pd_skew_ns 0.
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | f0 (impulse.f0_khz) | 492.5 to 507.5 kHz | 497.45 | 497.15 | 497.32 | met |
-| f0_mismatch (18 samples at tt) | 492.5 to 507.5 kHz | 497.31 to 497.62 | | | pending (one sample stops) |
+| f0_mismatch (20 samples at tt, `signoff sim ... impulse --samples 20`, 2026-12-24) | 492.5 to 507.5 kHz | 497.30 to 497.61 | | | met there |
 | q (impulse.q) | 4.5 to 5.5 | 4.831 | 4.791 | 4.840 | met |
-| offset (18 samples at tt, mean +- 3 sigma) | -20 to 20 mV | -2.10 to 2.11 | | | pending (one sample stops) |
+| offset (20 samples at tt, mean +- 3 sigma, same run) | -20 to 20 mV | -2.08 to 2.30 | | | met there |
 | thd (tone.thd_dbc) | at most -55 dBc | -77.8 | | | met |
 | gain_tt (tone.gain_db) | -0.5 to 0.5 dB | -0.330 | | | met |
 | gain (impulse.gain_db) | -1 to 1 dB | 0.055 | 0.073 | -0.001 | met |
@@ -83,7 +83,7 @@ that run's own script gave 3.88 us for wakeup_cm at tt, pd_skew_ns 0.
 | route (stock OpenROAD flow) | 0 violations | 0 | | | met |
 | setup_slow / hold_slow (slow Liberty, 5% derate) | at least 0 ns | 123.77 / 0.352 | | | met |
 | setup_fast / hold_fast (fast Liberty, 5% derate) | at least 0 ns | 124.46 / 0.147 | | | met |
-| ring_after_ready (project row, R16; 18 samples, mean + 3 sigma) | at most 10 mV | 1.23 (0.08 to 1.20) | | | pending (one sample stops) |
+| ring_after_ready (project row, R16; 20 samples, mean + 3 sigma, same run) | at most 10 mV | 1.27 (0.07 to 1.13) | | | met there |
 | stress_margin (project row, R26), drift 0 / 1 | at least 0 mV | | | -27.3 / -27.3 | pending |
 | wakeup_vg1_cm (project row, R13), drift 0 / 1 | at most 10 mV | 13.6 / 13.6 | 12.4 / 12.4 | 1.1 / 1.1 | pending |
 | wakeup_vg2_cm (project row, R13), drift 0 / 1 | at most 10 mV | 16.2 / 16.2 | 10.2 / 10.2 | 2.0 / 2.0 | pending |
