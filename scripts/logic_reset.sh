@@ -36,13 +36,7 @@ vvp -n "$OUT/seq_reset.vvp" >"$LOG" 2>&1 || rc=$?
 [ "$(tail -n 1 "$LOG")" = "END seq_reset_tb" ] || { cat "$LOG" >&2; fail "the run did not reach its end"; }
 
 # one RESULT line for each name, a whole number each
-value() {
-    n=$(grep -c "^RESULT $1 " "$LOG" || true)
-    [ "$n" -eq 1 ] || fail "RESULT $1: $n lines in $LOG, expected 1"
-    v=$(sed -n "s/^RESULT $1 \([0-9][0-9]*\)\$/\1/p" "$LOG")
-    [ -n "$v" ] || fail "RESULT $1: not a whole number: $(grep "^RESULT $1 " "$LOG")"
-    echo "$v"
-}
+. scripts/result_value.sh
 inst=$(value instances)
 samples=$(value samples)
 before=$(value unknown_before)
