@@ -2,12 +2,13 @@ Design review table
 ===================
 
 One line for each finding of the design review of the architecture (R1-R17), of the review of the
-first cut (R18-R30) and for each case of the second review of the plan, with the test or run that
+first cut (R18-R30), of the review of the release candidate (R31-R36 and its note) and for each case of the second review of the plan, with the test or run that
 shows it and its result. Lines R1-R17 give the first cut's figures (schematic, ``signoff run
 signoff/amaquad.toml``, 2026-12-24) unless they say otherwise; lines R18-R30 and the updated R8, R16
 give figures of schematic cells with the extracted capacitor array, from ``signoff run
 signoff/amaquad.toml`` of 2026-12-24 05:29 UTC (the whole run) or from the ``signoff sim`` run they
-name. "pending" means the row stands in ``signoff/pending``.
+name. "pending" means the row stands in ``signoff/pending``. Lines R31-R36 are findings on the plan's
+section "After the first release", which is not built yet; they say so.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +23,10 @@ name. "pending" means the row stands in ``signoff/pending``.
      - ``tests/test_ringfit.py::test_known_poles_with_offset`` (known poles with +5 mV, -5 mV and 0
        offset); the impulse bench's f0 against vos over the 20 mismatch samples at tt
      - passes within 0.05%; over the samples vos runs from -1.03 to +1.59 mV while f0 stays within
-       499.56-500.11 kHz (correlation -0.28)
+       499.56-500.11 kHz (correlation -0.28). The model bench fits its own transistor impulse and the
+       model's with the same fit (row model_f0): +0.379 / +0.432 / +0.366 % at tt / ss_cold / ff_hot
+       (``signoff sim signoff/amaquad.toml model --corner C``, 2026-12-24, model against schematic
+       cells with the extracted array): met
    * - R2
      - the output was a low-pass
      - C1 unswitched (``spice/integrators.spice``); row selectivity and row gain from the impulse
@@ -63,7 +67,10 @@ name. "pending" means the row stands in ``signoff/pending``.
      - first cut: phase margins 62.4-82.9 deg (differential), 68.6-71.6 deg (CM). With the OTA of
        R28 and the extracted array: 68.0-85.1 deg (differential), 70.3-72.8 deg (CM): met. At ff,
        1.08 V, 85 C the stability bench reads 70.3 / 73.0 deg (``doc/crossings.md``); the impulse at
-       that crossing is not run yet (pending key crossings)
+       that crossing is not run yet (pending key crossings). The model's settling parameter: EPS1,
+       EPS2 (the residue of a phase's step) from ``benches/model_settle.sp`` at each corner, read by
+       the model bench (``meas/modelbench.py``); EPS2 1.3e-5 at tt, EPS1 below the deck's resolution
+       (``model/amaquad_tt.params``)
    * - R9
      - switches and OTA inputs at vcm lack headroom at ss_cold
      - vcmi from bias (0.313 V at tt, 0.290 V at ss_cold, ``benches/bias.sp``); ``benches/tgate.sp``
@@ -145,7 +152,9 @@ name. "pending" means the row stands in ``signoff/pending``.
        chosen for a tone gain of +0.035 dB
      - the first cut's tone read -0.438 dB against -0.324 predicted (0.11 dB apart); now gain_tt reads
        -0.330 dB against +0.035 predicted: the 0.1 dB and the +-0.25 dB aims are missed, because Q at
-       tt sits 3.4% low (R22 line); the row (+-0.5 dB) is met
+       tt sits 3.4% low (R22 line); the row (+-0.5 dB) is met. The model takes the same continuous
+       input: C1 passes any change of the input whenever it comes (``model/amaquad_model.sv``
+       header); ``tests/test_model.py::test_tone_gain_is_the_continuous_transfer`` passes
    * - R21
      - power-down current over its limit (row powerdown_current)
      - foot switches under the parked second stage, a head switch on the vcmi follower; outputs held
@@ -204,3 +213,38 @@ name. "pending" means the row stands in ``signoff/pending``.
      - output common mode 10.5 mV below vcm at tt
      - cmfb device 2.25u; the wakeup bench prints out_cm_offset_mv at every corner
      - -0.7 mV at tt, +6.4 mV at ss_cold, -7.2 mV at ff_hot (whole run)
+   * - R31
+     - both OTA circuit faults stop being caught once the OTA is drawn
+     - the OTA is not drawn yet ("After the first release" of the plan, not built); both OTA faults
+       (``tests/faults/ota_miller_halved.patch``, ``tests/faults/ota_second_stage_short.patch``) patch
+       ``spice/ota.spice``, which every bench simulates while the OTA stays a schematic cell
+     - not built (pending key ota_layout); the faults are caught by the whole run (README, "Results")
+   * - R32
+     - re-centring the capacitors on the macro fails the array's own rows
+     - not built: the capacitors are not re-centred, the array's figures read plate to plate
+     - the array's rows hold (Q 4.999, f0 499.72 kHz at tt); the macro's Q 4.831 and f0 497.45 kHz
+       at tt stay 3.4% and 0.5% low, inside their rows (pending key recentre)
+   * - R33
+     - the run-cost budget does not add up
+     - ``.ci/run`` prints its wall time and core count; the README's cost lines (impulse CPU-s and
+       timepoints in ``benches/impulse.sp``'s header)
+     - CI 4,688 s on the last landing (78 min, aim 30 and the plan's 45): missed; no cost table a
+       bench yet (pending key cost_table)
+   * - R34
+     - a supply rule would shrink the operating range instead of mending a crossing
+     - not built: no level shifters; the benches run vddd = vdda
+     - the split-supply crossings are not run (pending key level_shifters)
+   * - R35
+     - a planted swap of input fingers passes LVS, and nothing checks the common centroid
+     - not built: the OTA is not drawn, so there is no input pair to check
+     - pending key ota_layout
+   * - R36
+     - the tone's THD does not move with amplitude
+     - the tone bench at 400 mVpp (row thd) against the same bench at 800 mVpp, both at reltol 1e-3
+       (figures from the review); a tone at reltol 1e-4 is not run
+     - -77.8 dBc at 400 mVpp in the whole run: met, but the datasheet gives it as a bound at that
+       tolerance, not the filter's distortion
+   * - review note (after R36)
+     - the stress and switch benches unroll a measurement per device in ngspice's control language
+     - ``benches/stress.sp``, ``benches/switch.sp`` as they stand
+     - not rewritten; both benches run and their rows read as recorded
