@@ -77,7 +77,7 @@ def run_model(vvp, params_file, out, **plusargs):
         Path(out).unlink()
     command = ["vvp", "-n", str(vvp), f"+amaquad_params={params_file}", f"+out={out}"]
     command += [f"+{name}={value}" for name, value in plusargs.items()]
-    done = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise MeasureError("the model stopped: " + " | ".join((done.stdout + done.stderr).strip().splitlines()[-3:]))
     return read_samples(out)

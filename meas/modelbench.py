@@ -106,7 +106,7 @@ def ngspice(deck, name):
         raise MeasureError("ngspice not found")
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              env=dict(os.environ, PDK="ihp-sg13g2"), timeout=3600)
+                              env=dict(os.environ, PDK="ihp-sg13g2"))
     text = (folder / "run.log").read_text(errors="replace")
     check_log(text, f"{name}: ngspice", done.returncode)
     return folder, text
@@ -350,7 +350,7 @@ def main():
     start = time.time()
     try:
         figures = run()
-    except (MeasureError, subprocess.TimeoutExpired, OSError) as error:
+    except (MeasureError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -19,7 +19,7 @@ ROOT=$(pwd)
 [ -f "$ROOT/flow/config.mk" ] && [ -f "$ROOT/flow/constraint.sdc" ] && [ -f "$ROOT/flow/sta_corner.tcl" ] \
     || fail "run from the project root (flow/config.mk, constraint.sdc, sta_corner.tcl)"
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME is not the ORFS flow folder"
-for t in make yosys openroad sta klayout python3 timeout; do
+for t in make yosys openroad sta klayout python3; do
     command -v "$t" >/dev/null 2>&1 || fail "$t not found"
 done
 PLAT=$FLOW_HOME/platforms/ihp-sg13g2
@@ -36,7 +36,7 @@ grep -q "^set_timing_derate -early 0.95$" "$SDC" && grep -q "^set_timing_derate 
 
 start=$(date +%s)
 rc=0
-(cd "$WORK" && timeout 1200 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/config.mk" \
+(cd "$WORK" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/config.mk" \
     WORK_HOME="$WORK" >"$WORK/flow.log" 2>&1) || rc=$?
 [ "$rc" -eq 0 ] || { tail -n 30 "$WORK/flow.log" >&2; fail "the flow exited with $rc (log: $WORK/flow.log)"; }
 echo "flow: ORFS finished in $(( $(date +%s) - start )) s (log: $WORK/flow.log)"
@@ -86,7 +86,7 @@ sta_corner() {  # corner lib
     log=$OUT/sta_$1.log
     rc=0
     FLOW_LIB=$2 FLOW_NETLIST=$RES/6_final.v FLOW_SPEF=$RES/6_final.spef FLOW_SDC=$SDC \
-        timeout 300 sta -no_init -exit "$ROOT/flow/sta_corner.tcl" >"$log" 2>&1 || rc=$?
+        sta -no_init -exit "$ROOT/flow/sta_corner.tcl" >"$log" 2>&1 || rc=$?
     [ "$rc" -eq 0 ] || { tail -n 20 "$log" >&2; fail "$1: OpenSTA exited with $rc"; }
     [ "$(tail -n 1 "$log")" = "END sta_corner" ] || { tail -n 20 "$log" >&2; fail "$1: OpenSTA stopped early"; }
     grep -q "^Found 0 unannotated drivers" "$log" || fail "$1: nets without parasitics ($log)"

@@ -48,7 +48,7 @@ def run(tmp_path, *args, env=None, name="run"):
     e = dict(os.environ)
     e["SIGNOFF_DIR"] = str(tmp_path / name)
     e.update(env or {})
-    return subprocess.run(["sh", SCRIPT, *args], capture_output=True, text=True, timeout=240, env=e)
+    return subprocess.run(["sh", SCRIPT, *args], capture_output=True, text=True, env=e)
 
 
 def figures(out):

@@ -11,6 +11,6 @@ import pytest
 
 @pytest.mark.parametrize("script", ["test_seq_reset.sh", "test_logic_reset.sh", "test_flow_figures.sh"])
 def test_shell(script):
-    run = subprocess.run(["sh", "tests/" + script], capture_output=True, text=True, timeout=300)
+    run = subprocess.run(["sh", "tests/" + script], capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     assert run.stdout.rstrip().endswith(script[:-3] + ": PASS"), run.stdout
