@@ -67,7 +67,9 @@ section "After the first release", which is not built yet; they say so.
      - first cut: phase margins 62.4-82.9 deg (differential), 68.6-71.6 deg (CM). With the OTA of
        R28 and the extracted array: 68.0-85.1 deg (differential), 70.3-72.8 deg (CM): met. At ff,
        1.08 V, 85 C the stability bench reads 70.3 / 73.0 deg (``doc/crossings.md``); the impulse at
-       that crossing is not run yet (pending key crossings). The model's settling parameter: EPS1,
+       that crossing reads f0 497.38 kHz, Q 4.862, gain -0.020 dB, settle_pct 0.014% (``signoff sim
+       crossings/amaquad.toml impulse --corner x_ff_hot_low --samples 0``, 2026-12-24, schematic cells,
+       extracted array): met. The model's settling parameter: EPS1,
        EPS2 (the residue of a phase's step) from ``benches/model_settle.sp`` at each corner, read by
        the model bench (``meas/modelbench.py``); EPS2 1.3e-5 at tt, EPS1 below the deck's resolution
        (``model/amaquad_tt.params``)

@@ -17,27 +17,52 @@ where a bench holds it), ngspice 45, 2026-12-24.
 
 ## What ran
 
-`make crossings` was started once (2026-12-24 06:21 UTC, beside a CI run) and stopped at 06:44 UTC
-after the first corner, so that the CI run could finish; results, each from `signoff sim
-crossings/amaquad.toml BENCH --corner C --samples 0`:
+Every block bench at every crossing and the impulse at x_ff_hot_low have now run. The first corner
+(x_ss_cold_typ, all but stability) ran in `make crossings` started 2026-12-24 06:21 UTC, stopped at
+06:44 UTC after that corner so that a CI run could finish; the rest ran 2026-12-24 17:38-17:53 UTC,
+three at a time beside a CI run, each as `signoff sim crossings/amaquad.toml BENCH --corner C
+--samples 0 --out build/crossings/run-BENCH-C` (the command of `make crossings` with a folder of its
+own). Every run ended without error.
 
 | bench | corner | result |
 |---|---|---|
 | ota_block | x_ss_cold_typ | works: DC gain 64.2 dB (architecture aim 66 dB, missed as at the three corners), 0.05% settling in 29.0 ns, closed-loop time constant 3.3 ns, phase margin 74.8 deg (CM 70.2, fast mode 63.6), swing 200 mV a side, 390 uA |
+| ota_block | x_ff_hot_low | works: DC gain 61.2 dB, swing 150 mV a side against the architecture's 300 mV aim, 0.05% settling in 34.4 ns, phase margin 67.3 deg (run by the OTA's work on the same day) |
+| ota_block | x_ss_bcs | works: DC gain 63.5 dB, 0.05% settling in 16.1 ns, time constant 2.2 ns, phase margin 72.7 deg (CM 67.9, fast mode 60.6), swing 200 mV a side (aim 300, missed), 391 uA |
+| ota_block | x_ff_wcs | works: DC gain 63.4 dB, 0.05% settling in 31.1 ns, time constant 3.4 ns, phase margin 73.3 deg (CM 74.9, fast mode 61.5), swing 300 mV a side, 461 uA |
 | bias | x_ss_cold_typ | works: vcmi 0.268 V within 1 mV 0.256 us after bias_en; vbcm settles in 0.307 us (aim 0.3 us, missed by 7 ns, as at ss_cold); 58.5 uA; 0.02 nA in power-down |
+| bias | x_ff_hot_low | works: vcmi 0.292 V, settled 0.293 us after bias_en; vbcm in 0.283 us; 60.2 uA; 67 nA in power-down |
+| bias | x_ss_bcs | works: vcmi 0.246 V in 0.244 us; vbcm in 0.287 us; 58.3 uA; 0.02 nA in power-down; iref pin at 0.532 V |
+| bias | x_ff_wcs | works: vcmi 0.378 V in 0.330 us; vbcm in 0.313 us (aim 0.3 us, missed by 13 ns); 62.8 uA; 75 nA in power-down |
 | switch | x_ss_cold_typ | works: R C 0.87 ns (C5) and 0.67 ns (C3), under 1 ns; on-resistance 181-273 ohm (bootstrapped), 265 ohm (vcm line), 205 ohm (vcmi); k 0.65-0.71; rst line droop 2.1 mV over reset |
+| switch | x_ff_hot_low | works: R C 0.58 ns (C5) and 0.45 ns (C3); on-resistance 137-180 ohm (bootstrapped), 175 ohm (vcm line), 138 ohm (vcmi); k 0.61-0.69; rst line droop 70 mV over reset |
+| switch | x_ss_bcs | works: R C 0.98 ns (C5) and 0.75 ns (C3), under 1 ns by 2%; on-resistance 201-331 ohm (bootstrapped), 306 ohm (vcm line), 205 ohm (vcmi); k 0.62-0.69; rst line droop 2.3 mV |
+| switch | x_ff_wcs | works: R C 0.35 ns (C5) and 0.27 ns (C3); on-resistance 92-104 ohm (bootstrapped), 105 ohm (vcm line), 86 ohm (vcmi); k 0.65-0.70; rst line droop 69 mV |
 | clkgen | x_ss_cold_typ | works: non-overlap 2.22 ns, delayed phases 0.96-0.98 ns after their early phase, 10-90% edges up to 0.44 ns (aim 0.5 ns) |
+| clkgen | x_ff_hot_low | works: non-overlap 1.99 ns, delayed phases 1.03-1.04 ns, edges up to 0.34 ns, 28 uA |
+| clkgen | x_ss_bcs | works: non-overlap 2.21 ns, delayed phases 0.96-0.98 ns, edges up to 0.43 ns, 26 uA |
+| clkgen | x_ff_wcs | works: non-overlap 1.56 ns, delayed phases 0.82-0.83 ns, edges up to 0.27 ns, 37 uA |
 | seq | x_ss_cold_typ | works: 6 wake cycles and 4 settle cycles, ready 1.48 us after pd falls, 66 nA in power-down |
-| stability | x_ss_cold_typ | not finished (stopped) |
+| seq | x_ff_hot_low | works: 6 and 4 cycles, ready 1.48 us, 237 nA in power-down |
+| seq | x_ss_bcs | works: 6 and 4 cycles, ready 1.48 us, 66 nA in power-down |
+| seq | x_ff_wcs | works: 6 and 4 cycles, ready 1.48 us, 322 nA in power-down |
+| stability | x_ss_cold_typ | pm_ota1 79.1, pm_ota2 82.1, pm_cm1 70.4, pm_cm2 70.4 deg (rows at least 55): met |
+| stability | x_ff_hot_low | pm_ota1 70.3, pm_ota2 73.0, pm_cm1 68.8, pm_cm2 68.9 deg: met (run by the OTA's work on the same day) |
+| stability | x_ss_bcs | pm_ota1 75.5, pm_ota2 78.5, pm_cm1 67.9, pm_cm2 68.0 deg: met |
+| stability | x_ff_wcs | pm_ota1 74.9, pm_ota2 77.5, pm_cm1 75.4, pm_cm2 75.4 deg: met |
+| impulse (R8) | x_ff_hot_low | f0 497.38 kHz, Q 4.862, gain -0.020 dB, selectivity 17.09 dB (rows f0, q, gain, selectivity: met), settle_pct 0.014% (aim 0.05%: met), offset -0.003 mV |
 
-Run by the OTA's work on the same day, with the same command: at x_ff_hot_low the ota_block bench
-works (DC gain 61.2 dB, swing 150 mV a side against the architecture's 300 mV aim, 0.05% settling in
-34.4 ns, phase margin 67.3 deg) and the stability bench reads pm_ota1 70.3, pm_ota2 73.0, pm_cm1 68.8,
-pm_cm2 68.9 deg (rows at least 55): met.
+## What this shows
+
+No block stops working at a crossing, and every specification row that these benches read holds
+there. Misses are of the architecture's aims only: the OTA's DC gain (61.2-64.2 dB against 66, as
+at the three corners), its swing at x_ss_bcs, x_ss_cold_typ (200 mV) and x_ff_hot_low (150 mV)
+against 300 mV, and vbcm's settling at x_ff_wcs (0.313 us) and x_ss_cold_typ (0.307 us) against
+0.3 us. None of these is a row; none has been kept as a row of the project's own configuration.
+The switch's R C at x_ss_bcs (0.98 ns) is the closest figure to its 1 ns aim.
 
 ## Not run
 
-The rest of x_ff_hot_low (bias, switch, clkgen, seq), the corners x_ss_bcs and x_ff_wcs, the
-stability bench at x_ss_cold_typ, and the impulse at x_ff_hot_low (R8). These stay in
-`signoff/pending` under the key crossings. The misses above are of the architecture's aims, not of a
-specification row; none has been kept as a row yet.
+The power-down, wake-up, tone and stress benches at the crossings (the specification asks for each
+block's shortest bench and the R8 impulse only). The split-supply crossings of the plan's "After the
+first release" (vddd and vdda apart) are not built.
