@@ -13,6 +13,7 @@ input, or a template without exactly one @ROWS@, stops it (exit 1) and writes no
 import csv
 import math
 import os
+import re
 import sys
 import time
 import tomllib
@@ -115,9 +116,15 @@ def table(rows, values, status):
         groups = {}
         for where, v, _, _ in got:
             if "sample" in where:
-                groups.setdefault(where, []).append(v)
-        cells.append("; ".join(f"{where}: " + " to ".join(fmt(v) for v in sorted(vs))
-                               for where, vs in groups.items()))
+                # single samples ("tt sample 7") join one group a corner; a statistic keeps its own
+                single = re.fullmatch(r"(\S+) sample \d+", where)
+                groups.setdefault(single.group(1) if single else where, []).append(v)
+        texts = []
+        for where, vs in groups.items():
+            vs = sorted(vs)
+            label = where if " " in where else f"{len(vs)} samples at {where}"
+            texts.append(f"{label}: " + (f"{fmt(vs[0])} to {fmt(vs[-1])}" if len(vs) > 1 else fmt(vs[0])))
+        cells.append("; ".join(texts))
         netlists = sorted({n for _, _, _, n in got})
         source = {"schematic": "schematic cells, extracted array", "configured": "RTL / flow",
                   "layout": "extracted layout"}

@@ -26,7 +26,9 @@ def test_worst_of_each_corner_and_the_samples():
     assert line_of(lines, "wakeup_vg2_cm")[3] == "16.2"
     assert line_of(lines, "stress_margin")[5] == "-27.3"
     assert line_of(lines, "pm_ota1")[3:6] == ["75.2", "", "68"]
-    assert line_of(lines, "f0_mismatch")[6] == "tt, 3sigma of 20 samples: 497.3 to 497.6"
+    # single samples join one range a corner, least first whichever order they come in
+    assert line_of(lines, "f0_mismatch")[6] == ("tt, 3sigma of 20 samples: 497.3 to 497.6; "
+                                                "2 samples at tt: 497.2 to 497.5")
     assert line_of(lines, "f0_mismatch")[3] == ""
     assert line_of(lines, "f0")[8] == "not in the run's table"
 

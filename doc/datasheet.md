@@ -66,30 +66,30 @@ periodic noise analysis.
 
 ### signoff/amaquad.toml
 
-`signoff run signoff/amaquad.toml`, run folder build/signoff/amaquad, values written 2026-12-24 06:15 UTC.
+`signoff run signoff/amaquad.toml`, run folder build/signoff/amaquad, values written 2026-12-24 18:28 UTC.
 
 | row | limit | unit | tt | ss_cold | ff_hot | mismatch samples | source | status |
 |---|---|---|---|---|---|---|---|---|
 | f0 | 492.5 to 507.5 | kHz | 497.4 | 497.1 | 497.3 |  | schematic cells, extracted array | met on the schematic |
-| f0_mismatch | 492.5 to 507.5 | kHz |  |  |  |  |  | not measured |
+| f0_mismatch | 492.5 to 507.5 | kHz |  |  |  | 20 samples at tt: 497.3 to 497.6 | schematic cells, extracted array | met on the schematic |
 | q | 4.5 to 5.5 |  | 4.831 | 4.791 | 4.84 |  | schematic cells, extracted array | met on the schematic |
-| offset | -20 to 20 | mV |  |  |  |  |  | not measured |
+| offset | -20 to 20 | mV |  |  |  | tt, 3sigma of 20 samples: -2.078 to 2.297 | schematic cells, extracted array | met on the schematic |
 | thd | <= -55 | dBc | -77.82 |  |  |  | schematic cells, extracted array | met on the schematic |
 | gain_tt | -0.5 to 0.5 | dB | -0.3299 |  |  |  | schematic cells, extracted array | met on the schematic |
-| gain | -1 to 1 | dB | 0.0555 | 0.07331 | -0.00132 |  | schematic cells, extracted array | met on the schematic |
+| gain | -1 to 1 | dB | 0.05532 | 0.07316 | -0.001378 |  | schematic cells, extracted array | met on the schematic |
 | selectivity | >= 16 | dB | 17.17 | 17.19 | 17.11 |  | schematic cells, extracted array | met on the schematic |
 | supply_current | <= 1.6 | mA | 0.9208 |  |  |  | schematic cells, extracted array | met on the schematic |
-| powerdown_current | <= 2 | uA |  |  | 0.9578 |  | schematic cells, extracted array | met on the schematic |
+| powerdown_current | <= 2 | uA |  |  | 0.9577 |  | schematic cells, extracted array | met on the schematic |
 | wakeup_ready | <= 2 | us | 1.5 | 1.501 | 1.5 |  | schematic cells, extracted array | met on the schematic |
-| wakeup_cm | <= 2 | us | 3.877 | 1.436 | 1.561 |  | schematic cells, extracted array | missed on the schematic |
-| pm_ota1 | >= 55 | deg | 75.23 | 81.61 | 68.04 |  | schematic cells, extracted array | met on the schematic |
-| pm_ota2 | >= 55 | deg | 77.96 | 85.06 | 70.93 |  | schematic cells, extracted array | met on the schematic |
-| pm_cm1 | >= 55 | deg | 72.73 | 72.64 | 70.27 |  | schematic cells, extracted array | met on the schematic |
-| pm_cm2 | >= 55 | deg | 72.81 | 72.7 | 70.41 |  | schematic cells, extracted array | met on the schematic |
-| model_f0 | -1 to 1 | % |  |  |  |  | model | not measured |
-| sfdr | >= 55 | dB |  |  |  |  | model | not measured (stretch) |
+| wakeup_cm | <= 2 | us | 1.436 | 1.436 | 1.561 |  | schematic cells, extracted array | met on the schematic |
+| pm_ota1 | >= 55 | deg | 75.2 | 81.57 | 68.02 |  | schematic cells, extracted array | met on the schematic |
+| pm_ota2 | >= 55 | deg | 77.92 | 85.01 | 70.91 |  | schematic cells, extracted array | met on the schematic |
+| pm_cm1 | >= 55 | deg | 72.72 | 72.63 | 70.26 |  | schematic cells, extracted array | met on the schematic |
+| pm_cm2 | >= 55 | deg | 72.8 | 72.68 | 70.41 |  | schematic cells, extracted array | met on the schematic |
+| model_f0 | -1 to 1 | % | 0.3783 | 0.4327 | 0.3662 |  | model against schematic cells, extracted array | met on the schematic |
+| sfdr | >= 55 | dB | 119.3 | 117.3 | 117.3 |  | model against schematic cells, extracted array | met on the schematic (stretch) |
 | noise | <= 150 | uVrms | 149.5 | 131.4 | 163.6 |  | schematic cells, extracted array | missed on the schematic (stretch) |
-| logic_bench | <= 0 |  |  |  |  |  |  | not measured |
+| logic_bench | <= 0 |  | 0 |  |  |  | RTL / flow | met |
 | logic_reset | <= 0 |  | 0 |  |  |  | RTL / flow | met |
 | route | <= 0 |  | 0 |  |  |  | RTL / flow | met |
 | setup_slow | >= 0 | ns | 123.8 |  |  |  | RTL / flow | met |
@@ -97,14 +97,15 @@ periodic noise analysis.
 | setup_fast | >= 0 | ns | 124.5 |  |  |  | RTL / flow | met |
 | hold_fast | >= 0 | ns | 0.1472 |  |  |  | RTL / flow | met |
 | stress_margin | >= 0 | mV |  |  | -27.34 |  | schematic cells, extracted array | missed on the schematic |
-| wakeup_vg1_cm | <= 10 | mV | 13.64 | 12.37 | 1.134 |  | schematic cells, extracted array | missed on the schematic |
-| wakeup_vg2_cm | <= 10 | mV | 16.17 | 10.21 | 1.984 |  | schematic cells, extracted array | missed on the schematic |
-| wakeup_vout_diff | <= 10 | mV |  |  |  |  |  | not measured |
-| ring_after_ready | -10 to 10 | mV |  |  |  |  |  | not measured |
+| model_q_gain | >= -1 | % | -0.4646 | -0.4966 | -0.6633 |  | model against schematic cells, extracted array | met on the schematic |
+| wakeup_vg1_cm | <= 10 | mV | 13.63 | 12.35 | 1.136 |  | schematic cells, extracted array | missed on the schematic |
+| wakeup_vg2_cm | <= 10 | mV | 16.16 | 10.19 | 1.987 |  | schematic cells, extracted array | missed on the schematic |
+| wakeup_vout_diff | <= 10 | mV | 1.515e-05 | 0.001984 | 3.179e-06 |  | schematic cells, extracted array | met on the schematic |
+| ring_after_ready | -10 to 10 | mV |  |  |  | tt, 3sigma of 20 samples: -0.4531 to 1.267 | schematic cells, extracted array | met on the schematic |
 
 ### signoff/caparray.toml
 
-`signoff run signoff/caparray.toml`, run folder build/signoff/caparray, values written 2026-12-24 03:14 UTC.
+`signoff run signoff/caparray.toml`, run folder build/signoff/caparray, values written 2026-12-24 18:49 UTC.
 
 | row | limit | unit | tt | ss_cold | ff_hot | mismatch samples | source | status |
 |---|---|---|---|---|---|---|---|---|
