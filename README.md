@@ -12,9 +12,11 @@ biquad").
 Every analog block is transistors and the capacitor array is drawn: every row below runs on the
 schematic cells with the array's extracted netlist, at the specification's three corners and over a
 20-sample mismatch run. The real-number model (`model/amaquad_model.sv`) with its command bench
-`model`, the sequencer's self-checking bench around it and the datasheet (`doc/datasheet.md`, made by
-`make figures` from the last whole runs) are built; no whole run of this version has finished yet,
-so the table below is from the 05:29 run with the later rows noted (see `signoff/pending`).
+`model`, the sequencer's self-checking bench around it, the four planted faults and the datasheet
+(`doc/datasheet.md`, made by `make figures` from the last whole runs) are built. The last whole run
+ends SIGNOFF OPEN for `signoff/amaquad.toml` (three project rows stay unmet after three recorded
+attempts each, listed in `signoff/pending`) and SIGNOFF PASS for `signoff/caparray.toml`; only
+SIGNOFF PASS is signed off.
 
 ## Block diagram
 
@@ -45,24 +47,18 @@ array: CA 37, CB 24, C1 7, C3 10, C4 5.16, C5 13, CF 30 units of 140 fF a half, 
 ## Results
 
 Every figure below is from ngspice 45 with the kit's models, on the schematic cells with the drawn
-array's extracted netlist (signoff's extraction of `build/layout/caparray.gds`), run with `signoff run
-signoff/amaquad.toml` started 2026-12-24 05:29 UTC on this machine (8 cores), unless the row says
-otherwise; the table is typed in from that run's `build/signoff/amaquad/spec/values.csv`. "pending"
-rows stand in `signoff/pending` with their reasons. Two of that run's 20 mismatch samples (8 and
-12) stopped with "timestep too small" in the kit's isolated-well diode (isolbox) of a bootstrapped
-switch, and in a clean-clone run started 06:21 sample 12 stopped in the isolbox of a well at vcm;
-every isolated well is now modelled by its junction capacitance (`spice/bootsw.spice`,
-`spice/integrators.spice`), and the mismatch figures below are over the other 18 samples of the
-05:29 run. The wake-up rows were read again from the same run's records
-after the common mode's reading moved to the read instants (`doc/failures.md`, "Switch drive"):
-that run's own script gave 3.88 us for wakeup_cm at tt, pd_skew_ns 0.
+array's extracted netlist (signoff's extraction of `build/layout/caparray.gds`), unless the row says
+model or RTL. The run: `.ci/run` on a clean clone of the project (HOME empty, CI=true), started
+2026-12-24 17:37 UTC on this machine (8 cores, beside other simulations), which ran `signoff run` on
+both configurations; the table is typed in from its `build/signoff/amaquad/spec/values.csv`. All 20
+mismatch samples ran. "pending" rows stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | f0 (impulse.f0_khz) | 492.5 to 507.5 kHz | 497.45 | 497.15 | 497.32 | met |
-| f0_mismatch (20 samples at tt, `signoff sim ... impulse --samples 20`, 2026-12-24) | 492.5 to 507.5 kHz | 497.30 to 497.61 | | | met there |
+| f0_mismatch (20 samples at tt) | 492.5 to 507.5 kHz | 497.30 to 497.61 | | | met |
 | q (impulse.q) | 4.5 to 5.5 | 4.831 | 4.791 | 4.840 | met |
-| offset (20 samples at tt, mean +- 3 sigma, same run) | -20 to 20 mV | -2.08 to 2.30 | | | met there |
+| offset (20 samples at tt, mean +- 3 sigma) | -20 to 20 mV | -2.08 to 2.30 | | | met |
 | thd (tone.thd_dbc) | at most -55 dBc | -77.8 | | | met |
 | gain_tt (tone.gain_db) | -0.5 to 0.5 dB | -0.330 | | | met |
 | gain (impulse.gain_db) | -1 to 1 dB | 0.055 | 0.073 | -0.001 | met |
@@ -75,63 +71,85 @@ that run's own script gave 3.88 us for wakeup_cm at tt, pd_skew_ns 0.
 | pm_ota2 | at least 55 deg | 78.0 | 85.1 | 70.9 | met |
 | pm_cm1 | at least 55 deg | 72.7 | 72.6 | 70.3 | met |
 | pm_cm2 | at least 55 deg | 72.8 | 72.7 | 70.4 | met |
-| model_f0 (`signoff sim signoff/amaquad.toml model --corner C`, 2026-12-24, model against schematic cells) | -1 to 1 % | +0.379 | +0.432 | +0.366 | met |
+| model_f0 (model against schematic cells, extracted array) | -1 to 1 % | +0.378 | +0.433 | +0.366 | met |
 | sfdr (stretch, model only: OTA compression is its one nonlinearity) | at least 55 dB | 119.3 | 117.3 | 117.3 | met (stretch) |
+| model_q_gain (project row: the Q share of the OTAs' gain, model) | at least -1 % | -0.465 | -0.497 | -0.663 | met |
 | noise (stretch; estimate: .noise of each OTA plus 10 kT/C of each integrator) | at most 150 uVrms | 149.5 | 131.4 | 163.6 | missed at ff_hot (stretch) |
-| logic_bench (`signoff sim signoff/amaquad.toml logic`, 2026-12-24) | 0 failures | 0 (51,764 checks) | | | met |
+| logic_bench (RTL sequencer around the model, Icarus) | 0 failures | 0 (51,764 checks) | | | met |
 | logic_reset (Icarus, RTL) | 0 unknown bits | 0 | | | met |
 | route (stock OpenROAD flow) | 0 violations | 0 | | | met |
 | setup_slow / hold_slow (slow Liberty, 5% derate) | at least 0 ns | 123.77 / 0.352 | | | met |
 | setup_fast / hold_fast (fast Liberty, 5% derate) | at least 0 ns | 124.46 / 0.147 | | | met |
-| ring_after_ready (project row, R16; 20 samples, mean + 3 sigma, same run) | at most 10 mV | 1.27 (0.07 to 1.13) | | | met there |
+| ring_after_ready (project row, R16; 20 samples, mean + 3 sigma) | at most 10 mV | -0.45 to 1.27 | | | met |
 | stress_margin (project row, R26), drift 0 / 1 | at least 0 mV | | | -27.3 / -27.3 | pending |
-| wakeup_vg1_cm (project row, R13), drift 0 / 1 | at most 10 mV | 13.6 / 13.6 | 12.4 / 12.4 | 1.1 / 1.1 | pending |
+| wakeup_vg1_cm (project row, R13), drift 0 / 1 | at most 10 mV | 13.6 / 13.6 | 12.3 / 12.4 | 1.1 / 1.1 | pending |
 | wakeup_vg2_cm (project row, R13), drift 0 / 1 | at most 10 mV | 16.2 / 16.2 | 10.2 / 10.2 | 2.0 / 2.0 | pending |
 | wakeup_vout_diff (project row, R13) | at most 10 mV | < 0.01 | < 0.01 | < 0.01 | met |
 
-The drawn array alone (`signoff run signoff/caparray.toml`, 2026-12-24, extracted): DRC 0 errors
-(the kit's KLayout decks, main and maximal), LVS match (252 devices, 28 ports; 70 dummies with
-shorted plates dropped), area 56,351 um2 (218.5 x 257.9 um), its f0 and Q from the extracted
+The drawn array alone (`signoff run signoff/caparray.toml` in the same CI run, extracted): DRC 0
+errors (the kit's KLayout decks, main and maximal), LVS match (252 devices, 28 ports; 70 dummies
+with shorted plates dropped), area 56,351 um2 (218.5 x 257.9 um), its f0 and Q from the extracted
 capacitor ratios 499.72 kHz and 4.999 at tt (499.75 / 4.999 at ss_cold, 499.70 / 4.999 at ff_hot),
-over 20 mismatch samples f0 499.34 to 500.08 kHz and Q 4.994 to 5.006 (mean +- 3 sigma); the planted
-layout fault is caught by lvs. signoff's drc runs the kit's decks, which hold the latch-up rule LU.b
-and the wide-line spacing rules (M1.e, M1.f, M2.e to M5.e, TM2.bR); the project writes no own script
-for those rules, since the sign-off command already runs them.
+over 20 mismatch samples f0 499.34 to 500.08 kHz and Q 4.994 to 5.006 (mean +- 3 sigma). signoff's
+drc runs the kit's decks, which hold the latch-up rule LU.b and the wide-line spacing rules (M1.e,
+M1.f, M2.e to M5.e, TM2.bR); the project writes no own script for those rules, since the sign-off
+command already runs them.
 
 ![the capacitor array](doc/caparray.png)
+
+Planted faults (`[[fault]]` entries; each patch says in its first lines that it is a deliberate test
+bug), all caught in the same CI run: the OTA's Miller capacitor halved (fails pm_ota1), the OTA's
+second-stage PMOS loads at minimum length (fails model_q_gain: the model's gain parameter falls),
+the sequencer's ready decoded one code early (fails logic_bench), and one array unit wired to the
+wrong capacitor (fails lvs of `signoff/caparray.toml`).
+
+The model (`model/amaquad_model.sv`, Icarus) takes its parameters from block decks that the model
+bench runs at each corner (`benches/model_ota.sp`: OTA gain 65.5 / 64.9 / 62.3 dB at tt / ss_cold /
+ff_hot; `benches/model_settle.sp`; the extracted array's capacitors) and fits its own transistor
+impulse and the model's impulse the same way: f0 499.33 kHz against 497.45 at tt (+0.38%, row
+model_f0). Its Q reads 3.0 / 3.8 / 2.6% above the transistors' (no row; the model holds neither the
+virtual grounds' parasitic capacitance nor charge injection, `doc/failures.md`). Its SFDR (117-119
+dB) is not a product figure: the model's only nonlinearity is the OTAs' compression.
 
 Aims of this work that are missed (no locked row reads them; each is recorded in the review table):
 Q at tt sits 3.4% under 5.0 (aim 3%; 4.944 on the schematic array, so the drawn array's coupling
 costs about 2.3%), gain_tt reads -0.33 dB (aim +-0.25 dB; the capacitor equations give +0.035 dB),
-settle_pct is 0.23% at ss_cold (aim 0.05%; 0.026% at tt, 0.015% at ff_hot), and the impulse costs
-more than 6 CPU-minutes.
+settle_pct is 0.23% at ss_cold (aim 0.05%; 0.026% at tt, 0.015% at ff_hot), the OTA's DC gain is
+62-65 dB (architecture aim 66 dB), and the impulse costs more than 6 CPU-minutes.
 
-Output common mode against vdda/2 after wake-up (R30, wakeup bench, out_cm_offset_mv): -0.7 mV at
-tt, +6.4 mV at ss_cold, -7.2 mV at ff_hot. Between reads the output common mode carries spikes of
-about 1 ns after each rising clock edge, 16 mV at tt, 12.7 mV at ss_cold and 19.8 mV at ff_hot
+Output common mode against vdda/2 after wake-up (R30, wakeup bench, out_cm_offset_mv, same run): -0.7
+mV at tt, +6.4 mV at ss_cold, -7.2 mV at ff_hot. Between reads the output common mode carries spikes
+of about 1 ns after each rising clock edge, 16.0 mV at tt, 12.6 mV at ss_cold and 19.8 mV at ff_hot
 (cm_glitch_mv), from the bootstrapped switches' charge at turn-off.
 
+The specification's crossings (slow and cold at 1.08 V with typical and best-case passives, fast and
+hot at 1.08 V, fast and hot at 1.32 V with worst-case passives) ran outside CI with `make
+crossings`: every block bench works at every crossing and the impulse at ff, 1.08 V, 85 C reads f0
+497.38 kHz, Q 4.862 (`doc/crossings.md`, 2026-12-24).
+
 The corners are the specification's: tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs),
-ff_hot (ff, 1.32 V, 85 C, passives bcs). Cost: that run's spec group took 2,739 s (45.7 min) of wall
-time on 8 cores, with other simulations beside it; the clean-clone CI time is under "Commands". One
-impulse at tt costs 609 CPU-s alone (59,358 timepoints; 345 transistors, the sequencer's netlist in
-co-simulation; `benches/impulse.sp` header), over the 6 CPU-minute budget (the first cut's switch
-network read 449 CPU-s on the same bench with the drawn array). Supply current at tt is 0.921 mA
-(tone bench), within the 1.0 mA budget with the new switch drive; of it the clock generator draws
-31 uA into its bench's switch load (`signoff sim signoff/amaquad.toml clkgen --corner tt`,
-2026-12-24, schematic) and the boost cells about 7 uA, an estimate from their capacitors' charge
-each period (3 x 141 fF and 4 x 70 fF at 1.2 V and 8 MHz), not a simulation.
+ff_hot (ff, 1.32 V, 85 C, passives bcs). Cost, in the same CI run: the spec group of
+`signoff/amaquad.toml` took 3,081 s of wall time and its faults 1,254 s. One impulse costs 555 to 760
+CPU-s (ngspice's analysis time; 272,000-284,000 transient iterations; 345 transistors, the
+sequencer's netlist in co-simulation), over the 6 CPU-minute budget; the model bench 700-754 CPU-s a
+corner, 600-660 of it its own transistor impulse. Supply current at tt is 0.921 mA (tone bench),
+within the 1.0 mA budget with the new switch drive; of it the clock generator draws 31 uA into its
+bench's switch load (`signoff sim signoff/amaquad.toml clkgen --corner tt`, 2026-12-24, schematic)
+and the boost cells about 7 uA, an estimate from their capacitors' charge each period (3 x 141 fF
+and 4 x 70 fF at 1.2 V and 8 MHz), not a simulation.
 
 ![impulse response at tt](doc/impulse_tt.png)
 
-The impulse plot is from the same whole run's impulse bench at tt (schematic cells, extracted
-array), made by `make plots` (`doc/plots.py`), which also renders `doc/caparray.png` from the built GDS.
+The plots are made by `make plots` (`doc/plots.py`) from the same run's records (schematic cells,
+extracted array), which also renders `doc/caparray.png` from the built GDS; the datasheet
+(`doc/datasheet.md`) holds the rest of them.
 
 ## Commands
 
 Each of these two commands sets up a fresh machine of this kind as it goes (the pinned Python
-packages in `build/venv`, the sequencer's synthesis in `build/seq`). Run the main bench, the impulse
-response at the typical corner (f0, Q, gain, offset):
+packages in `build/venv`, the sequencer's synthesis in `build/seq`, the array's layout in
+`build/layout`). Run the main bench, the impulse response at the typical corner (f0, Q, gain,
+offset):
 
     make sim
 
@@ -140,21 +158,38 @@ pending list):
 
     make test
 
-More targets: `make layout` (draw the array), `make plots` (remake every committed PNG), `make caps`
-(the capacitor set's f0, Q and gains from the charge equations), `make crossings` (block benches and
-the impulse at the specification's crossings, outside CI; `doc/crossings.md`).
+More targets: `make layout` (draw the array), `make plots` (remake every committed PNG from the last
+whole run), `make figures` (remake `doc/datasheet.md` from the last whole runs), `make caps` (the
+capacitor set's f0, Q and gains from the charge equations), `make crossings` (block benches and the
+impulse at the specification's crossings, outside CI; `doc/crossings.md`), `make thd-floor` (the
+tone at two amplitudes and two tolerances, outside CI; design review R36).
 
 CI runs `.ci/run`, which checks that the tools are present, installs Python's venv module from
 Debian's packages if it is missing, calls `make test` and prints its wall time and the core count.
-The first cut's clean clone took 1,419 s on 8 cores. This version's clean-clone run (HOME empty,
-CI=true, started 2026-12-24 06:21 UTC on 8 cores, beside other simulations) took 3,589 s, so the
-30-minute aim is missed. signoff/caparray.toml ended SIGNOFF PASS; signoff/amaquad.toml ended
-SIGNOFF FAIL only because one mismatch impulse (sample 12) stopped in an isolated-well diode (rows
-offset, f0_mismatch and ring_after_ready gave no value for it); every other failing row was in
-`signoff/pending`, and the Miller fault was caught. The next commit replaced that diode by its
-junction capacitance; a rerun of samples 1-12 at tt with it then stopped sample 5 with "timestep too
-small" at the bench's node mref, so offset, f0_mismatch and ring_after_ready stand in
-`signoff/pending` until that run is mended.
+The clean-clone run above (HOME empty, CI=true, started 2026-12-24 17:37 UTC on 8 cores, beside the
+crossings and other simulations) took 4,366 s and ended green: unit tests 177 passed,
+`signoff/amaquad.toml` SIGNOFF OPEN (every failing row in `signoff/pending`, all three faults
+caught), `signoff/caparray.toml` SIGNOFF PASS. The specification's 30-minute aim for CI is missed
+(the first cut took 1,419 s); the impulses, 23 for the rows and 3 in the model bench with 3 more when
+the model's fault reruns it, are most of it.
+
+## What is not done, and why
+
+- Three rows of the project's own configuration stay unmet after three recorded attempts each
+  (`doc/failures.md`), with their best figures in `signoff/pending`: the virtual grounds' common mode
+  at the ready edge (wakeup_vg1_cm 13.6 mV, wakeup_vg2_cm 16.2 mV at tt against 10; R13: the release
+  from reset moves the output common mode and the virtual grounds recover slowly), and stress_margin
+  (-27 mV at ff_hot: a clock-edge spike of tens of ps on one PMOS's gate-to-drain; R26).
+- The stretch row noise misses at ff_hot (163.6 uVrms against 150); it is an estimate (.noise of
+  each OTA plus a rule of thumb for the sampled kT/C), as the specification allows, and gates nothing.
+- Only the capacitor array is drawn. The plan's section "After the first release" (the OTA drawn
+  with its centroid check and layout fault, the capacitors re-centred on the drawn array, level
+  shifters between vddd and vdda, a cost table a bench) is not built; its parts stand in
+  `signoff/pending` as keys without a colon.
+- CI takes 73 minutes against the specification's 30-minute aim, and one impulse 9-13 CPU-minutes
+  against the plan's 6.
+- The model's Q reads 2.6-3.8% above the transistors' (no row reads it); the model holds no
+  parasitic capacitance of the virtual grounds and no charge injection.
 
 ## Tools the project needs
 
