@@ -9,6 +9,7 @@
 #   make plots  remake every committed PNG (runs the benches that they read first if no run has left their records)
 #   make figures  doc/datasheet.md (from doc/datasheet.in.md) with every row's figures from the last whole signoff runs
 #   make crossings  block benches and the impulse at the specification's crossings (outside CI)
+#   make thd-floor  the tone at two amplitudes and two tolerances at tt (outside CI, R36)
 VENV := build/venv
 BASE_PYTHON := $(firstword $(wildcard /usr/bin/python3) python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -80,3 +81,10 @@ crossings: seq venv layout
 	done; done; \
 	signoff sim crossings/amaquad.toml impulse --corner x_ff_hot_low --samples 0 > build/crossings/impulse.x_ff_hot_low.log 2>&1 || status=1; \
 	tail -n 12 build/crossings/impulse.x_ff_hot_low.log; exit $$status
+
+# The tone's THD at 400 and 800 mVpp and at reltol 1e-3 and 1e-4, at tt, outside CI (design review
+# R36: the row's figure does not move with amplitude). Logs in build/runs/thd_floor/; the README
+# records the result.
+.PHONY: thd-floor
+thd-floor: seq venv layout
+	sh scripts/thd_floor.sh

@@ -7,7 +7,7 @@ shows it and its result. Lines R1-R17 give the first cut's figures (schematic, `
 signoff/amaquad.toml``, 2026-12-24) unless they say otherwise; lines R18-R30 and the updated R8, R16
 give figures of schematic cells with the extracted capacitor array, from ``signoff run
 signoff/amaquad.toml`` of 2026-12-24 05:29 UTC (the whole run) or from the ``signoff sim`` run they
-name. "pending" means the row stands in ``signoff/pending``. Lines R31-R36 are findings on the plan's
+name; the clean-clone CI run of 2026-12-24 17:37 UTC read the same figures to the digits given. "pending" means the row stands in ``signoff/pending``. Lines R31-R36 are findings on the plan's
 section "After the first release", which is not built yet; they say so.
 
 .. list-table::

@@ -1,7 +1,11 @@
 """Figures of the tone bench: THD and gain at f0 from held samples, and the running supply current.
 
 Reads tone.txt (clk, differential input, differential output, i(vdda), i(vddd)) from the run folder.
-The window is the 128 clock periods that start at the first rising clock edge after 18 us.
+The window is the 128 clock periods that start at the first rising clock edge after 42 us: the tone
+starts at 2 us, and the ring that its start leaves at f0 (time constant 2 Q / w0 = 3.18 us) has
+fallen by 110 dB by then. With 16 us of settling (e^-5, the first window) that decaying ring alone
+read as -74 dBc of THD on a linear filter (the model, 2026-12-24), which the transistors' -77.8 dBc
+matched at 400 and 800 mVpp and at reltol 1e-3 and 1e-4 (design review R36).
 """
 import sys
 
@@ -13,7 +17,7 @@ from .spectrum import thd_dbc, tone_gain_db
 from .waveform import mean_over_periods
 
 F0 = 500e3
-WINDOW_START = 18e-6
+WINDOW_START = 42e-6
 PERIODS = 128
 
 

@@ -125,11 +125,15 @@ def test_impulse_without_a_record_fails(run_dir):
         impulse.figures()
 
 
-def tone_record(run_dir, gain, second, idda, iddd, periods=280):
+def tone_record(run_dir, gain, second, idda, iddd, periods=480, ring=0.0):
     time, clk = clock_grid(periods)
     n = np.arange(periods)
     vin_samples = 0.2 * np.sin(2 * math.pi * 500e3 * T * n)
     vout_samples = gain * vin_samples + second * np.sin(2 * math.pi * 1e6 * T * n + 0.4)
+    # the ring that the tone's start at 2 us (period 16) leaves at f0, time constant 2 Q / w0
+    after = np.maximum(n - 16, 0) * T
+    vout_samples = vout_samples + np.where(n >= 16, ring * np.exp(-after / 3.18e-6)
+                                           * np.sin(2 * math.pi * 497.4e3 * after + 1.1), 0.0)
     vin = held(time, vin_samples, 63.5e-9 - T)
     vout = held(time, vout_samples, 63.5e-9 - T)
     ripple = np.sin(2 * math.pi * time / T)
@@ -144,8 +148,15 @@ def test_tone_figures(run_dir):
     assert got["idd_ma"] == pytest.approx(1.3, rel=2e-3)
 
 
+def test_tone_window_starts_after_the_start_ring(run_dir):
+    # a linear filter: the tone's start leaves a ring at f0 as large as the tone; by 42 us it has
+    # died, so the harmonics read nothing (at 18 us, e^-5 of it read as -74 dBc)
+    tone_record(run_dir, 1.0, 0.0, 1e-3, 0.0, ring=0.2)
+    assert tone.figures()["thd_dbc"] < -100
+
+
 def test_tone_needs_its_whole_window(run_dir):
-    tone_record(run_dir, 1.0, 0.0, 1e-3, 0.0, periods=200)
+    tone_record(run_dir, 1.0, 0.0, 1e-3, 0.0, periods=460)
     with pytest.raises(MeasureError):
         tone.figures()
 
@@ -311,12 +322,12 @@ def test_impulse_held_response_needs_its_24_us(run_dir):
 
 
 def test_tone_window_reads_before_each_falling_edge(run_dir):
-    # the first rising edge at or after 18 us starts the window (period 144, its edge from 0 to 0.3 ns
+    # the first rising edge at or after 42 us starts the window (period 336, its edge from 0 to 0.3 ns
     # crosses mid-supply at 0.15 ns); one read a period, 2 ns before the falling edge (55 to 62.8 ns)
     tone_record(run_dir, 1.0, 0.0, 1e-3, 0.0)
     wave = tone.table("tone.txt", ["clk", "vin", "vout", "idda", "iddd"])
     start, instants, vin, vout = tone.window(wave, 0.6)
-    assert start == pytest.approx(144 * T + 0.15e-9, abs=1e-12)
-    assert 144 * T + 53e-9 < instants[0] < 144 * T + 61e-9
+    assert start == pytest.approx(336 * T + 0.15e-9, abs=1e-12)
+    assert 336 * T + 53e-9 < instants[0] < 336 * T + 61e-9
     assert len(instants) == 128 and np.allclose(np.diff(instants), T, atol=8e-9)
-    assert vin == pytest.approx(0.2 * np.sin(2 * math.pi * 500e3 * T * np.arange(144, 272)), abs=1e-9)
+    assert vin == pytest.approx(0.2 * np.sin(2 * math.pi * 500e3 * T * np.arange(336, 464)), abs=1e-9)
