@@ -1,33 +1,44 @@
 * noise: an estimate of the output noise of amaquad in 100 kHz centred on f0 = 500 kHz (stretch
 * row noise). It is an estimate, not a simulation of the clocked filter: ngspice has no periodic
-* noise analysis, so the two parts below are computed apart and added in rms. signoff supplies the
-* cells (ota, cmfb, bias, bootsw, boostline, caparray), the models, the temperature and {vdd}.
+* noise analysis, so the two parts below are computed apart, each from the frozen network, and added
+* in rms by meas/noise.py (the bench's post step). signoff supplies the cells (ota, cmfb, bias,
+* bootsw, boostline, caparray), the models, the temperature and {vdd}.
 *
-* (a) OTAs. .noise on each OTA in its loop, frozen in one phase as in benches/stability.sp (same
-*     network, subckt noisenet around spice/integrators.spice's scnet itself, R23): xa in phase 1
-*     for OTA1, xb in phase 2 for OTA2. A 0 V source in series with the OTA's inp pin is the
-*     .noise input, so inoise is the differential noise of everything in that frozen copy (OTA,
-*     bias, on switches, input and vcm resistors) referred to that OTA's input; the bench's DC paths
-*     are noiseless (noisy=0). inoise_total over 450-550 kHz is then taken to the output by the
-*     filter's gain from that OTA's input at f0, from the capacitor ratios of the integrators'
-*     header (CA 37, CB 24, C1 7, C3 10, C4 5.1607, C5 13 units). With f << fs the charge equations read as
-*     an active-RC analogue (T = 1/fs, a = C5/(CA T), b = C3/(CB T), k1 = C1/CA, k4 = C4/CB):
-*       v1 = (a/s) vo + (1 + k1 + a/s) vn1          (OTA1's input noise vn1 on its virtual ground)
-*       vo = -(k4 + b/s) v1 + (1 + k4 + b/s) vn2    (OTA2's vn2 likewise)
-*     so with D = s^2 + a k4 s + a b (w0^2 = a b, w0/Q = a k4), at s = j w0:
-*       G1 = |vo/vn1| = |k4 s + b| |(1 + k1) s + a| / (a k4 w0)   (8.7)
-*       G2 = |vo/vn2| = |(1 + k4) s^2 + b s| / (a k4 w0)          (8.5)
-*     The same analogue gives 1.02 from the input (header: 0 dB) and w0 2.6% below 500 kHz (the
-*     bilinear warping it leaves out). Taking the peak gain over the whole band overstates it: for
-*     a resonance of this Q the band average of |H|^2 is about 0.8 of the peak. Not counted: the OTAs'
-*     wideband noise that C3 and C5 sample and fold into the band.
-* (b) kT/C: the sampled noise of the switched capacitors, about 10 kT/C_int in the band for each
-*     integrator (architecture: 100 kHz of the 4 MHz Nyquist band, both phases, both halves),
-*     with C_int = CA and CB at their nominal 139.8 fF a unit (not the corner's capacitance) and T
-*     the corner's temperature (read from a B-source on temper).
-* Figures: vn_uvrms = sqrt(vn_ota^2 + vn_ktc^2); vn_ota_uvrms = sqrt((G1 vi1)^2 + (G2 vi2)^2),
-* vn_ktc_uvrms; vi1_uvrms, vi2_uvrms (input-referred rms in the band), en1_nv, en2_nv (their
-* densities at 500 kHz, nV/rtHz), g1_ota, g2_ota, temp_c.
+* The network: two copies of the frozen filter (subckt noisenet around spice/integrators.spice's scnet
+* itself, R23, as in benches/stability.sp), xa in phase 1 and xb in phase 2.
+*
+* (a) OTAs, in band. .noise on each OTA in its loop: xa for OTA1, xb for OTA2. A 0 V source in series
+*     with the OTA's inp pin is the .noise input, so inoise is the differential noise of everything in
+*     that frozen copy (OTA, bias, on switches, input and vcm resistors) referred to that OTA's input;
+*     the bench's DC paths are noiseless (noisy=0). This deck integrates it over 450-550 kHz (vi1,
+*     vi2); meas/noise.py takes each to the output by the filter's gain from that OTA's input at f0
+*     (G1, G2: the active-RC analogue of the charge equations, from the capacitors of the array that
+*     the run simulated; its header gives the equations).
+* (b) Sampled noise. Across each switched capacitor (C5, C3; C1 and C4 are unswitched) the frozen
+*     network holds a noise voltage: the on switches' thermal noise and the OTAs' wideband noise,
+*     which the opening switches freeze on the capacitor at the end of the phase (for a lone switch,
+*     kT/C: tests/cases/ktc_switch.sp). For each capacitor and phase the deck writes the spectrum
+*     of the differential plate voltage, top minus bottom, p half minus n half (noiseless VCVS
+*     below): the combination that moves the differential output, in which the common-mode noise of
+*     vcm, vcmi and the CMFBs cancels (each half's own plate voltage carries several times more,
+*     mostly common mode; those spectra are written too, for the record):
+*       phase 1 (xa): C5's transfer (c5t: top at g1, bottom at vcm) and C3's sample (c3s: v1);
+*       phase 2 (xb): C5's sample (c5s: vo) and C3's transfer (c3t: top at g2, bottom at vcm);
+*     and, in each phase, the spectrum of the difference of the two (p1x, p2x), which gives their
+*     cross density: both are frozen at the same instant from the same OTA's noise. meas/noise.py
+*     folds each spectrum at fs (its aliases k fs -+ f, k >= 1, up to 100 GHz; checked against
+*     1 THz, where the sweep ends) and takes the two correlated pairs through the charge equations
+*     to the output; its header gives both steps. The term k = 0, the in-band noise, is part (a)'s,
+*     so nothing is counted twice; meas/noise.py prints it through the charge equations as a
+*     cross-check of (a). It also prints the variance frozen on each plate (1 kHz to 100 GHz) and
+*     the white-sequence form of (b) for comparison; the sweep starts at 100 Hz so that the
+*     variances' low end can be looked at a decade lower.
+* Files in the run folder: noise.txt (temp_c, vi1_uvrms, vi2_uvrms as name = value lines) and
+* noise_NAME.txt (wrdata: frequency, density in V/rtHz) for NAME in c5t c3s p1x c5s c3t p2x and each
+* half's c5t_p c5t_n c3s_p c3s_n c5s_p c5s_n c3t_p c3t_n.
+* Figures printed here: temp_c, g_b3_us, g_b5_us, vi1_uvrms, vi2_uvrms (input-referred rms in the
+* band), en1_nv, en2_nv (their densities at 500 kHz, nV/rtHz); meas/noise.py prints the rest (its
+* header lists them), vn_uvrms among them.
 * KLU breaks .noise: the Sparse solver is selected below.
 .option sparse
 * Bench-only, as in benches/stability.sp: 1 TOhm from every node to ground gives the boost cells'
@@ -122,11 +133,23 @@ xb b_g1 b_g1 b_g2x b_g2n b_v1p b_v1n b_vop b_von
 + 0 vdda 0 vdda vdda 0 vdda 0 vdda vbench noisenet
 vnb b_g2x b_g2n dc 0 ac 0
 
+* (b) differential plate voltages of the switched capacitors: (top - bottom) of the p half minus
+* (top - bottom) of the n half, as two linear VCVS in series (noiseless, no load on the network)
+ea5p a5h 0 xa.xnet.c5pt xa.xnet.c5pb 1
+ea5n a5d a5h xa.xnet.c5nb xa.xnet.c5nt 1
+ea3p a3h 0 xa.xnet.c3pt xa.xnet.c3pb 1
+ea3n a3d a3h xa.xnet.c3nb xa.xnet.c3nt 1
+eb5p b5h 0 xb.xnet.c5pt xb.xnet.c5pb 1
+eb5n b5d b5h xb.xnet.c5nb xb.xnet.c5nt 1
+eb3p b3h 0 xb.xnet.c3pt xb.xnet.c3pb 1
+eb3n b3d b3h xb.xnet.c3nb xb.xnet.c3nt 1
+
 .control
 set num_threads=1
 op
 let temp_c = v(tk)
 echo "temp_c = $&temp_c"
+echo "temp_c = $&temp_c" > noise.txt
 * switch conductance at the operating point (R27, as benches/stability.sp)
 let g_b3_us = 1e6*@n.xa.xnet.xb3p.xms.nsg13_lv_nmos[gds]
 let g_b5_us = 1e6*@n.xb.xnet.xb5p.xms.nsg13_lv_nmos[gds]
@@ -136,7 +159,6 @@ echo "g_b5_us = $&g_b5_us"
 noise v(a_v1p,a_v1n) vna lin 21 450k 550k
 noise v(b_vop,b_von) vnb lin 21 450k 550k
 * the lines below all work in the last noise plot
-let tempk = op1.temp_c + 273.15
 let vi1 = noise2.inoise_total
 let vi2 = noise4.inoise_total
 let en1 = noise1.inoise_spectrum[10]
@@ -147,36 +169,60 @@ if (abs(f1c - 500e3) > 1) or (abs(f2c - 500e3) > 1)
   echo "ERROR: the density is not read at 500 kHz"
   quit 1
 end
-* filter gains from each OTA's input at f0 (per period T: the a, b, k1, k4 of the header)
-let ka = 37
-let kb = 24
-let k1 = 7/ka
-let k4 = 5.1607/kb
-let a = 13/ka
-let b = 10/kb
-let w0 = sqrt(a*b)
-let g1_ota = sqrt((k4*w0)^2 + b^2) * sqrt(((1+k1)*w0)^2 + a^2) / (a*k4*w0)
-let g2_ota = sqrt(((1+k4)*w0)^2 + b^2) / (a*k4)
-let vno = sqrt((g1_ota*vi1)^2 + (g2_ota*vi2)^2)
-* (b) kT/C: 10 kT/CA + 10 kT/CB
-let cunit = 139.78e-15
-let vnk = sqrt(10*1.380649e-23*tempk*(1/(ka*cunit) + 1/(kb*cunit)))
-let vn = sqrt(vno^2 + vnk^2)
 let vi1_uvrms = 1e6*vi1
 let vi2_uvrms = 1e6*vi2
 let en1_nv = 1e9*en1
 let en2_nv = 1e9*en2
-let vn_ota_uvrms = 1e6*vno
-let vn_ktc_uvrms = 1e6*vnk
-let vn_uvrms = 1e6*vn
 echo "vi1_uvrms = $&vi1_uvrms"
 echo "vi2_uvrms = $&vi2_uvrms"
 echo "en1_nv = $&en1_nv"
 echo "en2_nv = $&en2_nv"
-echo "g1_ota = $&g1_ota"
-echo "g2_ota = $&g2_ota"
-echo "vn_ota_uvrms = $&vn_ota_uvrms"
-echo "vn_ktc_uvrms = $&vn_ktc_uvrms"
-echo "vn_uvrms = $&vn_uvrms"
+echo "vi1_uvrms = $&vi1_uvrms" >> noise.txt
+echo "vi2_uvrms = $&vi2_uvrms" >> noise.txt
+* (b) each spectrum from 100 Hz to 1 THz, 50 points a decade, written from its own plot
+* (after .noise the current plot is the integrated one; the spectrum is the one before it)
+noise v(a5d) vna dec 50 100 1t
+setplot previous
+wrdata noise_c5t.txt onoise_spectrum
+noise v(a3d) vna dec 50 100 1t
+setplot previous
+wrdata noise_c3s.txt onoise_spectrum
+noise v(a5d,a3d) vna dec 50 100 1t
+setplot previous
+wrdata noise_p1x.txt onoise_spectrum
+noise v(b5d) vnb dec 50 100 1t
+setplot previous
+wrdata noise_c5s.txt onoise_spectrum
+noise v(b3d) vnb dec 50 100 1t
+setplot previous
+wrdata noise_c3t.txt onoise_spectrum
+noise v(b5d,b3d) vnb dec 50 100 1t
+setplot previous
+wrdata noise_p2x.txt onoise_spectrum
+* each half's own plate voltage (for the record; not used in vn_uvrms)
+noise v(xa.xnet.c5pt,xa.xnet.c5pb) vna dec 50 100 1t
+setplot previous
+wrdata noise_c5t_p.txt onoise_spectrum
+noise v(xa.xnet.c5nt,xa.xnet.c5nb) vna dec 50 100 1t
+setplot previous
+wrdata noise_c5t_n.txt onoise_spectrum
+noise v(xa.xnet.c3pt,xa.xnet.c3pb) vna dec 50 100 1t
+setplot previous
+wrdata noise_c3s_p.txt onoise_spectrum
+noise v(xa.xnet.c3nt,xa.xnet.c3nb) vna dec 50 100 1t
+setplot previous
+wrdata noise_c3s_n.txt onoise_spectrum
+noise v(xb.xnet.c5pt,xb.xnet.c5pb) vnb dec 50 100 1t
+setplot previous
+wrdata noise_c5s_p.txt onoise_spectrum
+noise v(xb.xnet.c5nt,xb.xnet.c5nb) vnb dec 50 100 1t
+setplot previous
+wrdata noise_c5s_n.txt onoise_spectrum
+noise v(xb.xnet.c3pt,xb.xnet.c3pb) vnb dec 50 100 1t
+setplot previous
+wrdata noise_c3t_p.txt onoise_spectrum
+noise v(xb.xnet.c3nt,xb.xnet.c3nb) vnb dec 50 100 1t
+setplot previous
+wrdata noise_c3t_n.txt onoise_spectrum
 .endc
 .end
