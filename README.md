@@ -74,7 +74,7 @@ mismatch samples ran. "pending" rows stand in `signoff/pending` with their reaso
 | model_f0 (model against schematic cells, extracted array) | -1 to 1 % | +0.378 | +0.433 | +0.366 | met |
 | sfdr (stretch, model only: OTA compression is its one nonlinearity) | at least 55 dB | 119.3 | 117.3 | 117.3 | met (stretch) |
 | model_q_gain (project row: the Q share of the OTAs' gain, model) | at least -1 % | -0.465 | -0.497 | -0.663 | met |
-| noise (stretch; estimate: .noise of each OTA plus 10 kT/C of each integrator) | at most 150 uVrms | 149.5 | 131.4 | 163.6 | missed at ff_hot (stretch) |
+| noise (stretch; estimate: .noise of each OTA in band plus the sampled noise folded from the frozen network's spectra; `signoff sim signoff/amaquad.toml noise --corner C`, 2026-12-24) | at most 150 uVrms | 189.0 | 159.3 | 212.9 | missed (stretch) |
 | logic_bench (RTL sequencer around the model, Icarus) | 0 failures | 0 (51,764 checks) | | | met |
 | logic_reset (Icarus, RTL) | 0 unknown bits | 0 | | | met |
 | route (stock OpenROAD flow) | 0 violations | 0 | | | met |
@@ -180,8 +180,12 @@ the model's fault reruns it, are most of it.
   at the ready edge (wakeup_vg1_cm 13.6 mV, wakeup_vg2_cm 16.2 mV at tt against 10; R13: the release
   from reset moves the output common mode and the virtual grounds recover slowly), and stress_margin
   (-27 mV at ff_hot: a clock-edge spike of tens of ps on one PMOS's gate-to-drain; R26).
-- The stretch row noise misses at ff_hot (163.6 uVrms against 150); it is an estimate (.noise of
-  each OTA plus a rule of thumb for the sampled kT/C), as the specification allows, and gates nothing.
+- The stretch row noise misses at every corner (189.0 / 159.3 / 212.9 uVrms at tt / ss_cold /
+  ff_hot against 150). It is an estimate, as the specification allows, and gates nothing: .noise of
+  each OTA in band plus the noise that the switched capacitors sample, folded from the frozen
+  network's spectra (`benches/noise.sp`, `meas/noise.py`). Most of it is the OTAs' wideband noise
+  that C3 and C5 sample, 5-7 times their 2kT/C; the rule of thumb of 10 kT/C per integrator used
+  before read 149.5 / 131.4 / 163.6. No circuit change has been tried for it yet.
 - Only the capacitor array is drawn. The plan's section "After the first release" (the OTA drawn
   with its centroid check and layout fault, the capacitors re-centred on the drawn array, level
   shifters between vddd and vdda, a cost table a bench) is not built; its parts stand in

@@ -60,8 +60,10 @@ transistor-level schematic cells with the drawn capacitor array's extracted netl
 "extracted layout" is the drawn array alone; "model" rows compare the real-number model in Icarus
 with a transistor impulse at the same corner; "RTL / flow" rows come from Icarus and the kit's stock
 OpenROAD flow. Rows that stand in `signoff/pending` say so in their status. The noise row is an
-estimate: ngspice's .noise of each OTA in each phase plus the kT/C of both integrators; ngspice has no
-periodic noise analysis.
+estimate (ngspice has no periodic noise analysis): .noise of each OTA in its loop, frozen in its
+phase, in band, plus the noise that the switched capacitors C3 and C5 sample, from the spectra of
+their plate voltages in the frozen network folded at the clock and taken to the output by the
+charge equations (`benches/noise.sp`, `meas/noise.py`).
 
 @ROWS@
 
@@ -102,7 +104,7 @@ signoff/caparray.toml`, 2026-12-24, the drawn layout). The other blocks are sche
 
 ## What is estimated, and what is not done
 
-- Output noise is an estimate (.noise plus kT/C), stated as such.
+- Output noise is an estimate (.noise of the frozen network in each phase, in band and folded), stated as such.
 - Only the capacitor array is drawn and extracted; the OTAs, CMFB, bias, clock generator, switches
   and sequencer are schematic cells (the sequencer is its synthesised netlist of kit cells in the
   wake-up and power-down benches and in co-simulation elsewhere).

@@ -177,3 +177,17 @@ A short note for each design failure met, with its cause and its fix (or why it 
 - **The OTA's DC gain is under the architecture's 66 dB:** 65.45 / 64.87 / 62.34 dB at tt / ss_cold /
   ff_hot (model bench's OTA deck, 2026-12-24); the f0 share it takes is -0.112% at ff_hot against
   0.1% budgeted (printed, no row). Not mended.
+
+## Noise
+- **The sampled noise was a rule of thumb** (10 kT/C_int a integrator, 142.7 of the 149.5 uVrms at
+  tt), so the stretch row noise read only against the plan's own guess. It is now computed: the
+  spectrum of each switched capacitor's differential plate voltage in the frozen network of each
+  phase, folded at the clock (aliases k >= 1) and taken to the output by the charge equations, with
+  the correlation of the two capacitors frozen at the same instant (meas/noise.py). It reads 189.0 /
+  159.3 / 212.9 uVrms at tt / ss_cold / ff_hot (`signoff sim signoff/amaquad.toml noise --corner C
+  --samples 0`, 2026-12-24, schematic cells, extracted array): the OTAs' wideband noise (about 19
+  nV/rtHz out to tens of MHz) that C3 and C5 sample is 5-7 times their 2kT/C, so larger integrating
+  capacitors alone would not meet the row. Open; the levers are the OTAs' input-referred noise
+  (input pair gm, within the 1.0 mA budget: 0.92 mA used) and the bandwidth that the sampling sees.
+  Summing each half's own plate noise instead of the differential one read about 17 times the
+  variance (common-mode noise of vcm, vcmi and the CMFBs, which the differential output rejects).
