@@ -191,3 +191,15 @@ A short note for each design failure met, with its cause and its fix (or why it 
   (input pair gm, within the 1.0 mA budget: 0.92 mA used) and the bandwidth that the sampling sees.
   Summing each half's own plate noise instead of the differential one read about 17 times the
   variance (common-mode noise of vcm, vcmi and the CMFBs, which the differential output rejects).
+
+## Measurements
+- **The tone's THD was the start transient, not the circuit (R36).** The tone starts at 2 us and
+  leaves a ring at f0 (time constant 2 Q / w0 = 3.18 us); the window began 16 us later (e^-5), and
+  that decaying ring alone, spread into the harmonic bins, read -74 dBc on the linear model
+  (`model/amaquad_model.sv` with the tone bench's timing, 2026-12-24) and -77.8 dBc on the
+  transistors at 400 and at 800 mVpp (-77.6), at reltol 1e-3 and 1e-4 alike (`make thd-floor` with
+  the old window, 2026-12-24). Fix: the window begins 40 us after the tone (12.6 time constants),
+  the deck runs to 58.1 us (1,281 CPU-s at tt against about 750); a test with a ring as large as
+  the tone fails the old window (-75.6 dBc) and passes the new one (below -100 dBc). With it the
+  tone reads THD -112.5 dBc and gain -0.322 dB at tt (`signoff sim signoff/amaquad.toml tone
+  --corner tt --samples 0`, inside `make thd-floor`, 2026-12-24, schematic cells, extracted array).
