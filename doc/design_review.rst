@@ -242,10 +242,15 @@ section "After the first release", which is not built yet; they say so.
      - pending key ota_layout
    * - R36
      - the tone's THD does not move with amplitude
-     - the tone bench at 400 mVpp (row thd) against the same bench at 800 mVpp, both at reltol 1e-3
-       (figures from the review); a tone at reltol 1e-4 is not run
-     - -77.8 dBc at 400 mVpp in the whole run: met, but the datasheet gives it as a bound at that
-       tolerance, not the filter's distortion
+     - ``make thd-floor`` (``scripts/thd_floor.sh``): the tone bench at tt at 400 and 800 mVpp, at
+       reltol 1e-3 and 1e-4; the linear model with the tone bench's timing;
+       ``tests/test_benches.py::test_tone_window_starts_after_the_start_ring``
+     - with the old window all four cases read -77.6 to -77.8 dBc and the linear model -74 dBc: the
+       figure was the tone's start ring, 16 us (e^-5) before the window, not the solver's floor nor
+       the circuit. The window now begins 40 us after the tone: THD -112.5 dBc at 400 mVpp, tt
+       (``signoff sim signoff/amaquad.toml tone --corner tt --samples 0``, 2026-12-24, schematic
+       cells, extracted array); the test passes; 800 mVpp and reltol 1e-4 with the new window: see
+       the README
    * - review note (after R36)
      - the stress and switch benches unroll a measurement per device in ngspice's control language
      - ``benches/stress.sp``, ``benches/switch.sp`` as they stand
