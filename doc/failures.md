@@ -187,8 +187,14 @@ A short note for each design failure met, with its cause and its fix (or why it 
   159.3 / 212.9 uVrms at tt / ss_cold / ff_hot (`signoff sim signoff/amaquad.toml noise --corner C
   --samples 0`, 2026-12-24, schematic cells, extracted array): the OTAs' wideband noise (about 19
   nV/rtHz out to tens of MHz) that C3 and C5 sample is 5-7 times their 2kT/C, so larger integrating
-  capacitors alone would not meet the row. Open; the levers are the OTAs' input-referred noise
-  (input pair gm, within the 1.0 mA budget: 0.92 mA used) and the bandwidth that the sampling sees.
+  capacitors alone would not meet the row. Open. Analysis (not a simulation): the noise that a
+  capacitor samples from an OTA settling onto it goes as kT over the OTA's compensation and load
+  capacitance, whatever its gm (a larger gm lowers the density and widens the band alike), so the
+  lever is capacitance. Meeting 150 uVrms at ff_hot halves the variance (212.9^2 / 150^2 = 2.0):
+  twice every capacitor, and twice each OTA's current to settle as now. The OTAs take about 0.8 of
+  the 0.92 mA at tt (ota_block bench: 390-460 uA an OTA at the crossings, doc/crossings.md), so the
+  macro would draw about 1.7 mA against supply_current's 1.6 mA, with twice the array's 56,351 um2.
+  No circuit attempt has been made.
   Summing each half's own plate noise instead of the differential one read about 17 times the
   variance (common-mode noise of vcm, vcmi and the CMFBs, which the differential output rejects).
 
