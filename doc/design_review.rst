@@ -153,8 +153,9 @@ section "After the first release", which is not built yet; they say so.
        phase by phase against the transfer, and the first cut's set at -0.324 dB); capacitor set
        chosen for a tone gain of +0.035 dB
      - the first cut's tone read -0.438 dB against -0.324 predicted (0.11 dB apart); now gain_tt reads
-       -0.330 dB against +0.035 predicted: the 0.1 dB and the +-0.25 dB aims are missed, because Q at
-       tt sits 3.4% low (R22 line); the row (+-0.5 dB) is met. The model takes the same continuous
+       -0.322 dB (-0.330 with the tone's first window, R36) against +0.035 predicted: the 0.1 dB and
+       the +-0.25 dB aims are missed, because Q at tt sits 3.4% low (R22 line); the row (+-0.5 dB)
+       is met. The model takes the same continuous
        input: C1 passes any change of the input whenever it comes (``model/amaquad_model.sv``
        header); ``tests/test_model.py::test_tone_gain_is_the_continuous_transfer`` passes
    * - R21
@@ -249,8 +250,10 @@ section "After the first release", which is not built yet; they say so.
        figure was the tone's start ring, 16 us (e^-5) before the window, not the solver's floor nor
        the circuit. The window now begins 40 us after the tone: THD -112.5 dBc at 400 mVpp, tt
        (``signoff sim signoff/amaquad.toml tone --corner tt --samples 0``, 2026-12-24, schematic
-       cells, extracted array); the test passes; 800 mVpp and reltol 1e-4 with the new window: see
-       the README
+       cells, extracted array); the test passes. ``make thd-floor`` with the new window (2026-12-24):
+       -112.5 / -113.9 dBc at 400 mVpp and -100.7 / -101.5 dBc at 800 mVpp (reltol 1e-3 / 1e-4):
+       12 dB for 6 dB of amplitude, a third-order nonlinearity of the circuit, moved by at most 1.4
+       dB by the tolerance: met
    * - review note (after R36)
      - the stress and switch benches unroll a measurement per device in ngspice's control language
      - ``benches/stress.sp``, ``benches/switch.sp`` as they stand
