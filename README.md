@@ -49,9 +49,11 @@ array: CA 37, CB 24, C1 7, C3 10, C4 5.16, C5 13, CF 30 units of 140 fF a half, 
 Every figure below is from ngspice 45 with the kit's models, on the schematic cells with the drawn
 array's extracted netlist (signoff's extraction of `build/layout/caparray.gds`), unless the row says
 model or RTL. The run: `.ci/run` on a clean clone of the project (HOME empty, CI=true), started
-2026-12-24 17:37 UTC on this machine (8 cores, beside other simulations), which ran `signoff run` on
+2026-12-24 19:19 UTC on this machine (8 cores, beside other simulations), which ran `signoff run` on
 both configurations; the table is typed in from its `build/signoff/amaquad/spec/values.csv`. All 20
-mismatch samples ran. "pending" rows stand in `signoff/pending` with their reasons.
+mismatch samples ran. An earlier clean-clone run (17:37 UTC, before the tone's window moved and the
+noise estimate was computed) read every other figure the same to all its digits. "pending" rows
+stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -59,8 +61,8 @@ mismatch samples ran. "pending" rows stand in `signoff/pending` with their reaso
 | f0_mismatch (20 samples at tt) | 492.5 to 507.5 kHz | 497.30 to 497.61 | | | met |
 | q (impulse.q) | 4.5 to 5.5 | 4.831 | 4.791 | 4.840 | met |
 | offset (20 samples at tt, mean +- 3 sigma) | -20 to 20 mV | -2.08 to 2.30 | | | met |
-| thd (tone.thd_dbc) | at most -55 dBc | -77.8 | | | met |
-| gain_tt (tone.gain_db) | -0.5 to 0.5 dB | -0.330 | | | met |
+| thd (tone.thd_dbc; 400 mVpp out, window 40 us after the tone starts, R36) | at most -55 dBc | -112.5 | | | met |
+| gain_tt (tone.gain_db) | -0.5 to 0.5 dB | -0.322 | | | met |
 | gain (impulse.gain_db) | -1 to 1 dB | 0.055 | 0.073 | -0.001 | met |
 | selectivity (impulse.rej_db) | at least 16 dB | 17.17 | 17.19 | 17.11 | met |
 | supply_current (tone.idd_ma) | at most 1.6 mA | 0.921 | | | met |
@@ -74,7 +76,7 @@ mismatch samples ran. "pending" rows stand in `signoff/pending` with their reaso
 | model_f0 (model against schematic cells, extracted array) | -1 to 1 % | +0.378 | +0.433 | +0.366 | met |
 | sfdr (stretch, model only: OTA compression is its one nonlinearity) | at least 55 dB | 119.3 | 117.3 | 117.3 | met (stretch) |
 | model_q_gain (project row: the Q share of the OTAs' gain, model) | at least -1 % | -0.465 | -0.497 | -0.663 | met |
-| noise (stretch; estimate: .noise of each OTA in band plus the sampled noise folded from the frozen network's spectra; `signoff sim signoff/amaquad.toml noise --corner C`, 2026-12-24) | at most 150 uVrms | 189.0 | 159.3 | 212.9 | missed (stretch) |
+| noise (stretch; estimate: .noise of each OTA in band plus the sampled noise folded from the frozen network's spectra) | at most 150 uVrms | 189.0 | 159.2 | 212.9 | missed (stretch) |
 | logic_bench (RTL sequencer around the model, Icarus) | 0 failures | 0 (51,764 checks) | | | met |
 | logic_reset (Icarus, RTL) | 0 unknown bits | 0 | | | met |
 | route (stock OpenROAD flow) | 0 violations | 0 | | | met |
@@ -113,7 +115,7 @@ dB) is not a product figure: the model's only nonlinearity is the OTAs' compress
 
 Aims of this work that are missed (no locked row reads them; each is recorded in the review table):
 Q at tt sits 3.4% under 5.0 (aim 3%; 4.944 on the schematic array, so the drawn array's coupling
-costs about 2.3%), gain_tt reads -0.33 dB (aim +-0.25 dB; the capacitor equations give +0.035 dB),
+costs about 2.3%), gain_tt reads -0.32 dB (aim +-0.25 dB; the capacitor equations give +0.035 dB),
 settle_pct is 0.23% at ss_cold (aim 0.05%; 0.026% at tt, 0.015% at ff_hot), the OTA's DC gain is
 62-65 dB (architecture aim 66 dB), and the impulse costs more than 6 CPU-minutes.
 
@@ -122,6 +124,12 @@ mV at tt, +6.4 mV at ss_cold, -7.2 mV at ff_hot. Between reads the output common
 of about 1 ns after each rising clock edge, 16.0 mV at tt, 12.6 mV at ss_cold and 19.8 mV at ff_hot
 (cm_glitch_mv), from the bootstrapped switches' charge at turn-off.
 
+THD against amplitude and tolerance at tt (`make thd-floor`, 2026-12-24, schematic cells, extracted
+array): -112.5 / -113.9 dBc at 400 mVpp and -100.7 / -101.5 dBc at 800 mVpp out (reltol 1e-3 /
+1e-4), so the figure is the circuit's third-order distortion, not the solver's floor. Before the
+tone's window moved 24 us later, every case read about -77.7 dBc: that was the ring that the tone's
+start leaves at f0 (design review R36, `doc/failures.md`).
+
 The specification's crossings (slow and cold at 1.08 V with typical and best-case passives, fast and
 hot at 1.08 V, fast and hot at 1.32 V with worst-case passives) ran outside CI with `make
 crossings`: every block bench works at every crossing and the impulse at ff, 1.08 V, 85 C reads f0
@@ -129,10 +137,11 @@ crossings`: every block bench works at every crossing and the impulse at ff, 1.0
 
 The corners are the specification's: tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs),
 ff_hot (ff, 1.32 V, 85 C, passives bcs). Cost, in the same CI run: the spec group of
-`signoff/amaquad.toml` took 3,081 s of wall time and its faults 1,254 s. One impulse costs 555 to 760
-CPU-s (ngspice's analysis time; 272,000-284,000 transient iterations; 345 transistors, the
-sequencer's netlist in co-simulation), over the 6 CPU-minute budget; the model bench 700-754 CPU-s a
-corner, 600-660 of it its own transistor impulse. Supply current at tt is 0.921 mA (tone bench),
+`signoff/amaquad.toml` took 3,387 s of wall time and its faults 1,268 s. One impulse costs 741 to 877
+CPU-s there (ngspice's analysis time; 555 to 760 in the 17:37 run, with less beside it; about
+280,000 transient iterations; 345 transistors, the sequencer's netlist in co-simulation), over the 6
+CPU-minute budget; the tone 1,578 CPU-s; the model bench 600-670 CPU-s a corner, most of it its own
+transistor impulse. Supply current at tt is 0.921 mA (tone bench),
 within the 1.0 mA budget with the new switch drive; of it the clock generator draws 31 uA into its
 bench's switch load (`signoff sim signoff/amaquad.toml clkgen --corner tt`, 2026-12-24, schematic)
 and the boost cells about 7 uA, an estimate from their capacitors' charge each period (3 x 141 fF
@@ -166,8 +175,8 @@ tone at two amplitudes and two tolerances, outside CI; design review R36).
 
 CI runs `.ci/run`, which checks that the tools are present, installs Python's venv module from
 Debian's packages if it is missing, calls `make test` and prints its wall time and the core count.
-The clean-clone run above (HOME empty, CI=true, started 2026-12-24 17:37 UTC on 8 cores, beside the
-crossings and other simulations) took 4,366 s and ended green: unit tests 177 passed,
+The clean-clone run above (HOME empty, CI=true, started 2026-12-24 19:19 UTC on 8 cores, beside
+three tone runs of `make thd-floor`) took 4,702 s and ended green: unit tests 212 passed,
 `signoff/amaquad.toml` SIGNOFF OPEN (every failing row in `signoff/pending`, all three faults
 caught), `signoff/caparray.toml` SIGNOFF PASS. The specification's 30-minute aim for CI is missed
 (the first cut took 1,419 s); the impulses, 23 for the rows and 3 in the model bench with 3 more when
@@ -180,7 +189,7 @@ the model's fault reruns it, are most of it.
   at the ready edge (wakeup_vg1_cm 13.6 mV, wakeup_vg2_cm 16.2 mV at tt against 10; R13: the release
   from reset moves the output common mode and the virtual grounds recover slowly), and stress_margin
   (-27 mV at ff_hot: a clock-edge spike of tens of ps on one PMOS's gate-to-drain; R26).
-- The stretch row noise misses at every corner (189.0 / 159.3 / 212.9 uVrms at tt / ss_cold /
+- The stretch row noise misses at every corner (189.0 / 159.2 / 212.9 uVrms at tt / ss_cold /
   ff_hot against 150). It is an estimate, as the specification allows, and gates nothing: .noise of
   each OTA in band plus the noise that the switched capacitors sample, folded from the frozen
   network's spectra (`benches/noise.sp`, `meas/noise.py`). Most of it is the OTAs' wideband noise
@@ -190,7 +199,7 @@ the model's fault reruns it, are most of it.
   with its centroid check and layout fault, the capacitors re-centred on the drawn array, level
   shifters between vddd and vdda, a cost table a bench) is not built; its parts stand in
   `signoff/pending` as keys without a colon.
-- CI takes 73 minutes against the specification's 30-minute aim, and one impulse 9-13 CPU-minutes
+- CI takes 78 minutes against the specification's 30-minute aim, and one impulse 9-13 CPU-minutes
   against the plan's 6.
 - The model's Q reads 2.6-3.8% above the transistors' (no row reads it); the model holds no
   parasitic capacitance of the virtual grounds and no charge injection.

@@ -105,6 +105,9 @@ signoff/caparray.toml`, 2026-12-24, the drawn layout). The other blocks are sche
 ## What is estimated, and what is not done
 
 - Output noise is an estimate (.noise of the frozen network in each phase, in band and folded), stated as such.
+- THD is read at tt only, 40 us after the tone starts (the ring of its start has died): -112.5 dBc
+  at 400 mVpp out; the same bench at 800 mVpp reads -100.7 dBc, and at reltol 1e-4 -113.9 and
+  -101.5 dBc (`make thd-floor`, 2026-12-24, schematic cells, extracted array).
 - Only the capacitor array is drawn and extracted; the OTAs, CMFB, bias, clock generator, switches
   and sequencer are schematic cells (the sequencer is its synthesised netlist of kit cells in the
   wake-up and power-down benches and in co-simulation elsewhere).

@@ -61,12 +61,14 @@ transistor-level schematic cells with the drawn capacitor array's extracted netl
 "extracted layout" is the drawn array alone; "model" rows compare the real-number model in Icarus
 with a transistor impulse at the same corner; "RTL / flow" rows come from Icarus and the kit's stock
 OpenROAD flow. Rows that stand in `signoff/pending` say so in their status. The noise row is an
-estimate: ngspice's .noise of each OTA in each phase plus the kT/C of both integrators; ngspice has no
-periodic noise analysis.
+estimate (ngspice has no periodic noise analysis): .noise of each OTA in its loop, frozen in its
+phase, in band, plus the noise that the switched capacitors C3 and C5 sample, from the spectra of
+their plate voltages in the frozen network folded at the clock and taken to the output by the
+charge equations (`benches/noise.sp`, `meas/noise.py`).
 
 ### signoff/amaquad.toml
 
-`signoff run signoff/amaquad.toml`, run folder build/signoff/amaquad, values written 2026-12-24 18:28 UTC.
+`signoff run signoff/amaquad.toml`, run folder build/signoff/amaquad, values written 2026-12-24 20:16 UTC.
 
 | row | limit | unit | tt | ss_cold | ff_hot | mismatch samples | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -74,8 +76,8 @@ periodic noise analysis.
 | f0_mismatch | 492.5 to 507.5 | kHz |  |  |  | 20 samples at tt: 497.3 to 497.6 | schematic cells, extracted array | met on the schematic |
 | q | 4.5 to 5.5 |  | 4.831 | 4.791 | 4.84 |  | schematic cells, extracted array | met on the schematic |
 | offset | -20 to 20 | mV |  |  |  | tt, 3sigma of 20 samples: -2.078 to 2.297 | schematic cells, extracted array | met on the schematic |
-| thd | <= -55 | dBc | -77.82 |  |  |  | schematic cells, extracted array | met on the schematic |
-| gain_tt | -0.5 to 0.5 | dB | -0.3299 |  |  |  | schematic cells, extracted array | met on the schematic |
+| thd | <= -55 | dBc | -112.5 |  |  |  | schematic cells, extracted array | met on the schematic |
+| gain_tt | -0.5 to 0.5 | dB | -0.3222 |  |  |  | schematic cells, extracted array | met on the schematic |
 | gain | -1 to 1 | dB | 0.05532 | 0.07316 | -0.001378 |  | schematic cells, extracted array | met on the schematic |
 | selectivity | >= 16 | dB | 17.17 | 17.19 | 17.11 |  | schematic cells, extracted array | met on the schematic |
 | supply_current | <= 1.6 | mA | 0.9208 |  |  |  | schematic cells, extracted array | met on the schematic |
@@ -88,7 +90,7 @@ periodic noise analysis.
 | pm_cm2 | >= 55 | deg | 72.8 | 72.68 | 70.41 |  | schematic cells, extracted array | met on the schematic |
 | model_f0 | -1 to 1 | % | 0.3783 | 0.4327 | 0.3662 |  | model against schematic cells, extracted array | met on the schematic |
 | sfdr | >= 55 | dB | 119.3 | 117.3 | 117.3 |  | model against schematic cells, extracted array | met on the schematic (stretch) |
-| noise | <= 150 | uVrms | 149.5 | 131.4 | 163.6 |  | schematic cells, extracted array | missed on the schematic (stretch) |
+| noise | <= 150 | uVrms | 189 | 159.2 | 212.9 |  | schematic cells, extracted array | missed on the schematic (stretch) |
 | logic_bench | <= 0 |  | 0 |  |  |  | RTL / flow | met |
 | logic_reset | <= 0 |  | 0 |  |  |  | RTL / flow | met |
 | route | <= 0 |  | 0 |  |  |  | RTL / flow | met |
@@ -105,7 +107,7 @@ periodic noise analysis.
 
 ### signoff/caparray.toml
 
-`signoff run signoff/caparray.toml`, run folder build/signoff/caparray, values written 2026-12-24 18:49 UTC.
+`signoff run signoff/caparray.toml`, run folder build/signoff/caparray, values written 2026-12-24 20:37 UTC.
 
 | row | limit | unit | tt | ss_cold | ff_hot | mismatch samples | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -154,7 +156,10 @@ signoff/caparray.toml`, 2026-12-24, the drawn layout). The other blocks are sche
 
 ## What is estimated, and what is not done
 
-- Output noise is an estimate (.noise plus kT/C), stated as such.
+- Output noise is an estimate (.noise of the frozen network in each phase, in band and folded), stated as such.
+- THD is read at tt only, 40 us after the tone starts (the ring of its start has died): -112.5 dBc
+  at 400 mVpp out; the same bench at 800 mVpp reads -100.7 dBc, and at reltol 1e-4 -113.9 and
+  -101.5 dBc (`make thd-floor`, 2026-12-24, schematic cells, extracted array).
 - Only the capacitor array is drawn and extracted; the OTAs, CMFB, bias, clock generator, switches
   and sequencer are schematic cells (the sequencer is its synthesised netlist of kit cells in the
   wake-up and power-down benches and in co-simulation elsewhere).
