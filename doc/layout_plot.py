@@ -33,7 +33,7 @@ def main():
         props.dither_pattern = dither
         view.insert_layer(view.end_layers(), props)
     view.zoom_fit()
-    view.save_image(PNG, 900, 960)
+    view.save_image(PNG, 600, 640)   # small enough for the repository (about 50 kB)
     layout = view.cellview(0).layout()
     box = layout.top_cell().dbbox()
     print(f"{PNG}: {box.width():.1f} um x {box.height():.1f} um = {box.width() * box.height():.0f} um2")
