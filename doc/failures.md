@@ -173,7 +173,7 @@ A short note for each design failure met, with its cause and its fix (or why it 
   equations). Fix: the amplitude is set again from the model's own first run.
 - **A shortened second-stage NMOS is no fault that a row catches:** it halves the OTA gain, which
   the model follows (model_f0 holds) and Q moves 0.9%. The planted fault shortens the PMOS loads
-  instead and fails model_q_gain (tt -2.36%, ff_hot -22.95%; ss_cold not run with it).
+  instead and fails model_q_gain (tt -2.36%, ss_cold -1.36%, ff_hot -22.95%: the faults check of the clean-clone CI run, 2026-12-24 19:19 UTC).
 - **The OTA's DC gain is under the architecture's 66 dB:** 65.45 / 64.87 / 62.34 dB at tt / ss_cold /
   ff_hot (model bench's OTA deck, 2026-12-24); the f0 share it takes is -0.112% at ff_hot against
   0.1% budgeted (printed, no row). Not mended.
