@@ -178,7 +178,9 @@ Debian's packages if it is missing, calls `make test` and prints its wall time a
 The clean-clone run above (HOME empty, CI=true, started 2026-12-24 19:19 UTC on 8 cores, beside
 three tone runs of `make thd-floor`) took 4,702 s and ended green: unit tests 212 passed,
 `signoff/amaquad.toml` SIGNOFF OPEN (every failing row in `signoff/pending`, all three faults
-caught), `signoff/caparray.toml` SIGNOFF PASS. The specification's 30-minute aim for CI is missed
+caught), `signoff/caparray.toml` SIGNOFF PASS. A third clean-clone run (of the commit after the
+datasheet and plots were remade, started 2026-12-24 20:41 UTC with nothing else running) took 3,898
+s, ended the same way and wrote the same values.csv. The specification's 30-minute aim for CI is missed
 (the first cut took 1,419 s); the impulses, 23 for the rows and 3 in the model bench with 3 more when
 the model's fault reruns it, are most of it.
 
@@ -199,7 +201,7 @@ the model's fault reruns it, are most of it.
   with its centroid check and layout fault, the capacitors re-centred on the drawn array, level
   shifters between vddd and vdda, a cost table a bench) is not built; its parts stand in
   `signoff/pending` as keys without a colon.
-- CI takes 78 minutes against the specification's 30-minute aim, and one impulse 9-13 CPU-minutes
+- CI takes 65-78 minutes against the specification's 30-minute aim, and one impulse 9-13 CPU-minutes
   against the plan's 6.
 - The model's Q reads 2.6-3.8% above the transistors' (no row reads it); the model holds no
   parasitic capacitance of the virtual grounds and no charge injection.
