@@ -248,20 +248,38 @@ def write_netlist(units, path, rect=None):
 
 
 def read_units(path):
-    """Units per capacitor of one half, from the caparray netlist: instances xu_NAME_HALF_K ... cap_cmim
-    w=..u l=..u, each counted as its capacitance over the unit's (a non-unit rectangle is a fraction)."""
-    text = Path(path).read_text() if Path(path).is_file() else None
-    if text is None:
+    """Units of each capacitor of one half, from the caparray subcircuit of a netlist (spice/caparray.spice,
+    or a run's cells.spice with the array extracted): cap_cmim devices whose pins are NAME_HALF_t and
+    NAME_HALF_b, each counted as its capacitance over the unit's (a non-unit rectangle is a fraction).
+    The plates' coupling capacitors of an extracted netlist are left out."""
+    path = Path(path)
+    if not path.is_file():
         raise MeasureError(f"{path}: no such file")
+    block = re.search(r"(?ims)^\.subckt\s+caparray\b(.*?)^\.ends\b", path.read_text())
+    if not block:
+        raise MeasureError(f"{path}: no caparray subcircuit")
+    lines = re.sub(r"\n\+", " ", block.group(1)).splitlines()
     counts = {}
-    pattern = r"(?im)^x?u_(c[a-z0-9]+)_([pn])_\d+\s.*\bcap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s*$"
-    for name, half, w, l in re.findall(pattern, text):
-        counts.setdefault(name.upper(), {"P": 0.0, "N": 0.0})[half.upper()] += mim(float(w), float(l)) / UNIT_F
-    if any(counts.get(name) is None for name in NAMES[:6]):
-        raise MeasureError(f"{path}: units of {', '.join(n for n in NAMES[:6] if n not in counts)} not found")
-    if any(abs(pair["P"] - pair["N"]) > 1e-9 for pair in counts.values()):
-        raise MeasureError(f"{path}: the two halves have different unit counts")
-    return {name: round(pair["P"], 6) for name, pair in counts.items()}
+    for line in lines:
+        words = line.split()
+        if len(words) < 4 or words[3].lower() != "cap_cmim":
+            continue
+        top, bottom = words[1].lower(), words[2].lower()
+        match = re.fullmatch(r"(c[a-z0-9]+)_([pn])_t", top)
+        if not match or bottom != f"{match.group(1)}_{match.group(2)}_b":
+            continue
+        sizes = dict(re.findall(r"\b([wl])=([0-9.eE+-]+)u\b", line.lower()))
+        if set(sizes) != {"w", "l"}:
+            raise MeasureError(f"{path}: a cap_cmim without w and l in um: {line.strip()[:80]!r}")
+        name, half = match.group(1).upper(), match.group(2)
+        pair = counts.setdefault(name, {"p": 0.0, "n": 0.0})
+        pair[half] += mim(float(sizes["w"]), float(sizes["l"])) / UNIT_F
+    missing = [name for name in NAMES[:6] if name not in counts]
+    if missing:
+        raise MeasureError(f"{path}: the caparray holds no units of {', '.join(missing)}")
+    if any(abs(pair["p"] - pair["n"]) > 1e-9 for pair in counts.values()):
+        raise MeasureError(f"{path}: the two halves of the caparray differ")
+    return {name: pair["p"] for name, pair in counts.items()}
 
 
 def main(argv=None):
@@ -280,7 +298,7 @@ def main(argv=None):
             print(" ".join(f"{k}={v}" for k, v in units.items()), " ".join(f"{k}={v:.4g}" for k, v in figures(units).items()))
         return 0
     units = read_units(args.netlist)
-    print(" ".join(f"{k}={units.get(k, 0)}" for k in NAMES))
+    print(" ".join(f"{k}={round(units.get(k, 0), 6)}" for k in NAMES))
     for name, value in figures(units).items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -86,7 +86,7 @@ import numpy as np
 
 from . import MeasureError
 from .bench import main, run_file
-from .capacitors import FS, NAMES, UNIT_F, coefficients, mim
+from .capacitors import FS, UNIT_F, coefficients, read_units
 from .waveform import read_wrdata
 
 BOLTZMANN = 1.380649e-23
@@ -165,40 +165,6 @@ def integrate(freq, density, low, high):
     # an interval with a zero at one end: the trapezoid
     power = np.where((s1 > 0) & (s2 > 0), power, (s1 + s2) / 2 * (f2 - f1))
     return float(np.sum(power))
-
-
-def read_units(path):
-    """Units of each capacitor of one half, from the caparray subcircuit of a netlist: cap_cmim devices
-    whose pins are NAME_HALF_t and NAME_HALF_b (schematic or extracted), each counted as its capacitance
-    over the unit's. The plates' coupling capacitors of an extracted netlist are left out."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    block = re.search(r"(?ims)^\.subckt\s+caparray\b(.*?)^\.ends\b", path.read_text())
-    if not block:
-        raise MeasureError(f"{path}: no caparray subcircuit")
-    lines = re.sub(r"\n\+", " ", block.group(1)).splitlines()
-    counts = {}
-    for line in lines:
-        words = line.split()
-        if len(words) < 4 or words[3].lower() != "cap_cmim":
-            continue
-        top, bottom = words[1].lower(), words[2].lower()
-        match = re.fullmatch(r"(c[a-z0-9]+)_([pn])_t", top)
-        if not match or bottom != f"{match.group(1)}_{match.group(2)}_b":
-            continue
-        sizes = dict(re.findall(r"\b([wl])=([0-9.eE+-]+)u\b", line.lower()))
-        if set(sizes) != {"w", "l"}:
-            raise MeasureError(f"{path}: a cap_cmim without w and l in um: {line.strip()[:80]!r}")
-        name, half = match.group(1).upper(), match.group(2)
-        pair = counts.setdefault(name, {"p": 0.0, "n": 0.0})
-        pair[half] += mim(float(sizes["w"]), float(sizes["l"])) / UNIT_F
-    missing = [name for name in NAMES[:6] if name not in counts]
-    if missing:
-        raise MeasureError(f"{path}: the caparray holds no units of {', '.join(missing)}")
-    if any(abs(pair["p"] - pair["n"]) > 1e-6 * max(pair["p"], 1) for pair in counts.values()):
-        raise MeasureError(f"{path}: the two halves of the caparray differ")
-    return {name: pair["p"] for name, pair in counts.items()}
 
 
 def ota_gains(units):

@@ -85,11 +85,12 @@ def test_rectangle_keeps_the_units_ratio():
 
 
 def test_read_units(tmp_path):
-    lines = [f"xu_{name.lower()}_{half}_{k} t b cap_cmim w=9.6u l=9.6u" for name, count in UNITS.items() for half in "pn" for k in range(count)]
+    lines = [f"xu_{name.lower()}_{half}_{k} {name.lower()}_{half}_t {name.lower()}_{half}_b cap_cmim w=9.6u l=9.6u"
+             for name, count in UNITS.items() for half in "pn" for k in range(count)]
     good = tmp_path / "caparray.spice"
-    good.write_text("\n".join(lines))
+    good.write_text("\n".join([".subckt caparray pins"] + lines + [".ends caparray"]))
     assert cap.read_units(good) == UNITS
-    good.write_text("\n".join(lines[1:]))
+    good.write_text("\n".join([".subckt caparray pins"] + lines[1:] + [".ends caparray"]))
     with pytest.raises(MeasureError):
         cap.read_units(good)
     with pytest.raises(MeasureError):
