@@ -3,16 +3,17 @@
 # Writes build/layout/caparray.gds.
 #
 # Every unit is the kit generator's cap_cmim, 9.6 um x 9.6 um (Metal5 bottom plate 10.8 um square,
-# TopMetal1 top plate over the MIM contact), on a 12 um pitch in x and y. C4's non-unit part is one
-# cap_cmim of w 15.26 um x l 7.01 um (the unit's perimeter-to-area ratio within 0.1%, R29) over two
-# slots; the generator centres the plate on Magic's grid, so its sides are whole multiples of 10 nm,
-# and the schematic's rectangle is the same.
+# TopMetal1 top plate over the MIM contact), on a 12 um pitch in x and y. C4's and C3's non-unit parts
+# are one cap_cmim each, w 14.66 x l 7.14 um (1.1358 units) and w 11.90 x l 8.05 um (1.0394 units),
+# each with the unit's perimeter-to-area ratio within 0.1% (R29), each over two slots; the generator
+# centres a plate on Magic's grid, so its sides are whole multiples of 10 nm, and the schematic's
+# rectangles are the same (meas/capacitors.py, RECTANGLES).
 # Placement: the map below is the p half, 8 columns x 16 rows, top row first. Each capacitor's units
 # sit in point-symmetric pairs about the half's centre ((c, r) and (7-c, 15-r)), so each centroid is
-# the half's centre. The exceptions sit in the middle two rows: the odd units of CA, C1 and C5, the
-# spare slot (a dummy) and C4's rectangle with two C4 units beside it. Centroids off the half's
-# centre (x, y): C1 (-6.0, +0.9) um, C5 (+3.2, -0.5), CA (-0.8, +0.2), C4 (0, +1.0); CB, C3 and CF
-# (0, 0). The n half is the p half mirrored about the array's vertical axis. One ring of dummy units
+# the half's centre. The exceptions sit in the middle two rows: the odd units of CA, C1 and C5,
+# C3's rectangle and one C3 unit, and C4's rectangle with two C4 units beside it. Centroids off the
+# half's centre (x, y), the rectangles counted by their capacitance: C1 (-6.0, +0.9) um,
+# C5 (+3.2, -0.5), CA (+0.2, +0.2), C4 (0, +1.0), C3 (-0.1, +0.6), CF (0, 0.4); CB (0, 0). The n half is the p half mirrored about the array's vertical axis. One ring of dummy units
 # surrounds both halves; every dummy has its plates shorted and joined to the others (net dum,
 # labelled at the lower left corner, where a substrate tie joins the substrate to it).
 # Wiring, the same at every unit: one TopVia2 from the top plate to a TopMetal2 track over its column,
@@ -21,29 +22,43 @@
 # -3, 0, +3 um from the column's centre). TopMetal2 tracks run up to TopMetal1 buses above the ring,
 # Metal4 tracks down to Metal3 buses below it; each track drops one via onto its own bus, and each
 # bus carries its port label at the array's outer edge (p left, n right).
+# Coupling (R32): CF's top plate floats while fast is low, so whatever it couples to follows v1; next
+# to CB's top plates (integrator 2's virtual ground) it added an unswitched path from v1 into
+# integrator 2 in parallel with C4. With CF's columns beside CB's (columns 2 and 5) the array bench's
+# network read f0 498.45 kHz and Q 4.877 where its plates alone read 499.80 and 4.999, and the
+# impulse read 497.45 kHz and Q 4.831 (tt, 2026-12-24); with CF's columns moved beside CA's (columns
+# 1 and 6; CF's top plate to integrator 2's virtual ground 18.0 -> 0.7 fF a side) the network read
+# 499.38 kHz and Q 4.985, the impulse 498.38 kHz and Q 4.938, with the same capacitors (`signoff sim
+# signoff/caparray.toml ratios --corner tt`, `signoff sim signoff/amaquad.toml impulse --corner tt
+# --samples 0`, schematic cells with the extracted array, 2026-12-24). C3's bottom-plate tracks
+# (Metal4, under CA, CF and CB's bottom plates: 157 fF to v1, 52 fF to vo a side) stay: that plate
+# is driven in both phases (v1, then vcm), so the coupling loads v1 and vcm but moves no charge into
+# a virtual ground (meas/capacitors.py, network_figures: removing it moves Q and f0 by under 0.01%).
 set P 12.0
-# p half, rows 15 .. 0. A=CA B=CB 1=C1 3=C3 4=C4 5=C5 F=CF, R=C4's rectangle (two slots), D=spare dummy
+# p half, rows 15 .. 0. A=CA B=CB 1=C1 3=C3 4=C4 5=C5 F=CF; R=C4's and Q=C3's rectangle (two slots each)
 set map {
-    AAFBBFA5
-    5AFBBFAA
-    13FBBF31
-    AAFBBFA5
-    5AFBBFAA
-    AAFBBFA5
-    5AF43FAA
-    1AF44331
-    133RRFD5
-    AAF34FA5
-    5AFBBFAA
-    AAFBBFA5
-    5AFBBFAA
-    13FBBF31
-    AAFBBFA5
-    5AFBBFAA
+    AFABBAF5
+    5FABBAFA
+    1F3BB3F1
+    AFABBAF5
+    5FABBAFA
+    AFABBAF5
+    5FA43AFA
+    1FA44331
+    1QQRR3F5
+    AFA34AF5
+    5FABBAFA
+    AFABBAF5
+    5FABBAFA
+    1F3BB3F1
+    AFABBAF5
+    5FABBAFA
 }
 # tracks of each p column at offsets -1, 0, +1 (x4 um TopMetal2, x3 um Metal4); the n half mirrors them
-set tracks {A51 3A. F3. B34 43B .3F DA3 15A}
-array set cap {A ca B cb 1 c1 3 c3 4 c4 5 c5 F cf R c4 D dum}
+set tracks {A51 F.. 3A. B34 43B .A3 .3F 15A}
+array set cap {A ca B cb 1 c1 3 c3 4 c4 5 c5 F cf}
+# a rectangle: its capacitor's letter and its cell (made below)
+array set rects {R {4 rect4} Q {3 rect3}}
 set buses {A B 1 3 4 5 F}   ;# bus order from the array outwards
 
 proc rect {layer x1 y1 x2 y2} {
@@ -72,7 +87,10 @@ proc generate {name w l} {   ;# one cap_cmim from the kit's generator; returns i
     return $cell
 }
 set unit [generate unit0 9.6 9.6]
-set rectcell [generate rect0 15.26 7.01]
+foreach {letter w l} {R 14.66 7.14 Q 11.90 8.05} {
+    lset rects($letter) 1 [generate rect_$letter $w $l]
+    lappend rects($letter) [expr {($w + 1.2) / 2}] [expr {($l + 1.2) / 2}]   ;# half the bottom plate
+}
 select clear
 
 set ytop [expr {16 * $P + 9}]      ;# first TopMetal1 bus (centre)
@@ -94,13 +112,6 @@ foreach half {p n} sign {1 -1} {
             if {$l eq "."} continue
             set tx [expr {$x + $sign * ($k - 1) * 4.0}]
             set mx [expr {$x + $sign * ($k - 1) * 3.0}]
-            if {$l eq "D"} {
-                rect m7 [expr {$tx - 1}] -6 [expr {$tx + 1}] [expr {16 * $P + 1}]
-                topvia $tx [expr {16 * $P}]
-                rect m4 [expr {$mx - 0.5}] [expr {-$P - 5.9}] [expr {$mx + 0.5}] [expr {15 * $P + 6}]
-                tab $mx [expr {-$P - 5.4}]
-                continue
-            }
             set yt [busy t $l]
             set yb [busy b $l]
             rect m7 [expr {$tx - 1}] -6 [expr {$tx + 1}] [expr {$yt + 1}]
@@ -112,18 +123,23 @@ foreach half {p n} sign {1 -1} {
         for {set r 0} {$r < 16} {incr r} {
             set l [string index [lindex $map [expr {15 - $r}]] $i]
             set y [expr {$r * $P}]
-            set k [string first [expr {$l eq "R" ? "4" : $l}] $tr]
+            set c [expr {[info exists rects($l)] ? [lindex $rects($l) 0] : $l}]
+            set k [string first $c $tr]
             set tx [expr {$x + $sign * ($k - 1) * 4.0}]
             set mx [expr {$x + $sign * ($k - 1) * 3.0}]
-            if {$l eq "R"} {
-                # the rectangle spans this column and its neighbour towards the half's centre
-                # (columns 3 and 4): drawn once, joined to the C4 tracks of both columns
-                if {$i == 3} {
+            if {[info exists rects($l)]} {
+                # a rectangle spans this column and the next (R: columns 3 and 4, Q: 1 and 2):
+                # drawn once, joined to its capacitor's tracks in each column that has one (Q only in
+                # column 2: column 1's track would land on the plate's edge)
+                lassign $rects($l) - cell hw hl
+                if {[string index [lindex $map [expr {15 - $r}]] [expr {$i + 1}]] eq $l} {
                     set xc [expr {$x + $sign * $P / 2}]
-                    place $rectcell [expr {$xc - 8.23}] [expr {$y - 4.105}]
+                    place $cell [expr {$xc - $hw}] [expr {$y - $hl}]
                 }
-                topvia $tx $y
-                tab $mx [expr {$y - 4.105}]
+                if {$k >= 0} {
+                    topvia $tx $y
+                    tab $mx [expr {$y - $hl}]
+                }
                 continue
             }
             place $unit [expr {$x - 5.4}] [expr {$y - 5.4}]

@@ -24,9 +24,9 @@ Scaling: a and c trade against each other at fixed a c and a d; CA, C3 and C4 al
 peaks of v1 and vo at f0 set that trade (General SC biquad (lecture notes), "Capacitor Scaling").
 
 Units: cap_cmim 9.6 um x 9.6 um (1.5 fF/um2 and 40 aF/um of perimeter: 140 fF). Whole units only,
-the largest capacitor up to 40, except one non-unit rectangle of one to two units in C4, drawn with
-the unit's perimeter-to-area ratio, so that its capacitance is the unit's times its area ratio (R22,
-R29): C4 sets Q at about 20% a unit, and the rectangle puts Q within 1% of 5.0.
+the largest capacitor up to 40, except one non-unit rectangle of one to two units in C4 and one in C3,
+drawn with the unit's perimeter-to-area ratio, so that each one's capacitance is the unit's times its
+area ratio (R22, R29): C4 sets Q at about 20% a unit, C3 f0 at about 5% a unit (R32).
 """
 import argparse
 import itertools
@@ -70,10 +70,17 @@ def rectangle(units):
 
 
 # The chosen set (units per half), from search(): of the sets with CB at least 20 units (kT/C of
-# integrator 2) and C5 at most 13 (switch and OTA load), the smallest whose v1 and vo peaks lie within 5%.
-# C4 = 4 units and a rectangle of 1.1607 units (rectangle(1.159259) on the 10 nm grid).
-RECTANGLE = (15.26, 7.01)
-CHOSEN = {"CA": 37, "CB": 24, "C1": 7, "C3": 10, "C4": 4 + mim(*RECTANGLE) / UNIT_F, "C5": 13, "CF": 30}
+# integrator 2) and C5 at most 13 (switch and OTA load), the smallest whose v1 and vo peaks lie within 5%:
+# CA 37, CB 24, C1 7, C3 10, C5 13, C4 = 4 units and a rectangle of 1.1607 units (R22, R29). Then
+# re-centred on the macro (R32): the drawn array's couplings, read by the array bench and stepped
+# with network_figures(), pulled the macro's Q 1.2% and f0 0.3% low at tt even after they were cut
+# (2026-12-24), so C3's last unit became a rectangle of 1.0394 units (f0) and C4's rectangle 1.1358
+# units (Q), each rectangle(x) on the 10 nm grid for the x that puts the array's network at f0
+# 500.3 kHz and Q 5.02 (plate to plate: 500.9 kHz, Q 5.034, inside the array's own rows with their
+# mismatch). layout/caparray.tcl draws the same rectangles.
+RECTANGLES = {"C3": (11.9, 8.05), "C4": (14.66, 7.14)}
+CHOSEN = {"CA": 37, "CB": 24, "C1": 7, "C3": 9 + mim(*RECTANGLES["C3"]) / UNIT_F,
+          "C4": 4 + mim(*RECTANGLES["C4"]) / UNIT_F, "C5": 13, "CF": 30}
 
 
 def coefficients(units, fast=False):
@@ -147,6 +154,197 @@ def charge_steps(units, vin, vin_b=None):
     return np.array(out)
 
 
+# ---- the network with every coupling (R32) -----------------------------------------------------
+# The array's extraction couples plates to nets other than their own. figures() above knows only the
+# seven capacitors; network_figures() steps the parent's nets phase by phase with a capacitance
+# between any two of them, ideal switches and ideal fully differential OTAs (no differential input,
+# outputs about an ideally held common mode; the virtual grounds keep their charge). Nets of spice/integrators.spice (scnet), fast and
+# rst low; small-signal voltages about the common modes.
+GROUNDS = {"g1p": "v1p", "g1n": "v1n", "g2p": "outp", "g2n": "outn"}   # virtual ground: the output it faces
+SOURCES = {"inp": 0.5, "inn": -0.5}            # the differential input u: inp = +u/2, inn = -u/2
+FIXED = ("0", "vss", "vcm", "vcmi")             # at 0 V in small signal
+# the net that each switched plate joins in each phase ("0": vcm or vcmi); any other net that is
+# neither a virtual ground, an OTA output, an input nor fixed floats and keeps its charge (CF's free
+# plates cfpt and cfnt while fast is low)
+PHASE2 = {"c5pb": "outp", "c5nb": "outn", "c5pt": "0", "c5nt": "0",
+          "c3pb": "0", "c3nb": "0", "c3pt": "g2n", "c3nt": "g2p"}
+PHASE1 = {"c5pb": "0", "c5nb": "0", "c5pt": "g1p", "c5nt": "g1n",
+          "c3pb": "v1p", "c3nb": "v1n", "c3pt": "0", "c3nt": "0"}
+
+
+def nominal_network(units):
+    """{(net, net): capacitance} of a set of units with no coupling: the seven capacitors where the
+    parent joins them (C1 and C3 crossed), in units."""
+    caps = {}
+    for half, other in (("p", "n"), ("n", "p")):
+        caps[(f"g1{half}", f"v1{half}")] = units["CA"]
+        caps[(f"g2{half}", f"out{half}")] = units["CB"]
+        caps[(f"g1{other}", f"in{half}")] = units["C1"]
+        caps[(f"c3{half}t", f"c3{half}b")] = units["C3"]
+        caps[(f"g2{half}", f"v1{half}")] = units["C4"]
+        caps[(f"c5{half}t", f"c5{half}b")] = units["C5"]
+        caps[(f"cf{half}t", f"v1{half}")] = units.get("CF", 0.0)
+    return caps
+
+
+def _matrix(caps):
+    nets = sorted({n for pair in caps for n in pair} | set(GROUNDS) | set(GROUNDS.values()) | set(SOURCES))
+    index = {n: k for k, n in enumerate(nets)}
+    cmat = np.zeros((len(nets), len(nets)))
+    for (a, b), value in caps.items():
+        if a != b:
+            if not value >= 0:
+                raise MeasureError(f"capacitance {a}-{b} = {value}: not a positive number")
+            cmat[index[a], index[b]] += value
+            cmat[index[b], index[a]] += value
+    return nets, np.diag(cmat.sum(axis=1)) - cmat
+
+
+def _phase(nets, lap, joins):
+    """(A, B) of one phase: the node voltages at its end are A v_before + B u, u the input at its end.
+
+    Each OTA is ideal and fully differential: its outputs sit at +-vd/2 about the common mode (its
+    common-mode loop ideal), both its inputs at one voltage e (no differential input), and the two
+    virtual-ground groups keep their charge, which fixes vd and e. A floating group keeps its charge
+    and fixes its own voltage."""
+    root = [joins.get(n, n) for n in nets]
+    otas = [(gp, gn, GROUNDS[gp], GROUNDS[gn]) for gp, gn in (("g1p", "g1n"), ("g2p", "g2n"))]
+    outputs = list(GROUNDS.values())
+    kept = [r for r in dict.fromkeys(root) if r not in FIXED and r not in SOURCES and r not in outputs]
+    floating = [r for r in kept if r not in GROUNDS]
+    kept = list(GROUNDS) + floating
+    columns = len(otas) * 2 + len(floating)
+    p = np.zeros((len(nets), columns))
+    s = np.zeros(len(nets))
+    for k, r in enumerate(root):
+        for j, (gp, gn, op, on) in enumerate(otas):
+            if r == op:
+                p[k, 2 * j] = 0.5
+            elif r == on:
+                p[k, 2 * j] = -0.5
+            elif r in (gp, gn):
+                p[k, 2 * j + 1] = 1.0
+        if r in floating:
+            p[k, 2 * len(otas) + floating.index(r)] = 1.0
+        elif r in SOURCES:
+            s[k] = SOURCES[r]
+    e = np.array([[1.0 if r == group else 0.0 for r in root] for group in kept])
+    solve = np.linalg.solve(e @ lap @ p, e @ lap)
+    return p @ solve, s - p @ solve @ s
+
+
+def network(caps):
+    """(nets, M, transfer) of a coupled network: the cycle map of the voltages at the end of phase 1
+    (phase 2, then phase 1) and a function f, continuous -> (v1, vo) per unit of differential input."""
+    nets, lap = _matrix(caps)
+    a2, b2 = _phase(nets, lap, PHASE2)
+    a1, b1 = _phase(nets, lap, PHASE1)
+    m = a1 @ a2
+    k = {n: nets.index(n) for n in ("v1p", "v1n", "outp", "outn")}
+
+    def transfer_of(frequency, continuous=False):
+        zi = np.exp(-2j * math.pi * frequency * T)
+        ub = np.exp(-1j * math.pi * frequency * T) if continuous else zi   # u at the end of phase 2, per u
+        v = np.linalg.solve(np.eye(len(nets)) - zi * m, a1 @ b2 * ub + b1)
+        return v[k["v1p"]] - v[k["v1n"]], v[k["outp"]] - v[k["outn"]]
+    return nets, m, transfer_of
+
+
+def network_steps(caps, vin, vin_b):
+    """vo at the end of phase 1 of each cycle, the coupled network stepped phase by phase from rest:
+    vin_b[n] the input at the end of phase 2 of cycle n, vin[n] at the end of its phase 1."""
+    nets, lap = _matrix(caps)
+    a2, b2 = _phase(nets, lap, PHASE2)
+    a1, b1 = _phase(nets, lap, PHASE1)
+    op, on = nets.index("outp"), nets.index("outn")
+    v, out = np.zeros(len(nets)), []
+    for x, xb in zip(vin, vin_b):
+        v = a1 @ (a2 @ v + b2 * xb) + b1 * x
+        out.append(v[op] - v[on])
+    return np.array(out)
+
+
+def network_figures(caps):
+    """f0, Q and the gains at F0 of a coupled network ({(net, net): capacitance}, any unit): the
+    differential pole pair (the complex eigenvalue of the cycle map whose eigenvector moves
+    outp - outn most against outp + outn), read as ringing."""
+    nets, m, transfer_of = network(caps)
+    values, vectors = np.linalg.eig(m)
+    op, on = nets.index("outp"), nets.index("outn")
+    best, score = None, -1.0
+    for value, vector in zip(values, vectors.T):
+        if value.imag > 1e-12:
+            diff, common = abs(vector[op] - vector[on]), abs(vector[op] + vector[on])
+            if diff / (diff + common + 1e-300) > score + 1e-9:
+                best, score = value, diff / (diff + common + 1e-300)
+    if best is None:
+        raise MeasureError("the coupled network has no ringing pole pair")
+    s = np.log(best) / T
+    held = transfer_of(F0)[1]
+    tone = transfer_of(F0, continuous=True)[1]
+    return {"f0_khz": abs(s) / (2 * math.pi) / 1e3, "q": abs(s) / (2 * -s.real),
+            "gain_db": 20 * math.log10(abs(held)), "gain_tone_db": 20 * math.log10(abs(tone))}
+
+
+# The couplings that the real-number model takes beside the seven capacitors (model/amaquad_model.sv):
+# unswitched vo to g1 and input to g2; C5's and C3's top plates to v1, vo and the input.
+COUPLINGS = ("CVO1", "CU2", "K5V1", "K5VO", "K5U", "K3V1", "K3VO", "K3U")
+
+
+def _reduced(caps):
+    """{(net, net): capacitance} with the floating nets folded out (Kron reduction: a floating net
+    carries no charge of its own, so its couplings join its neighbours in series)."""
+    nets, lap = _matrix(caps)
+    fixed = set(FIXED) | set(SOURCES) | set(GROUNDS) | set(GROUNDS.values()) | set(PHASE1) | set(PHASE2)
+    free = [k for k, n in enumerate(nets) if n not in fixed]
+    keep = [k for k, n in enumerate(nets) if n in fixed]
+    lap_r = lap[np.ix_(keep, keep)]
+    if free:
+        lap_r = lap_r - lap[np.ix_(keep, free)] @ np.linalg.solve(lap[np.ix_(free, free)], lap[np.ix_(free, keep)])
+    names = [nets[k] for k in keep]
+    return {(a, b): -lap_r[i, j] for i, a in enumerate(names) for j, b in enumerate(names) if i != j}
+
+
+def model_capacitors(caps):
+    """The real-number model's capacitors and couplings of a coupled network, in its unit, each the
+    mean of both halves and differential (to the net of its own half less that to the other's);
+    CF's floating plates folded in (they float while fast is low). CF is its plate capacitance."""
+    red = _reduced(caps)
+
+    def diff(node, net):   # node's coupling to net x of its own half less that to the other half's
+        total = 0.0
+        for half, other in (("p", "n"), ("n", "p")):
+            own = node.replace("#", half)
+            total += red.get((own, net.replace("#", half)), 0.0) - red.get((own, net.replace("#", other)), 0.0)
+        return total / 2
+
+    plate = {}
+    for name, top, bottom in (("C3", "c3#t", "c3#b"), ("C5", "c5#t", "c5#b"), ("CF", "cf#t", "v1#")):
+        plate[name] = sum(caps.get((top.replace("#", h), bottom.replace("#", h)),
+                                   caps.get((bottom.replace("#", h), top.replace("#", h)), 0.0)) for h in "pn") / 2
+    return {"CA": diff("g1#", "v1#"), "CB": diff("g2#", "out#"), "C1": -diff("g1#", "in#"),
+            "C3": diff("c3#t", "c3#b"), "C4": diff("g2#", "v1#"), "C5": diff("c5#t", "c5#b"), "CF": plate["CF"],
+            "CVO1": diff("g1#", "out#"), "CU2": diff("g2#", "in#"),
+            "K5V1": diff("c5#t", "v1#"), "K5VO": diff("c5#t", "out#"), "K5U": diff("c5#t", "in#"),
+            "K3V1": diff("c3#t", "v1#"), "K3VO": diff("c3#t", "out#"), "K3U": diff("c3#t", "in#")}
+
+
+def model_network(params):
+    """The coupled network that the model's capacitors and couplings describe (a differential
+    coupling K goes to the own half's net if positive, the other half's if negative)."""
+    caps = nominal_network(params)
+    caps = {k: v for k, v in caps.items() if not k[0].startswith("cf")}     # CF's plate floats on v1 alone
+    for name, node, net in (("CVO1", "g1#", "out#"), ("CU2", "g2#", "in#"), ("K5V1", "c5#t", "v1#"),
+                            ("K5VO", "c5#t", "out#"), ("K5U", "c5#t", "in#"), ("K3V1", "c3#t", "v1#"),
+                            ("K3VO", "c3#t", "out#"), ("K3U", "c3#t", "in#")):
+        value = params[name]
+        for half, other in (("p", "n"), ("n", "p")):
+            target = net.replace("#", half if value >= 0 else other)
+            key = (node.replace("#", half), target)
+            caps[key] = caps.get(key, 0.0) + abs(value)
+    return caps
+
+
 def figures(units):
     """The figures of a capacitor set: f0, Q, gain at F0, residual zero, peak ratio, and the fast mode's Q and tau."""
     a, c, d, g = coefficients(units)
@@ -209,13 +407,17 @@ def search(largest=LARGEST):
     return [units for _, units in sorted(found, key=lambda item: item[0])]
 
 
-def write_netlist(units, path, rect=None):
-    """spice/caparray.spice for a set: one cap_cmim line a unit, C4's fraction as one rectangle."""
+def write_netlist(units, path, rects=None):
+    """spice/caparray.spice for a set: one cap_cmim line a unit, a capacitor's fraction as one
+    rectangle that takes its last whole unit (rects: {name: (w, l)}, else rectangle() of it)."""
+    rects = rects or {}
     whole = {name: int(math.floor(units[name] + 1e-9)) for name in NAMES}
-    extra = units["C4"] - whole["C4"]
-    if extra > 1e-9:
-        whole["C4"] -= 1                     # the rectangle takes the last whole unit and the fraction
-        w, l = rect or rectangle(1 + extra)
+    shape = {}
+    for name in NAMES:
+        extra = units[name] - whole[name]
+        if extra > 1e-9:
+            whole[name] -= 1                 # the rectangle takes the last whole unit and the fraction
+            shape[name] = rects.get(name) or rectangle(1 + extra)
     lines = ["* caparray: the cap_cmim unit array of both integrators, both halves (the drawn block).",
              "* Written by `python3 -m meas.capacitors --write spice/caparray.spice` (meas/capacitors.py, the",
              "* generator, holds the set); do not edit by hand. One line a unit, so that each unit draws its own",
@@ -231,8 +433,8 @@ def write_netlist(units, path, rect=None):
     for name in NAMES:
         value = units[name]
         lines.append(f"* {name} = {value:.4f} units = {value * UNIT_F * 1e12:.3f} pF per half: {roles[name]}")
-    if extra > 1e-9:
-        lines.append(f"* C4's rectangle: w {w:.3f} um x l {l:.3f} um = {mim(w, l) / UNIT_F:.4f} units, the unit's"
+    for name, (w, l) in shape.items():
+        lines.append(f"* {name}'s rectangle: w {w:.3f} um x l {l:.3f} um = {mim(w, l) / UNIT_F:.4f} units, the unit's"
                      " perimeter-to-area ratio (R29)")
     ports = " ".join(f"{n.lower()}_{h}_{p}" for n in NAMES for h in "pn" for p in "tb") + " dum"
     lines.append(f".subckt caparray {ports}")
@@ -241,7 +443,8 @@ def write_netlist(units, path, rect=None):
             node = f"{name.lower()}_{half}"
             for k in range(1, whole[name] + 1):
                 lines.append(f"xu_{node}_{k} {node}_t {node}_b cap_cmim w={UNIT_UM}u l={UNIT_UM}u")
-            if name == "C4" and extra > 1e-9:
+            if name in shape:
+                w, l = shape[name]
                 lines.append(f"xu_{node}_{whole[name] + 1} {node}_t {node}_b cap_cmim w={w:.3f}u l={l:.3f}u")
     lines.append(".ends caparray")
     Path(path).write_text("\n".join(lines) + "\n")
@@ -289,7 +492,7 @@ def main(argv=None):
     parser.add_argument("--write", metavar="NETLIST", help="write the chosen set (CHOSEN) as the caparray netlist")
     args = parser.parse_args(argv)
     if args.write:
-        write_netlist(CHOSEN, args.write, RECTANGLE)
+        write_netlist(CHOSEN, args.write, RECTANGLES)
         return 0
     qp = prototype_q()
     print(f"prototype_q = {qp:.4f}")

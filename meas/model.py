@@ -17,12 +17,13 @@ import numpy as np
 
 from . import MeasureError
 from .bench import PERIOD
+from .capacitors import COUPLINGS
 from .impulse import pulse_response
 from .ringfit import fit_ringing
 from .spectrum import sfdr_db, tone_gain_db
 
 NAMES = ("CA", "CB", "C1", "C3", "C4", "C5", "CF", "A1", "A2", "VOS1", "VOS2", "VSW1", "VSW2",
-         "EPS1", "EPS2", "VCM_OFS")
+         "EPS1", "EPS2", "VCM_OFS") + COUPLINGS
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ("benches/model_tb.sv", "model/amaquad_model.sv", "rtl/amaquad_seq.sv")
 

@@ -6,8 +6,9 @@ corner from the project's root with SIGNOFF_HEADER (the corner's models and opti
 
 Steps, each in its own folder under SIGNOFF_DIR, each deck being the file under benches/ with the
 header, the cells and the kit's stdcell netlist put in front of it:
-  caps     benches/caparray.sp: each capacitor between its own plates (meas/caparray.py), in units
-           of the nominal 140 fF cap_cmim unit, the mean of the two halves
+  caps     benches/caparray.sp: every pin's coupling to every other (meas/caparray.py), joined as the
+           parent joins them: the model's capacitors and couplings (R32), in units of the nominal
+           140 fF cap_cmim unit, the mean of the two halves
   ota      benches/model_ota.sp: A (gain at zero output), VOS (input offset), VSW (the tanh limit
            fitted to the gain against the output), VCM_OFS (output common mode less vcm)
   settle   benches/model_settle.sp: EPS1 and EPS2, the median residue of each integrator's phases
@@ -36,9 +37,10 @@ import numpy as np
 
 from . import MeasureError
 from .bench import EARLY, PERIOD, edges, table
+from .capacitors import COUPLINGS, model_capacitors
 from .capacitors import NAMES as CAP_NAMES
 from .capacitors import UNIT_F, transfer
-from .caparray import read_caps
+from .caparray import network_of, pin_nets, read_caps, read_couplings
 from . import impulse as transistor_impulse
 from . import model
 
@@ -123,10 +125,14 @@ def check_log(text, what, returncode=0):
 
 # ---- block figures -----------------------------------------------------------------------------
 def caps_units(log_path):
-    """Each capacitor in units of the nominal cap_cmim unit, the mean of its two halves."""
-    caps = read_caps(Path(log_path))
+    """The model's capacitors and the array's couplings (meas/capacitors.py model_capacitors: the
+    network of every pin's coupling, joined as the parent joins them, CF's floating plate folded in,
+    the mean of the two halves), in units of the nominal cap_cmim unit."""
+    path = Path(log_path)
+    read_caps(path)                          # the plate-to-plate lines must be there too
+    got = model_capacitors(network_of(*read_couplings(path), pin_nets()))
     unit_ff = UNIT_F * 1e15
-    return {name: (caps[(name, "p")] + caps[(name, "n")]) / 2 / unit_ff for name in CAP_NAMES}
+    return {name: got[name] / unit_ff for name in CAP_NAMES + COUPLINGS}
 
 
 def read_points(text):
@@ -270,7 +276,7 @@ def run():
 
     # the model's parameters: the OTA's sign (outp - outn = +A (inp - inn), inputs crossed onto the
     # virtual grounds) makes the model's VOS the negative of the OTA's input offset
-    params = {name: units[name] for name in CAP_NAMES}
+    params = {name: units[name] for name in CAP_NAMES + COUPLINGS}
     params.update({"A1": a, "A2": a, "VOS1": -vos_ota, "VOS2": -vos_ota, "VSW1": vsw, "VSW2": vsw,
                    "EPS1": max(eps1_raw, 0.0), "EPS2": max(eps2_raw, 0.0), "VCM_OFS": vcm_ofs})
 
@@ -314,7 +320,7 @@ def run():
     if abs(tone["vout_pp"] / TONE_OUT_PP - 1) > 0.05:
         raise MeasureError(f"the tone reads {tone['vout_pp'] * 1e3:.1f} mVpp out, not 400 mVpp within 5%")
 
-    figures.update({f"cap_{n.lower()}_units": params[n] for n in CAP_NAMES})
+    figures.update({f"cap_{n.lower()}_units": params[n] for n in CAP_NAMES + COUPLINGS})
     figures.update({"a1": params["A1"], "a2": params["A2"], "a1_db": 20 * math.log10(params["A1"]),
                     "vos1_mv": params["VOS1"] * 1e3, "vos2_mv": params["VOS2"] * 1e3,
                     "vsw1_v": params["VSW1"], "vsw2_v": params["VSW2"],

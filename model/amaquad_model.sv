@@ -58,8 +58,17 @@ module amaquad_core_model (
 );
 
     // ---- parameters, from the file --------------------------------------------------------
-    localparam int NP = 16;
+    // The array's couplings (R32), in units, each differential (the coupling to the net of the same
+    // half less that to the other half's), from the array bench's network (meas/capacitors.py
+    // model_capacitors, CF's floating plate folded in): CA, CB, C1 and C4 above are those network
+    // values, and
+    //   CVO1 CU2        unswitched: vo to g1 (term CVO1 (e1 - vo)), the input to g2 (CU2 (e2 - u))
+    //   K5V1 K5VO K5U   C5's top plate to v1, vo, u: with it on g1 in phase 1, K5x (e1 - x)
+    //   K3V1 K3VO K3U   C3's top plate to v1, vo, u: with it on g2 (crossed) in phase 2, K3x (e2 + x)
+    // Each term's share of the node's total capacitance counts it the same way (fF against pF).
+    localparam int NP = 24;
     real CA, CB, C1, C3, C4, C5, CF, A1, A2, VOS1, VOS2, VSW1, VSW2, EPS1, EPS2, VCM_OFS;
+    real CVO1, CU2, K5V1, K5VO, K5U, K3V1, K3VO, K3U;
 
     function automatic string param_name(input int k);
         case (k)
@@ -67,6 +76,8 @@ module amaquad_core_model (
             4: return "C4";    5: return "C5";    6: return "CF";    7: return "A1";
             8: return "A2";    9: return "VOS1"; 10: return "VOS2"; 11: return "VSW1";
            12: return "VSW2"; 13: return "EPS1"; 14: return "EPS2"; 15: return "VCM_OFS";
+           16: return "CVO1"; 17: return "CU2";  18: return "K5V1"; 19: return "K5VO";
+           20: return "K5U";  21: return "K3V1"; 22: return "K3VO"; 23: return "K3U";
             default: return "";
         endcase
     endfunction
@@ -117,6 +128,8 @@ module amaquad_core_model (
         CA = p[0]; CB = p[1]; C1 = p[2]; C3 = p[3]; C4 = p[4]; C5 = p[5]; CF = p[6];
         A1 = p[7]; A2 = p[8]; VOS1 = p[9]; VOS2 = p[10]; VSW1 = p[11]; VSW2 = p[12];
         EPS1 = p[13]; EPS2 = p[14]; VCM_OFS = p[15];
+        CVO1 = p[16]; CU2 = p[17]; K5V1 = p[18]; K5VO = p[19]; K5U = p[20];
+        K3V1 = p[21]; K3VO = p[22]; K3U = p[23];
         for (k = 0; k < 7; k++)
             if (!(p[k] > 0)) $fatal(1, "amaquad_model: %s: %s = %g: a capacitor needs more than 0 units", file, param_name(k), p[k]);
         if (!(A1 > 1 && A2 > 1)) $fatal(1, "amaquad_model: %s: A1 and A2 must exceed 1", file);
@@ -130,6 +143,7 @@ module amaquad_core_model (
     real  v1, vo;        // integrator outputs, differential (V)
     real  qcf;           // charge on CF's free plate while it is off g2
     logic c5_on, c3_on, cf_on;
+    real  u_edge;        // the input at a clock edge
     logic ready_params = 1'b0;
 
     // The OTA's settled output: solve q = ctot e - sx - cfb v with e = vos - (vsw / a) atanh(v / vsw).
@@ -156,20 +170,36 @@ module amaquad_core_model (
     endfunction
 
     function automatic real ctot1();
-        return CA + C1 + (c5_on ? C5 : 0.0);
+        return CA + C1 + CVO1 + (c5_on ? C5 + K5V1 + K5VO + K5U : 0.0);
     endfunction
     function automatic real c4eff();
         return C4 + (cf_on ? CF : 0.0);
     endfunction
     function automatic real ctot2();
-        return CB + c4eff() + (c3_on ? C3 : 0.0);
+        return CB + c4eff() + CU2 + (c3_on ? C3 + K3V1 + K3VO + K3U : 0.0);
+    endfunction
+    // The charge equations, q = ctot e - sx - cfb v (v the node's own OTA output):
+    //   g1: q1 = ctot1 e1 + C1 u - CA v1 - CVO1 vo - [K5V1 v1 + K5VO vo + K5U u]
+    //   g2: q2 = ctot2 e2 - CB vo - C4eff v1 - CU2 u + [K3V1 v1 + K3VO vo + K3U u]
+    // ([...] while that capacitor is on the node)
+    function automatic real sx1(input real u);
+        return -C1 * u + CVO1 * vo + (c5_on ? K5VO * vo + K5U * u : 0.0);
+    endfunction
+    function automatic real cfb1();
+        return CA + (c5_on ? K5V1 : 0.0);
+    endfunction
+    function automatic real sx2(input real u);
+        return c4eff() * v1 + CU2 * u - (c3_on ? K3V1 * v1 + K3U * u : 0.0);
+    endfunction
+    function automatic real cfb2();
+        return CB - (c3_on ? K3VO : 0.0);
     endfunction
     // virtual-ground voltages from the charge and the present outputs
     function automatic real e1(input real u);
-        return (q1 - C1 * u + CA * v1) / ctot1();
+        return (q1 + sx1(u) + cfb1() * v1) / ctot1();
     endfunction
-    function automatic real e2();
-        return (q2 + c4eff() * v1 + CB * vo) / ctot2();
+    function automatic real e2(input real u);
+        return (q2 + sx2(u) + cfb2() * vo) / ctot2();
     endfunction
 
     task automatic update_out();
@@ -187,18 +217,25 @@ module amaquad_core_model (
         v1 = 0.0;
         vo = 0.0;
         q1 = C1 * (inp - inn);
-        q2 = 0.0;
+        q2 = -CU2 * (inp - inn);
         qcf = 0.0;
     endtask
 
-    // The results of the phase that ends now: integrator 1, then integrator 2 (which sees v1's end).
+    // The results of the phase that ends now: integrator 1, then integrator 2 (which sees v1's end);
+    // a second pass gives integrator 1 vo's end through CVO1 and K5VO (without them it repeats the
+    // first exactly).
     task automatic end_phase();
-        real u, vinf;
+        real u, vinf, v1_start, vo_start;
+        int  pass;
         u = inp - inn;
-        vinf = settled(q1, ctot1(), -C1 * u, CA, A1, VOS1, VSW1);
-        v1 = vinf + EPS1 * (v1 - vinf);
-        vinf = settled(q2, ctot2(), c4eff() * v1, CB, A2, VOS2, VSW2);
-        vo = vinf + EPS2 * (vo - vinf);
+        v1_start = v1;
+        vo_start = vo;
+        for (pass = 0; pass < 2; pass++) begin
+            vinf = settled(q1, ctot1(), sx1(u), cfb1(), A1, VOS1, VSW1);
+            v1 = vinf + EPS1 * (v1_start - vinf);
+            vinf = settled(q2, ctot2(), sx2(u), cfb2(), A2, VOS2, VSW2);
+            vo = vinf + EPS2 * (vo_start - vinf);
+        end
     endtask
 
     initial begin
@@ -216,8 +253,10 @@ module amaquad_core_model (
         if (rst_int !== 1'b0) clear();
         else begin
             end_phase();
-            if (c3_on) q2 = q2 - C3 * e2();
-            q1 = q1 - C5 * vo;
+            u_edge = inp - inn;
+            // C3 leaves g2 with its charge; C5 joins g1 with what its top plate held at vcmi
+            if (c3_on) q2 = q2 - (C3 + K3V1 + K3VO + K3U) * e2(u_edge) - K3V1 * v1 - K3VO * vo - K3U * u_edge;
+            q1 = q1 - C5 * vo - K5V1 * v1 - K5VO * vo - K5U * u_edge;
         end
         c3_on = 1'b0;
         c5_on = 1'b1;
@@ -229,8 +268,10 @@ module amaquad_core_model (
         if (rst_int !== 1'b0) clear();
         else begin
             end_phase();
-            if (c5_on) q1 = q1 - C5 * e1(inp - inn);
-            q2 = q2 + C3 * v1;
+            u_edge = inp - inn;
+            // C5 leaves g1 with its charge; C3 joins g2 (crossed) with what its top plate held at vcmi
+            if (c5_on) q1 = q1 - (C5 + K5V1 + K5VO + K5U) * e1(u_edge) + K5V1 * v1 + K5VO * vo + K5U * u_edge;
+            q2 = q2 + C3 * v1 + K3V1 * v1 + K3VO * vo + K3U * u_edge;
         end
         c5_on = 1'b0;
         c3_on = 1'b1;
@@ -260,7 +301,7 @@ module amaquad_core_model (
             q2 = q2 + qcf;
             cf_on = 1'b1;
         end else if (fast !== 1'b1 && cf_on) begin
-            qcf = CF * (e2() - v1);
+            qcf = CF * (e2(inp - inn) - v1);
             q2 = q2 - qcf;
             cf_on = 1'b0;
         end

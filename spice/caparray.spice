@@ -10,11 +10,12 @@
 * CA = 37.0000 units = 5.172 pF per half: integrator 1 feedback
 * CB = 24.0000 units = 3.355 pF per half: integrator 2 feedback
 * C1 = 7.0000 units = 0.978 pF per half: unswitched input, band-pass zero at DC
-* C3 = 10.0000 units = 1.398 pF per half: switched, v1 into integrator 2 (omega0 path)
-* C4 = 5.1607 units = 0.721 pF per half: unswitched damping, v1 into integrator 2 (1/Q)
+* C3 = 10.0394 units = 1.403 pF per half: switched, v1 into integrator 2 (omega0 path)
+* C4 = 5.1358 units = 0.718 pF per half: unswitched damping, v1 into integrator 2 (1/Q)
 * C5 = 13.0000 units = 1.817 pF per half: switched, vo into integrator 1 (omega0 path)
 * CF = 30.0000 units = 4.193 pF per half: fast-settling spoiler, in parallel with C4 while fast is high
-* C4's rectangle: w 15.260 um x l 7.010 um = 1.1607 units, the unit's perimeter-to-area ratio (R29)
+* C3's rectangle: w 11.900 um x l 8.050 um = 1.0394 units, the unit's perimeter-to-area ratio (R29)
+* C4's rectangle: w 14.660 um x l 7.140 um = 1.1358 units, the unit's perimeter-to-area ratio (R29)
 .subckt caparray ca_p_t ca_p_b ca_n_t ca_n_b cb_p_t cb_p_b cb_n_t cb_n_b c1_p_t c1_p_b c1_n_t c1_n_b c3_p_t c3_p_b c3_n_t c3_n_b c4_p_t c4_p_b c4_n_t c4_n_b c5_p_t c5_p_b c5_n_t c5_n_b cf_p_t cf_p_b cf_n_t cf_n_b dum
 xu_ca_p_1 ca_p_t ca_p_b cap_cmim w=9.6u l=9.6u
 xu_ca_p_2 ca_p_t ca_p_b cap_cmim w=9.6u l=9.6u
@@ -161,7 +162,7 @@ xu_c3_p_6 c3_p_t c3_p_b cap_cmim w=9.6u l=9.6u
 xu_c3_p_7 c3_p_t c3_p_b cap_cmim w=9.6u l=9.6u
 xu_c3_p_8 c3_p_t c3_p_b cap_cmim w=9.6u l=9.6u
 xu_c3_p_9 c3_p_t c3_p_b cap_cmim w=9.6u l=9.6u
-xu_c3_p_10 c3_p_t c3_p_b cap_cmim w=9.6u l=9.6u
+xu_c3_p_10 c3_p_t c3_p_b cap_cmim w=11.900u l=8.050u
 xu_c3_n_1 c3_n_t c3_n_b cap_cmim w=9.6u l=9.6u
 xu_c3_n_2 c3_n_t c3_n_b cap_cmim w=9.6u l=9.6u
 xu_c3_n_3 c3_n_t c3_n_b cap_cmim w=9.6u l=9.6u
@@ -171,17 +172,17 @@ xu_c3_n_6 c3_n_t c3_n_b cap_cmim w=9.6u l=9.6u
 xu_c3_n_7 c3_n_t c3_n_b cap_cmim w=9.6u l=9.6u
 xu_c3_n_8 c3_n_t c3_n_b cap_cmim w=9.6u l=9.6u
 xu_c3_n_9 c3_n_t c3_n_b cap_cmim w=9.6u l=9.6u
-xu_c3_n_10 c3_n_t c3_n_b cap_cmim w=9.6u l=9.6u
+xu_c3_n_10 c3_n_t c3_n_b cap_cmim w=11.900u l=8.050u
 xu_c4_p_1 c4_p_t c4_p_b cap_cmim w=9.6u l=9.6u
 xu_c4_p_2 c4_p_t c4_p_b cap_cmim w=9.6u l=9.6u
 xu_c4_p_3 c4_p_t c4_p_b cap_cmim w=9.6u l=9.6u
 xu_c4_p_4 c4_p_t c4_p_b cap_cmim w=9.6u l=9.6u
-xu_c4_p_5 c4_p_t c4_p_b cap_cmim w=15.260u l=7.010u
+xu_c4_p_5 c4_p_t c4_p_b cap_cmim w=14.660u l=7.140u
 xu_c4_n_1 c4_n_t c4_n_b cap_cmim w=9.6u l=9.6u
 xu_c4_n_2 c4_n_t c4_n_b cap_cmim w=9.6u l=9.6u
 xu_c4_n_3 c4_n_t c4_n_b cap_cmim w=9.6u l=9.6u
 xu_c4_n_4 c4_n_t c4_n_b cap_cmim w=9.6u l=9.6u
-xu_c4_n_5 c4_n_t c4_n_b cap_cmim w=15.260u l=7.010u
+xu_c4_n_5 c4_n_t c4_n_b cap_cmim w=14.660u l=7.140u
 xu_c5_p_1 c5_p_t c5_p_b cap_cmim w=9.6u l=9.6u
 xu_c5_p_2 c5_p_t c5_p_b cap_cmim w=9.6u l=9.6u
 xu_c5_p_3 c5_p_t c5_p_b cap_cmim w=9.6u l=9.6u

@@ -3,11 +3,15 @@
 *
 * Capacitors (140 fF cap_cmim units, one half; from python3 -m meas.capacitors, which reads them
 * from spice/caparray.spice and derives f0, Q and gain from the charge equations of this phasing):
-*   CA 37, CB 24, C1 7, C3 10, C4 5.1607 (4 units and one 1.1607-unit rectangle with the unit's
-*   perimeter-to-area ratio within 0.1%, R22/R29), C5 13; CF 30 (fast mode only).
-*   f0 = 499.97 kHz (-0.006%), Q = 4.999 (-0.03%), gain at 500 kHz +0.369 dB for a held input and
-*   +0.035 dB for a continuous one (the tone, R20), residual zero at z = -0.938,
-*   |v1| / |vo| at f0 = 0.955. Prototype Q 4.874 reads Q = 5.00 after the bilinear map.
+*   CA 37, CB 24, C1 7, C3 10.0394 (9 units and one 1.0394-unit rectangle), C4 5.1358 (4 units and
+*   one 1.1358-unit rectangle), each rectangle with the unit's perimeter-to-area ratio within 0.1%
+*   (R22/R29), C5 13; CF 30 (fast mode only). Plate to plate: f0 = 500.92 kHz, Q = 5.033, gain at
+*   500 kHz +0.444 dB held and +0.111 dB for a continuous input (the tone, R20), residual zero at
+*   z = -0.955, |v1| / |vo| at f0 = 0.951. Prototype Q 4.874 reads Q = 5.00 after the bilinear map.
+*   The set is centred on the macro, not on the plates (R32): the drawn array's couplings (its
+*   bench's network, every coupling joined as xarr joins the pins: f0 500.28 kHz, Q 5.018) and the
+*   OTAs take the impulse to f0 499.28 kHz and Q 4.970 at tt (`signoff sim signoff/amaquad.toml
+*   impulse --corner tt --samples 0`, schematic cells with the extracted array, 2026-12-24).
 *   Fast mode (CF in parallel with C4): Q = 0.63, ring time constant 0.35 us.
 *   Noise that follows (architecture: about 10 kT/C_int of each integrator in the 100 kHz band):
 *   CA 5.17 pF and CB 3.36 pF per half give about 143 uVrms at 27 C (168 before, with 3.22 and 2.66 pF).

@@ -192,3 +192,19 @@ def test_committed_typical_parameters_load_and_ring(vvp, tmp_path):
     path = Path(__file__).parent.parent / "model" / "amaquad_tt.params"
     (f0, q), ready = impulse(vvp, path, tmp_path)
     assert 495e3 < f0 < 505e3 and 4.5 < q < 5.5 and ready[-1] == 1
+
+
+# The array's couplings (R32): with near-ideal OTAs the model is the coupled network of
+# meas/capacitors.py, stepped phase by phase, sample by sample; couplings of both signs.
+COUPLED = dict(CVO1=0.05, CU2=-0.04, K5V1=0.3, K5VO=-0.08, K5U=0.06, K3V1=0.5, K3VO=0.07, K3U=-0.05)
+
+
+def test_coupled_impulse_sample_by_sample(vvp, tmp_path):
+    values = params(**COUPLED)
+    t, u, v, _ = model.run_model(vvp, write(tmp_path, values), tmp_path / "imp.txt", mode="impulse", amp=0.8)
+    ub = np.where((t * 1e9 - 62.5 >= 3530) & (t * 1e9 - 62.5 < 3655), 0.8, 0.0)
+    caps = capacitors.model_network({k: float(x) for k, x in values.items()})
+    want = capacitors.network_steps(caps, u, ub)
+    assert np.max(np.abs(v - want)) < 1e-6 * np.max(np.abs(want))
+    # and the couplings do move it: the uncoupled steps differ by far more than that
+    assert np.max(np.abs(capacitors.charge_steps(capacitors.CHOSEN, u, ub) - want)) > 1e-3 * np.max(np.abs(want))

@@ -108,14 +108,25 @@ def test_settle_figures_need_three_phases():
 
 
 def test_caps_units_of_a_log(tmp_path):
+    # halves 1% apart each way read as their mean; a coupling of CB's top (g2) to CF's bottom (v1),
+    # 0.1 unit a side, adds 0.1 unit to C4; missing lines fail
     unit = modelbench.UNIT_F * 1e15
-    lines = []
-    for name, units in (("ca", 37), ("cb", 24), ("c1", 7), ("c3", 10), ("c4", 5.16), ("c5", 13), ("cf", 30)):
-        lines += [f"cap_{name}_p = {units * unit * 1.01}", f"cap_{name}_n = {units * unit * 0.99}"]
+    sizes = {"ca": 37, "cb": 24, "c1": 7, "c3": 10, "c4": 5.16, "c5": 13, "cf": 30}
+    pins = [f"{n}_{h}_{p}" for n in sizes for h in "pn" for p in "tb"]
+    pairs = {(f"{n}_{h}_b", f"{n}_{h}_t"): units * unit * (1.01 if h == "p" else 0.99)
+             for n, units in sizes.items() for h in "pn"}
+    pairs |= {("cb_p_t", "cf_p_b"): 0.1 * unit, ("cb_n_t", "cf_n_b"): 0.1 * unit}
+    lines = [f"cap_{n}_{h} = {pairs[(f'{n}_{h}_b', f'{n}_{h}_t')]}" for n in sizes for h in "pn"]
+    for a in pins:
+        total = 1.0 + sum(v for key, v in pairs.items() if a in key)
+        lines += [f"coupling {a} {b} {-total if a == b else pairs.get((a, b), pairs.get((b, a), 0.0))}" for b in pins]
     (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
     got = modelbench.caps_units(tmp_path / "run.log")
-    assert got["CA"] == pytest.approx(37) and got["C4"] == pytest.approx(5.16)
-    (tmp_path / "run.log").write_text("\n".join(lines[:-1]) + "\n")
+    assert got["CA"] == pytest.approx(37) and got["C4"] == pytest.approx(5.26) and got["CVO1"] == pytest.approx(0)
+    (tmp_path / "run.log").write_text("\n".join(lines[:13] + lines[14:]) + "\n")
+    with pytest.raises(MeasureError):
+        modelbench.caps_units(tmp_path / "run.log")
+    (tmp_path / "run.log").write_text("\n".join(lines[:14]) + "\n")
     with pytest.raises(MeasureError):
         modelbench.caps_units(tmp_path / "run.log")
 

@@ -40,6 +40,20 @@ A short note for each design failure met, with its cause and its fix (or why it 
   carries about 250 fF of wiring (67 fF to the substrate, the rest to the v1 and vo plates beside
   it) and the top plates couple by up to 53 fF to the virtual grounds. Kept as drawn; the switch
   drive and the OTA are sized against the extracted array.
+- **The macro's Q 3.4% and f0 0.5% low on the drawn array, while the array's own rows read Q 4.999
+  (R32).** The array bench measured each capacitor plate to plate; the macro read Q 4.831 and f0
+  497.45 kHz at tt. Cause, found by stepping the array's whole coupling matrix joined as the parent
+  joins the pins (meas/capacitors.py, network_figures; the bench's network read Q 4.877, f0 498.45
+  kHz): CF's top plate floats while fast is low, so it follows v1, and its columns stood beside CB's,
+  whose top plates are integrator 2's virtual ground: 18 fF a side from v1 into integrator 2 beside
+  C4's 721 fF took 2.4% of Q. C3's bottom-plate tracks under the v1 and vo plates (the plan's first
+  suspect) move no charge into a virtual ground: that plate is driven in both phases. Fix: CF's
+  columns moved beside CA's (CF's top to integrator 2's virtual ground 0.7 fF a side): network Q
+  4.985, impulse Q 4.938, f0 498.38 kHz with the same capacitors; then C4's rectangle (1.1607 ->
+  1.1358 units) and a rectangle for C3's last unit (1.0394 units), chosen on the network for f0
+  500.3 kHz and Q 5.02: impulse f0 499.28 kHz and Q 4.970 at tt, the array's rows met (plate to plate
+  f0 500.72 kHz, Q 5.033; mismatch 3 sigma up to 501.06 kHz and 5.041). All 2026-12-24, `signoff
+  sim signoff/amaquad.toml impulse --corner tt --samples 0` and `signoff run signoff/caparray.toml`.
 
 ## Sequencer
 - **Kit Verilog as Yosys input.** Yosys's reader fails on the kit's specify blocks; the cells are read
