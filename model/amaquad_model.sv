@@ -1,47 +1,9 @@
-// amaquad_model: real-number model of the amaquad switched-capacitor band-pass biquad.
-//
-// Icarus Verilog (iverilog -g2012); no synthesis. Two modules:
-//   amaquad_core_model  the analog part: the charge equations of both integrators, phase by phase
-//   amaquad_model       the macro's ports (spice/amaquad.spice), the RTL sequencer u_seq
-//                       (rtl/amaquad_seq.sv on the kit's stdcell Verilog) and the core u_core
-//
-// Parameters come from a text file named by the plusarg +amaquad_params=FILE, one `NAME VALUE` a
-// line, `#` starting a comment. Every name below must appear exactly once; a missing file, a
-// missing, repeated or unknown name, or a value that is not a plain number stops the run ($fatal).
-//   CA CB C1 C3 C4 C5 CF  capacitors of one half, in units (only their ratios count)
-//   A1 A2                 small-signal DC gain of OTA 1 and OTA 2, V/V
-//   VOS1 VOS2             input offset of each OTA, differential, V (the virtual ground's
-//                         differential voltage at which the OTA's differential output is zero)
-//   VSW1 VSW2             output limit of each OTA, differential, V (the tanh below)
-//   EPS1 EPS2             settling residue of each integrator: the fraction of each phase's step
-//                         left at the phase's end, 0 <= EPS < 1
-//   VCM_OFS               output common mode less vcm, V, while the bias is on
-//
-// What the model holds (differential quantities; v = outp - outn, u = inp - inn):
-// - Phasing of spice/clkgen.spice: phase 1 while clk is high, phase 2 while clk is low. A cycle is
-//   phase 2 then phase 1; a phase's results are formed at the clock edge that ends it (rising edge:
-//   end of phase 2; falling edge: end of phase 1), from the input at that edge. outp and outn
-//   change at that edge to the values the circuit holds at the end of the phase, so the output read
-//   at the end of phase 1 is the output just after clk falls.
-// - Charge at each virtual ground, kept exactly (the network of spice/integrators.spice):
-//     node g1:  CA (e1 - v1) + C1 (e1 + u) + C5 e1 [phase 1]
-//     node g2:  CB (e2 - vo) + (C4 + CF [fast]) (e2 - v1) + C3 e2 [phase 2]
-//   C1 (crossed) and C4 are unswitched, so the input counts as continuous between the sampling
-//   instants (R20): C1 passes any change of u whenever it comes. C5 samples vo at the end of phase 2
-//   and carries -C5 vo into g1 in phase 1 (same side); C3 samples v1 at the end of phase 1 and
-//   carries +C3 v1 into g2 in phase 2 (crossed). A capacitor that leaves a node takes its charge.
-//   CF joins g2 while fast is high with the charge its free plate held (zero after reset).
-// - Each OTA: v = VSW tanh(A (VOS - e) / VSW), so e = VOS - (VSW / A) atanh(v / VSW): gain A at
-//   small signal, falling with swing as 1 - (v / VSW)^2 (the model's only nonlinearity; the switches'
-//   and capacitors' nonlinearity is not in it). At each phase end the model solves the node's
-//   charge equation for the settled output v_inf (Newton in a bracket), then leaves EPS of the
-//   phase's step: v_end = v_inf + EPS (v_start - v_inf).
-// - Not in it: the virtual grounds' parasitic capacitance, charge injection, noise, the common-mode
-//   loops (the output common mode is vcm + VCM_OFS, exactly), the OTAs' output resistance.
-// - Control (levels from the sequencer): bias_en = 0 (power-down) puts both outputs at vcm and
-//   clears the state; rst_int = 1 holds every capacitor at zero differential charge (C1 at its
-//   input) with the outputs at vcm + VCM_OFS; clk_en = 0 stops the phases (the outputs hold).
-//   At the release the OTAs' offsets step the integrators towards their offset equilibrium.
+// amaquad_model: real-number model of the amaquad switched-capacitor band-pass biquad, for Icarus
+// Verilog (iverilog -g2012; no synthesis). amaquad_core_model steps the charge equations of both
+// integrators phase by phase, with each OTA's gain, offset, tanh limit and settling residue;
+// amaquad_model gives it the macro's ports and the RTL sequencer. Its parameters come from the file
+// named by the plusarg +amaquad_params=FILE; what they mean, what the model holds and what it leaves
+// out are in the amaquad datasheet, section "Real-number model".
 `timescale 1ns / 1ps
 
 module amaquad_core_model (

@@ -1,38 +1,9 @@
-// amaquad_seq: wake-up sequencer of the amaquad switched-capacitor biquad.
-//
-// pd = 1 resets every flip-flop asynchronously and closes the clock gate:
-//   bias_en = 0, clk_en = 0, rst_int = 1, fast = 0, ready = 0.
-// After pd falls (gated clock edges e1, e2, ... of the 8 MHz clock):
-//   e1                    j[0] rises: second synchroniser stage (the gate's latch is the first)
-//   e2                    bias_en = clk_en = 1, rst_int held
-//   e2 + N_WAKE           rst_int = 0, fast = 1
-//   e2 + N_WAKE + N_SETTLE  ready = 1, fast = 0; the clock gate closes (legal end state)
-// With the defaults (6, 4): bias at e2, release at e8, ready at e12.
-//
-// State: six flip-flops; bias_en and ready are flip-flop outputs, clk_en one through a kit buffer
-// and rst_int one through an inverter.
-//   b    bias_en, and clk_en through its own sg13g2_buf_1 (one flip-flop, two pins, no port-to-port
-//        assign: that would become a 0 V source in the SPICE view)
-//   rel  rst_int = ~rel
-//   y    ready
-//   j    3-bit Johnson counter, free-running while the gate is open (one bit changes an edge)
-// fast = ~(rst_int | ready) is one NOR2 cell of two flip-flop outputs that never change on the same
-// edge of a wake-up: it rises with rel (ready stable at 0) and falls with y (rst_int stable at 0),
-// so it has no glitch; ready and fast both change on the edge that sets y, from y's output.
-//
-// Metastability: on e1 (reset release and the latch's first open phase may meet the same edge) only
-// j[0] can change; every other flip-flop has D = Q in the reset state.
-//
-// Power-up with pd low (R17): b and rel only rise (b on the first edge with the ring off 000), y is
-// set only from b = rel = 1 and cleared at once otherwise, the Johnson counter leaves its two unused
-// codes (010, 101) in at most two edges, and the gate is closed only when b = rel = y = 1 (the
-// legal end state). With the defaults every state reaches the
-// end state within N_WAKE + N_SETTLE + 2 = 12 edges (tests/test_seq_reset.sh checks all 64); with
-// other parameters the six-code ring bounds it by 14.
-//
-// The count events are decodes of the Johnson ring: b rises at the code after e1; rel rises when the
-// ring has gone round N_WAKE codes after b; y rises N_SETTLE codes after rel. The ring has 6 codes, so
-// 1 <= N_WAKE <= 6 and 1 <= N_SETTLE <= 6.
+// amaquad_seq: wake-up sequencer of the amaquad switched-capacitor biquad, in sg13g2_stdcell cells.
+// pd = 1 resets every flip-flop asynchronously and closes the clock gate (bias_en = clk_en = 0,
+// rst_int = 1, fast = ready = 0). After pd falls, a Johnson counter on the gated 8 MHz clock raises
+// bias_en and clk_en, releases rst_int and raises fast N_WAKE edges later, then raises ready and
+// drops fast N_SETTLE edges after that, and closes the clock gate. The state table, the timing, the
+// parameters and the power-up behaviour are in the amaquad datasheet, section "Sequencer".
 module amaquad_seq #(
     parameter int N_WAKE   = 6,
     parameter int N_SETTLE = 4
