@@ -133,6 +133,99 @@ wake-up starts from the beginning; the clock may stop and restart (the counts ar
 
 ![wake-up at tt: pd, ready, output common mode and differential output](wakeup.png)
 
+## Sequencer
+
+The wake-up sequencer (`rtl/amaquad_seq.sv`, synthesised to sg13g2_stdcell cells) counts edges of
+the gated 8 MHz clock. pd = 1 resets every flip-flop asynchronously and closes the clock gate:
+bias_en = 0, clk_en = 0, rst_int = 1, fast = 0, ready = 0. After pd falls (gated clock edges e1,
+e2, ...):
+
+| edge | event |
+|---|---|
+| e1 | j[0] rises: second synchroniser stage (the gate's latch is the first) |
+| e2 | bias_en = clk_en = 1, rst_int held |
+| e2 + N_WAKE | rst_int = 0, fast = 1 |
+| e2 + N_WAKE + N_SETTLE | ready = 1, fast = 0; the clock gate closes (legal end state) |
+
+With the defaults (N_WAKE = 6, N_SETTLE = 4): bias at e2, release at e8, ready at e12.
+
+State: six flip-flops; bias_en and ready are flip-flop outputs, clk_en one through a kit buffer and
+rst_int one through an inverter.
+
+| flip-flops | output |
+|---|---|
+| b | bias_en, and clk_en through its own sg13g2_buf_1 (one flip-flop, two pins, no port-to-port assign: that would become a 0 V source in the SPICE view) |
+| rel | rst_int = ~rel |
+| y | ready |
+| j | 3-bit Johnson counter, free-running while the gate is open (one bit changes an edge) |
+
+fast = ~(rst_int | ready) is one NOR2 cell of two flip-flop outputs that never change on the same
+edge of a wake-up: it rises with rel (ready stable at 0) and falls with y (rst_int stable at 0), so
+it has no glitch; ready and fast both change on the edge that sets y, from y's output.
+
+Metastability: on e1 (reset release and the latch's first open phase may meet the same edge) only
+j[0] can change; every other flip-flop has D = Q in the reset state.
+
+Power-up with pd low (R17): b and rel only rise (b on the first edge with the ring off 000), y is
+set only from b = rel = 1 and cleared at once otherwise, the Johnson counter leaves its two unused
+codes (010, 101) in at most two edges, and the gate is closed only when b = rel = y = 1 (the legal
+end state). With the defaults every state reaches the end state within N_WAKE + N_SETTLE + 2 = 12
+edges (`tests/test_seq_reset.sh` checks all 64); with other parameters the six-code ring bounds it
+by 14.
+
+Parameters: the count events are decodes of the Johnson ring: b rises at the code after e1; rel
+rises when the ring has gone round N_WAKE codes after b; y rises N_SETTLE codes after rel. The ring
+has 6 codes, so 1 <= N_WAKE <= 6 and 1 <= N_SETTLE <= 6.
+
+## Real-number model
+
+`model/amaquad_model.sv` runs in Icarus Verilog (iverilog -g2012); it is not for synthesis. Two
+modules:
+
+- amaquad_core_model: the analog part, the charge equations of both integrators, phase by phase;
+- amaquad_model: the macro's ports (spice/amaquad.spice), the RTL sequencer u_seq
+  (`rtl/amaquad_seq.sv` on the kit's stdcell Verilog) and the core u_core.
+
+Parameters come from a text file named by the plusarg +amaquad_params=FILE, one `NAME VALUE` a
+line, `#` starting a comment. Every name below must appear exactly once; a missing file, a missing,
+repeated or unknown name, or a value that is not a plain number stops the run ($fatal).
+
+| name | meaning |
+|---|---|
+| CA CB C1 C3 C4 C5 CF | capacitors of one half, in units (only their ratios count) |
+| A1 A2 | small-signal DC gain of OTA 1 and OTA 2, V/V |
+| VOS1 VOS2 | input offset of each OTA, differential, V (the virtual ground's differential voltage at which the OTA's differential output is zero) |
+| VSW1 VSW2 | output limit of each OTA, differential, V (the tanh below) |
+| EPS1 EPS2 | settling residue of each integrator: the fraction of each phase's step left at the phase's end, 0 <= EPS < 1 |
+| VCM_OFS | output common mode less vcm, V, while the bias is on |
+
+What the model holds (differential quantities; v = outp - outn, u = inp - inn):
+
+- Phasing of spice/clkgen.spice: phase 1 while clk is high, phase 2 while clk is low. A cycle is
+  phase 2 then phase 1; a phase's results are formed at the clock edge that ends it (rising edge:
+  end of phase 2; falling edge: end of phase 1), from the input at that edge. outp and outn change
+  at that edge to the values the circuit holds at the end of the phase, so the output read at the
+  end of phase 1 is the output just after clk falls.
+- Charge at each virtual ground, kept exactly (the network of spice/integrators.spice):
+  node g1: CA (e1 - v1) + C1 (e1 + u) + C5 e1 [phase 1];
+  node g2: CB (e2 - vo) + (C4 + CF [fast]) (e2 - v1) + C3 e2 [phase 2].
+  C1 (crossed) and C4 are unswitched, so the input counts as continuous between the sampling
+  instants (R20): C1 passes any change of u whenever it comes. C5 samples vo at the end of phase 2
+  and carries -C5 vo into g1 in phase 1 (same side); C3 samples v1 at the end of phase 1 and
+  carries +C3 v1 into g2 in phase 2 (crossed). A capacitor that leaves a node takes its charge. CF
+  joins g2 while fast is high with the charge its free plate held (zero after reset).
+- Each OTA: v = VSW tanh(A (VOS - e) / VSW), so e = VOS - (VSW / A) atanh(v / VSW): gain A at
+  small signal, falling with swing as 1 - (v / VSW)^2 (the model's only nonlinearity; the
+  switches' and capacitors' nonlinearity is not in it). At each phase end the model solves the
+  node's charge equation for the settled output v_inf (Newton in a bracket), then leaves EPS of the
+  phase's step: v_end = v_inf + EPS (v_start - v_inf).
+- Not in it: the virtual grounds' parasitic capacitance, charge injection, noise, the common-mode
+  loops (the output common mode is vcm + VCM_OFS, exactly), the OTAs' output resistance.
+- Control (levels from the sequencer): bias_en = 0 (power-down) puts both outputs at vcm and clears
+  the state; rst_int = 1 holds every capacitor at zero differential charge (C1 at its input) with
+  the outputs at vcm + VCM_OFS; clk_en = 0 stops the phases (the outputs hold). At the release the
+  OTAs' offsets step the integrators towards their offset equilibrium.
+
 ## Curves
 
 Each plot is made by `make plots` (`doc/plots.py`) from the records of a run; its title names the
