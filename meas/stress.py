@@ -27,34 +27,34 @@ NODES += ["c5pt", "c3pt", "p1d", "p2d", "rst_int"]     # for reading the worst i
 def bootsw(cell, g, a, b):
     """A bootstrapped switch (spice/bootsw.spice): gate g, input a, plate b."""
     cb, t, x, y = (f"{cell}.{node}" for node in ("cb", "t", "x", "y"))
-    return [(f"{cell}.ms", g, a, b, a, "the switch: boost k vdda above a, plate b at its closing"),
-            (f"{cell}.mbi", g, a, cb, cb, "the boost capacitor's bottom to a, gate g"),
-            (f"{cell}.mgc", "vdda", y, g, "0", "the cascode that takes g's high level off mg"),
-            (f"{cell}.mt", g, "vdda", t, t, "the boost capacitor's top precharge, gate g"),
-            (f"{cell}.mp", x, t, g, t, "the switch from the boost capacitor's top to g")]
+    return [(f"{cell}.ms", g, a, b, a, "k: its gate to the plate at closing (k vdda + the step <= vdda)"),
+            (f"{cell}.mbi", g, a, cb, cb, "k: g against the boost capacitor's bottom"),
+            (f"{cell}.mgc", "vdda", y, g, "0", "g's boosted level, kept off mg"),
+            (f"{cell}.mt", g, "vdda", t, t, "g's boosted level against vdda and the top t"),
+            (f"{cell}.mp", x, t, g, t, "the phase edges: x against g")]
 
 
 def boostline(cell, line):
     """A boosted line (spice/boostline.spice): output line, level vcm."""
     cb, t, x, y = (f"{cell}.{node}" for node in ("cb", "t", "x", "y"))
-    return [(f"{cell}.mbi", line, "vcm", cb, cb, "the boost capacitor's bottom to vcm, gate the line"),
-            (f"{cell}.mgc", "vdda", y, line, "0", "the cascode that takes the line's high level off mg"),
-            (f"{cell}.mt", line, "vdda", t, t, "the boost capacitor's top precharge, gate the line"),
-            (f"{cell}.mp", x, t, line, t, "the switch from the boost capacitor's top to the line")]
+    return [(f"{cell}.mbi", line, "vcm", cb, cb, "the line's boost against the boost capacitor's bottom"),
+            (f"{cell}.mgc", "vdda", y, line, "0", "the line's boosted level, kept off mg"),
+            (f"{cell}.mt", line, "vdda", t, t, "the line's boosted level against vdda and the top t"),
+            (f"{cell}.mp", x, t, line, t, "the phase edges: x against the line")]
 
 
-# name, gate, source, drain, bulk ("0" is ground), what its oxide limits
+# name, gate, source, drain, bulk ("0" is ground), the level that its oxide limits
 DEVICES = (bootsw("xb5p", "g5p", "outp", "c5pb") + bootsw("xb5n", "g5n", "outn", "c5nb")
            + bootsw("xb3p", "g3p", "v1p", "c3pb") + bootsw("xb3n", "g3n", "v1n", "c3nb")
            + boostline("xbl1", "bl1") + boostline("xbl2", "bl2") + boostline("xblr", "blr")
-           + [("xs5pv", "bl1", "vcm", "c5pb", "vcm", "C5's bottom plate to vcm on bl1"),
-              ("xs5nv", "bl1", "vcm", "c5nb", "vcm", "C5's bottom plate to vcm on bl1"),
-              ("xs3pv", "bl2", "vcm", "c3pb", "vcm", "C3's bottom plate to vcm on bl2"),
-              ("xs3nv", "bl2", "vcm", "c3nb", "vcm", "C3's bottom plate to vcm on bl2"),
-              ("xr1op", "blr", "vcm", "v1p", "vcm", "integrator 1's output reset on blr"),
-              ("xr1on", "blr", "vcm", "v1n", "vcm", "integrator 1's output reset on blr"),
-              ("xr2op", "blr", "vcm", "outp", "vcm", "integrator 2's output reset on blr"),
-              ("xr2on", "blr", "vcm", "outn", "vcm", "integrator 2's output reset on blr")])
+           + [("xs5pv", "bl1", "vcm", "c5pb", "vcm", "bl1's boost against C5's bottom plate"),
+              ("xs5nv", "bl1", "vcm", "c5nb", "vcm", "bl1's boost against C5's bottom plate"),
+              ("xs3pv", "bl2", "vcm", "c3pb", "vcm", "bl2's boost against C3's bottom plate"),
+              ("xs3nv", "bl2", "vcm", "c3nb", "vcm", "bl2's boost against C3's bottom plate"),
+              ("xr1op", "blr", "vcm", "v1p", "vcm", "blr's boost against integrator 1's output"),
+              ("xr1on", "blr", "vcm", "v1n", "vcm", "blr's boost against integrator 1's output"),
+              ("xr2op", "blr", "vcm", "outp", "vcm", "blr's boost against integrator 2's output"),
+              ("xr2on", "blr", "vcm", "outn", "vcm", "blr's boost against integrator 2's output")])
 
 WINDOW = 0.2e-6            # the devices are judged from here on (strictly after)
 VOD = (4.4e-6, 6.4e-6)     # the output's swing: the last 2 us of the tone
