@@ -22,7 +22,7 @@ module amaquad_core_model (
     // ---- parameters, from the file --------------------------------------------------------
     // The array's couplings (R32), in units, each differential (the coupling to the net of the same
     // half less that to the other half's), from the array bench's network (meas/capacitors.py
-    // model_capacitors, CF's floating plate folded in): CA, CB, C1 and C4 above are those network
+    // model_capacitors, CF's floating plate folded in): CA, CB, C1, C3, C4 and C5 are those network
     // values, and
     //   CVO1 CU2        unswitched: vo to g1 (term CVO1 (e1 - vo)), the input to g2 (CU2 (e2 - u))
     //   K5V1 K5VO K5U   C5's top plate to v1, vo, u: with it on g1 in phase 1, K5x (e1 - x)

@@ -140,7 +140,10 @@ repeated or unknown name, or a value that is not a plain number stops the run ($
 
 | name | meaning |
 |---|---|
-| CA CB C1 C3 C4 C5 CF | capacitors of one half, in units (only their ratios count) |
+| CA CB C1 C3 C4 C5 CF | capacitors of one half, in units (only their ratios count): the array bench's network values, each differential (to the net of its own half less that to the other half's), CF's floating plate folded in (R32) |
+| CVO1 CU2 | the array's unswitched couplings, in units: vo to g1 (term CVO1 (e1 - vo)), the input to g2 (CU2 (e2 - u)) |
+| K5V1 K5VO K5U | C5's top plate to v1, vo and u, in units: while it is on g1 (phase 1), K5x (e1 - x) |
+| K3V1 K3VO K3U | C3's top plate to v1, vo and u, in units: while it is on g2 (phase 2, crossed), K3x (e2 + x) |
 | A1 A2 | small-signal DC gain of OTA 1 and OTA 2, V/V |
 | VOS1 VOS2 | input offset of each OTA, differential, V (the virtual ground's differential voltage at which the OTA's differential output is zero) |
 | VSW1 VSW2 | output limit of each OTA, differential, V (the tanh below) |
@@ -155,8 +158,11 @@ What the model holds (differential quantities; v = outp - outn, u = inp - inn):
   at that edge to the values the circuit holds at the end of the phase, so the output read at the
   end of phase 1 is the output just after clk falls.
 - Charge at each virtual ground, kept exactly (the network of spice/integrators.spice):
-  node g1: CA (e1 - v1) + C1 (e1 + u) + C5 e1 [phase 1];
-  node g2: CB (e2 - vo) + (C4 + CF [fast]) (e2 - v1) + C3 e2 [phase 2].
+  node g1: CA (e1 - v1) + C1 (e1 + u) + CVO1 (e1 - vo) + [C5 e1 + K5V1 (e1 - v1) + K5VO (e1 - vo) + K5U (e1 - u)] in phase 1;
+  node g2: CB (e2 - vo) + (C4 + CF [fast]) (e2 - v1) + CU2 (e2 - u) + [C3 e2 + K3V1 (e2 + v1) + K3VO (e2 + vo) + K3U (e2 + u)] in phase 2.
+  Each switched top plate brings and takes the charge that its couplings hold. Integrator 1 is
+  solved before integrator 2 and once more with vo's end (CVO1, K5VO), which leaves under 1e-5 of
+  the step with couplings 50 times the array's (tests/test_model.py).
   C1 (crossed) and C4 are unswitched, so the input counts as continuous between the sampling
   instants (R20): C1 passes any change of u whenever it comes. C5 samples vo at the end of phase 2
   and carries -C5 vo into g1 in phase 1 (same side); C3 samples v1 at the end of phase 1 and
