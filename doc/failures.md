@@ -96,6 +96,23 @@ A short note for each design failure met, with its cause and its fix (or why it 
 - **signoff could not see a corner parameter** in `.param tpd={0.5u + pd_skew_ns * 1n}`: it reads
   `=\S+`, so the spaces hid the name; written without spaces.
 
+## Supplies apart (R34)
+- **The vdda gates saw vddd levels unshifted.** The sequencer (on vddd) drove bias_en, clk_en,
+  rst_int and fast, and the clk pin drove xclk, straight into gates on vdda: with vddd 1.08 V under
+  vdda 1.32 V the PMOS behind rst_int and clk saw -0.24 V on a 0.22 V threshold, and power-down at
+  ff_hot read 3.682 uA against powerdown_current's 2 uA (vdda pin 3.297 uA; the pd bench on the
+  parent as it stood, `--corner ff_hot --at vddd=1.08`, 2026-12-24, schematic cells, extracted
+  array). Fix: a level shifter (spice/lvlshift.spice) on each of the five lines, with a supply-off
+  pull-up that sets each line's power-down state while vddd is absent.
+- **The clock's shifter toggled in power-down.** With the clk pin shifted as it came, pd at ff_hot
+  (`signoff sim signoff/amaquad.toml pd --corner ff_hot --samples 0`, 2026-12-24, schematic cells,
+  extracted array) read 1.336 uA (vdda pin 0.918 uA) against 0.958 uA (vdda pin 0.585 uA) in the
+  clean-clone CI run of commit 30904b5 before the shifters: the shifter, its two drivers and xclk's
+  first gate switched at 8 MHz while the clock generator was parked. Fix: the clock enters its
+  shifter gated by clk_en on vddd (a kit and2_1), so nothing on vdda toggles in power-down; the
+  same run then read 1.023 uA (vdda pin 0.647 uA), and with `--at vddd=1.08` 0.935 uA (1.206 uA
+  ungated).
+
 ## Switch drive
 - **Mid-rail switches at ss_cold (R19), closed.** The bootstrapped NMOS (spice/bootsw.spice) for the
   switches that pass an OTA output and the boosted lines (spice/boostline.spice) for those whose
