@@ -12,7 +12,7 @@ SystemVerilog model (`model/amaquad_model.sv`) stands in for the macro in chip s
 | pin | dir | level | function |
 |---|---|---|---|
 | vdda, vss | supply | 1.08-1.32 V | analog supply; ground and substrate |
-| vddd | supply | = vdda | sequencer supply, on in power-down |
+| vddd | supply | 1.08-1.32 V, apart from vdda | sequencer supply, on in power-down; its lines reach vdda gates through level shifters |
 | inp, inn | in | vcm +- 100 mV | differential input (unswitched C1 into the first integrator) |
 | outp, outn | out | vcm +- 100 mV | differential output, up to 1 pF a side; read at the end of phase 1 (2 ns before clk falls) |
 | vcm | in | vdda / 2 | output and signal-side common mode, source up to 1 kOhm |
@@ -25,7 +25,8 @@ SystemVerilog model (`model/amaquad_model.sv`) stands in for the macro in chip s
 
 | quantity | range | corner of the sign-off |
 |---|---|---|
-| vdda = vddd | 1.08-1.32 V | ss_cold 1.08 V, tt 1.20 V, ff_hot 1.32 V |
+| vdda, vddd | each 1.08-1.32 V, apart | ss_cold 1.08 V, tt 1.20 V, ff_hot 1.32 V (both); split: ff_hot with vddd 1.08 V (power-down), ss_cold with vddd 1.32 V (wake-up) |
+| vddd absent | 0 V with vdda up | the shifted lines hold power-down (bias_en, clk_en, fast and the clock low, rst high) |
 | temperature | -40 to 85 C | ss_cold -40 C, tt 27 C, ff_hot 85 C |
 | process | ss, tt, ff MOS; passives wcs / typ / bcs | ss_cold: ss, wcs; ff_hot: ff, bcs |
 | clock | 8 MHz | every corner |
@@ -37,11 +38,14 @@ SystemVerilog model (`model/amaquad_model.sv`) stands in for the macro in chip s
                vdda                                        vddd
                 |                                            |
   iref --->[ bias ]-- vbn vbp vbcm vcmi                clk -+->[ seq: clock gate, sync, count ]--> ready
-                ^ bias_en                    |              |   pd ->[   (sg13g2_stdcell)    ]
-                +------------------- from seq|              |          | bias_en clk_en rst_int fast
-                                             v              v          v
-                                        [ clkgen ] <--------+    p1 p1d p2 p2d and complements
-                                             |
+                ^ bias_en_a                  |              |   pd ->[   (sg13g2_stdcell)    ]
+                |                            |              |          | bias_en clk_en rst_int fast
+                |                            |              +-[ and clk_en ]   |
+                |                            |                     v           v
+                +----------------------------|-------------[ lvlshift x5: vddd -> vdda ]
+                                             v   clk_a, clk_en_a   | rst_a, fast_a (INT1, INT2)
+                                        [ clkgen ] <---------------+
+                                             |  p1 p1d p2 p2d and complements
   inp,inn -->[ C1 ]-->( INT1: ota + cmfb, CA )--v1-->[ C3 switched | C4 (+CF while fast) ]-->( INT2: ota + cmfb, CB )--> outp,outn
                           ^                                                                        |
                           +-------------------------------[ C5 switched ]<-------------------------+
