@@ -55,7 +55,7 @@ xinn inb in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 xn1 a in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn2 b inb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * latch PMOS: weak against xn1/xn2 (under a third of their width, about half the mobility), strong
-* enough to bring a or b up well within a nanosecond (slowest edge 0.43 ns, ss_cold, lvlshift_cell)
+* enough to bring a or b up well within a nanosecond (slowest delay 0.43 ns, ss_cold, lvlshift_cell)
 xp1 a b vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xp2 b a vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * supply-off pull-up of a: long and narrow, so that it adds little against xn1 while vddd rises and
