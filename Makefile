@@ -45,13 +45,14 @@ test: unit layout
 
 # The datasheet's curves (doc/plots.py) read the records of the last whole run
 # (build/signoff/amaquad/spec) where it left every record of a plot, else those of make plots' own
-# runs, which it makes first where none have left them: the impulse at three corners, the tone and
-# the wake-up at tt. signoff sim exits 1 when a row misses (wakeup_vg1_cm does at tt), so its status
-# is printed and doc/plots.py judges the runs: a record or a run's post.log that is missing stops it.
+# runs, which it makes first where none have left them: the impulse at three corners, the tone,
+# the wake-up and the level shifters at tt. signoff sim exits 1 when a row misses (wakeup_vg1_cm
+# does at tt), so its status is printed and doc/plots.py judges the runs: a record or a run's
+# post.log that is missing stops it.
 WHOLE_RUN := build/signoff/amaquad/spec
 PLOT_RUNS := build/runs/plots
 IMPULSE_RECORDS := impulse/tt/impulse.txt impulse/ss_cold/impulse.txt impulse/ff_hot/impulse.txt
-TT_RECORDS := tone/tt/tone.txt wakeup/tt_pd_skew_ns_0/wakeup.txt
+TT_RECORDS := tone/tt/tone.txt wakeup/tt_pd_skew_ns_0/wakeup.txt lvlshift/tt/lvlshift.txt
 # The first of the folders $(2) that holds every record of $(1), else nothing.
 holding = $(firstword $(foreach d,$(2),$(if $(strip $(foreach r,$(1),$(if $(wildcard $(d)/$(r)),,no))),,$(d))))
 IMPULSE_SPEC = $(call holding,$(IMPULSE_RECORDS),$(WHOLE_RUN) $(PLOT_RUNS)-impulse/spec)
@@ -61,7 +62,7 @@ figures:
 
 plots: seq venv layout-plot
 	$(if $(IMPULSE_SPEC),,signoff sim signoff/amaquad.toml impulse --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(PLOT_RUNS)-impulse || echo "plots: signoff sim exited $$?")
-	$(if $(TT_SPEC),,signoff sim signoff/amaquad.toml tone wakeup --corner tt --samples 0 -j 2 --out $(PLOT_RUNS)-tt || echo "plots: signoff sim exited $$?")
+	$(if $(TT_SPEC),,signoff sim signoff/amaquad.toml tone wakeup lvlshift --corner tt --samples 0 -j 2 --out $(PLOT_RUNS)-tt || echo "plots: signoff sim exited $$?")
 	python3 doc/plots.py --impulse $(or $(IMPULSE_SPEC),$(PLOT_RUNS)-impulse/spec) --tt $(or $(TT_SPEC),$(PLOT_RUNS)-tt/spec)
 
 clean:

@@ -15,6 +15,8 @@ is their source:
                         window of meas/tone.py, harmonics 2 to 7 marked, with its THD
   wakeup.png            the wake-up at tt (pd 0 ns after a clock edge, nodes drifted to 0): pd, ready,
                         the output common mode and the differential output
+  lvlshift.png          the level-shifter bench at tt: vdda ramping up with vddd at 0 V, and the five
+                        shifted lines going to their power-down states, with lvl_settle from post.log
 Every curve is from the schematic cells with the extracted capacitor array; each title says the
 bench, corner and the time of its record. A missing run folder, record or post.log stops the script
 (exit 1) before the plot is drawn.
@@ -31,7 +33,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from meas import MeasureError, capacitors, impulse, tone  # noqa: E402
+from meas import MeasureError, capacitors, impulse, lvlshift as shifters, tone  # noqa: E402
 from meas.bench import EARLY, PERIOD, edges  # noqa: E402
 from meas.ringfit import response_gain_db, tail_mean  # noqa: E402
 from meas.spectrum import amplitudes, thd_dbc  # noqa: E402
@@ -175,15 +177,44 @@ def wakeup(spec, out="doc"):
     return save(fig, out, "wakeup.png")
 
 
+def posted(spec, bench, point, name):
+    """A figure that the post script printed in post.log (`name = value`); a missing one stops."""
+    for line in (Path(spec) / bench / point / "post.log").read_text().splitlines():
+        key, _, value = line.partition("=")
+        if key.strip() == name:
+            try:
+                return float(value)
+            except ValueError:
+                raise MeasureError(f"{Path(spec) / bench / point}/post.log: {line!r} is no number") from None
+    raise MeasureError(f"{Path(spec) / bench / point}/post.log: no {name}")
+
+
+def lvlshift(spec, out="doc"):
+    wave, when = record(spec, "lvlshift", "tt", "lvlshift.txt", ["vdda", *shifters.LINES, "idda"])
+    settle = posted(spec, "lvlshift", "tt", "lvl_settle_us")
+    ns = wave["time"] * 1e9
+    fig, ax = plt.subplots(figsize=SIZE, dpi=DPI)
+    ax.plot(ns, wave["vdda"], "k--", lw=1, label="vdda")
+    for name, rail in shifters.LINES.items():
+        ax.plot(ns, wave[name], lw=1, label=f"{name} (power-down {'high' if rail else 'low'})")
+    ax.axvline(settle * 1e3, color="k", lw=0.6, ls=":")
+    ax.set(xlabel="time from the start of vdda's ramp (ns)", ylabel="V", xlim=(0, 300))
+    ax.set_title(f"Level-shifter bench, tt, vddd at 0 V, {SOURCE}\nrun {when}; "
+                 f"lvl_settle {settle * 1e3:.0f} ns (dotted)", fontsize=9)
+    ax.legend(fontsize=7, loc="center right")
+    ax.grid(True, alpha=0.3)
+    return save(fig, out, "lvlshift.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--impulse", required=True, help="spec folder with impulse/{tt,ss_cold,ff_hot}")
-    parser.add_argument("--tt", required=True, help="spec folder with tone/tt and wakeup/tt_pd_skew_ns_0")
+    parser.add_argument("--tt", required=True, help="spec folder with tone/tt, wakeup/tt_pd_skew_ns_0 and lvlshift/tt")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     try:
         for plot, spec in ((response_corners, args.impulse), (impulse_tt, args.impulse),
-                           (tone_spectrum, args.tt), (wakeup, args.tt)):
+                           (tone_spectrum, args.tt), (wakeup, args.tt), (lvlshift, args.tt)):
             print(f"{plot(spec, args.out)}: from {spec}")
     except MeasureError as error:
         print(f"plots: {error}", file=sys.stderr)

@@ -53,3 +53,31 @@ def test_plots_exit_non_zero_and_name_the_missing_run(tmp_path, capsys):
     assert plots.main(["--impulse", str(tmp_path / "spec"), "--tt", str(tmp_path / "spec"), "--out", str(tmp_path)]) == 1
     assert "impulse" in capsys.readouterr().err
     assert not list(tmp_path.glob("*.png"))
+
+
+def lvlshift_run(root, monkeypatch, post="lvl_settle_us = 0.49\n"):
+    """A level-shifter run folder: the synthetic record of test_lvlshift and a post.log."""
+    from test_lvlshift import record
+    folder = root / "spec" / "lvlshift" / "tt"
+    folder.mkdir(parents=True)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    record(folder)
+    (folder / "post.log").write_text(post)
+    return folder
+
+
+def test_lvlshift_plot_is_small_and_of_the_datasheet_size(tmp_path, monkeypatch):
+    lvlshift_run(tmp_path, monkeypatch)
+    path = plots.lvlshift(tmp_path / "spec", tmp_path)
+    head = path.read_bytes()[:24]
+    assert head[:8] == b"\x89PNG\r\n\x1a\n"
+    assert struct.unpack(">II", head[16:24]) == (480, 400)
+    assert path.stat().st_size < 60e3
+
+
+@pytest.mark.parametrize("post", ["", "lvl_settle_us = abc\n", "idda_ua = 1\n"])
+def test_lvlshift_plot_stops_without_its_figure(tmp_path, monkeypatch, post):
+    lvlshift_run(tmp_path, monkeypatch, post)
+    with pytest.raises(MeasureError, match="post.log"):
+        plots.lvlshift(tmp_path / "spec", tmp_path)
+    assert not (tmp_path / "lvlshift.png").exists()

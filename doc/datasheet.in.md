@@ -85,6 +85,14 @@ wake-up starts from the beginning; the clock may stop and restart (the counts ar
 
 ![wake-up at tt: pd, ready, output common mode and differential output](wakeup.png)
 
+The two supplies may sit apart anywhere in 1.08-1.32 V: every line from the sequencer and the clock
+into a vdda gate passes a level shifter (the clock gated by clk_en before it, so nothing on vdda
+toggles in power-down). While vddd is absent and vdda is up, each shifter's supply-off pull-up puts
+its line in the power-down state (bias_en, clk_en, fast and the clock low, rst high) whatever its
+latch held.
+
+![level shifters at tt: vdda ramping up with vddd at 0 V](lvlshift.png)
+
 ## Curves
 
 Each plot is made by `make plots` (`doc/plots.py`) from the records of a run; its title names the
