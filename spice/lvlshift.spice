@@ -32,7 +32,7 @@
 *   lvlshift (the five in the macro, vdda ramped from 0 V in 100 ns, vddd at 0 V): lvl_settle 0.090 us
 *     at tt, ss_cold and ff_hot (rst, which follows vdda to 0.9 of its level at 90 ns; the low lines
 *     settle in 0.03-0.07 us); the macro's vdda current then 0.020 uA at tt, -0.005 uA at ss_cold
-*     (within the transient's resolution), 0.645 uA at ff_hot.
+*     (out of the pin, 5 nA; its cause not traced), 0.645 uA at ff_hot.
 *   Before and after the five shifters (the parent as it stood, commit 78d8d20, against this one):
 *     pd at ff_hot, vddd 1.08 V (--at vddd=1.08, row powerdown_split): 3.682 -> 0.935 uA.
 *     pd at ff_hot, vddd 1.32 V (row powerdown_current): 0.958 uA (clean-clone CI run, commit
