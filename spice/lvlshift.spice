@@ -36,8 +36,8 @@
 *   Before and after the five shifters (the parent as it stood, commit 78d8d20, against this one):
 *     pd at ff_hot, vddd 1.08 V (--at vddd=1.08, row powerdown_split): 3.682 -> 0.935 uA.
 *     pd at ff_hot, vddd 1.32 V (row powerdown_current): 0.958 uA (clean-clone CI run, commit
-*       30904b5) -> 1.023 uA (vdda pin 0.585 -> 0.647 uA: the shifters' leakage; vddd pin 0.327 ->
-*       0.330 uA).
+*       30904b5) -> 1.023 uA (vdda pin 0.585 -> 0.647 uA, of which the five shifters' own about
+*       49 nA at 9.8 nA each in lvlshift_cell; vddd pin 0.327 -> 0.330 uA).
 *     wakeup at ss_cold, vddd 1.32 V (--at vddd=1.32 --at pd_skew_ns=0 --at drift=0): ready
 *       1.500 us, cm_settle 1.561 us (CI run at vddd 1.08 V: 1.501 and 1.436 us; one held read of the
 *       common mode sits at 10.0 mV, on the 10 mV band's edge, and falls either side).
