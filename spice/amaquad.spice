@@ -21,10 +21,11 @@ xseq clk pd bias_en clk_en rst_int fast ready vddd vss amaquad_seq
 * which its supply-off pull-up leaks (in high, vddd below vdda) during power-down. rst_int, high in
 * power-down, is inverted on vddd (kit inv_1, as the sequencer's own output gate) and taken from the
 * shifter's outb. The clock: the sequencer keeps the clk pin; xclk gets clk_a, low while vddd is
-* absent. The clock enters its shifter gated by clk_en on vddd (kit and2_1, as xclk's own first
-* gate): parked, neither the shifter nor xclk's first gate toggles (without it power-down at ff_hot
-* read 1.336 uA against 0.958 before the shifters: doc/failures.md). Unused outputs end on their
-* own nets (nc_*).
+* absent. The clock enters its shifter gated by clk_en on vddd (kit and2_1; xclk's first gate forms
+* the same product again on vdda): parked, neither the shifter nor xclk's first gate toggles
+* (ungated, power-down at ff_hot read 1.336 uA against 0.958 before the shifters and 1.023 gated;
+* pd bench, schematic cells, extracted array, 2026-12-24: doc/failures.md). Unused outputs end on
+* their own nets (nc_*).
 xlbe bias_en bias_en_a nc_be vddd vdda vss lvlshift
 xlce clk_en clk_en_a nc_ce vddd vdda vss lvlshift
 xlfa fast fast_a nc_fa vddd vdda vss lvlshift
