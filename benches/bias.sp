@@ -84,5 +84,7 @@ echo "idd_ua = $&idd_ua"
 echo "ipd_na = $&ipd_na"
 echo "iref_ua = $&iref_ua"
 echo "iref_pin_v = $&iref_pin_v"
+* the run's cost: accepted and rejected timepoints, CPU-s of the analysis (the cost table)
+rusage everything
 .endc
 .end

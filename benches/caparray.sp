@@ -48,5 +48,7 @@ foreach cap ca_p cb_p c1_p c3_p c4_p c5_p cf_p ca_n cb_n c1_n c3_n c4_n c5_n cf_
   alter @v{$cap}_b[acmag] = 0
   destroy all
 end
+* the run's cost: accepted and rejected timepoints, CPU-s of the analysis (the cost table)
+rusage everything
 .endc
 .end

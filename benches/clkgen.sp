@@ -191,5 +191,7 @@ let delay_p2_max_ns = 1e9*dmax2
 let skew_ns = 1e9*skw
 let edge_ns = 1e9*edg
 print nonoverlap_ns delay_p1_min_ns delay_p1_max_ns delay_p2_min_ns delay_p2_max_ns skew_ns edge_ns
+* the run's cost: accepted and rejected timepoints, CPU-s of the analysis (the cost table)
+rusage everything
 .endc
 .end

@@ -131,5 +131,7 @@ foreach vx 0 -0.4 -0.35 -0.3 -0.25 -0.2 -0.15 -0.1 -0.05 -0.025 0.025 0.05 0.1 0
   echo "point $vx $vods $vids $&gx"
   destroy all
 end
+* the run's cost: accepted and rejected timepoints, CPU-s of the analysis (the cost table)
+rusage everything
 .endc
 .end

@@ -224,5 +224,7 @@ wrdata noise_c3t_p.txt onoise_spectrum
 noise v(xb.xnet.c3nt,xb.xnet.c3nb) vnb dec 50 100 1t
 setplot previous
 wrdata noise_c3t_n.txt onoise_spectrum
+* the run's cost: accepted and rejected timepoints, CPU-s of the analysis (the cost table)
+rusage everything
 .endc
 .end

@@ -299,5 +299,7 @@ echo "ts_ns = $&ts_ns"
 echo "step_gain = $&clgain"
 echo "idd_ua = $&idd_ua"
 echo "idd_bias_ua = $&idd_bias_ua"
+* the run's cost: accepted and rejected timepoints, CPU-s of the analysis (the cost table)
+rusage everything
 .endc
 .end

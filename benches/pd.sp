@@ -15,5 +15,7 @@ set num_threads=1
 save v(clk) i(vdda) i(vddd) i(viref) i(vcms)
 tran 1n 3.1u uic
 wrdata pd.txt v(clk) i(vdda) i(vddd) i(viref) i(vcms)
+* the run's cost: accepted and rejected timepoints, CPU-s of the analysis (the cost table)
+rusage everything
 .endc
 .end

@@ -106,6 +106,8 @@ print ipd_na iready_na
 print bias_us clk_en_lag_ns rst_release_us fast_us ready_us
 print wake_cycles settle_cycles
 print pd_state_err_mv end_state_err_mv
+* the run's cost: accepted and rejected timepoints, CPU-s of the analysis (the cost table)
+rusage everything
 .endc
 
 .end

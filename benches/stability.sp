@@ -256,5 +256,7 @@ echo "tcm1_dc_db = $&tcm1_dc_db"
 echo "pm_cm2_deg = $&pm_cm2_deg"
 echo "ugf_cm2_mhz = $&ugf_cm2_mhz"
 echo "tcm2_dc_db = $&tcm2_dc_db"
+* the run's cost: accepted and rejected timepoints, CPU-s of the analysis (the cost table)
+rusage everything
 .endc
 .end
