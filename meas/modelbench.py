@@ -12,10 +12,11 @@ header, the cells and the kit's stdcell netlist put in front of it:
            fitted to the gain against the output), VCM_OFS (output common mode less vcm)
   settle   benches/model_settle.sp: EPS1 and EPS2, the median residue of each integrator's phases
   impulse  benches/impulse.sp itself: f0 and Q of the transistors (meas/impulse.py)
-  model    the model with those parameters (meas/model.py): its impulse, fitted the same way; the
-           same with A1 = A2 = 1e9, so that f0_gain_pct and q_gain_pct are the shares of f0 and Q
-           that the OTAs' finite gain takes (the architecture's budget: 0.1% of f0, -1% of Q); and
+  model    the model with those parameters (meas/model.py): its impulse, fitted the same way, and
            a 2048-sample coherent tone at the model's f0, 400 mVpp differential out: gain and SFDR
+The share of f0 and Q that the OTAs' finite gain takes (row model_q_gain) is the qgain bench's
+(meas/qgainbench.py), which runs the same caps, ota and settle steps (block_parameters) and no
+transistor impulse, so that the fault that aims at that row reruns no impulse.
 Prints `name = value` lines: the figures, every parameter fed to the model and the CPU seconds of
 each step. Any failed simulation or measurement prints the reason and exits non-zero.
 Cost (`signoff sim signoff/amaquad.toml model --corner C --samples 0`, 2026-12-24, on the shared
@@ -244,16 +245,9 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run():
-    figures, cpu = {}, {}
-    vdd = float(env("SIGNOFF_VDD"))
-
-    def step(name, function):
-        before = cpu_seconds()
-        result = function()
-        cpu[name] = cpu_seconds() - before
-        return result
-
+def block_parameters(step, vdd):
+    """The model's parameters from the block decks at this corner (caps, ota, settle; each run by
+    step(name, function), which times it) and the block figures to print."""
     # capacitors of the array (extracted when signoff supplies the layout's netlist)
     folder, _ = step("caps", lambda: ngspice("benches/caparray.sp", "caps"))
     units = caps_units(folder / "run.log")
@@ -273,6 +267,47 @@ def run():
     params = {name: units[name] for name in CAP_NAMES}
     params.update({"A1": a, "A2": a, "VOS1": -vos_ota, "VOS2": -vos_ota, "VSW1": vsw, "VSW2": vsw,
                    "EPS1": max(eps1_raw, 0.0), "EPS2": max(eps2_raw, 0.0), "VCM_OFS": vcm_ofs})
+    figures = {f"cap_{n.lower()}_units": params[n] for n in CAP_NAMES}
+    figures.update({"a1": params["A1"], "a2": params["A2"], "a1_db": 20 * math.log10(params["A1"]),
+                    "vos1_mv": params["VOS1"] * 1e3, "vos2_mv": params["VOS2"] * 1e3,
+                    "vsw1_v": params["VSW1"], "vsw2_v": params["VSW2"],
+                    "eps1_ppm": eps1_raw * 1e6, "eps2_ppm": eps2_raw * 1e6,
+                    "eps1_phases": used[0], "eps2_phases": used[1], "vcm_ofs_mv": vcm_ofs * 1e3})
+    return params, figures
+
+
+def write_model_params(params, name="amaquad.params", note=""):
+    """SIGNOFF_DIR/model/NAME: the parameter file, headed by the corner and where it comes from."""
+    mdir = Path(env("SIGNOFF_DIR")) / "model"
+    mdir.mkdir(exist_ok=True)
+    path = mdir / name
+    model.write_params(path, params, [f"amaquad model parameters, corner {env('SIGNOFF_CORNER')}, "
+                                      "from the block simulations of meas/modelbench.py" + note])
+    return path
+
+
+class Steps:
+    """Runs the bench's steps and keeps the CPU seconds of each (its children's, ngspice's and Icarus's)."""
+
+    def __init__(self):
+        self.cpu = {}
+
+    def __call__(self, name, function):
+        before = cpu_seconds()
+        result = function()
+        self.cpu[name] = cpu_seconds() - before
+        return result
+
+    def figures(self):
+        out = {f"cpu_{name}_s": seconds for name, seconds in self.cpu.items()}
+        out["cpu_s"] = sum(self.cpu.values())
+        return out
+
+
+def run():
+    step = Steps()
+    vdd = float(env("SIGNOFF_VDD"))
+    params, figures = block_parameters(step, vdd)
 
     # one transistor impulse at this corner: benches/impulse.sp, meas/impulse.py
     folder, _ = step("impulse", lambda: ngspice("benches/impulse.sp", "impulse"))
@@ -281,20 +316,11 @@ def run():
 
     # the model
     def model_runs():
-        mdir = Path(env("SIGNOFF_DIR")) / "model"
-        mdir.mkdir(exist_ok=True)
-        pfile = mdir / "amaquad.params"
-        model.write_params(pfile, params, [f"amaquad model parameters, corner {env('SIGNOFF_CORNER')}, "
-                                           "from the model bench's block simulations (meas/modelbench.py)"])
+        pfile = write_model_params(params)
+        mdir = pfile.parent
         vvp = model.compile_model(mdir)
         _, u, v, _ = model.run_model(vvp, pfile, mdir / "impulse.txt", mode="impulse", amp=0.8, vdda=vdd)
         f0_m, q_m = model.impulse_figures(u, v)
-        # the same model with near-ideal OTA gain: the share of f0 and Q that the OTAs' gain takes
-        ideal = mdir / "ideal_gain.params"
-        model.write_params(ideal, params | {"A1": 1e9, "A2": 1e9}, ["as amaquad.params, with A1 = A2 = 1e9"])
-        _, u, v, _ = model.run_model(vvp, ideal, mdir / "impulse_ideal_gain.txt", mode="impulse", amp=0.8, vdda=vdd)
-        f0_i, q_i = model.impulse_figures(u, v)
-        shifts = (100 * (f0_m / f0_i - 1), 100 * (q_m / q_i - 1))
         f = model.coherent_frequency(f0_m, TONE_SAMPLES)
         # the input for 400 mVpp out: first from the capacitors' continuous transfer, then set again
         # from the model's own output in a first run (a low OTA gain takes gain away at f0)
@@ -308,26 +334,18 @@ def run():
             amp *= TONE_OUT_PP / pp
         if not np.all(ready == 1):
             raise MeasureError("ready is low in the tone's window")
-        return f0_m, q_m, shifts, f, amp, model.tone_figures(u, v, f)
+        return f0_m, q_m, f, amp, model.tone_figures(u, v, f)
 
-    f0_m, q_m, shifts, f_tone, amp, tone = step("model", model_runs)
+    f0_m, q_m, f_tone, amp, tone = step("model", model_runs)
     if abs(tone["vout_pp"] / TONE_OUT_PP - 1) > 0.05:
         raise MeasureError(f"the tone reads {tone['vout_pp'] * 1e3:.1f} mVpp out, not 400 mVpp within 5%")
 
-    figures.update({f"cap_{n.lower()}_units": params[n] for n in CAP_NAMES})
-    figures.update({"a1": params["A1"], "a2": params["A2"], "a1_db": 20 * math.log10(params["A1"]),
-                    "vos1_mv": params["VOS1"] * 1e3, "vos2_mv": params["VOS2"] * 1e3,
-                    "vsw1_v": params["VSW1"], "vsw2_v": params["VSW2"],
-                    "eps1_ppm": eps1_raw * 1e6, "eps2_ppm": eps2_raw * 1e6,
-                    "eps1_phases": used[0], "eps2_phases": used[1], "vcm_ofs_mv": vcm_ofs * 1e3,
-                    "f0_transistors_khz": f0_t / 1e3, "q_transistors": q_t,
+    figures.update({"f0_transistors_khz": f0_t / 1e3, "q_transistors": q_t,
                     "f0_model_khz": f0_m / 1e3, "q_model": q_m,
-                    "f0_gain_pct": shifts[0], "q_gain_pct": shifts[1],
                     "f0_err_pct": 100 * (f0_m - f0_t) / f0_t, "q_err_pct": 100 * (q_m - q_t) / q_t,
                     "tone_khz": f_tone / 1e3, "tone_in_mvpp": 2 * amp * 1e3, "tone_out_mvpp": tone["vout_pp"] * 1e3,
                     "tone_gain_db": tone["gain_db"], "sfdr_db": tone["sfdr_db"]})
-    figures.update({f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
-    figures["cpu_s"] = sum(cpu.values())
+    figures.update(step.figures())
     return figures
 
 
@@ -346,18 +364,18 @@ def with_dir(folder, function):
         os.environ["SIGNOFF_DIR"] = saved
 
 
-def main():
+def main(bench=None, name="model"):
     start = time.time()
     try:
-        figures = run()
+        figures = (bench or run)()
     except (MeasureError, OSError) as error:
-        print(f"model: error: {error}", file=sys.stderr)
+        print(f"{name}: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
+    for key, value in figures.items():
         if not np.isfinite(value):
-            print(f"model: error: {name} is not finite", file=sys.stderr)
+            print(f"{name}: error: {key} is not finite", file=sys.stderr)
             return 1
-        print(f"{name} = {value:.6g}")
+        print(f"{key} = {value:.6g}")
     print(f"# wall {time.time() - start:.0f} s", file=sys.stderr)
     return 0
 
