@@ -21,7 +21,8 @@ Prints `name = value` lines: the figures, every parameter fed to the model and t
 each step. Any failed simulation or measurement prints the reason and exits non-zero.
 Cost (`signoff sim signoff/amaquad.toml model --corner C --samples 0`, 2026-12-24, on the shared
 8-core machine): tt 1,025 CPU-s (impulse 895, settle 121 with a 1.75 us record), ss_cold 908 CPU-s
-(impulse 804, settle 95 with 1.3 us), over the 10-12 CPU-minute aim: the impulse is most of it.
+(impulse 804, settle 95 with 1.3 us), over the 10-12 CPU-minute aim: the impulse is most of it. In
+the clean-clone CI run of commit 30904b5 (2026-12-24 20:41 UTC): tt 714 CPU-s (impulse 627, settle 79).
 """
 import math
 import os
