@@ -209,3 +209,35 @@ A short note for each design failure met, with its cause and its fix (or why it 
   the tone fails the old window (-75.6 dBc) and passes the new one (below -100 dBc). With it the
   tone reads THD -112.5 dBc and gain -0.322 dB at tt (`signoff sim signoff/amaquad.toml tone
   --corner tt --samples 0`, inside `make thd-floor`, 2026-12-24, schematic cells, extracted array).
+
+## Run cost (R33)
+Where an impulse's timepoints go, from a copy of benches/impulse.sp at tt that stopped every 0.25 us
+and every 2.5 ns over 10.0-10.25 us and printed ngspice's counters at each stop (2026-12-24,
+schematic cells with the extracted array): every rejected timepoint falls in the 7 ns after a clock
+edge, about 36 an edge, where clk, p2, p2d, p1 and p1d switch in turn (steps of 25-50 ps there);
+the other 110 ns of each period run at the 1 ns step limit that `tran 1n` sets (110 of the 266
+accepted points of a period). The edges take about four fifths of the 282,841 iterations. No
+rejection is a Newton failure: itl4 = 40 left every count of a 2 us run the same. They are
+truncation-error rejections on small charges: a charge tolerance chgtol of 1e-13 C (ngspice's
+1e-14), a floor far under the array's and the OTAs' charges of about a pC, removed three quarters
+of them, so charges under 0.1 pC set them (the clock generator's, the switches' and the kit cells'
+devices).
+- **A looser charge tolerance stopped the transient.** chgtol 1e-13 in the deck cut the impulse at tt
+  from 59,522 accepted and 15,856 rejected timepoints (282,841 iterations, 616 s) to 37,047 and 4,038
+  (173,168 iterations, 380 s) with f0 497.447 kHz, Q 4.8308 and gain 0.0554 dB against 497.448,
+  4.8310 and 0.0553; chgtol 5e-14 read 41,307 and 5,518 (185,757 iterations, 400 s), 497.444 kHz,
+  4.8308, 0.0552 dB, and at ss_cold 497.14 kHz, 4.7905, 0.0736 dB against 497.146, 4.7913, 0.0732
+  (188,442 iterations against 254,942). But the transient then stopped with "timestep too small" at
+  a phase edge: chgtol 1e-13 at ss_cold (2.81 us), chgtol 5e-14 at ff_hot (3.63 us, node mref),
+  chgtol 2e-13 at tt (22.2 us), and chgtol 1e-13 with a 5 or 10 ns step limit at tt (2.44 and 5.25
+  us, node mref). gmin 1e-10, itl4 100 and rshunt 1e12 left each stop at the same instant; tighter
+  vntol (1e-6) or 1 pF on mref moved the steps so that the one stop looked at passed, which proves
+  nothing. Cause not isolated; the deck keeps ngspice's chgtol (runs: copies of the signoff run's
+  deck in build/, and `signoff sim signoff/amaquad.toml impulse --corner C --samples 0` with the
+  option in the deck, 2026-12-24, schematic cells with the extracted array, tt / ss_cold / ff_hot).
+- **A longer step limit moved Q.** With the step limit at 10 ns (`tran 1n 27.6u 0 10n`), the quiet
+  part of each period took 10 ns steps: 38,712 accepted timepoints and 245,484 iterations, but f0
+  497.716 kHz, Q 4.858 (+0.56%), gain 0.045 dB and settle_pct 3.8% against 0.025%. Breakpoints at
+  the read instants (2 ns before each clock edge) kept the reads off interpolated stretches and still
+  read f0 497.486 kHz, Q 4.833, gain 0.043 dB and settle_pct 4.2%: the slow tail inside each phase
+  needs the 1 ns steps. The deck keeps them (same runs, tt).
