@@ -16,6 +16,12 @@
 * 57,272 timepoints. A rerun with mbo 4u in the cells (59,615 timepoints, 285,891 iterations, the
 * same figures) took 938 CPU-s at a load average of 4: CPU-s on the shared machine spread by half,
 * timepoints and iterations do not. Over the 360 CPU-s budget: see the integrators' header.
+* Where the timepoints go (R33; the same command, tt, 2026-12-24, 616 s of analysis): 59,522
+* accepted and 15,856 rejected timepoints, 282,841 iterations. Every rejection is a truncation-error
+* rejection in the 7 ns after a clock edge, where clk, p2, p2d, p1 and p1d switch in turn (about 36
+* an edge, steps of 25-50 ps); the other 110 ns of each period run at the 1 ns limit that `tran 1n`
+* sets, which the reads of the slow tail inside each phase need. A looser charge tolerance (chgtol)
+* stopped the transient at some corners and a longer limit moved Q (Design failures, "Run cost").
 .include ../spice/integrators.spice
 .include ../spice/amaquad.spice
 * the sequencer in co-simulation (R14)
