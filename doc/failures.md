@@ -232,7 +232,9 @@ devices).
   chgtol 2e-13 at tt (22.2 us), and chgtol 1e-13 with a 5 or 10 ns step limit at tt (2.44 and 5.25
   us, node mref). gmin 1e-10, itl4 100 and rshunt 1e12 left each stop at the same instant; tighter
   vntol (1e-6) or 1 pF on mref moved the steps so that the one stop looked at passed, which proves
-  nothing. Cause not isolated; the deck keeps ngspice's chgtol (runs: copies of the signoff run's
+  nothing. The co-simulation is not the cause: with the sequencer's five outputs played back by
+  sources at the edges that it made, the ss_cold stop stays at 2.8136 us (trouble at node clk).
+  Cause not isolated; the deck keeps ngspice's chgtol (runs: copies of the signoff run's
   deck in build/, and `signoff sim signoff/amaquad.toml impulse --corner C --samples 0` with the
   option in the deck, 2026-12-24, schematic cells with the extracted array, tt / ss_cold / ff_hot).
 - **A longer step limit moved Q.** With the step limit at 10 ns (`tran 1n 27.6u 0 10n`), the quiet
@@ -241,3 +243,7 @@ devices).
   the read instants (2 ns before each clock edge) kept the reads off interpolated stretches and still
   read f0 497.486 kHz, Q 4.833, gain 0.043 dB and settle_pct 4.2%: the slow tail inside each phase
   needs the 1 ns steps. The deck keeps them (same runs, tt).
+  Neither the co-simulation's breakpoints nor the clock's source edges are levers: over 1-2 us at tt
+  the played-back sequencer read 10,416 iterations and 570 rejections against 10,595 and 590, and
+  1 ns source edges on the clock (0.3 ns in benches/fixture.spice) 10,833 and 597 (copies of the
+  impulse deck, 2026-12-24).
