@@ -47,6 +47,10 @@
 *       settling residue 0.025 -> 0.027%; 60,869 accepted timepoints against 59,522. The clock's
 *       edges now pass the and2 and the shifter, whose falling edge lags its rising one by 0.11 ns
 *       at tt (lvlshift_cell): phase 1 shorter by about that, the likely cause of the residue's rise.
+*     impulse at ss_cold: f0 497.146 -> 497.138 kHz, Q 4.7913 -> 4.7905, gain 0.0732 -> 0.0731 dB,
+*       settling residue 0.225 -> 0.240%.
+*     stress at ff_hot (row stress_margin, both drifts): -27.3 -> -22.8 mV (the largest gate-to-drain
+*       1.3473 -> 1.3428 V); still short of 0.
 .subckt lvlshift in out outb vddd vdda vss
 * complement on vddd: drives only xn2's gate
 xinp inb in vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
