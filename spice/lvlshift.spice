@@ -50,7 +50,7 @@
 *     impulse at ss_cold: f0 497.146 -> 497.138 kHz, Q 4.7913 -> 4.7905, gain 0.0732 -> 0.0731 dB,
 *       settling residue 0.225 -> 0.240%.
 *     tone at tt: gain -0.3222 -> -0.3215 dB, THD -112.5 -> -112.7 dBc, supply current 0.921 ->
-*       0.921 mA.
+*       0.921 mA; 129,606 accepted timepoints against 126,207.
 *     stress at ff_hot (row stress_margin, both drifts): -27.3 -> -22.8 mV (the largest gate-to-drain
 *       1.3473 -> 1.3428 V); still short of 0.
 .subckt lvlshift in out outb vddd vdda vss
