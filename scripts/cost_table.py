@@ -12,8 +12,9 @@ the reruns of a planted fault. For each bench the table gives:
                "mos" (sg13_lv_nmos), another element if not (rppd, cap_cmim); m, n and q elements
                are transistors; every other element (r, c, v, a for XSPICE, ...) is counted as other
   accepted, rejected   timepoints of one run, from the last `rusage everything` block of its log
-  CPU-s        of one run: ngspice's "Total analysis time", which ngspice takes from getrusage (CPU),
-               or a command bench's own `cpu_s = N` line (the model and qgain benches)
+  CPU-s        of one run: ngspice's "Total analysis time" (on five impulse runs of 2026-12-24 on
+               the shared machine it read within 1% above time(1)'s user time of the whole ngspice
+               process), or a command bench's own `cpu_s = N` line (the model and qgain benches)
   runs         in the run folder: corners and conditions, mismatch samples, fault reruns
   total CPU-s  the sum over every run whose log gives its CPU-s; a run whose log does not is named
 One run is the typical corner's plain run where there is one. A command bench's decks (the model
