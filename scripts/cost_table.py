@@ -13,7 +13,7 @@ the reruns of a planted fault. For each bench the table gives:
                are transistors; every other element (r, c, v, a for XSPICE, ...) is counted as other
   accepted, rejected   timepoints of one run, from the last `rusage everything` block of its log
   CPU-s        of one run: ngspice's "Total analysis time" (on five impulse runs of 2026-12-24 on
-               the shared machine it read within 1% above time(1)'s user time of the whole ngspice
+               the shared machine it read within 1% of time(1)'s user time of the whole ngspice
                process), or a command bench's own `cpu_s = N` line (the model and qgain benches)
   runs         in the run folder: corners and conditions, mismatch samples, fault reruns
   total CPU-s  the sum over every run whose log gives its CPU-s; a run whose log does not is named
