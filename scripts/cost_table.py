@@ -17,11 +17,12 @@ the reruns of a planted fault. For each bench the table gives:
                process), or a command bench's own `cpu_s = N` line (the model and qgain benches)
   runs         in the run folder: corners and conditions, mismatch samples, fault reruns
   total CPU-s  the sum over every run whose log gives its CPU-s; a run whose log does not is named
-One run is the typical corner's plain run where there is one. A command bench's decks (the model
-bench's caps, ota, settle and impulse) add their timepoints; its devices are its largest deck's.
+One run is the typical corner's plain run where there is one (tt, or tt with a condition). A
+command bench's decks (the model bench's caps, ota, settle and impulse) add their timepoints; its
+devices are its largest deck's.
 Devices are read from the one run only (a fault's rerun may include files of a copy that is gone).
 A folder with no spec/ folder, a run whose log has no figure that the table needs while another of
-its bench has it, or an unreadable number fails (exit 1): nothing is printed as zero.
+its bench has it, or an unreadable number fails (exit 1): nothing missing is printed as zero.
 """
 import re
 import sys
@@ -202,10 +203,13 @@ def collect(root):
 
 
 def typical(runs):
-    """The typical corner's plain run where there is one, else the first."""
-    for run in runs:
-        if run["folder"].name == "tt":
-            return run
+    """The typical corner's plain run where there is one (tt, else the first tt_CONDITION that is no
+    mismatch sample), else the first."""
+    names = [run["folder"].name for run in runs]
+    for wanted in (lambda n: n == "tt", lambda n: n.startswith("tt_") and "_sample_" not in n):
+        for run, name in zip(runs, names):
+            if wanted(name):
+                return run
     return runs[0]
 
 

@@ -90,3 +90,11 @@ def test_command_line(run):
     assert done.returncode == 1 and "error" in done.stderr
     done = subprocess.run([sys.executable, str(ROOT / "scripts/cost_table.py")], capture_output=True, text=True)
     assert done.returncode == 2
+
+
+def test_the_typical_run_with_a_condition(run):
+    # runs named by corner and condition, as a row's `at` names them: the tt one is the one run
+    for old, new in (("tt", "tt_drift_1"), ("ff_hot", "ff_hot_drift_1")):
+        (run / "spec/impulse" / old).rename(run / "spec/impulse" / new)
+    impulse = row(cost_table.table([run]), "amaquad: impulse")
+    assert impulse[2:5] == ["1,000", "250", "12"]
