@@ -15,7 +15,7 @@ seconds of each step. Any failed simulation or measurement prints the reason and
 Cost and figures (`signoff sim signoff/amaquad.toml qgain --corner tt --samples 0`, 2026-12-24,
 schematic cells with the extracted array, shared 8-core machine): 82 CPU-s (settle 75, ota 7),
 q_gain_pct -0.4646 and f0_gain_pct -0.0781 (ss_cold -0.4966 and -0.0835 in 87 CPU-s, ff_hot
--0.6633 and -0.1117 in 85 CPU-s), as the model bench printed them in the clean-clone CI run of
+-0.6633 and -0.1117 in 85 CPU-s, both 2026-12-25), as the model bench printed them in the clean-clone CI run of
 commit 30904b5; with tests/faults/ota_second_stage_short.patch applied to a copy, A falls
 from 1873 to 362 and q_gain_pct reads -2.363 (77 CPU-s), as the faults check read it before.
 """

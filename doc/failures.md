@@ -233,7 +233,8 @@ devices).
   us, node mref). gmin 1e-10, itl4 100 and rshunt 1e12 left each stop at the same instant; tighter
   vntol (1e-6) or 1 pF on mref moved the steps so that the one stop looked at passed, which proves
   nothing. The co-simulation is not the cause: with the sequencer's five outputs played back by
-  sources at the edges that it made, the ss_cold stop stays at 2.8136 us (trouble at node clk).
+  sources at the edges that it made, the ss_cold stop stays at 2.8136 us (trouble at node clk;
+  2026-12-25).
   Cause not isolated; the deck keeps ngspice's chgtol (runs: copies of the signoff run's
   deck in build/, and `signoff sim signoff/amaquad.toml impulse --corner C --samples 0` with the
   option in the deck, 2026-12-24, schematic cells with the extracted array, tt / ss_cold / ff_hot).
@@ -246,4 +247,4 @@ devices).
   Neither the co-simulation's breakpoints nor the clock's source edges are levers: over 1-2 us at tt
   the played-back sequencer read 10,416 iterations and 570 rejections against 10,595 and 590, and
   1 ns source edges on the clock (0.3 ns in benches/fixture.spice) 10,833 and 597 (copies of the
-  impulse deck, 2026-12-24).
+  impulse deck, 2026-12-25).
