@@ -12,15 +12,17 @@ the reruns of a planted fault. For each bench the table gives:
                "mos" (sg13_lv_nmos), another element if not (rppd, cap_cmim); m, n and q elements
                are transistors; every other element (r, c, v, a for XSPICE, ...) is counted as other
   accepted, rejected   timepoints of one run, from the last `rusage everything` block of its log
-  CPU-s        of one run: ngspice's "Total analysis time", which ngspice takes from getrusage (CPU),
-               or a command bench's own `cpu_s = N` line (the model and qgain benches)
+  CPU-s        of one run: ngspice's "Total analysis time" (on five impulse runs of 2026-12-24 on
+               the shared machine it read within 1% of time(1)'s user time of the whole ngspice
+               process), or a command bench's own `cpu_s = N` line (the model and qgain benches)
   runs         in the run folder: corners and conditions, mismatch samples, fault reruns
   total CPU-s  the sum over every run whose log gives its CPU-s; a run whose log does not is named
-One run is the typical corner's plain run where there is one. A command bench's decks (the model
-bench's caps, ota, settle and impulse) add their timepoints; its devices are its largest deck's.
+One run is the typical corner's plain run where there is one (tt, or tt with a condition). A
+command bench's decks (the model bench's caps, ota, settle and impulse) add their timepoints; its
+devices are its largest deck's.
 Devices are read from the one run only (a fault's rerun may include files of a copy that is gone).
 A folder with no spec/ folder, a run whose log has no figure that the table needs while another of
-its bench has it, or an unreadable number fails (exit 1): nothing is printed as zero.
+its bench has it, or an unreadable number fails (exit 1): nothing missing is printed as zero.
 """
 import re
 import sys
@@ -201,10 +203,13 @@ def collect(root):
 
 
 def typical(runs):
-    """The typical corner's plain run where there is one, else the first."""
-    for run in runs:
-        if run["folder"].name == "tt":
-            return run
+    """The typical corner's plain run where there is one (tt, else the first tt_CONDITION that is no
+    mismatch sample), else the first."""
+    names = [run["folder"].name for run in runs]
+    for wanted in (lambda n: n == "tt", lambda n: n.startswith("tt_") and "_sample_" not in n):
+        for run, name in zip(runs, names):
+            if wanted(name):
+                return run
     return runs[0]
 
 
