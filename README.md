@@ -24,11 +24,14 @@ SIGNOFF PASS is signed off.
                vdda                                        vddd
                 |                                            |
   iref --->[ bias ]-- vbn vbp vbcm vcmi                clk -+->[ seq: clock gate, sync, count ]--> ready
-                ^ bias_en                    |              |   pd ->[   (sg13g2_stdcell)    ]
-                +------------------- from seq|              |          | bias_en clk_en rst_int fast
-                                             v              v          v
-                                        [ clkgen ] <--------+    p1 p1d p2 p2d and complements
-                                             |
+                ^ bias_en_a                  |              |   pd ->[   (sg13g2_stdcell)    ]
+                |                            |              |          | bias_en clk_en rst_int fast
+                |                            |              +-[ and clk_en ]   |
+                |                            |                     v           v
+                +----------------------------|-------------[ lvlshift x5: vddd -> vdda ]
+                                             v   clk_a, clk_en_a   | rst_a, fast_a (INT1, INT2)
+                                        [ clkgen ] <---------------+
+                                             |  p1 p1d p2 p2d and complements
   inp,inn -->[ C1 ]-->( INT1: ota + cmfb, CA )--v1-->[ C3 switched | C4 (+CF while fast) ]-->( INT2: ota + cmfb, CB )--> outp,outn
                           ^                                                                        |
                           +-------------------------------[ C5 switched ]<-------------------------+
@@ -40,9 +43,11 @@ under its parked output stage), `cmfb` (switched-capacitor CMFB with reset), `bi
 10 uA reference, vcmi follower, power-down parking), `clkgen` (non-overlapping phases with delayed
 phases), `bootsw` (a bootstrapped NMOS for each switch that passes an OTA output), `boostline` (a
 boosted gate line a phase for the switches whose fixed side is vcm), `caparray` (the cap_cmim unit
-array: CA 37, CB 24, C1 7, C3 10, C4 5.16, C5 13, CF 30 units of 140 fF a half, C4 with one
-1.16-unit rectangle; drawn by `layout/caparray.tcl`); parents `integrators` (with the network
-`scnet`) and `amaquad`. The sequencer is `rtl/amaquad_seq.sv`.
+array: CA 37, CB 24, C1 7, C3 10.04, C4 5.14, C5 13, CF 30 units of 140 fF a half, C3 and C4 each
+with one rectangle that centres f0 and Q on the macro; drawn by `layout/caparray.tcl`), `lvlshift`
+(vddd to vdda, with a supply-off default that holds each line in its power-down state while vddd is
+absent); parents `integrators` (with the network `scnet`) and `amaquad`. The sequencer is
+`rtl/amaquad_seq.sv`.
 
 ## Results
 

@@ -52,8 +52,10 @@ SystemVerilog model (`model/amaquad_model.sv`) stands in for the macro in chip s
   vcm -> output common mode and signal-side plates;   vcmi (0.3 V, from bias) -> virtual-ground plates
 ```
 
-Capacitors (cap_cmim units of 140 fF, a half): CA 37, CB 24, C1 7, C3 10, C4 5.16 (four units and a
-1.16-unit rectangle with the unit's perimeter-to-area ratio), C5 13, CF 30. The switches that pass an
+Capacitors (cap_cmim units of 140 fF, a half): CA 37, CB 24, C1 7, C3 10.04 (nine units and a
+1.04-unit rectangle), C4 5.14 (four units and a 1.14-unit rectangle), each rectangle with the unit's
+perimeter-to-area ratio, C5 13, CF 30; the two rectangles centre f0 and Q on the macro with the drawn
+array's couplings (R32). The switches that pass an
 OTA output are bootstrapped NMOS; those whose fixed side is vcm share a boosted gate line a phase.
 
 ## Every row

@@ -13,7 +13,7 @@ SystemVerilog model (`model/amaquad_model.sv`) stands in for the macro in chip s
 | pin | dir | level | function |
 |---|---|---|---|
 | vdda, vss | supply | 1.08-1.32 V | analog supply; ground and substrate |
-| vddd | supply | = vdda | sequencer supply, on in power-down |
+| vddd | supply | 1.08-1.32 V, apart from vdda | sequencer supply, on in power-down; its lines reach vdda gates through level shifters |
 | inp, inn | in | vcm +- 100 mV | differential input (unswitched C1 into the first integrator) |
 | outp, outn | out | vcm +- 100 mV | differential output, up to 1 pF a side; read at the end of phase 1 (2 ns before clk falls) |
 | vcm | in | vdda / 2 | output and signal-side common mode, source up to 1 kOhm |
@@ -26,7 +26,8 @@ SystemVerilog model (`model/amaquad_model.sv`) stands in for the macro in chip s
 
 | quantity | range | corner of the sign-off |
 |---|---|---|
-| vdda = vddd | 1.08-1.32 V | ss_cold 1.08 V, tt 1.20 V, ff_hot 1.32 V |
+| vdda, vddd | each 1.08-1.32 V, apart | ss_cold 1.08 V, tt 1.20 V, ff_hot 1.32 V (both); split: ff_hot with vddd 1.08 V (power-down), ss_cold with vddd 1.32 V (wake-up) |
+| vddd absent | 0 V with vdda up | the shifted lines hold power-down (bias_en, clk_en, fast and the clock low, rst high) |
 | temperature | -40 to 85 C | ss_cold -40 C, tt 27 C, ff_hot 85 C |
 | process | ss, tt, ff MOS; passives wcs / typ / bcs | ss_cold: ss, wcs; ff_hot: ff, bcs |
 | clock | 8 MHz | every corner |
@@ -38,19 +39,24 @@ SystemVerilog model (`model/amaquad_model.sv`) stands in for the macro in chip s
                vdda                                        vddd
                 |                                            |
   iref --->[ bias ]-- vbn vbp vbcm vcmi                clk -+->[ seq: clock gate, sync, count ]--> ready
-                ^ bias_en                    |              |   pd ->[   (sg13g2_stdcell)    ]
-                +------------------- from seq|              |          | bias_en clk_en rst_int fast
-                                             v              v          v
-                                        [ clkgen ] <--------+    p1 p1d p2 p2d and complements
-                                             |
+                ^ bias_en_a                  |              |   pd ->[   (sg13g2_stdcell)    ]
+                |                            |              |          | bias_en clk_en rst_int fast
+                |                            |              +-[ and clk_en ]   |
+                |                            |                     v           v
+                +----------------------------|-------------[ lvlshift x5: vddd -> vdda ]
+                                             v   clk_a, clk_en_a   | rst_a, fast_a (INT1, INT2)
+                                        [ clkgen ] <---------------+
+                                             |  p1 p1d p2 p2d and complements
   inp,inn -->[ C1 ]-->( INT1: ota + cmfb, CA )--v1-->[ C3 switched | C4 (+CF while fast) ]-->( INT2: ota + cmfb, CB )--> outp,outn
                           ^                                                                        |
                           +-------------------------------[ C5 switched ]<-------------------------+
   vcm -> output common mode and signal-side plates;   vcmi (0.3 V, from bias) -> virtual-ground plates
 ```
 
-Capacitors (cap_cmim units of 140 fF, a half): CA 37, CB 24, C1 7, C3 10, C4 5.16 (four units and a
-1.16-unit rectangle with the unit's perimeter-to-area ratio), C5 13, CF 30. The switches that pass an
+Capacitors (cap_cmim units of 140 fF, a half): CA 37, CB 24, C1 7, C3 10.04 (nine units and a
+1.04-unit rectangle), C4 5.14 (four units and a 1.14-unit rectangle), each rectangle with the unit's
+perimeter-to-area ratio, C5 13, CF 30; the two rectangles centre f0 and Q on the macro with the drawn
+array's couplings (R32). The switches that pass an
 OTA output are bootstrapped NMOS; those whose fixed side is vcm share a boosted gate line a phase.
 
 ## Every row
@@ -100,10 +106,17 @@ charge equations (`benches/noise.sp`, `meas/noise.py`).
 | hold_fast | >= 0 | ns | 0.1472 |  |  |  | RTL / flow | met |
 | stress_margin | >= 0 | mV |  |  | -27.34 |  | schematic cells, extracted array | missed on the schematic |
 | model_q_gain | >= -1 | % | -0.4646 | -0.4966 | -0.6633 |  | model against schematic cells, extracted array | met on the schematic |
-| wakeup_vg1_cm | <= 10 | mV | 13.63 | 12.35 | 1.136 |  | schematic cells, extracted array | missed on the schematic |
-| wakeup_vg2_cm | <= 10 | mV | 16.16 | 10.19 | 1.987 |  | schematic cells, extracted array | missed on the schematic |
-| wakeup_vout_diff | <= 10 | mV | 1.515e-05 | 0.001984 | 3.179e-06 |  | schematic cells, extracted array | met on the schematic |
+| wakeup_vg1_cm | <= 10 | mV | 13.63 | 12.35 | 1.136 |  | schematic cells, extracted array | not in the run's table |
+| wakeup_vg1_cm_drift | <= 10 | mV |  |  |  |  |  | not in the run's table |
+| wakeup_vg2_cm | <= 10 | mV | 16.16 | 10.19 | 1.987 |  | schematic cells, extracted array | not in the run's table |
+| wakeup_vg2_cm_drift | <= 10 | mV |  |  |  |  |  | not in the run's table |
+| wakeup_vout_diff | <= 10 | mV | 1.515e-05 | 0.001984 | 3.179e-06 |  | schematic cells, extracted array | not in the run's table |
+| wakeup_vout_diff_drift | <= 10 | mV |  |  |  |  |  | not in the run's table |
 | ring_after_ready | -10 to 10 | mV |  |  |  | tt, 3sigma of 20 samples: -0.4531 to 1.267 | schematic cells, extracted array | met on the schematic |
+| lvl_settle | <= 1 | us |  |  |  |  |  | not in the run's table |
+| powerdown_split | <= 2 | uA |  |  |  |  |  | not in the run's table |
+| wakeup_ready_split | <= 2 | us |  |  |  |  |  | not in the run's table |
+| wakeup_cm_split | <= 2 | us |  |  |  |  |  | not in the run's table |
 
 ### signoff/caparray.toml
 
@@ -132,6 +145,14 @@ rises, fast falls and the sequencer's clock gate closes. pd may rise at any time
 wake-up starts from the beginning; the clock may stop and restart (the counts are clock edges).
 
 ![wake-up at tt: pd, ready, output common mode and differential output](wakeup.png)
+
+The two supplies may sit apart anywhere in 1.08-1.32 V: every line from the sequencer and the clock
+into a vdda gate passes a level shifter (the clock gated by clk_en before it, so nothing on vdda
+toggles in power-down). While vddd is absent and vdda is up, each shifter's supply-off pull-up puts
+its line in the power-down state (bias_en, clk_en, fast and the clock low, rst high) whatever its
+latch held.
+
+![level shifters at tt: vdda ramping up with vddd at 0 V](lvlshift.png)
 
 ## Sequencer
 
