@@ -35,7 +35,12 @@ vsn vsn 0 pulse({vdd/2} {vdd/2 - amp/2} {tpulse} 1n 1n 124n 1)
 * with the defaults mismatch sample 5 at tt stopped with "timestep too small" in the clock generator
 * at a phase edge 7.25 us in, whatever bench capacitance was added on the reference mirror; with
 * these it runs through (f0 497.52 kHz, Q 4.830; 2026-12-24, doc/failures.md).
-.option vntol=1e-5 abstol=1e-11
+* rshunt 1e12 (1 pS from every node to ground; 1 s against a pF, so no figure moves: tt f0 499.283
+* kHz, Q 4.97066, gain 0.340525 dB with it and without): with the level shifters and the re-centred
+* array, tt mismatch sample 12 stopped with "timestep too small" at node mref 2.13 us in (clean-clone
+* run of 2026-12-25 00:15 UTC); 1 pF on mref moved the stop to sample 11 at 25.1 us; with rshunt
+* samples 5, 11 and the nominal run ran through (run folders' decks rerun, 2026-12-25).
+.option vntol=1e-5 abstol=1e-11 rshunt=1e12
 .control
 set num_threads=1
 * the sequencer's bridges and d_cosim are XSPICE A devices, which would lower trtol from 7 to 1 for

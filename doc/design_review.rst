@@ -8,7 +8,8 @@ signoff/amaquad.toml``, 2026-12-24) unless they say otherwise; lines R18-R30 and
 give figures of schematic cells with the extracted capacitor array, from ``signoff run
 signoff/amaquad.toml`` of 2026-12-24 05:29 UTC (the whole run) or from the ``signoff sim`` run they
 name; the clean-clone CI run of 2026-12-24 17:37 UTC read the same figures to the digits given. "pending" means the row stands in ``signoff/pending``. Lines R31-R36 are findings on the plan's
-section "After the first release", which is not built yet; they say so.
+section "After the first release": R32-R34 and R36 are built, with their runs; R31 and R35 wait for
+the drawn OTA and say so.
 
 .. list-table::
    :header-rows: 1
@@ -218,28 +219,51 @@ section "After the first release", which is not built yet; they say so.
      - -0.7 mV at tt, +6.4 mV at ss_cold, -7.2 mV at ff_hot (whole run)
    * - R31
      - both OTA circuit faults stop being caught once the OTA is drawn
-     - the OTA is not drawn yet ("After the first release" of the plan, not built); both OTA faults
-       (``tests/faults/ota_miller_halved.patch``, ``tests/faults/ota_second_stage_short.patch``) patch
-       ``spice/ota.spice``, which every bench simulates while the OTA stays a schematic cell
-     - not built (pending key ota_layout); the faults are caught by the whole run (README, "Results")
+     - not yet built: the drawn OTA. Both OTA faults (``tests/faults/ota_miller_halved.patch``,
+       ``tests/faults/ota_second_stage_short.patch``) patch ``spice/ota.spice``, which every bench
+       simulates while the OTA stays a schematic cell
+     - not yet built (pending key ota_layout); both faults are caught by the whole run (README,
+       "Results"), the second-stage fault now on the qgain bench (R33)
    * - R32
      - re-centring the capacitors on the macro fails the array's own rows
-     - not built: the capacitors are not re-centred, the array's figures read plate to plate
-     - the array's rows hold (Q 4.999, f0 499.72 kHz at tt); the macro's Q 4.831 and f0 497.45 kHz
-       at tt stay 3.4% and 0.5% low, inside their rows (pending key recentre)
+     - the array bench reads every pin's coupling and steps the parent's network with them
+       (``benches/caparray.sp``, ``meas/caparray.py``, ``meas/capacitors.py`` network_figures;
+       ``tests/test_capacitors.py``, ``tests/test_caparray_figures.py``); checked against the impulse
+       before any capacitor moved, then the coupling cut in ``layout/caparray.tcl`` (CF's columns
+       beside CA's), then C4's rectangle and a rectangle for C3 chosen on the network; the model takes
+       the couplings (eight parameters, ``tests/test_model.py::test_coupled_impulse_sample_by_sample``)
+     - prediction: network Q 4.877, f0 498.45 kHz against the impulse's 4.831, 497.45 (the 1.1% and
+       0.2% left are the OTAs' and switches', as on the schematic array); after the cut 4.985 /
+       499.38 against 4.938 / 498.38; re-centred: network 5.018 / 500.28, impulse Q 4.970 and f0
+       499.28 kHz, gain_tt -0.02 dB at tt (aims 1%, 0.3%, 0.15 dB: met); the array's rows met (plate
+       to plate 5.033 and 500.72 kHz, mismatch 3 sigma to 5.041 and 501.06); model q_err +0.50%,
+       f0_err +0.14% at tt (was +3.0%, +0.38%). Runs of 2026-12-24 (``signoff sim`` impulse, tone,
+       model at tt; ``signoff run signoff/caparray.toml``); the corners in the README from the last
+       whole run
    * - R33
      - the run-cost budget does not add up
-     - ``.ci/run`` prints its wall time and core count; the README's cost lines (impulse CPU-s and
-       timepoints in ``benches/impulse.sp``'s header)
-     - CI 4,688 s on the last landing (78 min, aim 30 and the plan's 45): missed; no cost table a
-       bench yet (pending key cost_table)
+     - model_q_gain on the qgain bench (``meas/qgainbench.py``, no transistor impulse) with the
+       second-stage fault aimed at it; each wake-up case once (9 runs for 12); ``scripts/cost_table.py``
+       (``tests/test_cost_table.py``) makes the README's cost table from a whole run; the impulse's
+       rejected timepoints located (truncation-error rejections in the 7 ns after each clock edge,
+       ``benches/impulse.sp`` header)
+     - COST_RESULT
    * - R34
      - a supply rule would shrink the operating range instead of mending a crossing
-     - not built: no level shifters; the benches run vddd = vdda
-     - the split-supply crossings are not run (pending key level_shifters)
+     - level shifters (``spice/lvlshift.spice``) on bias_en, clk_en, rst_int, fast and the clock
+       (gated by clk_en on vddd); rows of the project's own: lvl_settle (``benches/lvlshift.sp``,
+       vddd at 0 V), powerdown_split (pd at ff_hot, vddd 1.08 V), wakeup_ready_split and
+       wakeup_cm_split (ss_cold, vddd 1.32 V); fault ``tests/faults/lvlshift_no_default.patch``
+     - met: power-down at ff_hot with vdda 1.32 V and vddd 1.08 V 0.935 uA (3.68 uA without the
+       shifters; powerdown_current with both at 1.32 V 1.023 uA, 0.958 before), wake-up at ss_cold
+       with vdda 1.08 V and vddd 1.32 V ready 1.500 us and output common mode 1.561 us, lvl_settle
+       0.090 us at every corner (clean-clone run of 2026-12-25 00:15 UTC); the planted fault fails
+       lvl_end (lines left 551 mV from their rail at tt), aimed there after that run showed that
+       lvl_settle, which then has no value, does not count as a fail (``signoff sim`` with the patch
+       applied to a copy, 2026-12-25)
    * - R35
      - a planted swap of input fingers passes LVS, and nothing checks the common centroid
-     - not built: the OTA is not drawn, so there is no input pair to check
+     - not yet built: the drawn OTA, so there is no input pair to check
      - pending key ota_layout
    * - R36
      - the tone's THD does not move with amplitude
@@ -256,5 +280,11 @@ section "After the first release", which is not built yet; they say so.
        dB by the tolerance: met
    * - review note (after R36)
      - the stress and switch benches unroll a measurement per device in ngspice's control language
-     - ``benches/stress.sp``, ``benches/switch.sp`` as they stand
-     - not rewritten; both benches run and their rows read as recorded
+     - rewritten: short decks that write their nodes (``benches/stress.sp`` 58 lines,
+       ``benches/switch.sp`` 63), ``meas/stress.py`` and ``meas/switch.py`` with the device tables;
+       ``tests/test_stress.py``, ``tests/test_switch.py`` (known answers, worst in both orders,
+       missing and garbled records)
+     - the same figures as the old decks before the level shifters (switch at tt; stress at ff_hot,
+       drift 0 and 1: margin -27.3 mV both; ``signoff sim``, 2026-12-24, schematic cells with the
+       extracted array); rst_droop_mv 2.68287 against 2.683, which the old deck formed from measures
+       rounded to 7 digits

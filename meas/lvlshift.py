@@ -5,7 +5,11 @@ Reads lvlshift.txt (vdda, bias_en_a, clk_en_a, fast_a, rst_a, clk_a and i(vdda))
 vdda ramps up from 0 V at t = 0. A line is in its power-down state while it lies within BAND times
 the corner's vdda (SIGNOFF_VDD) of its rail: vss for bias_en, clk_en, fast and clk, vdda for rst.
 Each line's figure (NAME_us) is the time from t = 0 after which it stays there to the end of the
-record, the band's edge interpolated between samples; lvl_settle_us is the latest of the five.
+record, the band's edge interpolated between samples; lvl_settle_us is the latest of the five. A line
+that ends outside its band has no settling time: its NAME_us and lvl_settle_us are not printed (a
+line without "=" says which and where it ends), so the row has no value. lvl_end_mv, printed always,
+is the largest distance of any line from its power-down rail at the record's end, in mV: a line left
+between the rails (a shifter's latch undecided) reads as a figure there.
 idda_ua is the mean current into the vdda pin over the record's last TAIL seconds (the source reads
 negative when it feeds the macro, so its sign is turned).
 """
@@ -59,8 +63,17 @@ def figures():
         raise MeasureError(f"the record starts at {time[0]:g} s, not at the ramp's start (0 s)")
     if abs(wave["vdda"][-1] - vdd) > 0.01 * vdd:
         raise MeasureError(f"vdda ends at {wave['vdda'][-1]:.4g} V, not at the corner's {vdd:.4g} V")
-    settle = {f"{name}_us": settle_time(time, wave[name], rail * vdd, BAND * vdd) * 1e6 for name, rail in LINES.items()}
-    return settle | {"lvl_settle_us": max(settle.values()), "idda_ua": -mean_tail(time, wave["idda"], TAIL) * 1e6}
+    result = {"lvl_end_mv": 1e3 * max(abs(wave[name][-1] - rail * vdd) for name, rail in LINES.items()),
+              "idda_ua": -mean_tail(time, wave["idda"], TAIL) * 1e6}
+    settle, unsettled = {}, []
+    for name, rail in LINES.items():
+        try:
+            settle[f"{name}_us"] = settle_time(time, wave[name], rail * vdd, BAND * vdd) * 1e6
+        except MeasureError as why:
+            unsettled.append(f"{name} {why}")
+    for line in unsettled:
+        print(f"not settled: {line}")
+    return result | settle | ({} if unsettled else {"lvl_settle_us": max(settle.values())})
 
 
 if __name__ == "__main__":

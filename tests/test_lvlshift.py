@@ -73,17 +73,23 @@ def test_mean_over_the_tail_only():
         lvlshift.mean_tail(time, value, 3e-6)
 
 
-def test_rst_low_is_not_its_power_down_state(run_dir):
-    # rst that follows the low lines (a swapped polarity) ends outside its band: no figure
+def test_rst_low_is_not_its_power_down_state(run_dir, capsys):
+    # rst that follows the low lines (a swapped polarity) ends a whole vdda from its rail: no settling
+    # figure, and lvl_end_mv reads vdda
     record(run_dir, rst=lambda t: np.zeros_like(t))
-    with pytest.raises(MeasureError, match="not settled"):
-        lvlshift.figures()
+    got = lvlshift.figures()
+    assert "lvl_settle_us" not in got and "rst_us" not in got and "not settled: rst" in capsys.readouterr().out
+    assert got["lvl_end_mv"] == pytest.approx(1e3 * VDD, rel=1e-6)
 
 
 def test_a_line_that_leaves_its_state_at_the_end_has_not_settled(run_dir):
+    # rst leaves vdda for 0.5 V near the end: no settling figure, lvl_end_mv is VDD - 0.5 V; the other
+    # lines end on their rails, so with rst settled lvl_end_mv reads 0
     record(run_dir, rst=lambda t: np.where(t < 1.9e-6, ramp(t, 0, 100 * NS, 0, VDD), 0.5))
-    with pytest.raises(MeasureError, match="not settled"):
-        lvlshift.figures()
+    got = lvlshift.figures()
+    assert "lvl_settle_us" not in got and got["lvl_end_mv"] == pytest.approx(1e3 * (VDD - 0.5), rel=1e-6)
+    record(run_dir)
+    assert lvlshift.figures()["lvl_end_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_vdda_at_another_level_fails(run_dir):

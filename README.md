@@ -11,12 +11,15 @@ biquad").
 
 Every analog block is transistors and the capacitor array is drawn: every row below runs on the
 schematic cells with the array's extracted netlist, at the specification's three corners and over a
-20-sample mismatch run. The real-number model (`model/amaquad_model.sv`) with its command bench
-`model`, the sequencer's self-checking bench around it, the four planted faults and the datasheet
+20-sample mismatch run. The capacitors are centred on the macro with the drawn array's couplings
+(the array bench steps the parent's network with every coupling it reads), the two supplies may sit
+apart (level shifters from vddd to vdda on every line that crosses), the real-number model
+(`model/amaquad_model.sv`, with the array's couplings) with its command benches `model` and
+`qgain`, the sequencer's self-checking bench around it, five planted faults and the datasheet
 (`doc/datasheet.md`, made by `make figures` from the last whole runs) are built. The last whole run
-ends SIGNOFF OPEN for `signoff/amaquad.toml` (three project rows stay unmet after three recorded
-attempts each, listed in `signoff/pending`) and SIGNOFF PASS for `signoff/caparray.toml`; only
-SIGNOFF PASS is signed off.
+ends SIGNOFF OPEN for `signoff/amaquad.toml` (three project rows, in five row names, stay unmet after
+three recorded attempts each, listed in `signoff/pending`) and SIGNOFF PASS for
+`signoff/caparray.toml`; only SIGNOFF PASS is signed off.
 
 ## Block diagram
 
@@ -227,9 +230,9 @@ the model's fault reruns it, are most of it.
 | folder | what |
 |---|---|
 | `spice/` | the blocks (leaf cells listed in `signoff/amaquad.toml`) and the parents |
-| `rtl/`, `mk/`, `scripts/` | the sequencer, its synthesis and its SPICE and co-simulation views |
+| `rtl/`, `mk/`, `scripts/` | the sequencer, its synthesis and its SPICE and co-simulation views; `scripts/cost_table.py` (the README's cost table from a whole run) |
 | `benches/` | ngspice decks: block benches and the whole-macro benches (`fixture.spice` is their common surroundings) |
-| `meas/` | the measurements (ring fit, spectra, settling, averages, capacitor charge equations), product code |
+| `meas/` | the measurements (ring fit, spectra, settling, averages, capacitor charge equations and the coupled network, per-device stress and switch reads), product code |
 | `tests/` | their tests, the sequencer's tests, and the planted faults (`tests/faults/`) |
 | `flow/` | the stock OpenROAD flow's configuration for the sequencer |
 | `layout/` | the Magic Tcl script that draws the capacitor array (`make layout`, GDS in `build/layout/`) |

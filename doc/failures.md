@@ -126,6 +126,15 @@ A short note for each design failure met, with its cause and its fix (or why it 
   shifter gated by clk_en on vddd (a kit and2_1), so nothing on vdda toggles in power-down; the
   same run then read 1.023 uA (vdda pin 0.647 uA), and with `--at vddd=1.08` 0.935 uA (1.206 uA
   ungated).
+- **The planted fault was not caught on its first whole run.** The level shifters without their
+  supply-off pull-up (tests/faults/lvlshift_no_default.patch) leave the shifted lines between the
+  rails (0.55 V at tt), and meas/lvlshift.py then printed no settling time: the row lvl_settle had
+  no value, which signoff's faults check does not count as a fail (clean-clone run of 2026-12-25
+  00:15 UTC: "no item of spec:lvl_settle went from pass to fail"). Fix: the script prints lvl_end_mv
+  always (the largest distance of a line from its power-down rail at the record's end) and leaves
+  out only the settling times of lines that never settle; the row lvl_end (at most 100 mV) reads
+  551 mV under the fault at tt and 0.002 mV without it, and the fault aims at it (`signoff sim
+  signoff/amaquad.toml lvlshift --corner tt --samples 0`, with and without the patch, 2026-12-25).
 
 ## Switch drive
 - **Mid-rail switches at ss_cold (R19), closed.** The bootstrapped NMOS (spice/bootsw.spice) for the
@@ -269,6 +278,15 @@ devices).
   Cause not isolated; the deck keeps ngspice's chgtol (runs: copies of the signoff run's
   deck in build/, and `signoff sim signoff/amaquad.toml impulse --corner C --samples 0` with the
   option in the deck, 2026-12-24, schematic cells with the extracted array, tt / ss_cold / ff_hot).
+- **A mismatch sample stopped again after the level shifters.** In the clean-clone run of
+  2026-12-25 00:15 UTC tt mismatch sample 12 of the impulse stopped with "timestep too small" at the
+  bench's reference mirror (node mref) on a phase edge 2.13 us in, so f0_mismatch, offset and
+  ring_after_ready had no value. 1 pF on mref let sample 12 through, and sample 11 then stopped at
+  25.1 us (`signoff sim signoff/amaquad.toml impulse --corner tt --samples 20`, 2026-12-25): the cap
+  moved the steps, as the stops above showed before. rshunt 1e12 in the deck (1 pS a node) let
+  samples 5 and 11 and the nominal run through with the nominal figures the same to six digits
+  (f0 499.283 kHz, Q 4.97066; the run folders' decks rerun by hand, 2026-12-25); the deck keeps it.
+  The cause is not isolated; the whole run shows whether every sample runs.
 - **A longer step limit moved Q.** With the step limit at 10 ns (`tran 1n 27.6u 0 10n`), the quiet
   part of each period took 10 ns steps: 38,712 accepted timepoints and 245,484 iterations, but f0
   497.716 kHz, Q 4.858 (+0.56%), gain 0.045 dB and settle_pct 3.8% against 0.025%. Breakpoints at
