@@ -39,7 +39,8 @@ vsn vsn 0 pulse({vdd/2} {vdd/2 - amp/2} {tpulse} 1n 1n 124n 1)
 * kHz, Q 4.97066, gain 0.340525 dB with it and without): with the level shifters and the re-centred
 * array, tt mismatch sample 12 stopped with "timestep too small" at node mref 2.13 us in (clean-clone
 * run of 2026-12-25 00:15 UTC); 1 pF on mref moved the stop to sample 11 at 25.1 us; with rshunt
-* samples 5, 11 and the nominal run ran through (run folders' decks rerun, 2026-12-25).
+* samples 5, 11, 12 and the nominal run ran through (run folders' decks rerun, 2026-12-25); sample 9
+* then stopped in the next whole run (doc/failures.md, "Run cost").
 .option vntol=1e-5 abstol=1e-11 rshunt=1e12
 .control
 set num_threads=1

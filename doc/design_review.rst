@@ -156,7 +156,7 @@ the drawn OTA and say so.
      - the first cut's tone read -0.438 dB against -0.324 predicted (0.11 dB apart); now gain_tt reads
        -0.322 dB (-0.330 with the tone's first window, R36) against +0.035 predicted: the 0.1 dB and
        the +-0.25 dB aims are missed, because Q at tt sits 3.4% low (R22 line); the row (+-0.5 dB)
-       is met. The model takes the same continuous
+       is met. Since the re-centring (R32) gain_tt reads -0.019 dB: both aims met. The model takes the same continuous
        input: C1 passes any change of the input whenever it comes (``model/amaquad_model.sv``
        header); ``tests/test_model.py::test_tone_gain_is_the_continuous_transfer`` passes
    * - R21
@@ -172,7 +172,9 @@ the drawn OTA and say so.
      - Q from the capacitors 4.999 (-0.03%): met; Q at tt on the extracted array 4.831 (-3.4%):
        the 3% aim is missed. The same bench on the schematic array reads 4.944 (``signoff sim
        signoff/amaquad.toml impulse --corner tt --samples 0 --schematic``, 2026-12-24), so the drawn
-       array's coupling costs about 2.3% (``doc/failures.md``)
+       array's coupling costs about 2.3% (``doc/failures.md``). Since the re-centring (R32): C4 4
+       units and a 1.14-unit rectangle, C3 9 units and a 1.04-unit rectangle, Q at tt 4.971 (-0.6%):
+       met
    * - R23
      - the stability and noise benches kept a hand copy of the network
      - ``spice/integrators.spice`` split into ``integrators`` and the network ``scnet``; both benches
@@ -210,7 +212,8 @@ the drawn OTA and say so.
      - settle_pct 0.026% at tt, 0.015% at ff_hot: met; 0.23% at ss_cold: the 0.05% aim is missed there
    * - R29
      - a fractional unit smaller than a unit cannot keep the ratio
-     - the rectangle holds 1.16 units, 15.26 x 7.01 um (ratio within 0.1% of the unit's);
+     - the rectangle held 1.16 units, 15.26 x 7.01 um (ratio within 0.1% of the unit's); since the
+       re-centring (R32) C4's holds 1.14 units (14.66 x 7.14 um) and C3's 1.04 (11.90 x 8.05 um);
        ``tests/test_capacitors.py::test_rectangle_keeps_the_units_ratio``; LVS sizes
      - passes; signoff/caparray.toml: lvs match
    * - R30
@@ -247,7 +250,11 @@ the drawn OTA and say so.
        (``tests/test_cost_table.py``) makes the README's cost table from a whole run; the impulse's
        rejected timepoints located (truncation-error rejections in the 7 ns after each clock edge,
        ``benches/impulse.sp`` header)
-     - COST_RESULT
+     - clean-clone run of 2026-12-25 02:03 UTC: 3,455 s on 8 cores (spec 3,242 s, faults 168 s,
+       21 min less than 78 min): the 45-minute budget and the 30-minute aim are missed (pending key
+       ci_budget); the faults check fell from 1,263 s to 168 s; impulse 712 CPU-s at tt (424
+       transistors with the level shifters), over 6 minutes; no numerics lever kept (``doc/failures.md``,
+       "Run cost"); the cost table in the README, 24,837 CPU-s logged
    * - R34
      - a supply rule would shrink the operating range instead of mending a crossing
      - level shifters (``spice/lvlshift.spice``) on bias_en, clk_en, rst_int, fast and the clock

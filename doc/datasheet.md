@@ -74,29 +74,29 @@ charge equations (`benches/noise.sp`, `meas/noise.py`).
 
 ### signoff/amaquad.toml
 
-`signoff run signoff/amaquad.toml`, run folder build/signoff/amaquad, values written 2026-12-24 20:16 UTC.
+`signoff run signoff/amaquad.toml`, run folder build/signoff/amaquad, values written 2026-12-25 02:58 UTC.
 
 | row | limit | unit | tt | ss_cold | ff_hot | mismatch samples | source | status |
 |---|---|---|---|---|---|---|---|---|
-| f0 | 492.5 to 507.5 | kHz | 497.4 | 497.1 | 497.3 |  | schematic cells, extracted array | met on the schematic |
-| f0_mismatch | 492.5 to 507.5 | kHz |  |  |  | 20 samples at tt: 497.3 to 497.6 | schematic cells, extracted array | met on the schematic |
-| q | 4.5 to 5.5 |  | 4.831 | 4.791 | 4.84 |  | schematic cells, extracted array | met on the schematic |
-| offset | -20 to 20 | mV |  |  |  | tt, 3sigma of 20 samples: -2.078 to 2.297 | schematic cells, extracted array | met on the schematic |
-| thd | <= -55 | dBc | -112.5 |  |  |  | schematic cells, extracted array | met on the schematic |
-| gain_tt | -0.5 to 0.5 | dB | -0.3222 |  |  |  | schematic cells, extracted array | met on the schematic |
-| gain | -1 to 1 | dB | 0.05532 | 0.07316 | -0.001378 |  | schematic cells, extracted array | met on the schematic |
-| selectivity | >= 16 | dB | 17.17 | 17.19 | 17.11 |  | schematic cells, extracted array | met on the schematic |
-| supply_current | <= 1.6 | mA | 0.9208 |  |  |  | schematic cells, extracted array | met on the schematic |
-| powerdown_current | <= 2 | uA |  |  | 0.9577 |  | schematic cells, extracted array | met on the schematic |
+| f0 | 492.5 to 507.5 | kHz | 499.3 | 498.9 | 499.2 |  | schematic cells, extracted array | met on the schematic |
+| f0_mismatch | 492.5 to 507.5 | kHz |  |  |  |  |  | not measured |
+| q | 4.5 to 5.5 |  | 4.971 | 4.921 | 4.99 |  | schematic cells, extracted array | met on the schematic |
+| offset | -20 to 20 | mV |  |  |  |  |  | not measured |
+| thd | <= -55 | dBc | -105.9 |  |  |  | schematic cells, extracted array | met on the schematic |
+| gain_tt | -0.5 to 0.5 | dB | -0.01871 |  |  |  | schematic cells, extracted array | met on the schematic |
+| gain | -1 to 1 | dB | 0.3405 | 0.3403 | 0.3071 |  | schematic cells, extracted array | met on the schematic |
+| selectivity | >= 16 | dB | 17.47 | 17.48 | 17.44 |  | schematic cells, extracted array | met on the schematic |
+| supply_current | <= 1.6 | mA | 0.9212 |  |  |  | schematic cells, extracted array | met on the schematic |
+| powerdown_current | <= 2 | uA |  |  | 1.023 |  | schematic cells, extracted array | met on the schematic |
 | wakeup_ready | <= 2 | us | 1.5 | 1.501 | 1.5 |  | schematic cells, extracted array | met on the schematic |
-| wakeup_cm | <= 2 | us | 1.436 | 1.436 | 1.561 |  | schematic cells, extracted array | met on the schematic |
-| pm_ota1 | >= 55 | deg | 75.2 | 81.57 | 68.02 |  | schematic cells, extracted array | met on the schematic |
-| pm_ota2 | >= 55 | deg | 77.92 | 85.01 | 70.91 |  | schematic cells, extracted array | met on the schematic |
-| pm_cm1 | >= 55 | deg | 72.72 | 72.63 | 70.26 |  | schematic cells, extracted array | met on the schematic |
-| pm_cm2 | >= 55 | deg | 72.8 | 72.68 | 70.41 |  | schematic cells, extracted array | met on the schematic |
-| model_f0 | -1 to 1 | % | 0.3783 | 0.4327 | 0.3662 |  | model against schematic cells, extracted array | met on the schematic |
-| sfdr | >= 55 | dB | 119.3 | 117.3 | 117.3 |  | model against schematic cells, extracted array | met on the schematic (stretch) |
-| noise | <= 150 | uVrms | 189 | 159.2 | 212.9 |  | schematic cells, extracted array | missed on the schematic (stretch) |
+| wakeup_cm | <= 2 | us | 1.436 | 1.561 | 1.561 |  | schematic cells, extracted array | met on the schematic |
+| pm_ota1 | >= 55 | deg | 75.35 | 81.73 | 68.18 |  | schematic cells, extracted array | met on the schematic |
+| pm_ota2 | >= 55 | deg | 77.84 | 84.85 | 70.82 |  | schematic cells, extracted array | met on the schematic |
+| pm_cm1 | >= 55 | deg | 72.83 | 72.72 | 70.38 |  | schematic cells, extracted array | met on the schematic |
+| pm_cm2 | >= 55 | deg | 72.82 | 72.69 | 70.43 |  | schematic cells, extracted array | met on the schematic |
+| model_f0 | -1 to 1 | % | 0.1344 | 0.2081 | 0.0993 |  | model against schematic cells, extracted array | met on the schematic |
+| sfdr | >= 55 | dB | 119.1 | 117.1 | 117.1 |  | model against schematic cells, extracted array | met on the schematic (stretch) |
+| noise | <= 150 | uVrms | 190.6 | 160.7 | 214.8 |  | schematic cells, extracted array | missed on the schematic (stretch) |
 | logic_bench | <= 0 |  | 0 |  |  |  | RTL / flow | met |
 | logic_reset | <= 0 |  | 0 |  |  |  | RTL / flow | met |
 | route | <= 0 |  | 0 |  |  |  | RTL / flow | met |
@@ -104,23 +104,24 @@ charge equations (`benches/noise.sp`, `meas/noise.py`).
 | hold_slow | >= 0 | ns | 0.3519 |  |  |  | RTL / flow | met |
 | setup_fast | >= 0 | ns | 124.5 |  |  |  | RTL / flow | met |
 | hold_fast | >= 0 | ns | 0.1472 |  |  |  | RTL / flow | met |
-| stress_margin | >= 0 | mV |  |  | -27.34 |  | schematic cells, extracted array | missed on the schematic |
-| model_q_gain | >= -1 | % | -0.4646 | -0.4966 | -0.6633 |  | model against schematic cells, extracted array | met on the schematic |
-| wakeup_vg1_cm | <= 10 | mV | 13.63 | 12.35 | 1.136 |  | schematic cells, extracted array | not in the run's table |
-| wakeup_vg1_cm_drift | <= 10 | mV |  |  |  |  |  | not in the run's table |
-| wakeup_vg2_cm | <= 10 | mV | 16.16 | 10.19 | 1.987 |  | schematic cells, extracted array | not in the run's table |
-| wakeup_vg2_cm_drift | <= 10 | mV |  |  |  |  |  | not in the run's table |
-| wakeup_vout_diff | <= 10 | mV | 1.515e-05 | 0.001984 | 3.179e-06 |  | schematic cells, extracted array | not in the run's table |
-| wakeup_vout_diff_drift | <= 10 | mV |  |  |  |  |  | not in the run's table |
-| ring_after_ready | -10 to 10 | mV |  |  |  | tt, 3sigma of 20 samples: -0.4531 to 1.267 | schematic cells, extracted array | met on the schematic |
-| lvl_settle | <= 1 | us |  |  |  |  |  | not in the run's table |
-| powerdown_split | <= 2 | uA |  |  |  |  |  | not in the run's table |
-| wakeup_ready_split | <= 2 | us |  |  |  |  |  | not in the run's table |
-| wakeup_cm_split | <= 2 | us |  |  |  |  |  | not in the run's table |
+| stress_margin | >= 0 | mV |  |  | -22.78 |  | schematic cells, extracted array | missed on the schematic |
+| model_q_gain | >= -1 | % | -0.4767 | -0.5088 | -0.6818 |  | model against schematic cells, extracted array | met on the schematic |
+| wakeup_vg1_cm | <= 10 | mV | 13.91 | 12.63 | 1.12 |  | schematic cells, extracted array | missed on the schematic |
+| wakeup_vg1_cm_drift | <= 10 | mV | 13.94 | 12.63 | 1.12 |  | schematic cells, extracted array | missed on the schematic |
+| wakeup_vg2_cm | <= 10 | mV | 15.92 | 9.983 | 2.087 |  | schematic cells, extracted array | missed on the schematic |
+| wakeup_vg2_cm_drift | <= 10 | mV | 15.99 | 9.994 | 2.087 |  | schematic cells, extracted array | missed on the schematic |
+| wakeup_vout_diff | <= 10 | mV | 1.134e-05 | 0.001542 | 1.74e-06 |  | schematic cells, extracted array | met on the schematic |
+| wakeup_vout_diff_drift | <= 10 | mV | 1.139e-05 | 0.001454 | 1.68e-06 |  | schematic cells, extracted array | met on the schematic |
+| ring_after_ready | -10 to 10 | mV |  |  |  |  |  | not measured |
+| lvl_settle | <= 1 | us | 0.09018 | 0.09021 | 0.09014 |  | schematic cells, extracted array | met on the schematic |
+| lvl_end | <= 100 | mV | 0.002322 | 0.0001642 | 0.01932 |  | schematic cells, extracted array | met on the schematic |
+| powerdown_split | <= 2 | uA |  |  | 0.9352 |  | schematic cells, extracted array | met on the schematic |
+| wakeup_ready_split | <= 2 | us |  | 1.5 |  |  | schematic cells, extracted array | met on the schematic |
+| wakeup_cm_split | <= 2 | us |  | 1.561 |  |  | schematic cells, extracted array | met on the schematic |
 
 ### signoff/caparray.toml
 
-`signoff run signoff/caparray.toml`, run folder build/signoff/caparray, values written 2026-12-24 23:20 UTC.
+`signoff run signoff/caparray.toml`, run folder build/signoff/caparray, values written 2026-12-25 03:01 UTC.
 
 | row | limit | unit | tt | ss_cold | ff_hot | mismatch samples | source | status |
 |---|---|---|---|---|---|---|---|---|

@@ -286,7 +286,10 @@ devices).
   moved the steps, as the stops above showed before. rshunt 1e12 in the deck (1 pS a node) let
   samples 5 and 11 and the nominal run through with the nominal figures the same to six digits
   (f0 499.283 kHz, Q 4.97066; the run folders' decks rerun by hand, 2026-12-25); the deck keeps it.
-  The cause is not isolated; the whole run shows whether every sample runs.
+  The cause is not isolated. In the next clean-clone run (2026-12-25 02:03 UTC) sample 12 ran and
+  sample 9 stopped at 24.1 us (node irefm, the bench's mirror output): the third stop in three
+  attempts, each a different sample. The three mismatch rows stand in signoff/pending with the other
+  19 samples' figures.
 - **A longer step limit moved Q.** With the step limit at 10 ns (`tran 1n 27.6u 0 10n`), the quiet
   part of each period took 10 ns steps: 38,712 accepted timepoints and 245,484 iterations, but f0
   497.716 kHz, Q 4.858 (+0.56%), gain 0.045 dB and settle_pct 3.8% against 0.025%. Breakpoints at
