@@ -233,12 +233,16 @@ def _phase(nets, lap, joins):
     return p @ solve, s - p @ solve @ s
 
 
+def _phases(caps):
+    """nets and (A, B) of phase 2 and of phase 1 of a coupled network."""
+    nets, lap = _matrix(caps)
+    return nets, _phase(nets, lap, PHASE2), _phase(nets, lap, PHASE1)
+
+
 def network(caps):
     """(nets, M, transfer) of a coupled network: the cycle map of the voltages at the end of phase 1
     (phase 2, then phase 1) and a function f, continuous -> (v1, vo) per unit of differential input."""
-    nets, lap = _matrix(caps)
-    a2, b2 = _phase(nets, lap, PHASE2)
-    a1, b1 = _phase(nets, lap, PHASE1)
+    nets, (a2, b2), (a1, b1) = _phases(caps)
     m = a1 @ a2
     k = {n: nets.index(n) for n in ("v1p", "v1n", "outp", "outn")}
 
@@ -253,9 +257,7 @@ def network(caps):
 def network_steps(caps, vin, vin_b):
     """vo at the end of phase 1 of each cycle, the coupled network stepped phase by phase from rest:
     vin_b[n] the input at the end of phase 2 of cycle n, vin[n] at the end of its phase 1."""
-    nets, lap = _matrix(caps)
-    a2, b2 = _phase(nets, lap, PHASE2)
-    a1, b1 = _phase(nets, lap, PHASE1)
+    nets, (a2, b2), (a1, b1) = _phases(caps)
     op, on = nets.index("outp"), nets.index("outn")
     v, out = np.zeros(len(nets)), []
     for x, xb in zip(vin, vin_b):
@@ -287,8 +289,12 @@ def network_figures(caps):
 
 
 # The couplings that the real-number model takes beside the seven capacitors (model/amaquad_model.sv):
-# unswitched vo to g1 and input to g2; C5's and C3's top plates to v1, vo and the input.
-COUPLINGS = ("CVO1", "CU2", "K5V1", "K5VO", "K5U", "K3V1", "K3VO", "K3U")
+# unswitched vo to g1 and input to g2; C5's and C3's top plates to v1, vo and the input. Each is
+# (node, net) with # for the half.
+COUPLING_NETS = {"CVO1": ("g1#", "out#"), "CU2": ("g2#", "in#"),
+                 "K5V1": ("c5#t", "v1#"), "K5VO": ("c5#t", "out#"), "K5U": ("c5#t", "in#"),
+                 "K3V1": ("c3#t", "v1#"), "K3VO": ("c3#t", "out#"), "K3U": ("c3#t", "in#")}
+COUPLINGS = tuple(COUPLING_NETS)
 
 
 def _reduced(caps):
@@ -318,15 +324,10 @@ def model_capacitors(caps):
             total += red.get((own, net.replace("#", half)), 0.0) - red.get((own, net.replace("#", other)), 0.0)
         return total / 2
 
-    plate = {}
-    for name, top, bottom in (("C3", "c3#t", "c3#b"), ("C5", "c5#t", "c5#b"), ("CF", "cf#t", "v1#")):
-        plate[name] = sum(caps.get((top.replace("#", h), bottom.replace("#", h)),
-                                   caps.get((bottom.replace("#", h), top.replace("#", h)), 0.0)) for h in "pn") / 2
+    cf = sum(caps.get((f"cf{h}t", f"v1{h}"), caps.get((f"v1{h}", f"cf{h}t"), 0.0)) for h in "pn") / 2
     return {"CA": diff("g1#", "v1#"), "CB": diff("g2#", "out#"), "C1": -diff("g1#", "in#"),
-            "C3": diff("c3#t", "c3#b"), "C4": diff("g2#", "v1#"), "C5": diff("c5#t", "c5#b"), "CF": plate["CF"],
-            "CVO1": diff("g1#", "out#"), "CU2": diff("g2#", "in#"),
-            "K5V1": diff("c5#t", "v1#"), "K5VO": diff("c5#t", "out#"), "K5U": diff("c5#t", "in#"),
-            "K3V1": diff("c3#t", "v1#"), "K3VO": diff("c3#t", "out#"), "K3U": diff("c3#t", "in#")}
+            "C3": diff("c3#t", "c3#b"), "C4": diff("g2#", "v1#"), "C5": diff("c5#t", "c5#b"), "CF": cf} | {
+            name: diff(node, net) for name, (node, net) in COUPLING_NETS.items()}
 
 
 def model_network(params):
@@ -334,9 +335,7 @@ def model_network(params):
     coupling K goes to the own half's net if positive, the other half's if negative)."""
     caps = nominal_network(params)
     caps = {k: v for k, v in caps.items() if not k[0].startswith("cf")}     # CF's plate floats on v1 alone
-    for name, node, net in (("CVO1", "g1#", "out#"), ("CU2", "g2#", "in#"), ("K5V1", "c5#t", "v1#"),
-                            ("K5VO", "c5#t", "out#"), ("K5U", "c5#t", "in#"), ("K3V1", "c3#t", "v1#"),
-                            ("K3VO", "c3#t", "out#"), ("K3U", "c3#t", "in#")):
+    for name, (node, net) in COUPLING_NETS.items():
         value = params[name]
         for half, other in (("p", "n"), ("n", "p")):
             target = net.replace("#", half if value >= 0 else other)
