@@ -22,6 +22,9 @@
 * (nominal 375 uA; ota_block reads 431 uA at tt, the L=0.5u PMOS mirrors at more Vsd than
 * their reference diode).
 * Junction areas: as=ad=W*0.34u, ps=pd=2*(W+0.34u) (upper estimate for multi-finger devices).
+* Drawn in layout/ota.tcl (signoff/ota.toml): every bench with the OTA's layout key simulates the
+* extraction, which carries the wiring and the Miller capacitors' bottom-plate capacitance, so this
+* file holds no wire-load estimates (LVS matches it device for device).
 
 .subckt ota inp inn outp outn cmfb vbn vbp pd rst vdda vss
 
@@ -90,9 +93,6 @@ xm11 outn vbp2 vdda vdda sg13_lv_pmos w=112u l=0.5u ng=14 as=38.1p ad=38.1p ps=2
 * smaller one rings at ff_hot (ota_block ts_ns, schematic, 2026-12-24) ----
 xcc1 x1 z1 cap_cmim w=31.5u l=31.5u
 xcc2 x2 z2 cap_cmim w=31.5u l=31.5u
-* bottom-plate parasitic of Cc: about 10% of 1.5 pF to substrate on z
-xcb1 z1 vss cap_cmim w=10u l=10u
-xcb2 z2 vss cap_cmim w=10u l=10u
 xrz1 z1 outp vss rppd w=1u l=11u
 xrz2 z2 outn vss rppd w=1u l=11u
 
