@@ -261,17 +261,21 @@ foreach t $terms {
 }
 
 # ---- trunks: Metal4, outside the rows; pairs at mirrored places ----
-set nl 0
-set nr 0
+set partner {inn inp x2 x1 c2 c1 z2 z1 f6 f5 outn outp}
+set k 0
 foreach net $order {
     if {![info exists tracks($net)]} continue
     if {[llength $tracks($net)] < 2 && [lsearch $ports $net] < 0} continue
+    if {[dict exists $partner $net] && [info exists slot([dict get $partner $net])]} {
+        set slot($net) $slot([dict get $partner $net])   ;# a pair's trunks at mirrored places
+    } else {
+        set slot($net) $k
+        incr k
+    }
     set sd [dict get $side $net]
     set xs {}
-    if {$sd in {L B}} { lappend xs [expr {-$xmax - 2.0 - $nl * $TR}]; incr nl }
-    if {$sd in {R B}} { lappend xs [expr {$xmax + 2.0 + $nr * $TR}]; incr nr }
-    if {$sd eq "L"} { incr nr }
-    if {$sd eq "R"} { incr nl }
+    if {$sd in {L B}} { lappend xs [expr {-$xmax - 2.0 - $slot($net) * $TR}] }
+    if {$sd in {R B}} { lappend xs [expr {$xmax + 2.0 + $slot($net) * $TR}] }
     set trunk($net) $xs
 }
 foreach net $order {

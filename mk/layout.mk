@@ -2,7 +2,8 @@
 # build/layout/ota.gds (never committed). Included by the top Makefile; `make layout` draws both,
 # `make layout-plot` also renders doc/caparray.png and doc/ota.png with the kit's Python ($PYTHON_EXE,
 # which has the klayout module). Magic leaves EXTBlock out of the OTA's rppd resistors:
-# scripts/extblock.py adds it to the GDS.
+# scripts/extblock.py adds it to the GDS; scripts/ota_centroid.py then prints the offset between the
+# input pair's centroids (R35).
 LAYOUT_SAVED_GOAL := $(.DEFAULT_GOAL)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    ?= magic
@@ -18,13 +19,14 @@ build/layout/caparray.gds: layout/caparray.tcl
 	    || { cat build/layout/magic.log >&2; rm -f $@; exit 1; }
 	@test -s $@ || { cat build/layout/magic.log >&2; echo "layout: Magic wrote no GDS" >&2; exit 1; }
 
-build/layout/ota.gds: layout/ota.tcl scripts/extblock.py
+build/layout/ota.gds: layout/ota.tcl scripts/extblock.py scripts/ota_centroid.py
 	@test -f $(MAGICRC) || { echo "layout: no Magic setup at $(MAGICRC) (PDK_ROOT)" >&2; exit 1; }
 	@mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl > build/layout/magic_ota.log 2>&1 \
 	    || { cat build/layout/magic_ota.log >&2; rm -f $@; exit 1; }
 	@test -s $@ || { cat build/layout/magic_ota.log >&2; echo "layout: Magic wrote no GDS" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) scripts/extblock.py $@ || { rm -f $@; exit 1; }
+	$(KLAYOUT_PYTHON) scripts/ota_centroid.py $@ || { rm -f $@; exit 1; }
 
 layout-plot: build/layout/caparray.gds build/layout/ota.gds
 	$(KLAYOUT_PYTHON) doc/layout_plot.py build/layout/caparray.gds doc/caparray.png
