@@ -30,5 +30,6 @@ build/layout/ota.gds: layout/ota.tcl scripts/extblock.py scripts/ota_centroid.py
 
 layout-plot: build/layout/caparray.gds build/layout/ota.gds
 	$(KLAYOUT_PYTHON) doc/layout_plot.py build/layout/caparray.gds doc/caparray.png
+	$(KLAYOUT_PYTHON) doc/layout_plot.py build/layout/ota.gds doc/ota.png cell
 
 .DEFAULT_GOAL := $(LAYOUT_SAVED_GOAL)
