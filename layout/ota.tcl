@@ -1,31 +1,49 @@
-# ota: one drawn OTA, the two-stage fully differential Miller OTA of spice/ota.spice.
+# ota: one drawn OTA, the two-stage fully differential Miller OTA of spice/ota.spice (LVS matches it).
 # Run by `make layout`: magic -dnull -noconsole -rcfile <kit magicrc> layout/ota.tcl
-# Writes build/layout/ota.gds (top cell ota).
+# Writes build/layout/ota.gds (top cell ota); scripts/extblock.py then adds the rppd's EXTBlock,
+# which Magic leaves out, and scripts/ota_centroid.py prints the offset between the input pair's
+# centroids (R35). Judged alone in signoff/ota.toml.
 #
 # Every device comes from the kit's generators (sg13_lv_pmos, sg13_lv_nmos, rppd with 'bar 0',
-# cap_cmim without 'guard 1'); each generated cell is placed by its centre. The script places them
-# and draws the wires; there is no router.
+# cap_cmim without 'guard 1', its 30 um limit lifted for the 31.5 um Miller squares: MIM.g allows
+# 5625 um2); each generated cell is placed by its centre. The script places them and draws the
+# wires; there is no router.
 # Floorplan: four rows, top to bottom, each mirrored about the cell's vertical axis (x = 0) where the
 # schematic has a p and an n half; p half (x1, c1, z1, f5, outp) on the left.
-#   row 0  PMOS with bulk vdda: second-stage loads xm10 | tail xm0 | xm11; left xm7, xm13;
+#   row 0  PMOS in one n-well on vdda: second-stage loads xm10 | tail xm0 | xm11; left xm7, xm13;
 #          right the park logic's PMOS, xs4 and xs3p
-#   row 1  input pair in one n-well of its own (bulk tail, an ntap ring round it): fingers of 30 um,
-#          dummy A B B A A B B A dummy (A = xm1, B = xm2), the right half drawn mirrored; each side's
-#          centroid sits on the axis; the dummies have gate, source and drain on tail
+#   row 1  input pair in an n-well of its own (bulk tail, an ntap ring round it, tied to tail at
+#          both lower corners): eight fingers of 30 um, dummy A B B A | A B B A dummy (A = xm1,
+#          B = xm2), the right half drawn mirrored, so each side's centroid is on the axis (the
+#          centroid check reads 0.0000 um in x and y); the dummies have gate, source and drain on tail
 #   row 2  NMOS: foot xm5f, second stage xm5, cascode xm3c, the loads as eight 5 um fingers
-#          3a 4a 3b 4b | 4b 3b 4a 3a beside their cascodes, then xm4c, xm6, xm6f mirrored; xs1 and
-#          xs2 mirrored next to them; the CM branch, the cascode bias, switches and logic at the ends
-#   row 3  Miller capacitors xcc1 | xcc2 (31.5 um squares) and nulling resistors xrz1 | xrz2 mirrored
+#          3a 4a 3b 4b | 4b 3b 4a 3a beside their cascodes (both halves of each mirror interdigitated
+#          about the axis), then xm4c, xm6, xm6f mirrored; xs1 and xs2 mirrored next to them; the CM
+#          branch, the cascode bias, the switches and the logic at the ends
+#   row 3  Miller capacitors xcc1 | xcc2 and nulling resistors xrz1 | xrz2, mirrored
+# Fingers: every mirror is drawn in fingers of its reference's width (8 um for the vbp PMOS, 5 um for
+# the vbn and y NMOS), and xm5/xm6 and the foot switches in the schematic's fingers (6 and 5 um): the
+# kit's model depends on the finger's width, and the tail and second-stage loads drawn as 32 and 28 um
+# fingers carried a tenth of their current (the OTA drew 25 uA; ota_block tt, extracted, 2026-12-25,
+# doc/failures.md). The pair's fingers are 30 um (4 + 4, not the schematic's 12 + 12 of 10 um), which
+# keeps the extraction at 96 devices; it reads about 2 dB more gain than the schematic (below).
 # Every MOS and resistor but the pair has the generator's guard ring (a tie within the latch-up
 # distance of each device), wired to its bulk; the pair's ring is drawn here.
 # Wiring: each terminal drops a Metal2 stub into the channel beside its row: gates (and the plates
 # and a resistor's upper end) up, sources, drains and rings down. Each channel holds one Metal3 track
 # for each net and side (the row above, the row below); a net in several channels or a port joins
 # them on a vertical Metal4 trunk outside the rows: p-half nets on the left, n-half nets on the right
-# at mirrored places, so that each signal pair has equal tracks; supplies and tail on both sides.
-# Ports are labelled on their trunks. The Miller capacitors' top plates (first-stage outputs) leave
-# over TopMetal2 and a via stack, their bottom plates through a Metal5 tab and a stack, both on the
-# plates' upper edge.
+# at mirrored places, so that each signal pair has tracks of equal length and layer; supplies and
+# tail on both sides. Ports are labelled on their trunks. The Miller capacitors' top plates
+# (first-stage outputs) leave over TopMetal2 and a via stack, their bottom plates through a Metal5 tab
+# (Via4 0.85 um from the MIM) and a stack, both on the plates' upper edge.
+# Figures (`signoff run signoff/ota.toml`, 2026-12-25, the extracted OTA with the schematic CMFB and
+# bias in benches/ota_block.sp, tt / ss_cold / ff_hot): DRC clean, LVS match, 24,301 um2 (164 x 148
+# um); extraction 96 devices (2 of them the dummies) and 188 capacitors (the schematic: 37
+# devices, 110 with its fingers counted); 0.05%
+# settling 31.7 / 30.8 / 37.8 ns, DC gain 67.2 / 66.9 / 63.5 dB (the schematic cells: 31.0 / 27.4 /
+# 36.3 ns and 65.5 / 64.9 / 62.3 dB, `signoff sim signoff/ota.toml ota_block --schematic`), current
+# 429 / 386 / 460 uA.
 set G 1.0          ;# gap between neighbouring devices in a row (um)
 set SP 0.4         ;# space between tracks
 set TR 1.2         ;# trunk pitch
@@ -47,11 +65,11 @@ set rows {
      {b2 q 30 1 1 0 x2 tail inn tail} {a2 q 30 1 1 0 x1 tail inp tail} {a3 q 30 1 1 1 x1 tail inp tail}
      {b3 q 30 1 1 1 x2 tail inn tail} {b4 q 30 1 1 1 x2 tail inn tail} {a4 q 30 1 1 1 x1 tail inp tail}
      {dr q 30 1 1 1 tail tail tail tail}} {} {} }
-  { {{xm5f n 10 0.13 2 0 f5 vss parkb vss} {xm5 n 12 0.8 2 0 outp f5 x1 vss} {xm3c n 5 0.5 2 0 x1 c1 vcas vss}
+  { {{xm5f n 5 0.13 4 0 f5 vss parkb vss} {xm5 n 6 0.8 4 0 outp f5 x1 vss} {xm3c n 5 0.5 2 0 x1 c1 vcas vss}
      {l3a n 5 2 1 0 c1 vss vbn vss} {l4a n 5 2 1 0 c2 vss vbn vss} {l3b n 5 2 1 0 c1 vss y vss}
      {l4b n 5 2 1 0 c2 vss y vss} {l4b n 5 2 1 1 c2 vss y vss} {l3b n 5 2 1 1 c1 vss y vss}
      {l4a n 5 2 1 1 c2 vss vbn vss} {l3a n 5 2 1 1 c1 vss vbn vss} {xm4c n 5 0.5 2 1 x2 c2 vcas vss}
-     {xm6 n 12 0.8 2 1 outn f6 x2 vss} {xm6f n 10 0.13 2 1 f6 vss parkb vss}}
+     {xm6 n 6 0.8 4 1 outn f6 x2 vss} {xm6f n 5 0.13 4 1 f6 vss parkb vss}}
     {{xs1 n 1 0.13 1 0 x1 vss park vss} {xm8 n 2.5 2 1 0 y vss y vss} {xm9 n 2.25 2 1 0 y vss cmfb vss}
      {xs5 n 0.5 0.13 1 0 y vss pd vss}}
     {{xs2 n 1 0.13 1 1 x2 vss park vss} {xm12 n 1 4 1 0 vcas vss vcas vss} {xs6 n 0.5 0.13 1 0 vcas vss pd vss}

@@ -300,3 +300,26 @@ devices).
   the played-back sequencer read 10,416 iterations and 570 rejections against 10,595 and 590, and
   1 ns source edges on the clock (0.3 ns in benches/fixture.spice) 10,833 and 597 (copies of the
   impulse deck, 2026-12-25).
+
+## Drawn OTA (R31, R33, R35)
+- **Wide mirror fingers starved the OTA.** The first cut drew the tail xm0 as 2 fingers of 32 um and
+  the second-stage loads xm10/xm11 as 4 of 28 um (the schematic: 8 and 14 fingers of 8 um, the bias
+  unit's 8u/0.5u). On the extraction the block bench settled in a second operating point: outputs at
+  vdda, the virtual grounds lifted to 0.61 V by the bench's DC path, the pair off, the OTA at 25 uA
+  (`signoff sim signoff/ota.toml ota_block --corner tt --samples 0`, 2026-12-25). In the same run's
+  deck by hand, the schematic OTA read 431 uA; the extraction with the schematic's tail read 431 uA
+  too, and the schematic with only the drawn 28 um loads read 158 uA. Cause: the kit's model depends on the finger's width, so
+  a mirror drawn in wider fingers than its reference copies a different current. Fix: every mirror
+  in fingers of its reference's width (8 um PMOS, 5 um NMOS), xm5/xm6 and the foot switches in the
+  schematic's fingers; the extraction then reads 429 uA at tt. The pair stays in 4 + 4 fingers of
+  30 um (the schematic 12 + 12 of 10 um): ota_block reads 67.5 dB of DC gain on the extraction and
+  65.5 dB on the schematic at tt, and the schematic with xm1/xm2 at ng=4 reads 67.2 dB (the same deck
+  by hand, 2026-12-25): the schematic's ng should follow the drawing.
+- **The generators' MOS broke DRC as first called.** With the generator's Metal2 over sources, drains
+  and gates, its gate bar came 0.15 um from the drain strips (M2.b, M2.c1), and with no lower gate
+  contact (botc 0) its guard ring's implant came within 0.3 um of the gate (pSD.i, pSD.j). Fix: both
+  gate contacts, Metal1 only from the generator; the script draws the vias, with a Metal1 pad on each
+  gate bar (M1.d on the 0.13 um devices) and one n-well under the whole PMOS row (NW.b).
+- **The nulling resistors were no devices.** Magic writes rppd without EXTBlock (111/0), and the
+  extraction then found no resistor. Fix: scripts/extblock.py adds EXTBlock over each rppd's body
+  and heads, grown 0.18 um (Rppd.d), after Magic in `make layout`.
