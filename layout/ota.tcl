@@ -23,10 +23,10 @@
 #   row 3  Miller capacitors xcc1 | xcc2 and nulling resistors xrz1 | xrz2, mirrored
 # Fingers: every mirror is drawn in fingers of its reference's width (8 um for the vbp PMOS, 5 um for
 # the vbn and y NMOS), and xm5/xm6 and the foot switches in the schematic's fingers (6 and 5 um): the
-# kit's model depends on the finger's width, and the tail and second-stage loads drawn as 32 and 28 um
-# fingers carried a tenth of their current (the OTA drew 25 uA; ota_block tt, extracted, 2026-12-25,
-# doc/failures.md). The pair's fingers are 30 um (4 + 4, not the schematic's 12 + 12 of 10 um), which
-# keeps the extraction at 96 devices; it reads about 2 dB more gain than the schematic (below).
+# kit's model depends on the finger's width, and with the tail and second-stage loads in 32 and 28 um
+# fingers the block bench settled with the OTA at 25 uA instead of 431 (ota_block tt, extracted,
+# 2026-12-25; doc/failures.md). The pair's fingers are 30 um (4 + 4, not the schematic's 12 + 12 of 10 um), which
+# saves 16 extracted devices; it reads about 2 dB more gain than the schematic (below).
 # Every MOS and resistor but the pair has the generator's guard ring (a tie within the latch-up
 # distance of each device), wired to its bulk; the pair's ring is drawn here.
 # Wiring: each terminal drops a Metal2 stub into the channel beside its row: gates (and the plates
@@ -39,11 +39,11 @@
 # (Via4 0.85 um from the MIM) and a stack, both on the plates' upper edge.
 # Figures (`signoff run signoff/ota.toml`, 2026-12-25, the extracted OTA with the schematic CMFB and
 # bias in benches/ota_block.sp, tt / ss_cold / ff_hot): DRC clean, LVS match, 24,301 um2 (164 x 148
-# um); extraction 96 devices (2 of them the dummies) and 188 capacitors (the schematic: 37
-# devices, 110 with its fingers counted); 0.05%
-# settling 31.7 / 30.8 / 37.8 ns, DC gain 67.2 / 66.9 / 63.5 dB (the schematic cells: 31.0 / 27.4 /
-# 36.3 ns and 65.5 / 64.9 / 62.3 dB, `signoff sim signoff/ota.toml ota_block --schematic`), current
-# 429 / 386 / 460 uA.
+# um), 720 fF of wiring. Magic extracts 96 devices (92 MOS fingers, 2 of them the dummies) and 188
+# capacitors; scripts/merge_fingers.py joins the fingers into 38 devices (the schematic: 37), which
+# the benches simulate. 0.05% settling 31.8 / 31.2 / 37.5 ns, DC gain 67.2 / 66.9 / 63.5 dB, current
+# 429 / 386 / 460 uA (the schematic cells: 31.0 / 27.4 / 36.3 ns, 65.5 / 64.9 / 62.3 dB, 431 / 389 /
+# 462 uA, `signoff sim signoff/ota.toml ota_block --schematic`).
 set G 1.0          ;# gap between neighbouring devices in a row (um)
 set SP 0.4         ;# space between tracks
 set TR 1.2         ;# trunk pitch
