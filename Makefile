@@ -3,7 +3,8 @@
 #   make sim    the impulse bench at the typical corner: f0, Q, gain and offset
 #   make test   unit tests, then `signoff run` on every configuration in signoff/, then signoff/pending
 #   make seq    synthesise the wake-up sequencer (build/seq)
-#   make layout draw the capacitor array (build/layout/caparray.gds); make layout-plot renders it
+#   make layout draw the capacitor array and the OTA (build/layout/*.gds, the OTA extracted with its
+#               fingers merged: build/extracted/merged/ota.spice); make layout-plot renders both
 #   make caps   print f0, Q and gain of the capacitor integers in spice/caparray.spice
 #   make unit   the measurements' and the sequencer's unit tests
 #   make plots  remake every committed PNG (runs the benches that they read first if no run has left their records)
