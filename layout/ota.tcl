@@ -38,7 +38,7 @@
 # (first-stage outputs) leave over TopMetal2 and a via stack, their bottom plates through a Metal5 tab
 # (Via4 0.85 um from the MIM) and a stack, both on the plates' upper edge.
 # Figures (`signoff run signoff/ota.toml`, 2026-12-25, the extracted OTA with the schematic CMFB and
-# bias in benches/ota_block.sp, tt / ss_cold / ff_hot): DRC clean, LVS match, 24,301 um2 (164 x 148
+# bias in benches/ota_block.sp, tt / ss_cold / ff_hot): DRC clean, LVS match, 24,301 um2 (171 x 142
 # um), 720 fF of wiring. Magic extracts 96 devices (92 MOS fingers, 2 of them the dummies) and 188
 # capacitors; scripts/merge_fingers.py joins the fingers into 38 devices (the schematic: 37), which
 # the benches simulate. 0.05% settling 31.8 / 31.2 / 37.5 ns, DC gain 67.2 / 66.9 / 63.5 dB, current
