@@ -202,7 +202,9 @@ def residues(time_, value, starts, ends, least_step, spacing=6e-9):
     its read instant (EARLY before end) less the value an exponential through three points spaced by
     `spacing` up to that instant tends to, over the phase's step (from the read instant before the
     phase). A phase whose last two changes add up to no more than RESOLUTION of its step counts as
-    settled (residue 0; ff_hot reads a few uV on 50 mV steps, at reltol 1e-4); one whose last three points
+    settled (residue 0; ff_hot reads a few uV on 50 mV steps, at reltol 1e-4), and so does one whose
+    last change turns back by no more than RESOLUTION of its step (the end of an overshoot: with the
+    drawn OTA at ff_hot v1 moved 19 uV, then -0.4 uV, on a 54 mV step); one whose last three points
     do not otherwise fall monotonically towards a limit (a ringing tail) is left out. Returns the
     residues."""
     out = []
@@ -216,6 +218,9 @@ def residues(time_, value, starts, ends, least_step, spacing=6e-9):
         d1, d2 = v_a - v_b, v_b - v_c
         if abs(d1) + abs(d2) <= RESOLUTION * abs(v_c - v_s):
             out.append(0.0)             # settled within the simulation's resolution
+            continue
+        if d1 * d2 < 0 and abs(d2) <= RESOLUTION * abs(v_c - v_s):
+            out.append(0.0)             # turned back by less than the resolution: the end of an overshoot
             continue
         if d1 == 0 or not 0 < d2 / d1 < 1:
             continue

@@ -157,3 +157,18 @@ def test_assemble_without_the_header_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(MeasureError):
         modelbench.assemble("benches/impulse.sp", tmp_path)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_a_tail_that_turns_back_within_the_resolution_is_settled(sign):
+    # 54 mV step; the last 12 ns move 19 uV and then -0.4 uV (the drawn OTA at ff_hot): settled;
+    # a turn of 40 uV (above 1e-4 of the step) is a ring and is left out; either sign of the step
+    t = np.linspace(0, 1e-6, 20001)
+    read = 0.25e-6 - 2e-9
+    def tail(turn):
+        v = np.where(t > 0.2e-6, 0.054, 0.0)
+        v = v + np.interp(t, [0.2e-6, read - 12e-9, read - 6e-9, read], [0, 0, 19e-6, 19e-6 - turn])
+        return sign * v
+    assert list(modelbench.residues(t, tail(0.4e-6), [0.1875e-6], [0.25e-6], 1e-3)) == [0.0]
+    assert len(modelbench.residues(t, tail(40e-6), [0.1875e-6], [0.25e-6], 1e-3)) == 0
+
