@@ -40,9 +40,10 @@ xln3 park  parkb vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 * tail: 8 x the bias unit (8u/0.5u per 10 uA) = 80 uA; L=0.5u keeps the vbp line light
 xm0  tail vbp  vdda vdda sg13_lv_pmos w=64u l=0.5u ng=8 as=21.8p ad=21.8p ps=128.7u pd=128.7u
 * input pair: weak inversion (gm/Id about 17) for gm per uA; L=1u for ro (first-stage gain
-* about 100 with cascoded loads) and 120 um2 each for offset; drawn as two instances
-xm1  x1 inp  tail tail sg13_lv_pmos w=120u l=1u ng=12 as=40.8p ad=40.8p ps=240.7u pd=240.7u
-xm2  x2 inn  tail tail sg13_lv_pmos w=120u l=1u ng=12 as=40.8p ad=40.8p ps=240.7u pd=240.7u
+* about 100 with cascoded loads) and 120 um2 each for offset; four fingers of 30 um each, as drawn
+* (layout/ota.tcl: dummy ABBA|ABBA dummy in one well); twelve of 10 um read 1.7 dB less gain
+xm1  x1 inp  tail tail sg13_lv_pmos w=120u l=1u ng=4 as=40.8p ad=40.8p ps=240.7u pd=240.7u
+xm2  x2 inn  tail tail sg13_lv_pmos w=120u l=1u ng=4 as=40.8p ad=40.8p ps=240.7u pd=240.7u
 * NMOS cascodes: 40 uA in 10u/0.5u, moderate inversion, lift the load ro by gm*ro (about 20)
 xm3c x1 vcas c1 vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 xm4c x2 vcas c2 vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u
