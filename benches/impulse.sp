@@ -40,7 +40,10 @@ vsn vsn 0 pulse({vdd/2} {vdd/2 - amp/2} {tpulse} 1n 1n 124n 1)
 * array, tt mismatch sample 12 stopped with "timestep too small" at node mref 2.13 us in (clean-clone
 * run of 2026-12-25 00:15 UTC); 1 pF on mref moved the stop to sample 11 at 25.1 us; with rshunt
 * samples 5, 11, 12 and the nominal run ran through (run folders' decks rerun, 2026-12-25); sample 9
-* then stopped in the next whole run (doc/failures.md, "Run cost").
+* then stopped in the next whole run (doc/failures.md, "Run cost"). So meas/impulsebench.py runs this
+* deck (the impulse bench is a command): a transient that stops runs once more in a new ngspice with
+* the next line's vntol and abstol at ngspice's own 1e-6 and 1e-12; sample 9's deck, rerun so, read
+* through to 27.6 us (2026-12-25).
 .option vntol=1e-5 abstol=1e-11 rshunt=1e12
 .control
 set num_threads=1

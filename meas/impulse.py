@@ -27,7 +27,8 @@ def settling_phases(falls, rises, pulse_read, record_end):
 
 def pulse_response(vin, vout):
     """(index of the pulse sample, output from it on, input less its baseline from it on) of held
-    samples that hold one input pulse sample, and at least 180 samples from it (24 us is 192).
+    samples that hold one input pulse sample, and the 192 samples of 24 us from it (a transient that
+stopped early leaves fewer, and fails here).
     The model bench (meas/model.py) takes its impulse through this too, so both fit the same way."""
     vin, vout = np.asarray(vin, dtype=float), np.asarray(vout, dtype=float)
     if vin.shape != vout.shape or vin.ndim != 1 or len(vin) < 10 or not np.all(np.isfinite(vin) & np.isfinite(vout)):
@@ -38,7 +39,7 @@ def pulse_response(vin, vout):
         raise MeasureError(f"the input holds {len(pulse)} pulse samples, not one")
     start = pulse[0]
     response = vout[start:]
-    if len(response) < 180:
+    if len(response) < 192:
         raise MeasureError(f"only {len(response)} samples after the pulse; 24 us needs 192")
     return start, response, vin[start:] - baseline
 

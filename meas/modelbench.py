@@ -12,7 +12,8 @@ header, the cells and the kit's stdcell netlist put in front of it:
   ota      benches/model_ota.sp: A (gain at zero output), VOS (input offset), VSW (the tanh limit
            fitted to the gain against the output), VCM_OFS (output common mode less vcm)
   settle   benches/model_settle.sp: EPS1 and EPS2, the median residue of each integrator's phases
-  impulse  benches/impulse.sp itself: f0 and Q of the transistors (meas/impulse.py)
+  impulse  benches/impulse.sp itself, as the impulse bench runs it (meas/impulsebench.py): f0 and Q
+           of the transistors (meas/impulse.py)
   model    the model with those parameters (meas/model.py): its impulse, fitted the same way, and
            a 2048-sample coherent tone at the model's f0, 400 mVpp differential out: gain and SFDR
 The share of f0 and Q that the OTAs' finite gain takes (row model_q_gain) is the qgain bench's
@@ -95,8 +96,19 @@ def assemble(deck, folder):
     return folder / "run.sp"
 
 
-def ngspice(deck, name):
-    """Run a deck in SIGNOFF_DIR/name with the kit's init file; its log. A failed run raises."""
+def edited(text, edits, what="the deck"):
+    """text with each (old, new) whole-line pair replaced; each old line must be there exactly once."""
+    lines = text.split("\n")
+    for old, new in edits:
+        if lines.count(old) != 1:
+            raise MeasureError(f"{what}: the line {old!r} is there {lines.count(old)} times, not once")
+        lines = [new if line == old else line for line in lines]
+    return "\n".join(lines)
+
+
+def ngspice(deck, name, edits=()):
+    """Run a deck in SIGNOFF_DIR/name with the kit's init file; its log. A failed run raises.
+    edits: (old, new) line pairs for the assembled deck, each old line found exactly once."""
     folder = Path(env("SIGNOFF_DIR")) / name
     if folder.exists():
         shutil.rmtree(folder)
@@ -106,6 +118,7 @@ def ngspice(deck, name):
         raise MeasureError(f"{init}: no such file")
     shutil.copy(init, folder / ".spiceinit")
     run = assemble(deck, folder)
+    run.write_text(edited(run.read_text(), edits, deck))
     if shutil.which("ngspice") is None:
         raise MeasureError("ngspice not found")
     with open(folder / "run.log", "w") as log:
@@ -316,8 +329,10 @@ def run():
     vdd = float(env("SIGNOFF_VDD"))
     params, figures = block_parameters(step, vdd)
 
-    # one transistor impulse at this corner: benches/impulse.sp, meas/impulse.py
-    folder, _ = step("impulse", lambda: ngspice("benches/impulse.sp", "impulse"))
+    # one transistor impulse at this corner: benches/impulse.sp, meas/impulse.py, run as the impulse
+    # bench runs it (meas/impulsebench.py: a stopped transient runs once more, tighter)
+    from .impulsebench import impulse_run
+    folder, attempts = step("impulse", impulse_run)
     got = with_dir(folder, transistor_impulse.figures)
     f0_t, q_t = got["f0_khz"] * 1e3, got["q"]
 
@@ -348,7 +363,7 @@ def run():
         raise MeasureError(f"the tone reads {tone['vout_pp'] * 1e3:.1f} mVpp out, not 400 mVpp within 5%")
 
     figures.update({"f0_transistors_khz": f0_t / 1e3, "q_transistors": q_t,
-                    "f0_model_khz": f0_m / 1e3, "q_model": q_m,
+                    "f0_model_khz": f0_m / 1e3, "q_model": q_m, "tran_attempts": attempts,
                     "f0_err_pct": 100 * (f0_m - f0_t) / f0_t, "q_err_pct": 100 * (q_m - q_t) / q_t,
                     "tone_khz": f_tone / 1e3, "tone_in_mvpp": 2 * amp * 1e3, "tone_out_mvpp": tone["vout_pp"] * 1e3,
                     "tone_gain_db": tone["gain_db"], "sfdr_db": tone["sfdr_db"]})

@@ -1,0 +1,48 @@
+"""The impulse bench (signoff/amaquad.toml, bench impulse): benches/impulse.sp in its own ngspice for
+each corner and mismatch sample, measured by meas/impulse.py. A command bench, run by signoff with
+SIGNOFF_HEADER (the corner's models, options and mismatch seed), SIGNOFF_NETLIST and SIGNOFF_DIR set.
+
+Why a command and not a deck: now and then a mismatch sample's transient stops with "timestep too
+small" on a phase edge (Design failures, "Run cost": samples 5, 12 and 9 in turn, each time another
+one when anything in the numerics moved), and the cause is not isolated. A stopped transient runs
+once more in a new ngspice (the co-simulated sequencer runs once a process, so the deck itself can't
+repeat its tran) with ngspice's own tolerances, vntol 1 uV and abstol 1 pA, in place of the deck's
+10 uV and 10 pA: the same circuit and the same mismatch (the header's seed), tighter tolerances. A
+second stop, or any other failure, fails the run. Prints meas/impulse.py's figures, tran_attempts
+(1, or 2 where the first transient stopped) and cpu_s (both attempts).
+"""
+import sys
+
+from . import MeasureError
+from . import impulse
+from .modelbench import Steps, main, ngspice, with_dir
+
+DECK = "benches/impulse.sp"
+OPTIONS = ".option vntol=1e-5 abstol=1e-11 rshunt=1e12"
+RETRY = ".option vntol=1e-6 abstol=1e-12 rshunt=1e12"
+
+
+def impulse_run(name="impulse", run=ngspice):
+    """(run folder, attempts) of benches/impulse.sp in SIGNOFF_DIR/name, or name_retry after a stop."""
+    try:
+        folder, _ = run(DECK, name)
+        return folder, 1
+    except MeasureError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"{name}: the transient stopped ({error}); rerun with vntol 1e-6, abstol 1e-12", file=sys.stderr)
+    folder, _ = run(DECK, name + "_retry", edits=[(OPTIONS, RETRY)])
+    return folder, 2
+
+
+def run():
+    step = Steps()
+    folder, attempts = step("impulse", impulse_run)
+    figures = with_dir(folder, impulse.figures)
+    figures["tran_attempts"] = attempts
+    figures["cpu_s"] = step.figures()["cpu_s"]
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(main(run, "impulse"))

@@ -1,0 +1,77 @@
+"""Tests of the impulse bench's run (meas/impulsebench.py): one transient, or a second, tighter one
+after a stop, and nothing else retried."""
+from pathlib import Path
+
+import pytest
+
+from meas import MeasureError
+from meas import impulsebench
+from meas.modelbench import edited
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class Runs:
+    """A stand-in for modelbench.ngspice that fails the first `stops` calls with the given error."""
+
+    def __init__(self, errors):
+        self.errors = list(errors)
+        self.calls = []
+
+    def __call__(self, deck, name, edits=()):
+        self.calls.append((deck, name, list(edits)))
+        if self.errors:
+            raise MeasureError(self.errors.pop(0))
+        return Path("/runs") / name, "log"
+
+
+def test_a_transient_that_runs_through_is_run_once():
+    runs = Runs([])
+    assert impulsebench.impulse_run(run=runs) == (Path("/runs/impulse"), 1)
+    assert runs.calls == [("benches/impulse.sp", "impulse", [])]
+
+
+def test_a_stopped_transient_runs_again_tighter_in_its_own_folder():
+    runs = Runs(["impulse: ngspice failed (exit 0): doAnalyses: TRAN:  Timestep too small; time = 2.4128e-05"])
+    assert impulsebench.impulse_run(run=runs) == (Path("/runs/impulse_retry"), 2)
+    assert runs.calls[1] == ("benches/impulse.sp", "impulse_retry", [(impulsebench.OPTIONS, impulsebench.RETRY)])
+
+
+def test_the_retry_is_tighter_and_keeps_the_rest():
+    # vntol and abstol ten times tighter (ngspice's own), rshunt the same
+    first = dict(kv.split("=") for kv in impulsebench.OPTIONS.split()[1:])
+    retry = dict(kv.split("=") for kv in impulsebench.RETRY.split()[1:])
+    assert set(first) == set(retry)
+    assert float(retry["vntol"]) == pytest.approx(float(first["vntol"]) / 10)
+    assert float(retry["abstol"]) == pytest.approx(float(first["abstol"]) / 10)
+    assert retry["rshunt"] == first["rshunt"]
+
+
+def test_two_stops_fail():
+    runs = Runs(["Timestep too small", "Timestep too small"])
+    with pytest.raises(MeasureError):
+        impulsebench.impulse_run(run=runs)
+    assert len(runs.calls) == 2
+
+
+def test_another_failure_is_not_retried():
+    runs = Runs(["impulse: ngspice failed (exit 1): Error: unknown model type"])
+    with pytest.raises(MeasureError):
+        impulsebench.impulse_run(run=runs)
+    assert len(runs.calls) == 1
+
+
+def test_the_deck_holds_the_options_line_once():
+    lines = (ROOT / impulsebench.DECK).read_text().split("\n")
+    assert lines.count(impulsebench.OPTIONS) == 1
+
+
+def test_edited_replaces_whole_lines_once():
+    text = "a\n.option x=1\nb"
+    assert edited(text, [(".option x=1", ".option x=2")]) == "a\n.option x=2\nb"
+    with pytest.raises(MeasureError):
+        edited(text, [(".option x=3", ".option x=2")])
+    with pytest.raises(MeasureError):
+        edited(text + "\n.option x=1", [(".option x=1", ".option x=2")])
+    with pytest.raises(MeasureError):
+        edited(text, [(".option", ".option x=2")])
