@@ -51,7 +51,7 @@ test: unit layout
 # post.log that is missing stops it.
 WHOLE_RUN := build/signoff/amaquad/spec
 PLOT_RUNS := build/runs/plots
-IMPULSE_RECORDS := impulse/tt/impulse.txt impulse/ss_cold/impulse.txt impulse/ff_hot/impulse.txt
+IMPULSE_RECORDS := impulse/tt/command.log impulse/ss_cold/command.log impulse/ff_hot/command.log
 TT_RECORDS := tone/tt/tone.txt wakeup/tt_pd_skew_ns_0/wakeup.txt lvlshift/tt/lvlshift.txt
 # The first of the folders $(2) that holds every record of $(1), else nothing.
 holding = $(firstword $(foreach d,$(2),$(if $(strip $(foreach r,$(1),$(if $(wildcard $(d)/$(r)),,no))),,$(d))))

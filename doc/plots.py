@@ -23,6 +23,7 @@ bench, corner and the time of its record. A missing run folder, record or post.l
 """
 import argparse
 import datetime
+import re
 import sys
 from pathlib import Path
 
@@ -60,6 +61,24 @@ def record(spec, bench, point, name, columns):
     return wave, stamp.strftime("%Y-%m-%d %H:%M UTC")
 
 
+def impulse_record(spec, corner):
+    """(columns, time in UTC) of the impulse at a corner. The impulse bench is a command
+    (meas/impulsebench.py): its command.log prints tran_attempts, and the record is in its impulse/
+    folder, or in impulse_retry/ where the first transient stopped; a missing or unread log stops."""
+    folder = Path(spec) / "impulse" / corner
+    log = folder / "command.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: no log of the impulse bench at {corner}")
+    found = re.findall(r"(?m)^tran_attempts = (\d+)$", log.read_text(errors="replace"))
+    if len(found) != 1 or found[0] not in ("1", "2"):
+        raise MeasureError(f"{log}: no tran_attempts line of 1 or 2, so the run did not end cleanly")
+    name = "impulse" if found[0] == "1" else "impulse_retry"
+    path = folder / name / "impulse.txt"
+    wave = read_wrdata(path, IMPULSE_COLUMNS)
+    stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
+    return wave, stamp.strftime("%Y-%m-%d %H:%M UTC")
+
+
 def mid_level(clock):
     """Half-way between the clock's rails, as the benches' scripts read it at the corner's vddd."""
     return (float(np.max(clock)) + float(np.min(clock))) / 2
@@ -67,7 +86,7 @@ def mid_level(clock):
 
 def impulse_response(spec, corner):
     """(held response from the pulse's read on, its gain in dB at FREQS, pulse amplitude, time) at a corner."""
-    wave, when = record(spec, "impulse", corner, "impulse.txt", IMPULSE_COLUMNS)
+    wave, when = impulse_record(spec, corner)
     _, vout, start, vin = impulse.held_response(wave, mid_level(wave["clk"]))
     response, stimulus = vout[start:], vin[start:]
     quiet = response - tail_mean(response, PERIOD, F0)

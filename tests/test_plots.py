@@ -81,3 +81,33 @@ def test_lvlshift_plot_stops_without_its_figure(tmp_path, monkeypatch, post):
     with pytest.raises(MeasureError, match="post.log"):
         plots.lvlshift(tmp_path / "spec", tmp_path)
     assert not (tmp_path / "lvlshift.png").exists()
+
+
+def impulse_run(root, attempts, log=None):
+    """An impulse run folder as the command bench leaves it: command.log and the record in impulse/
+    (one attempt) or impulse_retry/ (two), with an empty first record beside a retried one."""
+    from test_benches import impulse_record
+    folder = root / "spec" / "impulse" / "tt"
+    for name in ("impulse", "impulse_retry")[:attempts]:
+        (folder / name).mkdir(parents=True)
+    impulse_record(folder / ("impulse" if attempts == 1 else "impulse_retry"), 2e-3)
+    if attempts == 2:
+        (folder / "impulse" / "impulse.txt").write_text("")
+    (folder / "command.log").write_text(log if log is not None else f"f0_khz = 500\ntran_attempts = {attempts}\n")
+    return folder
+
+
+@pytest.mark.parametrize("attempts", [1, 2])
+def test_impulse_record_is_the_attempt_that_ran_through(tmp_path, attempts):
+    impulse_run(tmp_path, attempts)
+    wave, _ = plots.impulse_record(tmp_path / "spec", "tt")
+    assert len(wave["time"]) > 1000
+
+
+@pytest.mark.parametrize("log", ["f0_khz = 500\n", "tran_attempts = 3\n", "tran_attempts = 1\ntran_attempts = 1\n", None])
+def test_impulse_record_without_a_clean_log_stops(tmp_path, log):
+    folder = impulse_run(tmp_path, 1, log=log or "")
+    if log is None:
+        (folder / "command.log").unlink()
+    with pytest.raises(MeasureError):
+        plots.impulse_record(tmp_path / "spec", "tt")
