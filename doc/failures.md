@@ -288,8 +288,29 @@ devices).
   (f0 499.283 kHz, Q 4.97066; the run folders' decks rerun by hand, 2026-12-25); the deck keeps it.
   The cause is not isolated. In the next clean-clone run (2026-12-25 02:03 UTC) sample 12 ran and
   sample 9 stopped at 24.1 us (node irefm, the bench's mirror output): the third stop in three
-  attempts, each a different sample. The three mismatch rows stand in signoff/pending with the other
+  attempts, each a different sample. The three mismatch rows stood in signoff/pending with the other
   19 samples' figures.
+  Fix: a second attempt instead of a cause. The stops are deterministic (sample 9's deck stopped at
+  the same 24.128 us in the whole run and in a copy rerun alone) and move to another sample with any
+  change of the numerics. A `tran` repeated inside the deck is no retry: the co-simulated sequencer
+  runs once a process ("This VVP simulation has already run and can not be reused"), and signoff
+  voids a run whose log holds an ngspice error. So the impulse bench is a command
+  (meas/impulsebench.py): a transient that stops runs once more in a new ngspice with vntol 1 uV and
+  abstol 1 pA (ngspice's own; the deck's are 10 uV and 10 pA), the same header and seed; a second
+  stop fails the run, and tran_attempts prints which ran. Sample 9 so ran through: f0 499.29 kHz, Q
+  4.9686, offset -0.157 mV, ring 0.358 mV, tran_attempts 2, 1,249 CPU-s for both attempts; its output
+  before the stop agreed with the retry's within 4 uV, the same mismatch (the command with sample 9's
+  header, 2026-12-25). The nominal tt run as a command read the deck's figures to six digits (f0
+  499.283 kHz, Q 4.97066, 610 CPU-s; `signoff sim signoff/amaquad.toml impulse --corner tt --samples 2
+  --seed 9`, 2026-12-25).
+- **A shorter record is not the specification's.** An impulse's CPU grows with its record (27.6 us:
+  3.53 us to the pulse, then 24 us), so 12 us after the pulse would take about 0.57 of it. Read
+  from the whole run's own records cut short (the clean-clone run of 2026-12-25 02:03 UTC, tt,
+  ss_cold, ff_hot and samples 1 to 3; the fit of meas/impulse.py, the ring continued past the cut by
+  its fitted recurrence for the spectrum, the offset from the fit's equilibrium), 12 us read f0 within
+  0.011 kHz, Q within 0.0009 and gain within 0.005 dB of the 24 us figures. But the specification
+  fits f0 and Q "from the ringing of an impulse response over 24 us" (amaquad specification,
+  Requirements), so the record stays; the analysis is not in the bench.
 - **A longer step limit moved Q.** With the step limit at 10 ns (`tran 1n 27.6u 0 10n`), the quiet
   part of each period took 10 ns steps: 38,712 accepted timepoints and 245,484 iterations, but f0
   497.716 kHz, Q 4.858 (+0.56%), gain 0.045 dB and settle_pct 3.8% against 0.025%. Breakpoints at
