@@ -17,7 +17,7 @@ is their source:
                         the output common mode and the differential output
   lvlshift.png          the level-shifter bench at tt: vdda ramping up with vddd at 0 V, and the five
                         shifted lines going to their power-down states, with lvl_settle from post.log
-Every curve is from the schematic cells with the extracted capacitor array; each title says the
+Every curve is from the schematic cells with the extracted capacitor array and OTAs; each title says the
 bench, corner and the time of its record. A missing run folder, record or post.log stops the script
 (exit 1) before the plot is drawn.
 """
@@ -43,7 +43,7 @@ from meas.waveform import read_wrdata  # noqa: E402
 F0 = 500e3
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FREQS = np.linspace(100e3, 1.5e6, 281)
-SOURCE = "schematic cells, extracted array"
+SOURCE = "schematic cells, extracted array and OTAs"
 SIZE = (6, 5)       # inches at 80 dpi: 480 x 400 px
 DPI = 80
 IMPULSE_COLUMNS = ["clk", "vin", "vout", "ready"]
