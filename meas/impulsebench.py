@@ -9,7 +9,8 @@ once more in a new ngspice (the co-simulated sequencer runs once a process, so t
 repeat its tran) with ngspice's own tolerances, vntol 1 uV and abstol 1 pA, in place of the deck's
 10 uV and 10 pA: the same circuit and the same mismatch (the header's seed), tighter tolerances. A
 second stop, or any other failure, fails the run. Prints meas/impulse.py's figures, tran_attempts
-(1, or 2 where the first transient stopped) and cpu_s (both attempts).
+(1, or 2 where the first transient stopped) and cpu_s (both attempts); the first attempt's log,
+with ngspice's message, stays in the run's impulse/ folder.
 """
 import sys
 
@@ -30,7 +31,10 @@ def impulse_run(name="impulse", run=ngspice):
     except MeasureError as error:
         if "timestep too small" not in str(error).lower():
             raise
-        print(f"{name}: the transient stopped ({error}); rerun with vntol 1e-6, abstol 1e-12", file=sys.stderr)
+        # the first attempt's ngspice log stays in its folder; what is printed here is the bench's
+        # account of it, and tran_attempts = 2 among the figures
+        print(f"{name}: attempt 1 ended short of its 27.6 us (its log: {name}/run.log); attempt 2 in a new "
+              "ngspice with vntol 1e-6, abstol 1e-12", file=sys.stderr)
     folder, _ = run(DECK, name + "_retry", edits=[(OPTIONS, RETRY)])
     return folder, 2
 
