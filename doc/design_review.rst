@@ -8,8 +8,8 @@ signoff/amaquad.toml``, 2026-12-24) unless they say otherwise; lines R18-R30 and
 give figures of schematic cells with the extracted capacitor array, from ``signoff run
 signoff/amaquad.toml`` of 2026-12-24 05:29 UTC (the whole run) or from the ``signoff sim`` run they
 name; the clean-clone CI run of 2026-12-24 17:37 UTC read the same figures to the digits given. "pending" means the row stands in ``signoff/pending``. Lines R31-R36 are findings on the plan's
-section "After the first release": R32-R34 and R36 are built, with their runs; R31 and R35 wait for
-the drawn OTA and say so.
+section "After the first release": all six are built, with their runs; R31 and R35 with the drawn
+OTA (``layout/ota.tcl``, ``signoff/ota.toml``), from the clean-clone run of 2026-12-25 05:40 UTC (commit 23eafee).
 
 .. list-table::
    :header-rows: 1
@@ -222,11 +222,14 @@ the drawn OTA and say so.
      - -0.7 mV at tt, +6.4 mV at ss_cold, -7.2 mV at ff_hot (whole run)
    * - R31
      - both OTA circuit faults stop being caught once the OTA is drawn
-     - not yet built: the drawn OTA. Both OTA faults (``tests/faults/ota_miller_halved.patch``,
-       ``tests/faults/ota_second_stage_short.patch``) patch ``spice/ota.spice``, which every bench
-       simulates while the OTA stays a schematic cell
-     - not yet built (pending key ota_layout); both faults are caught by the whole run (README,
-       "Results"), the second-stage fault now on the qgain bench (R33)
+     - the OTA drawn (``layout/ota.tcl``) with its layout key in ``signoff/amaquad.toml`` (every bench
+       simulates its merged extraction); both OTA faults (``tests/faults/ota_miller_halved.patch``,
+       ``tests/faults/ota_second_stage_short.patch``) remade against the schematic without xcb1/xcb2,
+       each patching ``layout/ota.tcl`` and ``spice/ota.spice`` alike, with ``build = "make -B
+       layout"``
+     - clean-clone run of 2026-12-25 05:40 UTC (commit 23eafee): both caught with the layout key in place: the halved Miller capacitors fail
+       pm_ota1 (45.5 deg at ff_hot; 45.5 to 61.4 deg over the corners, two of three under 55), the short second-stage loads fail model_q_gain
+       (-3.57 % at ff_hot, -1.11 % at the corner nearest the limit); faults 4 of 4
    * - R32
      - re-centring the capacitors on the macro fails the array's own rows
      - the array bench reads every pin's coupling and steps the parent's network with them
@@ -242,7 +245,10 @@ the drawn OTA and say so.
        to plate 5.033 and 500.72 kHz, mismatch 3 sigma to 5.041 and 501.06); model q_err +0.50%,
        f0_err +0.14% at tt (was +3.0%, +0.38%). Runs of 2026-12-24 (``signoff sim`` impulse, tone,
        model at tt; ``signoff run signoff/caparray.toml``); the corners in the README from the last
-       whole run
+       whole run. With the drawn OTA (clean-clone run of 2026-12-25 05:40 UTC): Q 5.004, f0 499.68
+       kHz, gain_tt -0.012 dB at tt (aims met); Q 4.936 / 5.045 and f0 499.20 / 499.83 kHz at ss_cold
+       / ff_hot; the model's Q -0.09 / +1.29 / -1.14 % against the transistors' (the 1% aim missed at
+       ss_cold and ff_hot), model_f0 +0.070 / +0.171 / -0.006 %
    * - R33
      - the run-cost budget does not add up
      - model_q_gain on the qgain bench (``meas/qgainbench.py``, no transistor impulse) with the
@@ -250,11 +256,15 @@ the drawn OTA and say so.
        (``tests/test_cost_table.py``) makes the README's cost table from a whole run; the impulse's
        rejected timepoints located (truncation-error rejections in the 7 ns after each clock edge,
        ``benches/impulse.sp`` header)
-     - clean-clone run of 2026-12-25 02:03 UTC: 3,455 s on 8 cores (spec 3,242 s, faults 168 s,
-       21 min less than 78 min): the 45-minute budget and the 30-minute aim are missed (pending key
-       ci_budget); the faults check fell from 1,263 s to 168 s; impulse 712 CPU-s at tt (424
-       transistors with the level shifters), over 6 minutes; no numerics lever kept (``doc/failures.md``,
-       "Run cost"); the cost table in the README, 24,837 CPU-s logged
+     - clean-clone run of 2026-12-25 05:40 UTC (commit 23eafee): 3,095 s on 8 cores (spec 2,892 s, faults 144 s; 3,455 s in the run of 02:03
+       UTC, 78 minutes at the review): the 45-minute budget and the 30-minute aim are missed
+       (pending key ci_budget, with three recorded attempts: a looser charge tolerance, a longer step
+       limit, a 12 us record, ``doc/failures.md``, "Run cost"); impulse 734 CPU-s at tt (426
+       transistors with the drawn OTA's merged extraction, whose 92 fingers an OTA would have added
+       116 unmerged), over 6 minutes; the cost table in the README, 22,110 CPU-s logged. A stopped
+       mismatch transient runs a second, tighter attempt (``meas/impulsebench.py``,
+       ``tests/test_impulsebench.py``): sample 9 of the 02:03 UTC run ran through so (f0 499.29 kHz);
+       in the 05:40 UTC run no sample needed it
    * - R34
      - a supply rule would shrink the operating range instead of mending a crossing
      - level shifters (``spice/lvlshift.spice``) on bias_en, clk_en, rst_int, fast and the clock
@@ -270,8 +280,15 @@ the drawn OTA and say so.
        applied to a copy, 2026-12-25)
    * - R35
      - a planted swap of input fingers passes LVS, and nothing checks the common centroid
-     - not yet built: the drawn OTA, so there is no input pair to check
-     - pending key ota_layout
+     - the pair drawn as dummy ABBA|ABBA dummy (four 30 um fingers a side) in one well;
+       ``scripts/ota_centroid.py`` (run by ``make layout``) traces each gate to its port in the GDS
+       and prints the centroid offset, ``tests/test_ota_centroid.py`` (a centred pair, one finger
+       moved, a missing or garbled GDS); the planted rewiring ``tests/faults/ota_pair_rewired.patch``
+       (one A finger's gate to inn, drain to x2) in ``signoff/ota.toml`` with ``build = "make -B
+       layout"``
+     - centroid offset dx = 0.0000 um, dy = 0.0000 um; tests pass; the fault is caught by lvs (xm1 90
+       um, xm2 150 um against 120) in the clean-clone run of 2026-12-25 05:40 UTC (commit 23eafee); ``signoff/ota.toml`` SIGNOFF PASS (DRC, LVS,
+       ota_settle 31.8 / 31.2 / 37.5 ns against 56)
    * - R36
      - the tone's THD does not move with amplitude
      - ``make thd-floor`` (``scripts/thd_floor.sh``): the tone bench at tt at 400 and 800 mVpp, at

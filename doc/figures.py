@@ -1,6 +1,6 @@
 """The datasheet's table of every row, from the whole signoff runs (make figures).
 
-    python3 doc/figures.py [RUN ...]   (default: build/signoff/amaquad build/signoff/caparray)
+    python3 doc/figures.py [RUN ...]   (default: build/signoff/amaquad build/signoff/caparray build/signoff/ota)
 
 writes doc/datasheet.md: doc/datasheet.in.md with its line @ROWS@ replaced by one table a
 configuration. For each run folder RUN (build/signoff/NAME) it reads RUN/spec/values.csv
@@ -126,7 +126,7 @@ def table(rows, values, status):
             texts.append(f"{label}: " + (f"{fmt(vs[0])} to {fmt(vs[-1])}" if len(vs) > 1 else fmt(vs[0])))
         cells.append("; ".join(texts))
         netlists = sorted({n for _, _, _, n in got})
-        source = {"schematic": "schematic cells, extracted array", "configured": "RTL / flow",
+        source = {"schematic": "schematic cells, extracted array and OTAs", "configured": "RTL / flow",
                   "layout": "extracted layout"}
         src = ", ".join(source.get(n, n) for n in netlists)
         if name.startswith("model") or name == "sfdr":
@@ -155,7 +155,7 @@ def section(run):
 
 
 def main(*runs, template="doc/datasheet.in.md", out="doc/datasheet.md"):
-    runs = runs or ("build/signoff/amaquad", "build/signoff/caparray")
+    runs = runs or ("build/signoff/amaquad", "build/signoff/caparray", "build/signoff/ota")
     try:
         text = Path(template).read_text()
         if text.count("@ROWS@") != 1:

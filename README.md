@@ -9,19 +9,19 @@ integrators in reset, spoils Q for a few cycles so that the release transient di
 integrator, so the capacitor spread stays low at Q = 5 (General SC biquad (lecture notes), "High-Q
 biquad").
 
-Every analog block is transistors and the capacitor array is drawn: every row below runs on the
-schematic cells with the array's extracted netlist, at the specification's three corners and over a
-20-sample mismatch run. The capacitors are centred on the macro with the drawn array's couplings
-(the array bench steps the parent's network with every coupling it reads), the two supplies may sit
-apart (level shifters from vddd to vdda on every line that crosses), the real-number model
-(`model/amaquad_model.sv`, with the array's couplings) with its command benches `model` and
-`qgain`, the sequencer's self-checking bench around it, five planted faults and the datasheet
+Every analog block is transistors, and two blocks are drawn: the capacitor array and the OTA. Every
+row below runs on the schematic cells with the array's extracted netlist and both OTAs extracted (the
+drawn OTA's extraction with each device's fingers merged), at the specification's three corners and
+over a 20-sample mismatch run. The capacitors are centred on the macro with the drawn array's
+couplings (the array bench steps the parent's network with every coupling it reads), the two
+supplies may sit apart (level shifters from vddd to vdda on every line that crosses), the real-number
+model (`model/amaquad_model.sv`, with the array's couplings) with its command benches `model` and
+`qgain`, the sequencer's self-checking bench around it, six planted faults and the datasheet
 (`doc/datasheet.md`, made by `make figures` from the last whole runs) are built. The last whole run
-(2026-12-25 02:03 UTC) ended SIGNOFF FAIL for `signoff/amaquad.toml` only on rows that now stand in
-`signoff/pending` (three project rows, in five row names, unmet after three recorded attempts each,
-and the three mismatch rows, which one mismatch sample's numerical stop left without a value), so
-the configuration's verdict is SIGNOFF OPEN; SIGNOFF PASS for `signoff/caparray.toml`. Only SIGNOFF
-PASS is signed off.
+(2026-12-25 05:40 UTC, 3,095 s) ended SIGNOFF OPEN for `signoff/amaquad.toml`: all that fails there
+stands in `signoff/pending` (three project rows, in five row names, unmet after three recorded
+attempts each); SIGNOFF PASS for `signoff/caparray.toml` and `signoff/ota.toml`. Only SIGNOFF PASS
+is signed off.
 
 ## Block diagram
 
@@ -44,7 +44,7 @@ PASS is signed off.
 ```
 
 Blocks, one file each under `spice/`: `ota` (two-stage Miller, PMOS input at vcmi, foot switches
-under its parked output stage), `cmfb` (switched-capacitor CMFB with reset), `bias` (mirrors of the
+under its parked output stage; drawn by `layout/ota.tcl`), `cmfb` (switched-capacitor CMFB with reset), `bias` (mirrors of the
 10 uA reference, vcmi follower, power-down parking), `clkgen` (non-overlapping phases with delayed
 phases), `bootsw` (a bootstrapped NMOS for each switch that passes an OTA output), `boostline` (a
 boosted gate line a phase for the switches whose fixed side is vcm), `caparray` (the cap_cmim unit
@@ -57,61 +57,82 @@ absent); parents `integrators` (with the network `scnet`) and `amaquad`. The seq
 ## Results
 
 Every figure below is from ngspice 45 with the kit's models, on the schematic cells with the drawn
-array's extracted netlist (signoff's extraction of `build/layout/caparray.gds`), unless the row says
-model or RTL. The run: `.ci/run` on a clean clone of the project (HOME empty, CI=true), started
-2026-12-25 02:03 UTC on this machine (8 cores, nothing else running), which ran `signoff run` on both
-configurations; the table is typed in from its `build/signoff/amaquad/spec/values.csv` and
-`table.md`. 19 of the 20 mismatch samples ran: sample 9 stopped with "timestep too small" at a
-phase edge 24.1 us in, so the three mismatch rows have no value and stand in `signoff/pending` with
-the other 19 samples' figures (a numerical stop whose cause is not isolated; three attempts, each
-moving the stop to another sample, in `doc/failures.md`). "pending" rows stand in `signoff/pending`
-with their reasons.
+array's and the drawn OTA's extracted netlists (signoff's extraction of `build/layout/caparray.gds`;
+the OTA's Magic extraction with its fingers merged, `build/extracted/merged/ota.spice`, in both
+integrators), unless the row says model or RTL. The run: `.ci/run` on a clean clone of the project
+(HOME empty, CI=true), started 2026-12-25 05:40 UTC on this machine (8 cores, nothing else
+running), which ran `signoff run` on the three configurations; the table is typed in from its
+`build/signoff/amaquad/spec/values.csv` and `table.md`. All 20 mismatch samples ran through on the
+first attempt (a transient that stops on a phase edge runs once more with tighter tolerances,
+`meas/impulsebench.py`; printed as tran_attempts). "pending" rows stand in `signoff/pending` with
+their reasons.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| f0 (impulse.f0_khz) | 492.5 to 507.5 kHz | 499.28 | 498.91 | 499.23 | met |
-| f0_mismatch (20 samples at tt) | 492.5 to 507.5 kHz | 19 of 20 ran: 499.08 to 499.50 (sample 9 stopped) | | | pending |
-| q (impulse.q) | 4.5 to 5.5 | 4.971 | 4.921 | 4.990 | met |
-| offset (20 samples at tt, mean +- 3 sigma) | -20 to 20 mV | 19 of 20: -3.09 to 3.03 | | | pending |
-| thd (tone.thd_dbc; 400 mVpp out, window 40 us after the tone starts) | at most -55 dBc | -105.9 | | | met |
-| gain_tt (tone.gain_db) | -0.5 to 0.5 dB | -0.019 | | | met |
-| gain (impulse.gain_db) | -1 to 1 dB | 0.341 | 0.340 | 0.307 | met |
-| selectivity (impulse.rej_db) | at least 16 dB | 17.47 | 17.48 | 17.44 | met |
-| supply_current (tone.idd_ma) | at most 1.6 mA | 0.921 | | | met |
-| powerdown_current (pd.ipd_ua) | at most 2 uA | | | 1.023 | met |
+| f0 (impulse.f0_khz) | 492.5 to 507.5 kHz | 499.68 | 499.20 | 499.83 | met |
+| f0_mismatch (20 samples at tt) | 492.5 to 507.5 kHz | 499.52 to 499.95 | | | met |
+| q (impulse.q) | 4.5 to 5.5 | 5.004 | 4.936 | 5.045 | met |
+| offset (20 samples at tt, mean +- 3 sigma) | -20 to 20 mV | -1.80 to 1.88 | | | met |
+| thd (tone.thd_dbc; 400 mVpp out, window 40 us after the tone starts) | at most -55 dBc | -114.0 | | | met |
+| gain_tt (tone.gain_db) | -0.5 to 0.5 dB | -0.012 | | | met |
+| gain (impulse.gain_db) | -1 to 1 dB | 0.353 | 0.369 | 0.314 | met |
+| selectivity (impulse.rej_db) | at least 16 dB | 17.48 | 17.48 | 17.45 | met |
+| supply_current (tone.idd_ma) | at most 1.6 mA | 0.918 | | | met |
+| powerdown_current (pd.ipd_ua) | at most 2 uA | | | 1.021 | met |
 | wakeup_ready, pd_skew_ns 0 / 20 | at most 2 us | 1.500 / 1.480 | 1.501 / 1.481 | 1.500 / 1.480 | met |
 | wakeup_cm, pd_skew_ns 0 / 20 | at most 2 us | 1.436 / 1.416 | 1.561 / 1.541 | 1.561 / 1.541 | met |
-| pm_ota1 (stability) | at least 55 deg | 75.3 | 81.7 | 68.2 | met |
-| pm_ota2 | at least 55 deg | 77.8 | 84.9 | 70.8 | met |
-| pm_cm1 | at least 55 deg | 72.8 | 72.7 | 70.4 | met |
-| pm_cm2 | at least 55 deg | 72.8 | 72.7 | 70.4 | met |
-| model_f0 (model against schematic cells, extracted array) | -1 to 1 % | +0.134 | +0.208 | +0.099 | met |
-| sfdr (stretch, model only: OTA compression is its one nonlinearity) | at least 55 dB | 119.1 | 117.1 | 117.1 | met (stretch) |
-| noise (stretch; estimate: .noise of each OTA in band plus the sampled noise folded from the frozen network's spectra) | at most 150 uVrms | 190.6 | 160.7 | 214.8 | missed (stretch, pending) |
+| pm_ota1 (stability) | at least 55 deg | 76.1 | 85.0 | 68.1 | met |
+| pm_ota2 | at least 55 deg | 77.9 | 86.5 | 70.4 | met |
+| pm_cm1 | at least 55 deg | 69.2 | 68.3 | 67.0 | met |
+| pm_cm2 | at least 55 deg | 69.2 | 68.4 | 67.1 | met |
+| model_f0 (model against the transistors) | -1 to 1 % | +0.070 | +0.171 | -0.006 | met |
+| sfdr (stretch, model only: OTA compression is its one nonlinearity) | at least 55 dB | 121.1 | 119.1 | 118.4 | met (stretch) |
+| noise (stretch; estimate: .noise of each OTA in band plus the sampled noise folded from the frozen network's spectra) | at most 150 uVrms | 189.7 | 159.2 | 215.2 | missed (stretch, pending) |
 | logic_bench (RTL sequencer around the model, Icarus) | 0 failures | 0 | | | met |
 | logic_reset (Icarus, RTL) | 0 unknown bits | 0 | | | met |
 | route (stock OpenROAD flow) | 0 violations | 0 | | | met |
 | setup_slow / hold_slow (slow Liberty, 5% derate) | at least 0 ns | 123.77 / 0.352 | | | met |
 | setup_fast / hold_fast (fast Liberty, 5% derate) | at least 0 ns | 124.46 / 0.147 | | | met |
-| model_q_gain (project row, qgain bench: the Q share of the OTAs' gain, model) | at least -1 % | -0.477 | -0.509 | -0.682 | met |
-| ring_after_ready (project row, R16; 20 samples, mean +- 3 sigma) | -10 to 10 mV | 19 of 20: -0.37 to 1.31 | | | pending |
-| stress_margin (project row, R26), drift 0 / 1 | at least 0 mV | | | -22.8 / -22.8 | pending |
-| wakeup_vg1_cm (project row, R13), pd_skew_ns 0 / 20; _drift (drift 1) | at most 10 mV | 13.9 / 13.9; 13.9 | 12.6 / 12.6; 12.6 | 1.1 / 1.1; 1.1 | pending |
-| wakeup_vg2_cm (project row, R13), pd_skew_ns 0 / 20; _drift (drift 1) | at most 10 mV | 15.9 / 15.9; 16.0 | 9.98 / 9.98; 9.99 | 2.1 / 2.1; 2.1 | pending |
-| wakeup_vout_diff (project row, R13), both skews and drift 1 | at most 10 mV | < 0.01 | < 0.01 | < 0.01 | met |
+| model_q_gain (project row, qgain bench: the Q share of the OTAs' gain, model) | at least -1 % | -0.389 | -0.404 | -0.595 | met |
+| ring_after_ready (project row, R16; 20 samples, mean +- 3 sigma) | -10 to 10 mV | -0.24 to 0.91 | | | met |
+| stress_margin (project row, R26), drift 0 / 1 | at least 0 mV | | | -22.7 / -22.7 | pending |
+| wakeup_vg1_cm (project row, R13), pd_skew_ns 0 / 20; _drift (drift 1) | at most 10 mV | 13.4 / 13.4; 13.4 | 10.4 / 10.4; 10.4 | 1.2 / 1.2; 1.2 | pending |
+| wakeup_vg2_cm (project row, R13), pd_skew_ns 0 / 20; _drift (drift 1) | at most 10 mV | 13.7 / 13.7; 13.7 | 3.2 / 3.1; 3.1 | 0.9 / 0.9; 0.9 | pending |
+| wakeup_vout_diff (project row, R13), both skews and drift 1 | at most 10 mV | 0.023 | 1.83 | 0.006 | met |
 | lvl_settle (project row, R34: vddd at 0 V, vdda ramped) | at most 1 us | 0.090 | 0.090 | 0.090 | met |
 | lvl_end (project row, R34: the lines' distance from their rails at the end) | at most 100 mV | 0.002 | 0.0002 | 0.019 | met |
-| powerdown_split (project row, R34: vdda 1.32 V, vddd 1.08 V) | at most 2 uA | | | 0.935 | met |
+| powerdown_split (project row, R34: vdda 1.32 V, vddd 1.08 V) | at most 2 uA | | | 0.934 | met |
 | wakeup_ready_split / wakeup_cm_split (project rows, R34: vdda 1.08 V, vddd 1.32 V) | at most 2 us | | 1.500 / 1.561 | | met |
+
+The drawn OTA (design review R31, R35; "Drawn blocks" below) moved the filter's figures from those
+of the schematic OTA (clean-clone run of 2026-12-25 02:03 UTC, schematic OTA, extracted array): f0
+499.28 / 498.91 / 499.23 kHz became 499.68 / 499.20 / 499.83, Q 4.971 / 4.921 / 4.990 became 5.004
+/ 4.936 / 5.045, gain_tt -0.019 became -0.012 dB, the mismatch offset -3.09 to 3.03 mV (19 samples)
+became -1.80 to 1.88 mV (20), model_q_gain -0.477 / -0.509 / -0.682 % became -0.389 / -0.404 /
+-0.595 %. The input pair is drawn as four fingers of 30 um a side where the schematic had twelve of
+10 um (the schematic now has the drawing's four): 67.2 against 65.5 dB of OTA gain at tt (the OTA
+block bench). The Q share of the gain (model_q_gain) moved by only 0.09 %, so most of Q's 0.7 % rise
+at tt comes with the extraction's wiring in place of the estimates it replaced (xcb1, xcb2); the two
+were not run apart.
 
 Centring on the drawn array (design review R32): the array bench now reads every pin's coupling and
 steps the parent's network with them (`meas/capacitors.py`, network_figures). Before anything moved
 it read Q 4.877 and f0 498.45 kHz against the impulse's 4.831 and 497.45 at tt: CF's floating top
 plate coupled v1 into integrator 2. With CF's columns moved beside CA's and C3's and C4's rectangles
-chosen on that network, the impulse reads the figures above: at tt Q 0.6% and f0 0.14% under 5.0 and
-500 kHz, gain_tt -0.02 dB (aims 1%, 0.3% and 0.15 dB); at ss_cold Q 1.6% and f0 0.22% low, at ff_hot
-0.2% and 0.15%. The model takes the same couplings: its Q reads +0.49 / +1.49 / -0.14% above the transistors' at tt
-/ ss_cold / ff_hot (3.0% at tt before), model_f0 as in the table.
+chosen on that network, the impulse read at tt Q 0.6% and f0 0.14% under 5.0 and 500 kHz, gain_tt
+-0.02 dB (aims 1%, 0.3% and 0.15 dB; schematic OTA, 02:03 UTC run). With the drawn OTA it reads the
+figures above: at tt Q 0.07% over and f0 0.06% under, gain_tt -0.012 dB; at ss_cold Q 1.3% and f0
+0.16% low, at ff_hot Q 0.9% high and f0 0.03% low. The model takes the same couplings: its Q reads
+-0.09 / +1.29 / -1.14% against the transistors' at tt / ss_cold / ff_hot (+0.49 / +1.49 / -0.14%
+with the schematic OTA; 3.0% at tt before the couplings), so the aim of 1% on Q is missed at ss_cold
+and ff_hot; model_f0 as in the table.
+
+### Drawn blocks
+
+| block | script | area | DRC / LVS | simulated as |
+|---|---|---:|---|---|
+| caparray | `layout/caparray.tcl` | 56,351 um2 (218.5 x 257.9 um) | 0 errors / match | signoff's extraction (2,750 fF of wiring) |
+| ota | `layout/ota.tcl` | 24,301 um2 (171 x 142 um) | 0 errors / match | Magic's extraction, 92 MOS fingers merged into 34 devices (`scripts/merge_fingers.py`), 720 fF of wiring |
 
 The drawn array alone (`signoff run signoff/caparray.toml` in the same CI run, extracted): DRC 0
 errors (the kit's KLayout decks, main and maximal), LVS match (254 devices, 28 ports; the dummies
@@ -124,27 +145,56 @@ runs them.
 
 ![the capacitor array](doc/caparray.png)
 
+The drawn OTA alone (`signoff run signoff/ota.toml` in the same CI run: the OTA's merged extraction
+with the CMFB and bias from their schematics, in the OTA block bench's integrator load): DRC 0
+errors, LVS match, 0.05% settling time (row ota_settle, at most 56 ns: the architecture's "0.05% in
+the 56 ns left of each half-period") 31.8 / 31.2 / 37.5 ns and DC gain (stretch row ota_gain, the
+architecture's 66 dB) 67.2 / 66.9 / 63.5 dB at tt / ss_cold / ff_hot; the gain misses at ff_hot
+(pending key ota_gain_stretch). The script draws four rows mirrored about the cell's axis with the
+kit's generators: the PMOS loads and tail; the input pair as dummy ABBA|ABBA dummy (four fingers of
+30 um a side) in one n-well of its own tied to the tail; the NMOS loads (both halves of each mirror)
+interdigitated beside their cascodes, the second stage and its foot switches mirrored; the two
+Miller capacitors and nulling resistors mirrored; each signal pair on tracks at mirrored places.
+Each mirror is drawn in its reference's finger width (the kit's model depends on it: tail and
+second-stage loads in wider fingers put the OTA block bench into a second operating point at 25 uA;
+`doc/failures.md`). The offset between the input pair's two centroids, read from the GDS by
+`scripts/ota_centroid.py` in `make layout` (it traces each gate to its port: LVS merges fingers and
+cannot see a broken centroid, R35), is dx = 0.0000 um, dy = 0.0000 um; its tests move one finger and
+read the shift's share. Magic extracts each finger as its own device (92 MOS against the schematic's
+33 instances); merged back into multi-finger devices (34 with the dummies, 188 wiring capacitors)
+the OTA block bench reads the same DC gain (67.2133 against 67.2135 dB at tt) in 4.1 s of
+transient analysis against 7.1 s, and that merged netlist is the OTA's `extracted` in both
+configurations (signoff's lvs matches it against the schematic). The whole macro's impulse then
+counts 426 transistors (424 with the schematic OTA: the pair's two dummies) and 1,025 other
+elements (649): 734 CPU-s at tt in the CI run, against 712 with the schematic OTA (cost table).
+
+![the drawn OTA](doc/ota.png)
+
 Planted faults (`[[fault]]` entries; each patch says in its first lines that it is a deliberate test
-bug), all caught in the same CI run: the OTA's Miller capacitor halved (fails pm_ota1), the OTA's
+bug), all caught in the same CI run: the OTA's Miller capacitors halved (fails pm_ota1), the OTA's
 second-stage PMOS loads at minimum length (fails model_q_gain on the qgain bench: the model's gain
-parameter falls), the sequencer's ready decoded one code early (fails logic_bench), the level
-shifters without their supply-off pull-up (fails lvl_end), and one array unit wired to the wrong
-capacitor (fails lvs of `signoff/caparray.toml`).
+parameter falls) - both patch the layout script and the schematic alike and rebuild the layout, so
+the extracted OTA carries them (R31) -, the sequencer's ready decoded one code early (fails
+logic_bench), the level shifters without their supply-off pull-up (fails lvl_end), one array unit
+wired to the wrong capacitor (fails lvs of `signoff/caparray.toml`), and one finger of the OTA's
+input pair wired to the other side, its gate to inn and its drain to x2 (fails lvs of
+`signoff/ota.toml`: 90 against 150 um; R35).
 
 The model (`model/amaquad_model.sv`, Icarus) takes its parameters from block decks that the model
-and qgain benches run at each corner (`benches/model_ota.sp`: OTA gain 65.5 dB at tt;
+and qgain benches run at each corner (`benches/model_ota.sp`: OTA gain 67.2 dB at tt on the drawn OTA;
 `benches/model_settle.sp`; the extracted array's capacitors and couplings) and fits its impulse as
-the transistors' is fitted. Its SFDR (117-119 dB) is not a product figure: the model's only
+the transistors' is fitted. Its SFDR (118-121 dB) is not a product figure: the model's only
 nonlinearity is the OTAs' compression.
 
 Aims of this work that are missed (no locked row reads them; each is recorded in the review table):
-settle_pct at ss_cold (aim 0.05%), the OTA's DC gain of 62-65 dB (architecture aim 66 dB), one
-impulse over 6 CPU-minutes and CI over 45 minutes (cost table below).
+settle_pct at ss_cold (0.149% against the aim of 0.05%; 0.026% at tt, 0.041% at ff_hot), the drawn
+OTA's DC gain at ff_hot (63.5 dB against the architecture's 66), the model's Q within 1% at ss_cold
+and ff_hot, one impulse over 6 CPU-minutes and CI over 45 minutes (cost table below).
 
 THD against amplitude and tolerance at tt (`make thd-floor`, 2026-12-24, schematic cells, extracted
 array, before the re-centring): -112.5 / -113.9 dBc at 400 mVpp and -100.7 / -101.5 dBc at 800 mVpp
 out (reltol 1e-3 / 1e-4), so the figure is the circuit's third-order distortion, not the solver's
-floor (design review R36). The CI figure above (-105.9 dBc) is at reltol 1e-3.
+floor (design review R36). The CI figure above (-114.0 dBc, drawn OTA) is at reltol 1e-3.
 
 The specification's crossings (slow and cold at 1.08 V with typical and best-case passives, fast and
 hot at 1.08 V, fast and hot at 1.32 V with worst-case passives) ran outside CI with `make
@@ -157,38 +207,48 @@ ff_hot (ff, 1.32 V, 85 C, passives bcs); vddd equals vdda there, and the split r
 
 ### Cost of a run
 
-`python3 scripts/cost_table.py build/signoff/amaquad build/signoff/caparray` on the same run's
-folders (CPU-s: ngspice's analysis time of each run, 8 runs side by side; devices of the flattened
-circuit of one run):
+`python3 scripts/cost_table.py build/signoff/amaquad build/signoff/caparray build/signoff/ota` on
+the same run's folders (CPU-s: ngspice's analysis time of each run, or a command bench's own cpu_s,
+8 runs side by side; devices of the flattened circuit of one run):
 
 | bench | devices (transistors / others) | accepted | rejected | CPU-s of one run | runs in the folder | total CPU-s |
 |---|---:|---:|---:|---:|---|---:|
 | amaquad: flow | - | - | - | not in its log | 1 (1 plain) | not in its log |
-| amaquad: impulse | 424 / 649 | 60,892 | 15,598 | 712 | 23 (3 plain, 20 mismatch samples) | 16,461 |
+| amaquad: impulse | 426 / 1025 | 61,011 | 15,676 | 734 | 23 (3 plain, 20 mismatch samples) | 15,589 |
 | amaquad: logic | - | - | - | not in its log | 2 (1 plain, 1 fault reruns) | not in its log |
-| amaquad: lvlshift | 678 / 642 | 2,022 | 8 | 16 | 6 (3 plain, 3 fault reruns) | 122 |
-| amaquad: model | 424 / 649 | 72,481 | 17,566 | 921 | 3 (3 plain) | 2,668 |
-| amaquad: noise | 448 / 1329 | 0 | 0 | 33 | 3 (3 plain) | 103 |
-| amaquad: pd | 682 / 646 | 3,744 | 160 | 34 | 2 (2 plain) | 80 |
-| amaquad: qgain | 334 / 646 | 11,589 | 1,968 | 90 | 6 (3 plain, 3 fault reruns) | 540 |
-| amaquad: stability | 448 / 1326 | 0 | 0 | 8 | 6 (3 plain, 3 fault reruns) | 44 |
-| amaquad: stress | 424 / 649 | 67,726 | 2,717 | 464 | 2 (2 plain) | 937 |
-| amaquad: tone | 424 / 649 | 129,616 | 33,242 | 1,745 | 1 (1 plain) | 1,745 |
-| amaquad: wakeup | 682 / 646 | 9,337 | 2,334 | 201 | 10 (10 plain) | 2,135 |
+| amaquad: lvlshift | 680 / 1018 | 2,020 | 6 | 16 | 6 (3 plain, 3 fault reruns) | 91 |
+| amaquad: model | 426 / 1025 | 72,593 | 17,629 | 674 | 3 (3 plain) | 1,972 |
+| amaquad: noise | 452 / 2081 | 0 | 0 | 33 | 3 (3 plain) | 98 |
+| amaquad: pd | 684 / 1022 | 3,743 | 159 | 44 | 2 (2 plain) | 77 |
+| amaquad: qgain | 336 / 1022 | 11,582 | 1,953 | 72 | 6 (3 plain, 3 fault reruns) | 426 |
+| amaquad: stability | 452 / 2078 | 0 | 0 | 9 | 6 (3 plain, 3 fault reruns) | 46 |
+| amaquad: stress | 426 / 1025 | 67,735 | 2,723 | 354 | 2 (2 plain) | 707 |
+| amaquad: tone | 426 / 1025 | 129,693 | 33,467 | 1,409 | 1 (1 plain) | 1,409 |
+| amaquad: wakeup | 684 / 1022 | 9,343 | 2,388 | 153 | 10 (10 plain) | 1,671 |
 | caparray: ratios | 0 / 570 | 0 | 0 | 0 | 23 (3 plain, 20 mismatch samples) | 2 |
-| all | | | | | | 24,837 |
+| ota: ota_block | 72 / 267 | 6,014 | 0 | 7 | 3 (3 plain) | 22 |
+| all | | | | | | 22,110 |
 
 No CPU-s in the logs of: amaquad: flow, amaquad: logic (not in the total).
 
+Stages of the same run: `signoff/amaquad.toml` spec 2,892 s and faults 144 s; the rest (unit tests,
+the layouts, `signoff/caparray.toml` and `signoff/ota.toml`) 59 s; 3,095 s in all, against the plan's 45 minutes (2,700 s) and the specification's 30-minute aim: missed (pending
+key ci_budget).
+
 Levers, for the large rows: the impulse (23 runs for the f0, offset and ring rows, about 70% of the
-CPU) has no safe numerics lever left: its rejected timepoints are truncation-error rejections in the
-7 ns after each clock edge, and a looser charge tolerance or a longer step limit stopped transients
-or moved Q (`doc/failures.md`, "Run cost"); what is left is fewer devices a run (the level shifters
-added 68 transistors, 19%: their unused output drivers are 8 of them; the clock generator's
-complement paths as single inverters about 24) and a cheaper sequencer view. The model bench runs a
-transistor impulse of its own at each corner that repeats the impulse bench's (a lever: read the
-impulse bench's record of the same run). The tone is one run, the longest single one (it sets the
-run's tail). The wake-up runs each distinct case once (9 runs, 12 before).
+CPU; one run 734 CPU-s at tt against the plan's 6 minutes) has no safe numerics lever left: its
+rejected timepoints are truncation-error rejections in the 7 ns after each clock edge, and a looser
+charge tolerance or a longer step limit stopped transients or moved Q; a record of 12 us after the
+pulse would take about 0.57 of the CPU and read the same figures within 0.011 kHz, 0.0009 and 0.005
+dB, but the specification fits f0 and Q over 24 us (`doc/failures.md`, "Run cost"). What is left is
+fewer devices a run (the level shifters added 68 transistors, 19%: their unused output drivers are 8
+of them; the clock generator's complement paths as single inverters about 24) and a cheaper
+sequencer view. The model bench runs a transistor impulse of its own at each corner that repeats the
+impulse bench's (a lever: read the impulse bench's record of the same run). The tone is one run, the
+longest single one (it sets the run's tail). The wake-up runs each distinct case once (9 runs, 12
+before). The drawn OTA added 2 transistors (the pair's dummies) and 376 wiring capacitors to each
+whole-macro run, about 6% of an impulse (610 against 649 CPU-s at tt, `signoff sim`, 2026-12-25,
+each beside other runs); unmerged, its 92 fingers an OTA would have added 116 transistors to each.
 
 ![impulse response at tt](doc/impulse_tt.png)
 
@@ -199,8 +259,8 @@ extracted array), which also renders `doc/caparray.png` from the built GDS; the 
 ## Commands
 
 Each of these two commands sets up a fresh machine of this kind as it goes (the pinned Python
-packages in `build/venv`, the sequencer's synthesis in `build/seq`, the array's layout in
-`build/layout`). Run the main bench, the impulse response at the typical corner (f0, Q, gain,
+packages in `build/venv`, the sequencer's synthesis in `build/seq`, the array's and the OTA's
+layouts in `build/layout` and the OTA's extraction in `build/extracted`). Run the main bench, the impulse response at the typical corner (f0, Q, gain,
 offset):
 
     make sim
@@ -210,7 +270,8 @@ pending list):
 
     make test
 
-More targets: `make layout` (draw the array), `make plots` (remake every committed PNG from the last
+More targets: `make layout` (draw the array and the OTA, print the input pair's centroid offset,
+extract the OTA and merge its fingers), `make plots` (remake every committed PNG from the last
 whole run), `make figures` (remake `doc/datasheet.md` from the last whole runs), `make caps` (the
 capacitor set's f0, Q and gains from the charge equations), `make crossings` (block benches and the
 impulse at the specification's crossings, outside CI; `doc/crossings.md`), `make thd-floor` (the
@@ -218,34 +279,43 @@ tone at two amplitudes and two tolerances, outside CI; design review R36).
 
 CI runs `.ci/run`, which checks that the tools are present, installs Python's venv module from
 Debian's packages if it is missing, calls `make test` and prints its wall time and the core count.
-The clean-clone run above took 3,455 s: unit tests 283 passed, `signoff/amaquad.toml` faults 4 of
-4 caught and spec failing only on the pending rows and the three mismatch rows of sample 9's stop
-(it ended SIGNOFF FAIL; the mismatch rows were then added to `signoff/pending`, which turns that
-verdict into SIGNOFF OPEN; that last commit had no whole run of its own), `signoff/caparray.toml`
-SIGNOFF PASS. That misses the plan's 45 minutes and the
-specification's 30-minute aim (`signoff/pending`, ci_budget). An earlier clean-clone run of the same
-design (2026-12-25 00:15 UTC, 3,585 s) had one mismatch sample stop at a phase edge and the
-level-shifter fault aimed at a row that then has no value; both are mended (`doc/failures.md`).
+The clean-clone run above (commit 23eafee) took 3,095 s: unit tests 328 passed;
+`signoff/amaquad.toml` SIGNOFF OPEN (spec 33 of 38 items passed, the other five are the rows of
+`signoff/pending`; faults 4 of 4 caught: pm_ota1 45.5 deg at ff_hot under the halved Miller
+capacitors, model_q_gain -3.57 % at ff_hot under the short second-stage loads, logic_bench 1,410
+failures, lvl_end 1,264 mV at ff_hot), `signoff/caparray.toml` SIGNOFF PASS, `signoff/ota.toml`
+SIGNOFF PASS (its fault caught by lvs: xm1 90 um and xm2 150 um against 120). That misses the plan's
+45 minutes and the specification's 30-minute aim (`signoff/pending`, ci_budget). The run before it
+(2026-12-25 02:03 UTC, 3,455 s, schematic OTA) had one mismatch sample stop at a phase edge;
+`meas/impulsebench.py` now gives such a sample a second, tighter attempt (`doc/failures.md`, "Run
+cost"); in this run none was needed. The commits after it change documents and the datasheet's
+generator (`doc/figures.py`: the OTA's run folder among its defaults, the source label).
 
 ## What is not done, and why
 
 - Three rows of the project's own configuration stay unmet after three recorded attempts each
   (`doc/failures.md`), with their best figures in `signoff/pending`: the virtual grounds' common mode
-  at the ready edge (wakeup_vg1_cm and wakeup_vg2_cm, each now also as a _drift row: 13.9 and 15.9
-  mV at tt against 10; R13: the release from reset moves the output common mode and the virtual
-  grounds recover slowly), and stress_margin (-22.8 mV at ff_hot: a clock-edge spike of tens of ps
-  on one PMOS's gate-to-drain; R26).
-- The stretch row noise misses at every corner (190.6 / 160.7 / 214.8 uVrms at tt / ss_cold /
+  at the ready edge (wakeup_vg1_cm and wakeup_vg2_cm, each also as a _drift row: 13.4 and 13.7 mV
+  at tt against 10, wakeup_vg1_cm 10.4 mV at ss_cold; R13: the release from reset moves the output
+  common mode and the virtual grounds recover slowly), and stress_margin (-22.7 mV at ff_hot: a
+  clock-edge spike of tens of ps on one PMOS's gate-to-drain; R26).
+- The stretch row noise misses at every corner (189.7 / 159.2 / 215.2 uVrms at tt / ss_cold /
   ff_hot against 150). It is an estimate, as the specification allows, and gates nothing: .noise of
   each OTA in band plus the noise that the switched capacitors sample, folded from the frozen
   network's spectra (`benches/noise.sp`, `meas/noise.py`). Most of it is the OTAs' wideband noise
   that C3 and C5 sample, 5-7 times their 2kT/C. No circuit change has been tried for it yet.
-- The OTA is not drawn (the plan's "After the first release", "The OTA drawn": pending key
-  ota_layout; design review R31 and R35 wait for it). Only the capacitor array is drawn.
-- CI takes about an hour against the plan's 45 minutes and the specification's 30, and one impulse
-  about 13 CPU-minutes (8 side by side) against the plan's 6 (pending key ci_budget; levers above).
-- The crossings of `make crossings` and `make thd-floor` were not rerun after the re-centring and the
-  level shifters.
+- Only the capacitor array and the OTA are drawn; the CMFB, bias, clock generator, switches, level
+  shifters and sequencer are schematic cells with estimated wire loads.
+- The OTA's DC gain misses the architecture's 66 dB at ff_hot (63.5 dB on its extraction; the
+  stretch row ota_gain of `signoff/ota.toml`, pending key ota_gain_stretch); the row it bears on,
+  model_q_gain, holds at every corner.
+- CI takes 52 minutes against the plan's 45 and the specification's 30, and one impulse about 12
+  CPU-minutes (8 side by side) against the plan's 6 (pending key ci_budget; levers and attempts
+  above).
+- The model's Q differs from the transistors' by +1.29 % at ss_cold and -1.14 % at ff_hot, against
+  the aim of 1 % (no row reads it; model_f0 holds).
+- The crossings of `make crossings` and `make thd-floor` were not rerun after the re-centring, the
+  level shifters and the drawn OTA.
 
 ## Tools the project needs
 
@@ -254,8 +324,9 @@ level-shifter fault aimed at a row that then has no value; both are mended (`doc
   off; `SIGNOFF OPEN` means that everything that fails stands in `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (models, stdcells), Yosys with
   read_slang, Icarus Verilog, and the kit's stock OpenROAD flow under `$FLOW_HOME`.
-- Magic with the kit's Magic setup (draws the array: `make layout`), and KLayout's Python module in
-  `$PYTHON_EXE` for the layout plot (`make plots`).
+- Magic with the kit's Magic setup (draws the array and the OTA: `make layout`), and KLayout's Python
+  module in `$PYTHON_EXE` (the OTA's resistor marker and centroid check in `make layout`, the layout
+  plots in `make plots`).
 - Python 3 with numpy, pytest and matplotlib, pinned and installed into `build/venv` by the Makefile.
 
 ## Layout of the repository
@@ -263,12 +334,12 @@ level-shifter fault aimed at a row that then has no value; both are mended (`doc
 | folder | what |
 |---|---|
 | `spice/` | the blocks (leaf cells listed in `signoff/amaquad.toml`) and the parents |
-| `rtl/`, `mk/`, `scripts/` | the sequencer, its synthesis and its SPICE and co-simulation views; `scripts/cost_table.py` (the README's cost table from a whole run) |
+| `rtl/`, `mk/`, `scripts/` | the sequencer, its synthesis and its SPICE and co-simulation views; `scripts/cost_table.py` (the README's cost table from a whole run); the OTA layout's steps: `extblock.py` (the rppd marker Magic leaves out), `ota_centroid.py` (the input pair's centroid offset), `merge_fingers.py` (the extraction's fingers merged into multi-finger devices) |
 | `benches/` | ngspice decks: block benches and the whole-macro benches (`fixture.spice` is their common surroundings) |
 | `meas/` | the measurements (ring fit, spectra, settling, averages, capacitor charge equations and the coupled network, per-device stress and switch reads), product code |
 | `tests/` | their tests, the sequencer's tests, and the planted faults (`tests/faults/`) |
 | `flow/` | the stock OpenROAD flow's configuration for the sequencer |
-| `layout/` | the Magic Tcl script that draws the capacitor array (`make layout`, GDS in `build/layout/`) |
+| `layout/` | the Magic Tcl scripts that draw the capacitor array and the OTA (`make layout`, GDS in `build/layout/`) |
 | `crossings/` | the specification's crossing corners for `make crossings` (outside CI) |
 | `doc/` | the design review table, the failure log, the crossings record, the datasheet and its plots |
-| `signoff/` | the sign-off configurations (`amaquad.toml`, kind models; `caparray.toml`, the drawn array, kind analog), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`amaquad.toml`, kind models; `caparray.toml` and `ota.toml`, the drawn array and OTA, kind analog), the locked limits and the pending list |

@@ -61,9 +61,10 @@ OTA output are bootstrapped NMOS; those whose fixed side is vcm share a boosted 
 ## Every row
 
 Each row of the specification and of the project's own configuration, with its limit and its
-figure at each corner and over the mismatch run. "schematic cells, extracted array" means the
-transistor-level schematic cells with the drawn capacitor array's extracted netlist, in ngspice;
-"extracted layout" is the drawn array alone; "model" rows compare the real-number model in Icarus
+figure at each corner and over the mismatch run. "schematic cells, extracted array and OTAs" means
+the transistor-level schematic cells with the drawn capacitor array's and the drawn OTA's extracted
+netlists (both OTAs of the macro), in ngspice; "extracted layout" is a drawn block alone (the array,
+or the OTA with its CMFB and bias from their schematics); "model" rows compare the real-number model in Icarus
 with a transistor impulse at the same corner; "RTL / flow" rows come from Icarus and the kit's stock
 OpenROAD flow. Rows that stand in `signoff/pending` say so in their status. The noise row is an
 estimate (ngspice has no periodic noise analysis): .noise of each OTA in its loop, frozen in its
@@ -211,18 +212,33 @@ The capacitor array is drawn (`layout/caparray.tcl`, Magic, `make layout`): comm
 placement of each capacitor with mirrored p and n halves, one ring of dummies and equal wiring to each
 unit; the rows of `signoff/caparray.toml` above hold it to DRC (the kit's KLayout decks), LVS and
 its own f0 and Q from the extracted ratios. Its area is 56,351 um2 (218.5 x 257.9 um; `signoff run
-signoff/caparray.toml`, 2026-12-24, the drawn layout). The other blocks are schematic cells with estimated wire loads; they are not drawn.
+signoff/caparray.toml`, 2026-12-24, the drawn layout).
 
 ![the drawn capacitor array](caparray.png)
+
+The OTA is drawn (`layout/ota.tcl`, Magic, `make layout`) from the kit's MOS, rppd and cap_cmim
+generators in four rows mirrored about the cell's axis: the PMOS loads and tail; the input pair as
+dummy ABBA|ABBA dummy, four fingers of 30 um a side, in one n-well of its own tied to the tail; the
+NMOS loads interdigitated beside their cascodes, the second stage and its foot switches mirrored;
+the two Miller capacitors and nulling resistors mirrored. The offset between the pair's two
+centroids, read from the GDS by `scripts/ota_centroid.py` (LVS merges fingers and cannot see it),
+is 0.0000 um in x and y. `signoff/ota.toml` holds it to DRC, LVS and its settling row; its area is
+24,301 um2 (171 x 142 um). Magic extracts each finger as a device (92 MOS); `scripts/merge_fingers.py`
+joins each device's parallel fingers back into one multi-finger device (34), and that netlist, with
+Magic's 188 wiring capacitors, is what every bench simulates for both OTAs. The other blocks (CMFB,
+bias, clock generator, switches, level shifters, sequencer) are schematic cells with estimated
+wire loads; they are not drawn.
+
+![the drawn OTA](ota.png)
 
 ## What is estimated, and what is not done
 
 - Output noise is an estimate (.noise of the frozen network in each phase, in band and folded), stated as such.
 - THD is read at tt only, 40 us after the tone starts (the ring of its start has died): -112.5 dBc
   at 400 mVpp out; the same bench at 800 mVpp reads -100.7 dBc, and at reltol 1e-4 -113.9 and
-  -101.5 dBc (`make thd-floor`, 2026-12-24, schematic cells, extracted array).
-- Only the capacitor array is drawn and extracted; the OTAs, CMFB, bias, clock generator, switches
-  and sequencer are schematic cells (the sequencer is its synthesised netlist of kit cells in the
+  -101.5 dBc (`make thd-floor`, 2026-12-24, schematic cells and OTAs, extracted array, before the re-centring and the drawn OTA).
+- Only the capacitor array and the OTA are drawn and extracted; the CMFB, bias, clock generator,
+  switches, level shifters and sequencer are schematic cells (the sequencer is its synthesised netlist of kit cells in the
   wake-up and power-down benches and in co-simulation elsewhere).
 - The spurious-free dynamic range is the model's, from a long model tone: a 400 mVpp record long
   enough for it would take the transistors too long.

@@ -62,9 +62,10 @@ OTA output are bootstrapped NMOS; those whose fixed side is vcm share a boosted 
 ## Every row
 
 Each row of the specification and of the project's own configuration, with its limit and its
-figure at each corner and over the mismatch run. "schematic cells, extracted array" means the
-transistor-level schematic cells with the drawn capacitor array's extracted netlist, in ngspice;
-"extracted layout" is the drawn array alone; "model" rows compare the real-number model in Icarus
+figure at each corner and over the mismatch run. "schematic cells, extracted array and OTAs" means
+the transistor-level schematic cells with the drawn capacitor array's and the drawn OTA's extracted
+netlists (both OTAs of the macro), in ngspice; "extracted layout" is a drawn block alone (the array,
+or the OTA with its CMFB and bias from their schematics); "model" rows compare the real-number model in Icarus
 with a transistor impulse at the same corner; "RTL / flow" rows come from Icarus and the kit's stock
 OpenROAD flow. Rows that stand in `signoff/pending` say so in their status. The noise row is an
 estimate (ngspice has no periodic noise analysis): .noise of each OTA in its loop, frozen in its
@@ -74,29 +75,29 @@ charge equations (`benches/noise.sp`, `meas/noise.py`).
 
 ### signoff/amaquad.toml
 
-`signoff run signoff/amaquad.toml`, run folder build/signoff/amaquad, values written 2026-12-25 02:58 UTC.
+`signoff run signoff/amaquad.toml`, run folder build/signoff/amaquad, values written 2026-12-25 06:28 UTC.
 
 | row | limit | unit | tt | ss_cold | ff_hot | mismatch samples | source | status |
 |---|---|---|---|---|---|---|---|---|
-| f0 | 492.5 to 507.5 | kHz | 499.3 | 498.9 | 499.2 |  | schematic cells, extracted array | met on the schematic |
-| f0_mismatch | 492.5 to 507.5 | kHz |  |  |  |  |  | not measured |
-| q | 4.5 to 5.5 |  | 4.971 | 4.921 | 4.99 |  | schematic cells, extracted array | met on the schematic |
-| offset | -20 to 20 | mV |  |  |  |  |  | not measured |
-| thd | <= -55 | dBc | -105.9 |  |  |  | schematic cells, extracted array | met on the schematic |
-| gain_tt | -0.5 to 0.5 | dB | -0.01871 |  |  |  | schematic cells, extracted array | met on the schematic |
-| gain | -1 to 1 | dB | 0.3405 | 0.3403 | 0.3071 |  | schematic cells, extracted array | met on the schematic |
-| selectivity | >= 16 | dB | 17.47 | 17.48 | 17.44 |  | schematic cells, extracted array | met on the schematic |
-| supply_current | <= 1.6 | mA | 0.9212 |  |  |  | schematic cells, extracted array | met on the schematic |
-| powerdown_current | <= 2 | uA |  |  | 1.023 |  | schematic cells, extracted array | met on the schematic |
-| wakeup_ready | <= 2 | us | 1.5 | 1.501 | 1.5 |  | schematic cells, extracted array | met on the schematic |
-| wakeup_cm | <= 2 | us | 1.436 | 1.561 | 1.561 |  | schematic cells, extracted array | met on the schematic |
-| pm_ota1 | >= 55 | deg | 75.35 | 81.73 | 68.18 |  | schematic cells, extracted array | met on the schematic |
-| pm_ota2 | >= 55 | deg | 77.84 | 84.85 | 70.82 |  | schematic cells, extracted array | met on the schematic |
-| pm_cm1 | >= 55 | deg | 72.83 | 72.72 | 70.38 |  | schematic cells, extracted array | met on the schematic |
-| pm_cm2 | >= 55 | deg | 72.82 | 72.69 | 70.43 |  | schematic cells, extracted array | met on the schematic |
-| model_f0 | -1 to 1 | % | 0.1344 | 0.2081 | 0.0993 |  | model against schematic cells, extracted array | met on the schematic |
-| sfdr | >= 55 | dB | 119.1 | 117.1 | 117.1 |  | model against schematic cells, extracted array | met on the schematic (stretch) |
-| noise | <= 150 | uVrms | 190.6 | 160.7 | 214.8 |  | schematic cells, extracted array | missed on the schematic (stretch) |
+| f0 | 492.5 to 507.5 | kHz | 499.7 | 499.2 | 499.8 |  | schematic cells, extracted array and OTAs | met on the schematic |
+| f0_mismatch | 492.5 to 507.5 | kHz |  |  |  | 20 samples at tt: 499.5 to 499.9 | schematic cells, extracted array and OTAs | met on the schematic |
+| q | 4.5 to 5.5 |  | 5.004 | 4.936 | 5.045 |  | schematic cells, extracted array and OTAs | met on the schematic |
+| offset | -20 to 20 | mV |  |  |  | tt, 3sigma of 20 samples: -1.796 to 1.885 | schematic cells, extracted array and OTAs | met on the schematic |
+| thd | <= -55 | dBc | -114 |  |  |  | schematic cells, extracted array and OTAs | met on the schematic |
+| gain_tt | -0.5 to 0.5 | dB | -0.01222 |  |  |  | schematic cells, extracted array and OTAs | met on the schematic |
+| gain | -1 to 1 | dB | 0.3525 | 0.3686 | 0.3139 |  | schematic cells, extracted array and OTAs | met on the schematic |
+| selectivity | >= 16 | dB | 17.48 | 17.48 | 17.45 |  | schematic cells, extracted array and OTAs | met on the schematic |
+| supply_current | <= 1.6 | mA | 0.9178 |  |  |  | schematic cells, extracted array and OTAs | met on the schematic |
+| powerdown_current | <= 2 | uA |  |  | 1.021 |  | schematic cells, extracted array and OTAs | met on the schematic |
+| wakeup_ready | <= 2 | us | 1.5 | 1.501 | 1.5 |  | schematic cells, extracted array and OTAs | met on the schematic |
+| wakeup_cm | <= 2 | us | 1.436 | 1.561 | 1.561 |  | schematic cells, extracted array and OTAs | met on the schematic |
+| pm_ota1 | >= 55 | deg | 76.14 | 85.03 | 68.08 |  | schematic cells, extracted array and OTAs | met on the schematic |
+| pm_ota2 | >= 55 | deg | 77.92 | 86.54 | 70.41 |  | schematic cells, extracted array and OTAs | met on the schematic |
+| pm_cm1 | >= 55 | deg | 69.18 | 68.31 | 67 |  | schematic cells, extracted array and OTAs | met on the schematic |
+| pm_cm2 | >= 55 | deg | 69.23 | 68.4 | 67.11 |  | schematic cells, extracted array and OTAs | met on the schematic |
+| model_f0 | -1 to 1 | % | 0.07004 | 0.1714 | -0.005907 |  | model against schematic cells, extracted array and OTAs | met on the schematic |
+| sfdr | >= 55 | dB | 121.1 | 119.1 | 118.4 |  | model against schematic cells, extracted array and OTAs | met on the schematic (stretch) |
+| noise | <= 150 | uVrms | 189.7 | 159.2 | 215.2 |  | schematic cells, extracted array and OTAs | missed on the schematic (stretch) |
 | logic_bench | <= 0 |  | 0 |  |  |  | RTL / flow | met |
 | logic_reset | <= 0 |  | 0 |  |  |  | RTL / flow | met |
 | route | <= 0 |  | 0 |  |  |  | RTL / flow | met |
@@ -104,24 +105,24 @@ charge equations (`benches/noise.sp`, `meas/noise.py`).
 | hold_slow | >= 0 | ns | 0.3519 |  |  |  | RTL / flow | met |
 | setup_fast | >= 0 | ns | 124.5 |  |  |  | RTL / flow | met |
 | hold_fast | >= 0 | ns | 0.1472 |  |  |  | RTL / flow | met |
-| stress_margin | >= 0 | mV |  |  | -22.78 |  | schematic cells, extracted array | missed on the schematic |
-| model_q_gain | >= -1 | % | -0.4767 | -0.5088 | -0.6818 |  | model against schematic cells, extracted array | met on the schematic |
-| wakeup_vg1_cm | <= 10 | mV | 13.91 | 12.63 | 1.12 |  | schematic cells, extracted array | missed on the schematic |
-| wakeup_vg1_cm_drift | <= 10 | mV | 13.94 | 12.63 | 1.12 |  | schematic cells, extracted array | missed on the schematic |
-| wakeup_vg2_cm | <= 10 | mV | 15.92 | 9.983 | 2.087 |  | schematic cells, extracted array | missed on the schematic |
-| wakeup_vg2_cm_drift | <= 10 | mV | 15.99 | 9.994 | 2.087 |  | schematic cells, extracted array | missed on the schematic |
-| wakeup_vout_diff | <= 10 | mV | 1.134e-05 | 0.001542 | 1.74e-06 |  | schematic cells, extracted array | met on the schematic |
-| wakeup_vout_diff_drift | <= 10 | mV | 1.139e-05 | 0.001454 | 1.68e-06 |  | schematic cells, extracted array | met on the schematic |
-| ring_after_ready | -10 to 10 | mV |  |  |  |  |  | not measured |
-| lvl_settle | <= 1 | us | 0.09018 | 0.09021 | 0.09014 |  | schematic cells, extracted array | met on the schematic |
-| lvl_end | <= 100 | mV | 0.002322 | 0.0001642 | 0.01932 |  | schematic cells, extracted array | met on the schematic |
-| powerdown_split | <= 2 | uA |  |  | 0.9352 |  | schematic cells, extracted array | met on the schematic |
-| wakeup_ready_split | <= 2 | us |  | 1.5 |  |  | schematic cells, extracted array | met on the schematic |
-| wakeup_cm_split | <= 2 | us |  | 1.561 |  |  | schematic cells, extracted array | met on the schematic |
+| stress_margin | >= 0 | mV |  |  | -22.73 |  | schematic cells, extracted array and OTAs | missed on the schematic |
+| model_q_gain | >= -1 | % | -0.3895 | -0.4043 | -0.5949 |  | model against schematic cells, extracted array and OTAs | met on the schematic |
+| wakeup_vg1_cm | <= 10 | mV | 13.41 | 10.38 | 1.173 |  | schematic cells, extracted array and OTAs | missed on the schematic |
+| wakeup_vg1_cm_drift | <= 10 | mV | 13.41 | 10.38 | 1.173 |  | schematic cells, extracted array and OTAs | missed on the schematic |
+| wakeup_vg2_cm | <= 10 | mV | 13.65 | 3.157 | 0.887 |  | schematic cells, extracted array and OTAs | missed on the schematic |
+| wakeup_vg2_cm_drift | <= 10 | mV | 13.66 | 3.147 | 0.887 |  | schematic cells, extracted array and OTAs | missed on the schematic |
+| wakeup_vout_diff | <= 10 | mV | 0.02271 | 1.827 | 0.006414 |  | schematic cells, extracted array and OTAs | met on the schematic |
+| wakeup_vout_diff_drift | <= 10 | mV | 0.02271 | 1.818 | 0.006413 |  | schematic cells, extracted array and OTAs | met on the schematic |
+| ring_after_ready | -10 to 10 | mV |  |  |  | tt, 3sigma of 20 samples: -0.2418 to 0.91 | schematic cells, extracted array and OTAs | met on the schematic |
+| lvl_settle | <= 1 | us | 0.09019 | 0.09022 | 0.09015 |  | schematic cells, extracted array and OTAs | met on the schematic |
+| lvl_end | <= 100 | mV | 0.002304 | 0.0001621 | 0.01915 |  | schematic cells, extracted array and OTAs | met on the schematic |
+| powerdown_split | <= 2 | uA |  |  | 0.9338 |  | schematic cells, extracted array and OTAs | met on the schematic |
+| wakeup_ready_split | <= 2 | us |  | 1.5 |  |  | schematic cells, extracted array and OTAs | met on the schematic |
+| wakeup_cm_split | <= 2 | us |  | 1.561 |  |  | schematic cells, extracted array and OTAs | met on the schematic |
 
 ### signoff/caparray.toml
 
-`signoff run signoff/caparray.toml`, run folder build/signoff/caparray, values written 2026-12-25 03:01 UTC.
+`signoff run signoff/caparray.toml`, run folder build/signoff/caparray, values written 2026-12-25 06:31 UTC.
 
 | row | limit | unit | tt | ss_cold | ff_hot | mismatch samples | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -131,6 +132,15 @@ charge equations (`benches/noise.sp`, `meas/noise.py`).
 | q_n | 4.95 to 5.05 |  | 5.033 | 5.033 | 5.033 |  | extracted layout | met |
 | f0_mismatch | 498.5 to 501.5 | kHz |  |  |  | tt, 3sigma of 20 samples: 500.3 to 501.1 | extracted layout | met |
 | q_mismatch | 4.95 to 5.05 |  |  |  |  | tt, 3sigma of 20 samples: 5.026 to 5.041 | extracted layout | met |
+
+### signoff/ota.toml
+
+`signoff run signoff/ota.toml`, run folder build/signoff/ota, values written 2026-12-25 06:31 UTC.
+
+| row | limit | unit | tt | ss_cold | ff_hot | mismatch samples | source | status |
+|---|---|---|---|---|---|---|---|---|
+| ota_settle | <= 56 | ns | 31.81 | 31.16 | 37.53 |  | extracted layout | met |
+| ota_gain | >= 66 | dB | 67.21 | 66.87 | 63.53 |  | extracted layout | missed (stretch) |
 
 
 ## Power-down and wake-up
@@ -271,18 +281,33 @@ The capacitor array is drawn (`layout/caparray.tcl`, Magic, `make layout`): comm
 placement of each capacitor with mirrored p and n halves, one ring of dummies and equal wiring to each
 unit; the rows of `signoff/caparray.toml` above hold it to DRC (the kit's KLayout decks), LVS and
 its own f0 and Q from the extracted ratios. Its area is 56,351 um2 (218.5 x 257.9 um; `signoff run
-signoff/caparray.toml`, 2026-12-24, the drawn layout). The other blocks are schematic cells with estimated wire loads; they are not drawn.
+signoff/caparray.toml`, 2026-12-24, the drawn layout).
 
 ![the drawn capacitor array](caparray.png)
+
+The OTA is drawn (`layout/ota.tcl`, Magic, `make layout`) from the kit's MOS, rppd and cap_cmim
+generators in four rows mirrored about the cell's axis: the PMOS loads and tail; the input pair as
+dummy ABBA|ABBA dummy, four fingers of 30 um a side, in one n-well of its own tied to the tail; the
+NMOS loads interdigitated beside their cascodes, the second stage and its foot switches mirrored;
+the two Miller capacitors and nulling resistors mirrored. The offset between the pair's two
+centroids, read from the GDS by `scripts/ota_centroid.py` (LVS merges fingers and cannot see it),
+is 0.0000 um in x and y. `signoff/ota.toml` holds it to DRC, LVS and its settling row; its area is
+24,301 um2 (171 x 142 um). Magic extracts each finger as a device (92 MOS); `scripts/merge_fingers.py`
+joins each device's parallel fingers back into one multi-finger device (34), and that netlist, with
+Magic's 188 wiring capacitors, is what every bench simulates for both OTAs. The other blocks (CMFB,
+bias, clock generator, switches, level shifters, sequencer) are schematic cells with estimated
+wire loads; they are not drawn.
+
+![the drawn OTA](ota.png)
 
 ## What is estimated, and what is not done
 
 - Output noise is an estimate (.noise of the frozen network in each phase, in band and folded), stated as such.
 - THD is read at tt only, 40 us after the tone starts (the ring of its start has died): -112.5 dBc
   at 400 mVpp out; the same bench at 800 mVpp reads -100.7 dBc, and at reltol 1e-4 -113.9 and
-  -101.5 dBc (`make thd-floor`, 2026-12-24, schematic cells, extracted array).
-- Only the capacitor array is drawn and extracted; the OTAs, CMFB, bias, clock generator, switches
-  and sequencer are schematic cells (the sequencer is its synthesised netlist of kit cells in the
+  -101.5 dBc (`make thd-floor`, 2026-12-24, schematic cells and OTAs, extracted array, before the re-centring and the drawn OTA).
+- Only the capacitor array and the OTA are drawn and extracted; the CMFB, bias, clock generator,
+  switches, level shifters and sequencer are schematic cells (the sequencer is its synthesised netlist of kit cells in the
   wake-up and power-down benches and in co-simulation elsewhere).
 - The spurious-free dynamic range is the model's, from a long model tone: a 400 mVpp record long
   enough for it would take the transistors too long.
