@@ -344,12 +344,16 @@ devices).
 - **The nulling resistors were no devices.** Magic writes rppd without EXTBlock (111/0), and the
   extraction then found no resistor. Fix: scripts/extblock.py adds EXTBlock over each rppd's body
   and heads, grown 0.18 um (Rppd.d), after Magic in `make layout`.
-- **Open: the qgain bench reads no residue at ff_hot on the drawn OTA.** With the OTA's layout key
-  (and its merged extraction) added to a copy of signoff/amaquad.toml, `signoff sim
-  signoff/amaquad.toml stability qgain --corner tt,ss_cold,ff_hot --samples 0` (2026-12-25) read
-  pm_ota1 76.1 / 85.0 / 68.1 deg and model_q_gain -0.389 / -0.404 % at tt / ss_cold, but at ff_hot
-  the settle step stopped: "only 2 phases give a residue; 3 are needed". Of v1's six phases after the
-  step, the last four turn back in their last 6 ns (d2 against d1: -0.4 against +19 uV on a 54 mV
-  step), above the 1e-4 resolution that counts as settled, and meas/modelbench.py leaves a tail
-  that does not fall monotonically out as ringing. Not mended here: the residue rule is the
-  measurement's, and the choice (a wider window, or such tails as settled) is the model bench's.
+- **The qgain bench read no residue at ff_hot on the drawn OTA.** With the OTA's layout key (and its
+  merged extraction) added to a copy of signoff/amaquad.toml, `signoff sim signoff/amaquad.toml
+  stability qgain --corner tt,ss_cold,ff_hot --samples 0` (2026-12-25) read pm_ota1 76.1 / 85.0 /
+  68.1 deg and model_q_gain -0.389 / -0.404 % at tt / ss_cold, but at ff_hot the settle step
+  stopped: "only 2 phases give a residue; 3 are needed". Of v1's six phases after the step, the last
+  four turn back in their last 6 ns (d2 against d1: -0.4 against +19 uV on a 54 mV step): the end
+  of an overshoot, which meas/modelbench.py left out as a ringing tail since it does not fall
+  monotonically. Fix: a tail whose last change turns back by no more than the resolution (1e-4 of
+  the step) counts as settled, residue 0, as a tail that has stopped moving already did
+  (`residues`; tests/test_modelbench.py, both signs of the step, and a turn of 40 uV still left
+  out). The qgain bench then read -0.595 % at ff_hot (EPS1 from 6 phases; `signoff sim`, same
+  command, 2026-12-25), and the clean-clone run of 2026-12-25 05:40 UTC read -0.389 / -0.404 /
+  -0.595 %.
