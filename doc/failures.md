@@ -216,7 +216,10 @@ A short note for each design failure met, with its cause and its fix (or why it 
   instead and fails model_q_gain (tt -2.36%, ss_cold -1.36%, ff_hot -22.95%: the faults check of the clean-clone CI run, 2026-12-24 19:19 UTC).
 - **The OTA's DC gain is under the architecture's 66 dB:** 65.45 / 64.87 / 62.34 dB at tt / ss_cold /
   ff_hot (model bench's OTA deck, 2026-12-24); the f0 share it takes is -0.112% at ff_hot against
-  0.1% budgeted (printed, no row). Not mended.
+  0.1% budgeted (printed, no row). Not mended. Drawn, the input pair has four fingers of 30 um a side
+  where the schematic had twelve of 10 um (the schematic now follows the drawing), and the OTA reads
+  67.2 / 66.9 / 63.5 dB on its merged extraction (`signoff run signoff/ota.toml` in the clean-clone
+  run of 2026-12-25 05:40 UTC; stretch row ota_gain): met at tt and ss_cold, still missed at ff_hot.
 
 ## Noise
 - **The sampled noise was a rule of thumb** (10 kT/C_int a integrator, 142.7 of the 149.5 uVrms at
