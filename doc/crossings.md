@@ -5,8 +5,9 @@ its ranges allow (slow and cold; fast and hot at low supply; passives against tr
 a block that stops working or misses a row there be mended and kept as a row, or listed.
 `crossings/amaquad.toml` adds four corners to `signoff/amaquad.toml`; `make crossings` runs the block
 benches (ota_block, bias, switch, clkgen, seq, stability) at each and the impulse at ff, 1.08 V, 85 C
-(R8), writing logs to `build/crossings/`. Every figure here is schematic cells (the array extracted
-where a bench holds it), ngspice 45, 2026-12-24.
+(R8), writing logs to `build/crossings/`. Every figure under "What ran" is schematic cells (the array extracted
+where a bench holds it), ngspice 45, 2026-12-24; under "Rerun with the drawn OTA", 2026-12-25, with
+the OTA extracted too.
 
 | corner | process | vdda | temp | passives |
 |---|---|---|---|---|
@@ -60,6 +61,34 @@ at the three corners), its swing at x_ss_bcs, x_ss_cold_typ (200 mV) and x_ff_ho
 against 300 mV, and vbcm's settling at x_ff_wcs (0.313 us) and x_ss_cold_typ (0.307 us) against
 0.3 us. None of these is a row; none has been kept as a row of the project's own configuration.
 The switch's R C at x_ss_bcs (0.98 ns) is the closest figure to its 1 ns aim.
+
+## Rerun with the drawn OTA
+
+`make crossings` ran again on 2026-12-25 from 06:40 UTC (beside a clean-clone CI run and `make
+thd-floor`), after the re-centring, the level shifters and the drawn OTA: the OTA block bench and
+the stability bench now simulate the drawn OTA's merged extraction (`signoff/amaquad.toml`'s layout
+key), the impulse both OTAs extracted with the extracted array. Its logs (`build/crossings/*.log`)
+print the first figures of each bench; the bias, switch, clock generator and sequencer benches hold
+no OTA and read as above. Every run ended without error.
+
+| corner | ota_block: DC gain, phase margin (CM, fast mode), swing a side | stability: pm_ota1, pm_ota2, pm_cm1, pm_cm2 (rows at least 55 deg) |
+|---|---|---|
+| x_ss_cold_typ | 66.4 dB, 78.1 deg (65.9, 64.5), 250 mV | 80.8, 82.5, 66.2, 66.3: met |
+| x_ff_hot_low | 62.8 dB, 67.3 deg (65.0, 54.7), 250 mV | 67.9, 70.2, 65.3, 65.4: met |
+| x_ss_bcs | 65.9 dB, 74.3 deg (63.6, 60.8), 250 mV | 76.1, 78.2, 63.7, 63.9: met |
+| x_ff_wcs | 64.2 dB, 75.4 deg (71.7, 61.9), 350 mV | 76.3, 77.9, 72.3, 72.3: met |
+
+The impulse at x_ff_hot_low (R8; `signoff sim crossings/amaquad.toml impulse --corner x_ff_hot_low
+--samples 0` in the same `make crossings`): f0 500.23 kHz, Q 5.102, gain 0.306 dB, selectivity
+17.44 dB (rows f0, q, gain, selectivity: met), offset -0.001 mV, settle_pct 0.111% (aim 0.05%:
+missed there, 0.014% before the drawn OTA; 0.149% at ss_cold in the CI run), one attempt, 572 CPU-s.
+
+With the drawn OTA (wider pair fingers, extracted) its DC gain rose by 0.8-2.4 dB at each crossing (still under
+the architecture's 66 dB but at x_ss_cold_typ) and its swing rose to 250 mV where it read 150-200 mV (350 where 300).
+Its fast-mode phase margin (CF switched in during the wake-up) reads 54.7 deg at x_ff_hot_low,
+under the architecture's 60-degree aim (no row reads it; 55.3 deg at ff_hot in `signoff run
+signoff/ota.toml` of the clean-clone run of 2026-12-25 05:40 UTC); the locked rows that these
+benches read hold at every crossing.
 
 ## Not run
 
