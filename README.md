@@ -198,8 +198,10 @@ floor (design review R36). The CI figure above (-114.0 dBc, drawn OTA) is at rel
 
 The specification's crossings (slow and cold at 1.08 V with typical and best-case passives, fast and
 hot at 1.08 V, fast and hot at 1.32 V with worst-case passives) ran outside CI with `make
-crossings` before the re-centring and the level shifters: every block bench works at every crossing
-and the impulse at ff, 1.08 V, 85 C read f0 497.38 kHz, Q 4.862 (`doc/crossings.md`, 2026-12-24).
+crossings`, last on 2026-12-25 with the drawn OTA (`doc/crossings.md`): every block bench works at
+every crossing, the stability rows hold (63.7 deg or more), and the impulse at ff, 1.08 V, 85 C
+reads f0 500.23 kHz, Q 5.102, gain 0.306 dB; its settle_pct there (0.111%) and the OTA's fast-mode
+phase margin (54.7 deg) miss the architecture's aims (0.05%, 60 deg; no row reads them).
 The supplies' own crossings are rows above (powerdown_split, wakeup_*_split, lvl_settle).
 
 The corners are the specification's: tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs),
@@ -314,8 +316,8 @@ generator (`doc/figures.py`: the OTA's run folder among its defaults, the source
   above).
 - The model's Q differs from the transistors' by +1.29 % at ss_cold and -1.14 % at ff_hot, against
   the aim of 1 % (no row reads it; model_f0 holds).
-- The crossings of `make crossings` and `make thd-floor` were not rerun after the re-centring, the
-  level shifters and the drawn OTA.
+- The figures of `make thd-floor` above are from before the re-centring, the level shifters and the
+  drawn OTA.
 
 ## Tools the project needs
 
