@@ -291,7 +291,10 @@ SIGNOFF PASS (its fault caught by lvs: xm1 90 um and xm2 150 um against 120). Th
 (2026-12-25 02:03 UTC, 3,455 s, schematic OTA) had one mismatch sample stop at a phase edge;
 `meas/impulsebench.py` now gives such a sample a second, tighter attempt (`doc/failures.md`, "Run
 cost"); in this run none was needed. The commits after it change documents and the datasheet's
-generator (`doc/figures.py`: the OTA's run folder among its defaults, the source label).
+generator (`doc/figures.py`: the OTA's run folder among its defaults, the source label), and the
+tone bench's time-out: a second clean-clone run (06:39 UTC), beside `make thd-floor` and `make
+crossings`, saw the tone pass signoff's default 30 minutes and fail (`doc/failures.md`); the tone
+now has 60.
 
 ## What is not done, and why
 

@@ -314,6 +314,13 @@ devices).
   0.011 kHz, Q within 0.0009 and gain within 0.005 dB of the 24 us figures. But the specification
   fits f0 and Q "from the ringing of an impulse response over 24 us" (amaquad specification,
   Requirements), so the record stays; the analysis is not in the bench.
+- **The tone ran into signoff's time-out.** The clean-clone run of 2026-12-25 06:39 UTC (commit
+  4b34902; documents only against the green run of 05:40 UTC) ran beside `make thd-floor` (three
+  tones at reltol 1e-4) and `make crossings`, and its tone, 1,409 CPU-s at tt when the machine was
+  free, had not finished after signoff's default 30 minutes: thd, gain_tt and supply_current had no
+  value and signoff/amaquad.toml ended SIGNOFF FAIL (3,805 s; every other item as in the run
+  before). Fix: the tone bench's time-out is 60 minutes, as the impulse's; the time-out bounds a
+  hung run, the record's length and tolerances are unchanged.
 - **A longer step limit moved Q.** With the step limit at 10 ns (`tran 1n 27.6u 0 10n`), the quiet
   part of each period took 10 ns steps: 38,712 accepted timepoints and 245,484 iterations, but f0
   497.716 kHz, Q 4.858 (+0.56%), gain 0.045 dB and settle_pct 3.8% against 0.025%. Breakpoints at
