@@ -301,7 +301,8 @@ OTA (``layout/ota.tcl``, ``signoff/ota.toml``), from the clean-clone run of 2026
        cells, extracted array); the test passes. ``make thd-floor`` with the new window (2026-12-24):
        -112.5 / -113.9 dBc at 400 mVpp and -100.7 / -101.5 dBc at 800 mVpp (reltol 1e-3 / 1e-4):
        12 dB for 6 dB of amplitude, a third-order nonlinearity of the circuit, moved by at most 1.4
-       dB by the tolerance: met
+       dB by the tolerance: met. Rerun with the drawn OTA (``make thd-floor``, 2026-12-25): -114.0 /
+       -114.7 dBc at 400 mVpp and -101.9 / -102.3 dBc at 800 mVpp
    * - review note (after R36)
      - the stress and switch benches unroll a measurement per device in ngspice's control language
      - rewritten: short decks that write their nodes (``benches/stress.sp`` 58 lines,

@@ -191,10 +191,11 @@ settle_pct at ss_cold (0.149% against the aim of 0.05%; 0.026% at tt, 0.041% at 
 OTA's DC gain at ff_hot (63.5 dB against the architecture's 66), the model's Q within 1% at ss_cold
 and ff_hot, one impulse over 6 CPU-minutes and CI over 45 minutes (cost table below).
 
-THD against amplitude and tolerance at tt (`make thd-floor`, 2026-12-24, schematic cells, extracted
-array, before the re-centring): -112.5 / -113.9 dBc at 400 mVpp and -100.7 / -101.5 dBc at 800 mVpp
-out (reltol 1e-3 / 1e-4), so the figure is the circuit's third-order distortion, not the solver's
-floor (design review R36). The CI figure above (-114.0 dBc, drawn OTA) is at reltol 1e-3.
+THD against amplitude and tolerance at tt (`make thd-floor`, started 2026-12-25 06:39 UTC beside
+other runs, schematic cells with the extracted array and OTAs): -114.0 / -114.7 dBc at 400 mVpp and
+-101.9 / -102.3 dBc at 800 mVpp out (reltol 1e-3 / 1e-4): 12 dB for 6 dB of amplitude, so the
+figure is the circuit's third-order distortion, not the solver's floor (design review R36). The CI
+figure above (-114.0 dBc) is at reltol 1e-3.
 
 The specification's crossings (slow and cold at 1.08 V with typical and best-case passives, fast and
 hot at 1.08 V, fast and hot at 1.32 V with worst-case passives) ran outside CI with `make
@@ -319,8 +320,6 @@ now has 60.
   above).
 - The model's Q differs from the transistors' by +1.29 % at ss_cold and -1.14 % at ff_hot, against
   the aim of 1 % (no row reads it; model_f0 holds).
-- The figures of `make thd-floor` above are from before the re-centring, the level shifters and the
-  drawn OTA.
 
 ## Tools the project needs
 
