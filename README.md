@@ -295,7 +295,10 @@ cost"); in this run none was needed. The commits after it change documents and t
 generator (`doc/figures.py`: the OTA's run folder among its defaults, the source label), and the
 tone bench's time-out: a second clean-clone run (06:39 UTC), beside `make thd-floor` and `make
 crossings`, saw the tone pass signoff's default 30 minutes and fail (`doc/failures.md`); the tone
-now has 60.
+now has 60. A third clean-clone run (2026-12-25 07:47 UTC, commit 44392cb, beside the last 20
+minutes of `make thd-floor`) took 2,983 s: unit tests 328 passed, `signoff/amaquad.toml` SIGNOFF
+OPEN (spec 33 of 38, the same five pending rows; faults 4 of 4), `signoff/caparray.toml` and
+`signoff/ota.toml` SIGNOFF PASS, with the figures of the table to the digits given.
 
 ## What is not done, and why
 
