@@ -56,9 +56,13 @@ def record(spec, bench, point, name, columns):
         raise MeasureError(f"{folder}: no run folder of bench {bench} at {point}")
     if not (folder / "post.log").is_file():
         raise MeasureError(f"{folder}: no post.log, so the run did not end cleanly (see its run.log)")
-    wave = read_wrdata(folder / name, columns)
-    stamp = datetime.datetime.fromtimestamp((folder / name).stat().st_mtime, datetime.timezone.utc)
-    return wave, stamp.strftime("%Y-%m-%d %H:%M UTC")
+    return read_wrdata(folder / name, columns), written(folder / name)
+
+
+def written(path):
+    """The time a record was written, in UTC, for a plot's title."""
+    stamp = datetime.datetime.fromtimestamp(Path(path).stat().st_mtime, datetime.timezone.utc)
+    return stamp.strftime("%Y-%m-%d %H:%M UTC")
 
 
 def impulse_record(spec, corner):
@@ -74,9 +78,7 @@ def impulse_record(spec, corner):
         raise MeasureError(f"{log}: no tran_attempts line of 1 or 2, so the run did not end cleanly")
     name = "impulse" if found[0] == "1" else "impulse_retry"
     path = folder / name / "impulse.txt"
-    wave = read_wrdata(path, IMPULSE_COLUMNS)
-    stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
-    return wave, stamp.strftime("%Y-%m-%d %H:%M UTC")
+    return read_wrdata(path, IMPULSE_COLUMNS), written(path)
 
 
 def mid_level(clock):

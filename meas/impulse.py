@@ -28,7 +28,7 @@ def settling_phases(falls, rises, pulse_read, record_end):
 def pulse_response(vin, vout):
     """(index of the pulse sample, output from it on, input less its baseline from it on) of held
     samples that hold one input pulse sample, and the 192 samples of 24 us from it (a transient that
-stopped early leaves fewer, and fails here).
+    stopped early leaves fewer, and fails here).
     The model bench (meas/model.py) takes its impulse through this too, so both fit the same way."""
     vin, vout = np.asarray(vin, dtype=float), np.asarray(vout, dtype=float)
     if vin.shape != vout.shape or vin.ndim != 1 or len(vin) < 10 or not np.all(np.isfinite(vin) & np.isfinite(vout)):

@@ -33,7 +33,7 @@ def impulse_run(name="impulse", run=ngspice):
             raise
         # the first attempt's ngspice log stays in its folder; what is printed here is the bench's
         # account of it, and tran_attempts = 2 among the figures
-        print(f"{name}: attempt 1 ended short of its 27.6 us (its log: {name}/run.log); attempt 2 in a new "
+        print(f"{name}: attempt 1 ended short of its record (its log: {name}/run.log); attempt 2 in a new "
               "ngspice with vntol 1e-6, abstol 1e-12", file=sys.stderr)
     folder, _ = run(DECK, name + "_retry", edits=[(OPTIONS, RETRY)])
     return folder, 2
