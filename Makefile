@@ -11,6 +11,7 @@
 #   make figures  doc/datasheet.md (from doc/datasheet.in.md) with every row's figures from the last whole signoff runs
 #   make crossings  block benches and the impulse at the specification's crossings (outside CI)
 #   make thd-floor  the tone at two amplitudes and two tolerances at tt (outside CI, R36)
+#   make numerics   the impulse at the numerics reference and at CI's numerics, tt ss_cold ff_hot (outside CI, R40)
 VENV := build/venv
 BASE_PYTHON := $(firstword $(wildcard /usr/bin/python3) python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -90,3 +91,20 @@ crossings: seq venv layout
 .PHONY: thd-floor
 thd-floor: seq venv layout
 	sh scripts/thd_floor.sh
+
+# The numerics reference (design review R40), outside CI: the impulse at tt, ss_cold and ff_hot with a
+# 0.25 ns step limit at reltol 1e-4 (numerics/reference.toml) and at CI's numerics (signoff/amaquad.toml),
+# each figure's error against the reference (meas/numerics.py). NUMERICS_CANDIDATES: more impulse
+# folders of signoff sim runs (spec/impulse under their --out) to judge against today's. Several
+# CPU-hours; logs in build/numerics/.
+NUMERICS := build/numerics
+NUMERICS_CORNERS := tt,ss_cold,ff_hot
+NUMERICS_CANDIDATES ?=
+.PHONY: numerics
+numerics: seq venv layout
+	@mkdir -p $(NUMERICS)
+	signoff sim numerics/reference.toml impulse_reference --corner $(NUMERICS_CORNERS) --samples 0 -j 3 \
+	    --out $(NUMERICS)/reference > $(NUMERICS)/reference.log 2>&1 || echo "numerics: signoff sim exited $$?"
+	signoff sim signoff/amaquad.toml impulse --corner $(NUMERICS_CORNERS) --samples 0 -j 3 \
+	    --out $(NUMERICS)/ci > $(NUMERICS)/ci.log 2>&1 || echo "numerics: signoff sim exited $$?"
+	python3 -m meas.numerics $(NUMERICS)/reference/spec/impulse_reference $(NUMERICS)/ci/spec/impulse $(NUMERICS_CANDIDATES)

@@ -19,14 +19,31 @@ from . import impulse
 from .modelbench import Steps, main, ngspice, with_dir
 
 DECK = "benches/impulse.sp"
+# The deck's numerics: its option line and its transient (step limit and record), as they stand in
+# benches/impulse.sp; a run at other numerics replaces these two lines.
 OPTIONS = ".option vntol=1e-5 abstol=1e-11 rshunt=1e12"
-RETRY = ".option vntol=1e-6 abstol=1e-12 rshunt=1e12"
+TRAN = "tran 1n 27.6u uic"
+# The second attempt after a stop: the numerics of the runs of 2026-12-25 (reltol 1e-3 from
+# [spice], a 1 ns step limit, ngspice's own chgtol) with vntol and abstol at ngspice's own 1e-6 and
+# 1e-12, whatever the deck's first attempt loosened (R40).
+RETRY = {OPTIONS: ".option vntol=1e-6 abstol=1e-12 rshunt=1e12", TRAN: "tran 1n 27.6u uic"}
+# The numerics reference (make numerics, outside CI; R40): a 0.25 ns step limit at reltol 1e-4, the
+# rest as the retry's; its own retry the same with vntol and abstol as the deck's.
+REFERENCE = {OPTIONS: ".option vntol=1e-5 abstol=1e-11 rshunt=1e12 reltol=1e-4", TRAN: "tran 0.25n 27.6u uic"}
+REFERENCE_RETRY = {OPTIONS: ".option vntol=1e-6 abstol=1e-12 rshunt=1e12 reltol=1e-4", TRAN: "tran 0.25n 27.6u uic"}
 
 
-def impulse_run(name="impulse", run=ngspice):
-    """(run folder, attempts) of benches/impulse.sp in SIGNOFF_DIR/name, or name_retry after a stop."""
+def line_edits(numerics):
+    """(old, new) line pairs of the deck for a numerics table; lines that stay are left out."""
+    return [(old, new) for old, new in numerics.items() if old != new]
+
+
+def impulse_run(name="impulse", run=ngspice, numerics=None, retry=RETRY):
+    """(run folder, attempts) of benches/impulse.sp in SIGNOFF_DIR/name, or name_retry after a stop.
+    numerics: the deck's lines to replace in the first attempt (none: the deck as it stands);
+    retry: those of the second attempt."""
     try:
-        folder, _ = run(DECK, name)
+        folder, _ = run(DECK, name, edits=line_edits(numerics or {}))
         return folder, 1
     except MeasureError as error:
         if "timestep too small" not in str(error).lower():
@@ -34,14 +51,18 @@ def impulse_run(name="impulse", run=ngspice):
         # the first attempt's ngspice log stays in its folder; what is printed here is the bench's
         # account of it, and tran_attempts = 2 among the figures
         print(f"{name}: attempt 1 ended short of its record (its log: {name}/run.log); attempt 2 in a new "
-              "ngspice with vntol 1e-6, abstol 1e-12", file=sys.stderr)
-    folder, _ = run(DECK, name + "_retry", edits=[(OPTIONS, RETRY)])
+              f"ngspice: {' / '.join(retry.values())}", file=sys.stderr)
+    folder, _ = run(DECK, name + "_retry", edits=line_edits(retry))
     return folder, 2
 
 
-def run():
+def run(reference=False):
+    """The bench's figures; reference=True runs the numerics reference (REFERENCE) instead."""
     step = Steps()
-    folder, attempts = step("impulse", impulse_run)
+    if reference:
+        folder, attempts = step("impulse", lambda: impulse_run(numerics=REFERENCE, retry=REFERENCE_RETRY))
+    else:
+        folder, attempts = step("impulse", impulse_run)
     figures = with_dir(folder, impulse.figures)
     figures["tran_attempts"] = attempts
     figures["cpu_s"] = step.figures()["cpu_s"]
@@ -49,4 +70,6 @@ def run():
 
 
 if __name__ == "__main__":
-    sys.exit(main(run, "impulse"))
+    if sys.argv[1:] not in ([], ["--reference"]):
+        sys.exit("usage: python3 -m meas.impulsebench [--reference]")
+    sys.exit(main(lambda: run(reference=sys.argv[1:] == ["--reference"]), "impulse"))
