@@ -1,5 +1,5 @@
 * lvlshift_cell: one level shifter alone (spice/lvlshift.spice), its input from a kit inv_1 on vddd,
-* 30 fF on each output (about the gate load of a kit inv_4 and its wiring).
+* 30 fF on its output (about the gate load of a kit inv_4 and its wiring).
 * 0-50 ns     vdda ramps up, vddd at 0 V:            out_nosupply_mv (out at 0.4 us, from vss)
 * 0.5-0.6 us  vddd ramps up, in low
 * 1.0-1.3 us  three 8 MHz pulses on in:                 tdr_ns (in rising to out rising, 50% of each
@@ -15,9 +15,8 @@ vss vss 0 0
 vinx inx 0 pwl(0 {vddd} 1u {vddd} 1.0003u 0 1.0625u 0 1.0628u {vddd} 1.125u {vddd} 1.1253u 0
 + 1.1875u 0 1.1878u {vddd} 1.25u {vddd} 1.2503u 0 1.3125u 0 1.3128u {vddd} 1.6u {vddd} 1.6003u 0)
 xdrv in inx vddd vss sg13g2_inv_1
-xdut in out outb vddd vdda vss lvlshift
+xdut in out vddd vdda vss lvlshift
 cl out 0 30f
-clb outb 0 30f
 .control
 set num_threads=1
 tran 0.05n 3u uic

@@ -19,20 +19,21 @@ xseq clk pd bias_en clk_en rst_int fast ready vddd vss amaquad_seq
 * level shifters, vddd to vdda (the _a lines). Each shifter's out is low while vddd is absent, and
 * every line enters it so that its power-down state is in = 0: then no shifter sits in the state in
 * which its supply-off pull-up leaks (in high, vddd below vdda) during power-down. rst_int, high in
-* power-down, is inverted on vddd (kit inv_1, as the sequencer's own output gate) and taken from the
-* shifter's outb. The clock: the sequencer keeps the clk pin; xclk gets clk_a, low while vddd is
-* absent. The clock enters its shifter gated by clk_en on vddd (kit and2_1; xclk's first gate forms
-* the same product again on vdda): parked, neither the shifter nor xclk's first gate toggles
+* power-down, is inverted on vddd (kit inv_1, as the sequencer's own output gate), shifted, and
+* inverted again on vdda (kit inv_1, xinva; with vddd absent rstn_a is low and rst_a high). The
+* clock: the sequencer keeps the clk pin; xclk gets clk_a, low while vddd is absent. The clock
+* enters its shifter gated by clk_en on vddd (kit and2_1; xclk's first gate forms the same product
+* again on vdda): parked, neither the shifter nor xclk's first gate toggles
 * (ungated, power-down at ff_hot read 1.336 uA against 0.958 before the shifters and 1.023 gated;
-* pd bench, schematic cells, extracted array, 2026-12-24: doc/failures.md). Unused outputs end on
-* their own nets (nc_*).
-xlbe bias_en bias_en_a nc_be vddd vdda vss lvlshift
-xlce clk_en clk_en_a nc_ce vddd vdda vss lvlshift
-xlfa fast fast_a nc_fa vddd vdda vss lvlshift
+* pd bench, schematic cells, extracted array, 2026-12-24: doc/failures.md).
+xlbe bias_en bias_en_a vddd vdda vss lvlshift
+xlce clk_en clk_en_a vddd vdda vss lvlshift
+xlfa fast fast_a vddd vdda vss lvlshift
 xgck clk_g clk clk_en vddd vss sg13g2_and2_1
-xlck clk_g clk_a nc_ck vddd vdda vss lvlshift
+xlck clk_g clk_a vddd vdda vss lvlshift
 xinvd rstn_d rst_int vddd vss sg13g2_inv_1
-xlrs rstn_d nc_rs rst_a vddd vdda vss lvlshift
+xlrs rstn_d rstn_a vddd vdda vss lvlshift
+xinva rst_a rstn_a vdda vss sg13g2_inv_1
 xbias iref bias_en_a vbn vbp vbcm vcmi vdda vss bias
 xclk clk_a clk_en_a p1 p1b p1d p1db p2 p2b p2d p2db vdda vss clkgen
 * rstb drives both CMFBs' reset gates and the rst line's nor gate; pda drives both OTAs' pd, the

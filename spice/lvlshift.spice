@@ -1,12 +1,14 @@
 * lvlshift: level shifter for one logic line of amaquad, from the vddd domain to vdda, with a set
 * output while vddd is absent (IHP SG13G2, sg13_lv devices only).
-* Ports: in (vddd CMOS), out (vdda CMOS, follows in), outb (vdda CMOS, its complement), vddd vdda vss.
+* Ports: in (vddd CMOS), out (vdda CMOS, follows in), vddd vdda vss.
 *   vddd and vdda may each sit anywhere in 1.08-1.32 V; with vddd at 0 V and vdda up, out is low
-*   and outb high whatever the latch held.
+*   whatever the latch held. One output only: a line that needs the complement inverts out with a
+*   kit inverter on vdda in the parent (the second driver pair stood unused on four of the five
+*   shifters, four devices a shifter in every whole-macro run).
 * Topology: inb = not in on vddd. NMOS xn1 (gate in) pulls node a low, xn2 (gate inb) node b;
 *   the cross-coupled PMOS xp1 (a, gate b) and xp2 (b, gate a) pull the other node up: in high ->
 *   a low, b high. In either settled state each node has one path, to one rail: no static current.
-*   out = not a, outb = not out (drivers on vdda).
+*   out = not a (driver on vdda).
 * Supply-off default: xf1 (gate vddd) and xf2 (gate in) in series from vdda to a. With vddd at 0 V
 *   both gates sit at 0 V, so they pull a to vdda, and nothing pulls it down (xn1's gate is at 0 V):
 *   out goes low whatever the latch held, and with no race against the latch (a wrong latch only
@@ -53,7 +55,7 @@
 *       0.921 mA; 129,606 accepted timepoints against 126,207.
 *     stress at ff_hot (row stress_margin, both drifts): -27.3 -> -22.8 mV (the largest gate-to-drain
 *       1.3473 -> 1.3428 V); still short of 0.
-.subckt lvlshift in out outb vddd vdda vss
+.subckt lvlshift in out vddd vdda vss
 * complement on vddd: drives only xn2's gate
 xinp inb in vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xinn inb in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -68,9 +70,7 @@ xp2 b a vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u 
 * leaks little (two in series) when in is high and vddd sits below vdda
 xf1 f vddd vdda vdda sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xf2 a in f vdda sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* drivers on vdda, each as a kit inv_1 (the sequencer's outputs are inv_1, buf_1, nor2_1 and flops)
+* driver on vdda, as a kit inv_1 (the sequencer's outputs are inv_1, buf_1, nor2_1 and flops)
 xon out a vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 xop out a vdda vdda sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-xobn outb out vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-xobp outb out vdda vdda sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 .ends lvlshift

@@ -367,3 +367,16 @@ devices).
   out). The qgain bench then read -0.595 % at ff_hot (EPS1 from 6 phases; `signoff sim`, same
   command, 2026-12-25), and the clean-clone run of 2026-12-25 05:40 UTC read -0.389 / -0.404 /
   -0.595 %.
+
+## Run cost (R38, R40)
+- **The clock generator's bench lost its operating point at ss_cold.** With the complements as
+  single inverters (the pass gates and keepers out, 24 devices fewer), `signoff sim
+  signoff/amaquad.toml clkgen --corner ss_cold` stopped in the operating point ("Transient op failed,
+  timestep too small", gmin and source stepping failed, NaN on every node, trouble at node clk) at
+  reltol 1e-5 and 1e-4; at 1e-3 it converged by source stepping, and the old generator converged at
+  1e-5. Cause: no node floats (the operating point at 1e-3 holds every node at a rail); the two
+  cross-coupled NANDs close a loop of 22 gates, which clk_en = 0 breaks, and Newton from gmin's
+  ramp does not find it at tight tolerance. Fix: the bench's gmin is 1e-15 (ngspice's 1e-12), a
+  smaller artificial conductance, not a looser tolerance; tt and ff_hot moved under 1 ps and 0.1 nA
+  (clkgen bench, schematic, 2026-12-25). Nothing in the macro's benches computes the generator's
+  operating point at reltol under 1e-3: the whole-macro transients start from uic.
