@@ -23,7 +23,8 @@ import sys
 
 from . import MeasureError
 from . import model
-from .modelbench import Steps, block_parameters, env, main, write_model_params
+from .modelbench import block_parameters, write_model_params
+from .spicerun import Steps, env, main
 
 IDEAL_GAIN = 1e9
 

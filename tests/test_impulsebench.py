@@ -1,18 +1,18 @@
 """Tests of the impulse bench's run (meas/impulsebench.py): one transient, or a second, tighter one
-after a stop, and nothing else retried."""
+after a stop, and nothing else retried. The runner's line edits (meas/spicerun.py edited) are tested
+in tests/test_spicerun.py."""
 from pathlib import Path
 
 import pytest
 
 from meas import MeasureError
 from meas import impulsebench
-from meas.modelbench import edited
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 class Runs:
-    """A stand-in for modelbench.ngspice that fails the first `stops` calls with the given error."""
+    """A stand-in for spicerun.ngspice that fails the first `stops` calls with the given error."""
 
     def __init__(self, errors):
         self.errors = list(errors)
@@ -64,14 +64,3 @@ def test_another_failure_is_not_retried():
 def test_the_deck_holds_the_options_line_once():
     lines = (ROOT / impulsebench.DECK).read_text().split("\n")
     assert lines.count(impulsebench.OPTIONS) == 1
-
-
-def test_edited_replaces_whole_lines_once():
-    text = "a\n.option x=1\nb"
-    assert edited(text, [(".option x=1", ".option x=2")]) == "a\n.option x=2\nb"
-    with pytest.raises(MeasureError):
-        edited(text, [(".option x=3", ".option x=2")])
-    with pytest.raises(MeasureError):
-        edited(text + "\n.option x=1", [(".option x=1", ".option x=2")])
-    with pytest.raises(MeasureError):
-        edited(text, [(".option", ".option x=2")])

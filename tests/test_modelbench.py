@@ -1,5 +1,6 @@
 """Tests of the model bench's measurements (meas/modelbench.py): the OTA's gain, offset and tanh
-limit from its DC points, the settling residue of a phase, the log readers and the deck assembly."""
+limit from its DC points, the settling residue of a phase and the log readers. The runner's log
+checks and deck assembly (meas/spicerun.py) are tested in tests/test_spicerun.py."""
 import math
 
 import numpy as np
@@ -129,34 +130,6 @@ def test_caps_units_of_a_log(tmp_path):
     (tmp_path / "run.log").write_text("\n".join(lines[:14]) + "\n")
     with pytest.raises(MeasureError):
         modelbench.caps_units(tmp_path / "run.log")
-
-
-@pytest.mark.parametrize("text", ["Error: unknown subckt: ota\n", "doAnalyses: TRAN:  Timestep too small\n",
-                                  "Unknown model type psp103va - ignored\n"])
-def test_check_log_fails_on_errors(text):
-    with pytest.raises(MeasureError):
-        modelbench.check_log("ok\n" + text, "test")
-    with pytest.raises(MeasureError):
-        modelbench.check_log("ok\n", "test", returncode=1)
-    modelbench.check_log("Note: Simulation executed from .control section\n", "test")
-
-
-def test_assemble_makes_includes_absolute(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
-    run = modelbench.assemble("benches/impulse.sp", tmp_path)
-    text = run.read_text().splitlines()
-    assert text[1:3] == [".include /h.spice", ".include /n.spice"]
-    includes = [line.split()[1] for line in text if line.startswith(".include")]
-    assert all(path.startswith("/") for path in includes)
-    cosim = [p for p in includes if p.endswith("amaquad_seq_cosim.spice")]
-    assert cosim and "$ROOT" not in open(cosim[0]).read()
-
-
-def test_assemble_without_the_header_fails(tmp_path, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    with pytest.raises(MeasureError):
-        modelbench.assemble("benches/impulse.sp", tmp_path)
 
 
 @pytest.mark.parametrize("sign", [+1, -1])
