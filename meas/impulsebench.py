@@ -1,7 +1,8 @@
 """The impulse bench (signoff/amaquad.toml, bench impulse): benches/impulse.sp in its own ngspice for
 each corner and mismatch sample, measured by meas/impulse.py. A command bench, run by signoff with
 SIGNOFF_HEADER (the corner's models, options and mismatch seed), SIGNOFF_NETLIST and SIGNOFF_DIR set;
-the runner (meas/spicerun.py) writes the deck and judges its log.
+the runner (meas/spicerun.py) writes the deck and judges its log, and fails a run whose co-simulated
+sequencer did not load.
 
 Why a command and not a deck: now and then a mismatch sample's transient stops with "timestep too
 small" on a phase edge (Design failures, "Run cost": samples 5, 12 and 9 in turn, each time another

@@ -3,7 +3,17 @@ meas/qgainbench.py): each writes its own decks from the files under benches/, ru
 of its own under SIGNOFF_DIR and judges their logs. signoff runs such a bench from the project's root
 with SIGNOFF_HEADER (the corner's models, options and mismatch seed), SIGNOFF_NETLIST (the listed
 cells), SIGNOFF_DIR (its run folder) and SIGNOFF_VDD/VDDD set.
+
+The sequencer's co-simulation view (build/seq/amaquad_seq_cosim.spice) names its .vvp as
+$ROOT/build/seq/amaquad_seq_cosim.vvp in d_cosim's sim_args. ngspice lowercases a .model line,
+sim_args included, so from a checkout whose path holds capitals an absolute path names no file;
+d_cosim then only warns (mismatched XSPICE/co-simulator input counts) and the run goes on with no
+sequencer (design review, Review of the drawn OTA, R43). So assemble() copies a file that a .model
+line names through $ROOT into the run folder, ngspice's working folder, under a lower-case name and
+names it relative to that folder; and check_log() fails a run whose co-simulation did not load, with
+that cause in its message.
 """
+import filecmp
 import os
 import re
 import resource
@@ -18,6 +28,12 @@ import numpy as np
 from . import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# what d_cosim and Icarus print when the co-simulation did not load: the .vvp not found, or found
+# and not a compiled design (Icarus's own error line comes before), and then d_cosim's warning that
+# the simulator has none of the instance's ports
+COSIM_FAILED = re.compile(r"Unable to open input file|mismatched XSPICE/co-simulator (input|output) counts")
+ROOT_PATH = re.compile(r"\$ROOT(/[^\s\"'\[\](),]+)")
 
 
 def env(name):
@@ -34,9 +50,35 @@ def stdcell_netlist():
     return path
 
 
+def local_copy(path, folder):
+    """path copied into folder under its name in lower case; that name. ngspice lowercases a .model
+    line, so a file that one names must have a lower-case name relative to ngspice's folder."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file (named through $ROOT in a .model line; `make seq` "
+                           "makes the sequencer's .vvp)")
+    name = path.name.lower()
+    target = folder / name
+    if target.exists() and not filecmp.cmp(path, target, shallow=False):
+        raise MeasureError(f"{target}: another file has that name in the run folder")
+    shutil.copyfile(path, target)
+    return name
+
+
+def fill_root(text, folder):
+    """text with $ROOT filled in: in a .model line each $ROOT/PATH becomes ./name, a lower-case copy
+    of PATH in folder (local_copy); elsewhere $ROOT becomes the project's root."""
+    out = []
+    for line in text.split("\n"):
+        if re.match(r"(?i)^\s*\.model\b", line):
+            line = ROOT_PATH.sub(lambda m: "./" + local_copy(ROOT / m.group(1).lstrip("/"), folder), line)
+        out.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(out)
+
+
 def assemble(deck, folder):
     """folder/run.sp: deck's title, the header, the cells, the kit's stdcells, then deck's lines with
-    each relative .include made absolute (a file that names $ROOT is copied with it filled in)."""
+    each relative .include made absolute (a file that names $ROOT is copied with it filled in by
+    fill_root, and the .vvp that its d_cosim names is copied beside it)."""
     deck = ROOT / deck
     if not deck.is_file():
         raise MeasureError(f"{deck}: no such file")
@@ -52,7 +94,7 @@ def assemble(deck, folder):
             text = path.read_text()
             if "$ROOT" in text:
                 copy = folder / path.name
-                copy.write_text(text.replace("$ROOT", str(ROOT)))
+                copy.write_text(fill_root(text, folder))
                 path = copy
             line = f".include {path}"
         out.append(line)
@@ -93,8 +135,23 @@ def ngspice(deck, name, edits=()):
     return folder, text
 
 
+def check_cosim(text, what):
+    """A run whose d_cosim did not load its .vvp fails, naming that cause: d_cosim only warns, and
+    the run goes on with no sequencer (ready never rises)."""
+    lines = text.splitlines()
+    if any(COSIM_FAILED.search(line) for line in lines):
+        # Icarus's own line names the .vvp and what was wrong with it; d_cosim's warning follows
+        said = [line.strip() for line in lines if ".vvp" in line or COSIM_FAILED.search(line)]
+        raise MeasureError(f"{what}: the sequencer's co-simulation did not load, so the run had no "
+                           "sequencer (d_cosim found no design in the .vvp that sim_args names: a missing "
+                           "or unreadable file, or a path with capitals that ngspice lowercased): "
+                           f"{' | '.join(said[:3])}")
+
+
 def check_log(text, what, returncode=0):
-    """A run fails on a non-zero exit, an error line, a stopped transient or a missing model."""
+    """A run fails on a co-simulation that did not load (check_cosim), a non-zero exit, an error
+    line, a stopped transient or a missing model."""
+    check_cosim(text, what)
     bad = [line for line in text.splitlines()
            if re.search(r"(?i)^\s*error|timestep too small|simulation interrupted|unknown model type|"
                         r"could not find|no such file|singular matrix|aborted", line)]

@@ -1,7 +1,8 @@
 """Figures of the stress bench (benches/stress.sp): the largest voltage across the oxide of every
 boosted device (R26), through the wake-up and a full-swing tone.
 
-Reads stress.txt from the run folder (the vectors of NODES, in that order). For each device of
+Reads stress.txt from the run folder (the vectors of NODES, in that order), after the deck's log
+there: a run whose co-simulated sequencer did not load fails (meas/cosim.py). For each device of
 DEVICES it takes the largest |v(g) - v(s)|, |v(g) - v(d)| and |v(g) - v(b)| from 0.2 us on (the
 bench starts with uic, every node but the drifted plates at 0 while the sequencer's bridges
 initialise, which is no state of the macro), and the largest of the three over the whole run.
@@ -16,6 +17,7 @@ import numpy as np
 
 from . import MeasureError
 from .bench import main, table
+from .cosim import checked
 
 # the vectors that benches/stress.sp writes, in its order, by the names that DEVICES uses
 NODES = ["vdda", "vcm", "outp", "outn", "v1p", "v1n", "g5p", "g5n", "g3p", "g3n", "bl1", "bl2", "blr",
@@ -116,5 +118,6 @@ def figures():
     return out
 
 
+# the deck includes the sequencer's co-simulation view: a run where it did not load fails first
 if __name__ == "__main__":
-    sys.exit(main(figures))
+    sys.exit(main(checked(figures)))

@@ -1,6 +1,7 @@
 """Figures of the tone bench: THD and gain at f0 from held samples, and the running supply current.
 
-Reads tone.txt (clk, differential input, differential output, i(vdda), i(vddd)) from the run folder.
+Reads tone.txt (clk, differential input, differential output, i(vdda), i(vddd)) from the run folder,
+after the deck's log there: a run whose co-simulated sequencer did not load fails (meas/cosim.py).
 The window is the 128 clock periods that start at the first rising clock edge after 42 us: the tone
 starts at 2 us, and the ring that its start leaves at f0 (time constant 2 Q / w0 = 3.18 us) has
 fallen by 110 dB by then. With 16 us of settling (e^-5, the first window) that decaying ring alone
@@ -13,6 +14,7 @@ import numpy as np
 
 from . import MeasureError
 from .bench import EARLY, PERIOD, edges, main, supply, table
+from .cosim import checked
 from .spectrum import thd_dbc, tone_gain_db
 from .waveform import mean_over_periods
 
@@ -47,5 +49,6 @@ def figures():
             "vout_pp_mv": (vout.max() - vout.min()) * 1e3, "idd_ma": idd * 1e3}
 
 
+# the deck includes the sequencer's co-simulation view: a run where it did not load fails first
 if __name__ == "__main__":
-    sys.exit(main(figures))
+    sys.exit(main(checked(figures)))

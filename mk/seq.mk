@@ -6,7 +6,8 @@
 #   build/seq/amaquad_seq_cosim.vvp    the netlist on the kit's Verilog models, compiled by Icarus
 #                                      under rtl/amaquad_seq_cosim.v (one input and one output vector)
 #   build/seq/amaquad_seq_cosim.spice  the same .subckt as a d_cosim view of that .vvp with kit output
-#                                      buffers (spice/amaquad_seq_cosim.spice.in): impulse, tone, noise
+#                                      buffers (spice/amaquad_seq_cosim.spice.in): impulse, tone, stress,
+#                                      model, seq_cosim
 
 # keep the including Makefile's default goal (this fragment's targets do not become it)
 SEQ_SAVED_GOAL := $(.DEFAULT_GOAL)
@@ -20,11 +21,15 @@ SEQ_OUT   := build/seq
 YOSYS     ?= yosys
 PYTHON3   ?= python3
 IVERILOG  ?= iverilog
-# The .vvp as d_cosim's sim_args name it: signoff replaces $ROOT by the project's root. For a deck
-# run by hand, give an absolute path (make seq-cosim SEQ_COSIM_VVP=$PWD/build/seq/amaquad_seq_cosim.vvp).
+# The .vvp as d_cosim's sim_args name it. ngspice lowercases a .model line, sim_args included, so
+# an absolute path that holds capitals names no file (R43): the runners fill in $ROOT with a lower-case
+# name in the run folder, ngspice's working folder. signoff links the .vvp into a plain deck's folder
+# (./cosimNNN); the command benches copy it into theirs as ./amaquad_seq_cosim.vvp (meas/spicerun.py).
+# For a deck run by hand, name it so and copy the .vvp into the folder where ngspice runs:
+# make seq-cosim SEQ_COSIM_VVP=./amaquad_seq_cosim.vvp (`make seq` makes the default view again).
 SEQ_COSIM_VVP ?= $$ROOT/$(SEQ_OUT)/amaquad_seq_cosim.vvp
 
-.PHONY: seq seq-cosim seq-clean seq-kit
+.PHONY: seq seq-cosim seq-clean seq-kit seq-always
 
 seq: $(SEQ_OUT)/amaquad_seq.spice $(SEQ_OUT)/amaquad_seq_cosim.spice
 
@@ -57,7 +62,12 @@ $(SEQ_OUT)/amaquad_seq_cosim.vvp: rtl/amaquad_seq_cosim.v $(SEQ_OUT)/amaquad_seq
 	@if grep -v 'sorry: ifnone with an edge-sensitive path' $(SEQ_OUT)/iverilog.log | grep .; then \
 	    rm -f $@; echo "seq: Icarus printed more than the kit's known 'sorry' lines" >&2; exit 1; fi
 
-$(SEQ_OUT)/amaquad_seq_cosim.spice: spice/amaquad_seq_cosim.spice.in $(SEQ_OUT)/amaquad_seq_cosim.vvp
+# The SEQ_COSIM_VVP that the view was made with, rewritten only when it changes: a change remakes the view.
+$(SEQ_OUT)/cosim_vvp.txt: seq-always
+	@mkdir -p $(SEQ_OUT); echo '$(SEQ_COSIM_VVP)' > $@.tmp; if cmp -s $@.tmp $@; then rm $@.tmp; else mv $@.tmp $@; fi
+
+$(SEQ_OUT)/amaquad_seq_cosim.spice: spice/amaquad_seq_cosim.spice.in $(SEQ_OUT)/amaquad_seq_cosim.vvp \
+                                    $(SEQ_OUT)/cosim_vvp.txt
 	sed -e 's|@VVP@|$(SEQ_COSIM_VVP)|' spice/amaquad_seq_cosim.spice.in > $@.tmp && mv $@.tmp $@
 
 seq-clean:

@@ -1,15 +1,22 @@
 """Tests of the benches' figure scripts on synthetic records with known answers.
 
 Each record is made here, as ngspice's wrdata would write it (a time column before each vector),
-in a temporary run folder; tests/cases holds none of them since they are computed.
+in a temporary run folder; tests/cases holds none of them since they are computed. The tone's post
+also reads the deck's log (tests/cases/cosim_*.txt, excerpts of real ngspice logs).
 """
 import math
+import re
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from meas import MeasureError, capacitors, impulse, powerdown, tone, wakeup
 
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 T = 125e-9
 UNITS = dict(CA=23, CB=19, C1=4, C3=8, C4=4, C5=8, CF=24)
 
@@ -159,6 +166,23 @@ def test_tone_needs_its_whole_window(run_dir):
     tone_record(run_dir, 1.0, 0.0, 1e-3, 0.0, periods=460)
     with pytest.raises(MeasureError):
         tone.figures()
+
+
+@pytest.mark.parametrize("log", [None, "cosim_unloaded.txt"])
+def test_tone_post_fails_where_the_co_simulation_did_not_load(run_dir, log):
+    # the post (python3 -m meas.tone) reads the deck's log first: a good record with a log that says
+    # d_cosim found no .vvp (R43), or with no log, prints no figure and names the cause
+    tone_record(run_dir, 0.9, 0.002, 1.2e-3, 0.1e-3)
+    if log:
+        (run_dir / "run.log").write_text((CASES / log).read_text())
+    done = subprocess.run([sys.executable, "-m", "meas.tone"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0 and " = " not in done.stdout
+    assert ("co-simulation did not load" if log else "run.log: no such file") in done.stderr
+    # the same record with the log of a run that woke up: the figures
+    (run_dir / "run.log").write_text((CASES / "cosim_loaded.txt").read_text())
+    done = subprocess.run([sys.executable, "-m", "meas.tone"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert re.search(r"(?m)^gain_db = -0\.915", done.stdout)
 
 
 def test_powerdown_adds_magnitudes(run_dir):

@@ -6,6 +6,8 @@ states each record's known answer).
 - The worst over devices, picked in both orders of two devices with unequal values.
 - The deck writes the vectors that the script reads, in its order.
 - Records that must fail: missing, garbled, a vector short, ending before the output's span.
+- The post with a good record fails where the deck's log is missing or says that the co-simulated
+  sequencer did not load (tests/cases/cosim_*.txt, meas/cosim.py).
 """
 import os
 import re
@@ -102,6 +104,7 @@ def run_post(folder):
 
 def test_post_prints_the_figures(tmp_path):
     shutil.copy(CASES / "stress_known.txt", tmp_path / "stress.txt")
+    shutil.copy(CASES / "cosim_loaded.txt", tmp_path / "run.log")
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
     assert "margin_mv = -150\n" in done.stdout and "vod_pp_mv = 300\n" in done.stdout
@@ -112,6 +115,19 @@ def test_post_prints_the_figures(tmp_path):
 def test_post_fails_without_a_good_record(tmp_path, case):
     if case:
         shutil.copy(CASES / case, tmp_path / "stress.txt")
+    shutil.copy(CASES / "cosim_loaded.txt", tmp_path / "run.log")
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert " = " not in done.stdout
+
+
+@pytest.mark.parametrize("log", [None, "cosim_unloaded.txt"])
+def test_post_fails_where_the_co_simulation_did_not_load(tmp_path, log):
+    # a good record, but the deck's log is missing or says that d_cosim found no .vvp (R43)
+    shutil.copy(CASES / "stress_known.txt", tmp_path / "stress.txt")
+    if log:
+        shutil.copy(CASES / log, tmp_path / "run.log")
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert " = " not in done.stdout
+    assert ("co-simulation did not load" if log else "run.log: no such file") in done.stderr
