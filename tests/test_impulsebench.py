@@ -1,18 +1,18 @@
 """Tests of the impulse bench's run (meas/impulsebench.py): one transient, or a second, tighter one
-after a stop, and nothing else retried."""
+after a stop, and nothing else retried. The runner's line edits (meas/spicerun.py edited) are tested
+in tests/test_spicerun.py."""
 from pathlib import Path
 
 import pytest
 
 from meas import MeasureError
 from meas import impulsebench
-from meas.modelbench import edited
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 class Runs:
-    """A stand-in for modelbench.ngspice that fails the first `stops` calls with the given error."""
+    """A stand-in for spicerun.ngspice that fails the first `stops` calls with the given error."""
 
     def __init__(self, errors):
         self.errors = list(errors)
@@ -99,13 +99,3 @@ def test_a_stopped_reference_runs_again_with_the_reference_numerics():
     assert options_of(retry[impulsebench.OPTIONS])["vntol"] == "1e-6"
     assert retry[impulsebench.TRAN].split()[1] == "0.25n"
 
-
-def test_edited_replaces_whole_lines_once():
-    text = "a\n.option x=1\nb"
-    assert edited(text, [(".option x=1", ".option x=2")]) == "a\n.option x=2\nb"
-    with pytest.raises(MeasureError):
-        edited(text, [(".option x=3", ".option x=2")])
-    with pytest.raises(MeasureError):
-        edited(text + "\n.option x=1", [(".option x=1", ".option x=2")])
-    with pytest.raises(MeasureError):
-        edited(text, [(".option", ".option x=2")])
