@@ -14,8 +14,11 @@
 * behind 500 Ohm with 10 pF and the inputs behind 200 Ohm (as benches/fixture.spice), and the 1 pF
 * cap_cmim loads on the output. Every switch is the network's own (bootsw, NMOS on a boosted line,
 * NMOS at vcmi) with its clock inputs tied to the phase's levels and its boosted gate held by a DC path
-* (below, R27); plates of the other phase sit where the on switches put them. CF is out (fast low); its free
-* plate sits where the off switches' leakage puts it.
+* (below, R27); plates of the other phase sit where the on switches put them.
+* Parameter fast (R42): 0 (default) CF is out, its free plate where the off switches' leakage puts it;
+* 1 the fast-settling mode of the wake-up (release to ready): fast high, CF (30 units, 4.2 pF a side)
+* joins C4 from v1 to OTA2's virtual grounds through its own switch, a heavier load on OTA1's outputs
+* (xa) and a smaller feedback factor for OTA2 (xb). The rows of the project's own read fast = 1.
 * The CMFB switches are held in phase 2 (refresh caps across the outputs: the heavier CM load), as
 * in benches/ota_block.sp; with the integrators in phase 1 that combination does not occur in the
 * circuit: it puts both loads on at once.
@@ -45,8 +48,10 @@
 * lvl_bl1_v, schematic, 2026-12-24): ss_cold 1.08 V, tt 1.2 V, ff_hot 1.32 V
 .param lvlb = {vdd < 1.14 ? 0.7565 : (vdd < 1.26 ? 0.8029 : 0.8409)}
 .param lvll = {vdd < 1.14 ? 0.7216 : (vdd < 1.26 ? 0.7674 : 0.8010)}
+* the integrators' mode: 0 normal, 1 fast settling (CF in; signoff's at = {fast = 1})
+.param fast=0
 
-.subckt loopnet o1p o1n v1p v1n o2p o2n outp outn p1 p1b p1d p1db p2 p2b p2d p2db vdda vbench
+.subckt loopnet o1p o1n v1p v1n o2p o2n outp outn p1 p1b p1d p1db p2 p2b p2d p2db fast vdda vbench
 * ---- references: iref from a kit PMOS mirror on the bench's supply, the bias cell, vcm ----
 iset mref 0 10u
 xmr1 mref mref vbench vbench sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -70,9 +75,9 @@ xota2 g2n g2p o2p o2n cm2 vbn vbp 0 0 vdda 0 ota
 xcmfb2 outp outn cm2 vcm vbcm 0 vdda vdda 0 0 vdda vdda 0 cmfb
 
 * ---- the switched-capacitor network itself (spice/integrators.spice, subckt scnet; R23): phases
-* as the bench's pins give them, reset and fast low ----
+* and fast as the bench's pins give them, reset low ----
 xnet g1p g1n g2p g2n v1p v1n outp outn inp inn vcm vcmi p1 p1d p1db p2 p2d p2db
-+ 0 vdda 0 0 vdda 0 g5p g5n g3p g3n bl1 bl2 blr scnet
++ 0 vdda fast 0 vdda 0 g5p g5n g3p g3n bl1 bl2 blr scnet
 
 * ---- bench-only DC paths (see the header) ----
 rg1p g1p vcmi 100meg noisy=0
@@ -114,13 +119,14 @@ rbl2 bl2 lbl2 1meg noisy=0
 
 vdd vdda 0 {vdd}
 vbench vbench 0 {vdd}
+vfast fast 0 {fast*vdd}
 
 * xa: phase 1, OTA1 broken at its outputs (a_o1 OTA side, a_v1 network side)
 xa a_o1p a_o1n a_v1p a_v1n a_vop a_von a_vop a_von
-+ vdda 0 vdda 0 0 vdda 0 vdda vdda vbench loopnet
++ vdda 0 vdda 0 0 vdda 0 vdda fast vdda vbench loopnet
 * xb: phase 2, OTA2 broken at its outputs (b_o2 OTA side, b_vo network side)
 xb b_v1p b_v1n b_v1p b_v1n b_o2p b_o2n b_vop b_von
-+ 0 vdda 0 vdda vdda 0 vdda 0 vdda vbench loopnet
++ 0 vdda 0 vdda vdda 0 vdda 0 fast vdda vbench loopnet
 
 * ---- loop probes (measurement elements of this bench): 0 V in series, 0 A into the network side
 vpa1 a_v1p a_o1p dc 0 ac 0
