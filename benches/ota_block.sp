@@ -5,7 +5,12 @@
 * (driven plate behind 200 Ohm) + C5 1.82 pF (to the step source behind 200 Ohm) + 0.2 pF
 * wiring (feedback factor about 0.62); output C3 + C4 = 2.12 pF to an AC ground at 0.3 V + 0.6 pF
 * bottom-plate and wiring + the CMFB (sense caps, phase-2 refresh caps and their parasitics).
-* Fast-settling mode: CF 4.2 pF more per output (rfast switches it in).
+* Fast-settling mode, a bound and not the circuit: CF 4.2 pF more per output, its far plate on the
+* ideal AC ground vg2 through an ideal switch (rfk*). In the circuit CF reaches OTA2's virtual ground
+* through its 5u switch (0.31 kOhm at ff, 1.08 V, 85 C), and that ground moves at OTA1's crossing,
+* where OTA2's own loop gain is near 1: the stability bench reads the fast mode with the network
+* itself (rows pm_ota1_fast to pm_cm2_fast; R42). Here it read 54.7 deg at that crossing where the
+* stability bench reads 67.4 (doc/failures.md, "Fast mode").
 * The CMFB clocks are held in phase 2 (refresh caps on the outputs, the heavier CM load); a
 * 10 MOhm path from a bench-only reference (output CM + vbcm - vcm) stands in for the
 * refresh at DC only (its corner is near 20 kHz, far below every crossing measured).
@@ -17,8 +22,8 @@
 * and the CM loop with symmetric injection. The CM loop must be broken there, not at the cmfb
 * wire: the output CM also reaches the pair's sources through CA and the virtual grounds (a
 * positive inner path through the tail's output conductance), and only the outputs carry both.
-* Figures: gain_db, ugf_mhz (open-loop A), fc_mhz, pm_deg (DM loop), fc_fast_mhz,
-* pm_fast_deg (fast mode), fc_cm_mhz, pm_cm_deg, tau_ns (small step: time to e^-5 over 5),
+* Figures: gain_db, ugf_mhz (open-loop A), fc_mhz, pm_deg (DM loop), fc_fast_gnd_mhz,
+* pm_fast_gnd_deg (the fast-mode bound above), fc_cm_mhz, pm_cm_deg, tau_ns (small step: time to e^-5 over 5),
 * ts_ns (time from the step until the error stays within 0.05% of it, R28), swing_mv (per side,
 * largest output offset in 50 mV steps with the gain within 6 dB of gain_db), gain_sw_db (at +-300 mV per side), idd_ua (OTA), idd_bias_ua,
 * levels of vbn vbp vbcm vcmi cmfb and the output CM.
@@ -210,7 +215,7 @@ echo "cm_loop_dc_db = $&tcm_dc_db"
 alter @ipp[acmag]=0
 alter @ipn[acmag]=0
 
-* ---- fast-settling mode: CF 4.2 pF more per output ----
+* ---- fast-settling mode, the bound: CF 4.2 pF more per output, on the ideal ground vg2 ----
 alter rfkp=1e-3
 alter rfkn=1e-3
 alter @vpp[acmag]=1
@@ -230,10 +235,10 @@ let tf_ph = 180/pi*cph(tf)
 meas ac fcf_hz when tf_db=0 fall=1
 meas ac phf_fc find tf_ph when tf_db=0 fall=1
 let phf0 = tf_ph[0]
-let pm_fast_deg = 180 + phf_fc - 360*floor((phf0+180)/360)
-let fc_fast_mhz = fcf_hz/1e6
-echo "fc_fast_mhz = $&fc_fast_mhz"
-echo "pm_fast_deg = $&pm_fast_deg"
+let pm_fast_gnd_deg = 180 + phf_fc - 360*floor((phf0+180)/360)
+let fc_fast_gnd_mhz = fcf_hz/1e6
+echo "fc_fast_gnd_mhz = $&fc_fast_gnd_mhz"
+echo "pm_fast_gnd_deg = $&pm_fast_gnd_deg"
 alter @ipp[acmag]=0
 alter @ipn[acmag]=0
 alter rfkp=1e12

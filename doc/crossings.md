@@ -88,7 +88,38 @@ the architecture's 66 dB but at x_ss_cold_typ) and its swing rose to 250 mV wher
 Its fast-mode phase margin (CF switched in during the wake-up) reads 54.7 deg at x_ff_hot_low,
 under the architecture's 60-degree aim (no row reads it; 55.3 deg at ff_hot in `signoff run
 signoff/ota.toml` of the clean-clone run of 2026-12-25 05:40 UTC); the locked rows that these
-benches read hold at every crossing.
+benches read hold at every crossing. That figure is the block bench's bound with CF on an ideal
+ground; the circuit's fast mode is read below ("The fast mode").
+
+## The fast mode (R42)
+
+The stability bench reads each loop with the integrators in their fast-settling mode too (fast high,
+as from release to ready: CF from v1 onto OTA2's virtual grounds through its own switch), rows of the
+project's own at the architecture's 60 deg at every corner (pm_ota1_fast to pm_cm2_fast) and at
+x_ff_hot_low (pm_*_fast_low: ff_hot with vdda at 1.08 V). Each line: `signoff sim
+signoff/amaquad.toml stability --corner C --samples 0` for the three corners and `signoff sim
+crossings/amaquad.toml stability --corner C --samples 0` for the crossings (each runs fast 0, fast 1
+and fast 1 at vdda 1.08 V), 2026-12-25 12:10-12:35 UTC, ngspice 45, the drawn OTA's merged
+extraction and the extracted array (the other cells schematic). No circuit changed: the normal mode
+reads as in the rerun above. Margins in deg, pm_ota1 / pm_ota2 / pm_cm1 / pm_cm2:
+
+| corner | normal mode (fast 0; rows at least 55) | fast mode (fast 1; rows at least 60) | block bench, CF on an ideal ground (pm_fast_gnd_deg) |
+|---|---|---|---|
+| tt | 76.1 / 77.9 / 69.2 / 69.2 | 74.0 / 85.2 / 66.8 / 67.6 | 61.6 |
+| ss_cold | 85.0 / 86.5 / 68.3 / 68.4 | 83.7 / 95.0 / 66.4 / 67.4 | 67.8 |
+| ff_hot | 68.1 / 70.4 / 67.0 / 67.1 | 67.1 / 78.9 / 64.7 / 65.6 | 55.3 |
+| x_ss_cold_typ | 80.8 / 82.5 / 66.2 / 66.3 | 79.2 / 90.8 / 64.2 / 65.3 | 64.5 (rerun above) |
+| x_ff_hot_low | 67.9 / 70.2 / 65.3 / 65.4 | 67.4 / 79.5 / 63.0 / 63.8 | 54.7 |
+| x_ss_bcs | 76.1 / 78.2 / 63.7 / 63.9 | 74.7 / 86.7 / 61.8 / 62.8 | 60.8 (rerun above) |
+| x_ff_wcs | 76.3 / 77.9 / 72.3 / 72.3 | 74.2 / 85.1 / 69.9 / 70.7 | 61.9 (rerun above) |
+
+The block bench's figures (`signoff sim signoff/ota.toml ota_block --corner C` and `signoff sim
+crossings/amaquad.toml ota_block --corner x_ff_hot_low --samples 0`, same day) put CF's far plate on
+an ideal AC ground through an ideal switch, a load that the circuit does not have: with the network
+itself OTA1's loop reads 67.4 deg at x_ff_hot_low where that bound reads 54.7 (doc/failures.md, "Fast
+mode"). Every fast-mode row holds; the least is OTA1's CM loop, 61.8 deg at x_ss_bcs. OTA1 in
+phase 2 and OTA2 in phase 1 read more in this mode than the bench's phases (73.6 and 93.1 deg DM,
+66.0 and 66.9 CM at x_ff_hot_low; copies of the deck by hand).
 
 ## Not run
 

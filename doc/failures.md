@@ -367,3 +367,22 @@ devices).
   out). The qgain bench then read -0.595 % at ff_hot (EPS1 from 6 phases; `signoff sim`, same
   command, 2026-12-25), and the clean-clone run of 2026-12-25 05:40 UTC read -0.389 / -0.404 /
   -0.595 %.
+
+## Fast mode (R42)
+- **The fast mode's margin was read on a load that the circuit does not have, and no row read it.**
+  The OTA block bench's fast case put CF (4.2 pF a side) on OTA1's outputs with its far plate on an
+  ideal AC ground through an ideal switch, and read 54.7 deg at x_ff_hot_low and 55.3 at ff_hot,
+  under the stability rows' 55 and the architecture's 60 deg. Cause: in the circuit CF reaches OTA2's
+  virtual ground through its 5u switch (0.31 kOhm at x_ff_hot_low), and that virtual ground moves at
+  OTA1's crossing (24 MHz), where OTA2's own loop gain is near 1 (OTA2 crosses at 16 MHz in this
+  mode). With the network itself (the stability bench with fast high) OTA1's DM loop reads 67.4 deg
+  at x_ff_hot_low; 65.4 with CF's switch made an ideal 1 mOhm; the block bench with 0.31 kOhm for its
+  ideal switch reads 58.8 at ff_hot (copies of the decks by hand, 2026-12-25, the drawn OTA
+  extracted). Phase 2 (C5 off OTA1's virtual grounds) gives OTA1 more margin in this mode, not less
+  (73.6 DM, 66.0 CM at x_ff_hot_low), and OTA2 in phase 1 more still (93.1, 66.9): the bench's
+  phases stay the worst ones. Fix, no circuit change (the normal mode's devices and values as they
+  were): the stability bench takes a parameter fast and the project's rows pm_ota1_fast to
+  pm_cm2_fast ask 60 deg at every corner, pm_*_fast_low at the crossing (ff_hot at vdda 1.08 V); all
+  hold, the least OTA1's CM loop at 61.8 deg at x_ss_bcs (63.7 in the normal mode) and 63.0 at
+  x_ff_hot_low (doc/crossings.md). The block bench's case stays as the bound that it is, renamed
+  pm_fast_gnd_deg. Left open: 1.8 deg of headroom on that CM loop before the switch core is drawn.
