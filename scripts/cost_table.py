@@ -12,11 +12,17 @@ the reruns of a planted fault. For each bench the table gives:
                "mos" (sg13_lv_nmos), another element if not (rppd, cap_cmim); m, n and q elements
                are transistors; every other element (r, c, v, a for XSPICE, ...) is counted as other
   accepted, rejected   timepoints of one run, from the last `rusage everything` block of its log
+  iterations   ngspice's Newton iterations of one run ("Total iterations", the same block)
   CPU-s        of one run: ngspice's "Total analysis time" (on five impulse runs of 2026-12-24 on
                the shared machine it read within 1% of time(1)'s user time of the whole ngspice
                process), or a command bench's own `cpu_s = N` line (the model and qgain benches)
   runs         in the run folder: corners and conditions, mismatch samples, fault reruns
   total CPU-s  the sum over every run whose log gives its CPU-s; a run whose log does not is named
+  transistor-iterations (millions)   the sum over every run of its iterations times the transistors
+               of its deck (a command bench: of each deck); CPU-s vary by a third between runs of
+               one commit on these machines, and this figure does not (design review R38). The
+               transistors are the one run's, deck by deck (a fault's rerun or a mismatch sample is
+               counted with them)
 One run is the typical corner's plain run where there is one (tt, or tt with a condition). A
 command bench's decks (the model bench's caps, ota, settle and impulse) add their timepoints; its
 devices are its largest deck's.
@@ -29,7 +35,8 @@ import sys
 from pathlib import Path
 
 LEAF_TRANSISTOR = re.compile(r"(?i)mos")
-RUSAGE = {"accepted": r"Accepted timepoints", "rejected": r"Rejected timepoints", "cpu": r"Total analysis time \(seconds\)"}
+RUSAGE = {"accepted": r"Accepted timepoints", "rejected": r"Rejected timepoints", "cpu": r"Total analysis time \(seconds\)",
+          "iterations": r"Total iterations"}
 
 
 class CostError(ValueError):
@@ -151,14 +158,17 @@ def command_cpu(text):
 
 
 def read_run(folder):
-    """One run: {accepted, rejected, cpu} as far as its logs give them."""
+    """One run: {accepted, rejected, cpu, iterations} as far as its logs give them, and "decks":
+    {deck folder's name (".": the run's own run.sp): its iterations}."""
     folder = Path(folder)
-    run = {"folder": folder}
+    run = {"folder": folder, "decks": {}}
     if (folder / "run.sp").is_file():
         log = folder / "run.log"
         if not log.is_file():
             raise CostError(f"{log}: no such file")
         run.update(rusage(log.read_text(errors="replace")))
+        if "iterations" in run:
+            run["decks"]["."] = run["iterations"]
     elif (folder / "command.log").is_file():
         cpu = command_cpu((folder / "command.log").read_text(errors="replace"))
         if cpu is not None:
@@ -168,9 +178,11 @@ def read_run(folder):
         for deck in decks:
             log = deck / "run.log"
             got = rusage(log.read_text(errors="replace")) if log.is_file() else {}
-            for key in ("accepted", "rejected"):
+            for key in ("accepted", "rejected", "iterations"):
                 if key in got:
                     sums[key] = sums.get(key, 0) + got[key]
+            if "iterations" in got:
+                run["decks"][deck.name] = got["iterations"]
         run.update(sums)
     else:
         raise CostError(f"{folder}: neither run.sp nor command.log")
@@ -184,6 +196,25 @@ def devices(run):
     decks = [folder / "run.sp"] if (folder / "run.sp").is_file() else sorted(folder.glob("*/run.sp"))
     counts = [count_devices(deck) for deck in decks]
     return max(counts, key=sum) if counts else None
+
+
+def transistors_by_deck(run):
+    """{deck folder's name: transistors} of a run (".": a run's own run.sp)."""
+    folder = run["folder"]
+    if (folder / "run.sp").is_file():
+        return {".": count_devices(folder / "run.sp")[0]}
+    return {deck.parent.name: count_devices(deck)[0] for deck in sorted(folder.glob("*/run.sp"))}
+
+
+def transistor_iterations(runs, transistors):
+    """Sum over runs and their decks of iterations times the deck's transistors (the one run's)."""
+    total = 0.0
+    for run in runs:
+        for deck, iterations in run["decks"].items():
+            if deck not in transistors:
+                raise CostError(f"{run['folder']}: deck {deck} is not in the bench's one run")
+            total += iterations * transistors[deck]
+    return total
 
 
 def collect(root):
@@ -225,13 +256,13 @@ def number(value, digits=0):
 
 def rows_of(design, benches):
     """[(bench label, cells...), ...] and the design's total CPU-s."""
-    rows, grand, unknown_total = [], 0.0, []
+    rows, grand, grand_ti, unknown_total = [], 0.0, 0.0, []
     for name, entry in benches.items():
         every = entry["spec"] + entry["faults"]
         if not every:
             continue
         one = typical(entry["spec"] or entry["faults"])
-        for key in ("accepted", "rejected", "cpu"):
+        for key in ("accepted", "rejected", "cpu", "iterations"):
             have = [run for run in every if key in run]
             if have and len(have) < len(every):
                 lacking = [str(run["folder"]) for run in every if key not in run]
@@ -240,6 +271,13 @@ def rows_of(design, benches):
         count = f"{count[0]} / {count[1]}" if count else "-"
         accepted = number(one["accepted"]) if "accepted" in one else "-"
         rejected = number(one["rejected"]) if "rejected" in one else "-"
+        iterations = number(one["iterations"]) if "iterations" in one else "-"
+        if "iterations" in one:
+            ti = transistor_iterations(every, transistors_by_deck(one))
+            grand_ti += ti
+            ti_total = number(ti / 1e6, 1)
+        else:
+            ti_total = "-"
         if "cpu" in one:
             cpu_one = number(one["cpu"])
             total = sum(run["cpu"] for run in every)
@@ -252,21 +290,24 @@ def rows_of(design, benches):
         parts = describe_runs(entry["spec"])
         if entry["faults"]:
             parts = ", ".join(p for p in (parts, f"{len(entry['faults'])} fault reruns") if p)
-        rows.append((f"{design}: {name}", count, accepted, rejected, cpu_one, f"{runs} ({parts})", cpu_total))
-    return rows, grand, unknown_total
+        rows.append((f"{design}: {name}", count, accepted, rejected, iterations, cpu_one, f"{runs} ({parts})",
+                     cpu_total, ti_total))
+    return rows, grand, grand_ti, unknown_total
 
 
 def table(folders):
-    lines = ["| bench | devices (transistors / others) | accepted | rejected | CPU-s of one run | runs in the folder | total CPU-s |",
-             "|---|---:|---:|---:|---:|---|---:|"]
-    grand, unknown = 0.0, []
+    lines = ["| bench | devices (transistors / others) | accepted | rejected | iterations | CPU-s of one run | "
+             "runs in the folder | total CPU-s | transistor-iterations (millions) |",
+             "|---|---:|---:|---:|---:|---:|---|---:|---:|"]
+    grand, grand_ti, unknown = 0.0, 0.0, []
     for folder in folders:
         folder = Path(folder)
-        rows, total, lacking = rows_of(folder.name, collect(folder))
+        rows, total, total_ti, lacking = rows_of(folder.name, collect(folder))
         lines += ["| " + " | ".join(row) + " |" for row in rows]
         grand += total
+        grand_ti += total_ti
         unknown += [f"{folder.name}: {name}" for name in lacking]
-    lines.append(f"| all | | | | | | {number(grand)} |")
+    lines.append(f"| all | | | | | | | {number(grand)} | {number(grand_ti / 1e6, 1)} |")
     if unknown:
         lines.append("")
         lines.append(f"No CPU-s in the logs of: {', '.join(unknown)} (not in the total).")

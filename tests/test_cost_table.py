@@ -36,23 +36,37 @@ def test_devices_of_a_nested_deck():
 
 def test_the_last_rusage_block_counts():
     got = cost_table.rusage((CASE / "spec/impulse/tt/run.log").read_text())
-    assert got == {"accepted": 1000, "rejected": 250, "cpu": 12.5}
+    assert got == {"accepted": 1000, "rejected": 250, "cpu": 12.5, "iterations": 5000}
 
 
 def test_table_of_known_answers(run):
     text = cost_table.table([run])
     impulse = row(text, "amaquad: impulse")
     # the tt run is the one run, though ff_hot comes first by name and reads more
-    assert impulse[1:5] == ["4 / 5", "1,000", "250", "12"]
-    assert impulse[5].startswith("3 (2 plain, 1 mismatch samples")
-    assert impulse[6] == "66"                       # 12.5 + 40 + 13.5
+    assert impulse[1:6] == ["4 / 5", "1,000", "250", "5,000", "12"]
+    assert impulse[6].startswith("3 (2 plain, 1 mismatch samples")
+    assert impulse[7] == "66"                       # 12.5 + 40 + 13.5
     model = row(text, "amaquad: model")
-    # the command bench: its own cpu_s; its decks' timepoints add up; its fault rerun counts
-    assert model[2:5] == ["1,300", "250", "60"]
-    assert model[5] == "2 (1 plain, 1 fault reruns)" and model[6] == "80"
+    # the command bench: its own cpu_s; its decks' timepoints and iterations add up; its fault rerun counts
+    assert model[2:6] == ["1,300", "250", "5,200", "60"]
+    assert model[6] == "2 (1 plain, 1 fault reruns)" and model[7] == "80"
     flow = row(text, "amaquad: flow")
-    assert flow[4] == "not in its log" and "No CPU-s in the logs of: amaquad: flow" in text
-    assert row(text, "all")[6] == "146"
+    assert flow[5] == "not in its log" and "No CPU-s in the logs of: amaquad: flow" in text
+    assert flow[8] == "-"
+    assert row(text, "all")[7] == "146"
+
+
+def test_transistor_iterations_of_known_answers(run):
+    rows, cpu, ti, _ = cost_table.rows_of("amaquad", cost_table.collect(run))
+    # impulse: 4 transistors x (5,000 + 15,000 + 5,500); model: its impulse deck 4 x 4,000, its settle
+    # deck 1 x 1,200, and the fault's settle rerun 1 x 1,100 (the one run's transistors)
+    assert ti == 4 * 25500 + 4 * 4000 + 1 * 1200 + 1 * 1100
+    # in millions, one decimal, in the table
+    benches = cost_table.collect(run)
+    assert cost_table.transistor_iterations(benches["impulse"]["spec"], {".": 4}) == 102000
+    # a deck that the one run lacks fails
+    with pytest.raises(cost_table.CostError):
+        cost_table.transistor_iterations(benches["model"]["faults"], {"impulse": 4})
 
 
 def test_the_typical_run_whatever_the_order(run):
@@ -62,10 +76,14 @@ def test_the_typical_run_whatever_the_order(run):
     tt.write_text(b)
     ff.write_text(a)
     impulse = row(cost_table.table([run]), "amaquad: impulse")
-    assert impulse[2:5] == ["3,000", "700", "40"] and impulse[6] == "66"
+    assert impulse[2:6] == ["3,000", "700", "15,000", "40"] and impulse[7] == "66"
+    # the sum over runs is the same; the one run's transistors are the same deck's
+    _, _, ti, _ = cost_table.rows_of("amaquad", {"impulse": cost_table.collect(run)["impulse"]})
+    assert ti == 4 * 25500
 
 
-@pytest.mark.parametrize("breakage", ["garbled", "no_log", "no_rejected", "no_spec", "missing_include", "no_top"])
+@pytest.mark.parametrize("breakage", ["garbled", "no_log", "no_rejected", "no_iterations", "no_spec",
+                                      "missing_include", "no_top", "garbled_iterations"])
 def test_broken_folders_fail(run, breakage):
     if breakage == "garbled":
         (run / "spec/impulse/ff_hot/run.log").write_text("Accepted timepoints = 3,000\nRejected timepoints = x\n")
@@ -73,6 +91,12 @@ def test_broken_folders_fail(run, breakage):
         (run / "spec/impulse/ff_hot/run.log").unlink()
     elif breakage == "no_rejected":
         (run / "spec/impulse/ff_hot/run.log").write_text("Accepted timepoints = 3000\nTotal analysis time (seconds) = 40\n")
+    elif breakage == "no_iterations":
+        (run / "spec/impulse/ff_hot/run.log").write_text("Accepted timepoints = 3000\nRejected timepoints = 700\n"
+                                                         "Total analysis time (seconds) = 40\n")
+    elif breakage == "garbled_iterations":
+        log = run / "spec/impulse/ff_hot/run.log"
+        log.write_text(log.read_text().replace("Total iterations = 15000", "Total iterations = 15k"))
     elif breakage == "no_spec":
         shutil.rmtree(run / "spec")
     elif breakage == "missing_include":
@@ -97,4 +121,4 @@ def test_the_typical_run_with_a_condition(run):
     for old, new in (("tt", "tt_drift_1"), ("ff_hot", "ff_hot_drift_1")):
         (run / "spec/impulse" / old).rename(run / "spec/impulse" / new)
     impulse = row(cost_table.table([run]), "amaquad: impulse")
-    assert impulse[2:5] == ["1,000", "250", "12"]
+    assert impulse[2:6] == ["1,000", "250", "5,000", "12"]
