@@ -25,10 +25,13 @@ def settling_phases(falls, rises, pulse_read, record_end):
     return ends[(ends > pulse_read + 1.25 * PERIOD) & (ends < record_end)]
 
 
-def pulse_response(vin, vout):
+RING_SAMPLES = 192                  # 24 us of reads after the pulse: the specification's fit
+
+
+def pulse_response(vin, vout, samples=RING_SAMPLES):
     """(index of the pulse sample, output from it on, input less its baseline from it on) of held
-    samples that hold one input pulse sample, and the 192 samples of 24 us from it (a transient that
-    stopped early leaves fewer, and fails here).
+    samples that hold one input pulse sample, and the given count of samples from it, by default the
+    192 of 24 us (a transient that stopped early leaves fewer, and fails here).
     The model bench (meas/model.py) takes its impulse through this too, so both fit the same way."""
     vin, vout = np.asarray(vin, dtype=float), np.asarray(vout, dtype=float)
     if vin.shape != vout.shape or vin.ndim != 1 or len(vin) < 10 or not np.all(np.isfinite(vin) & np.isfinite(vout)):
@@ -39,12 +42,13 @@ def pulse_response(vin, vout):
         raise MeasureError(f"the input holds {len(pulse)} pulse samples, not one")
     start = pulse[0]
     response = vout[start:]
-    if len(response) < 192:
-        raise MeasureError(f"only {len(response)} samples after the pulse; 24 us needs 192")
+    if len(response) < samples:
+        raise MeasureError(f"only {len(response)} samples after the pulse; {samples * PERIOD * 1e6:g} us "
+                           f"needs {samples}")
     return start, response, vin[start:] - baseline
 
 
-def held_response(wave, level):
+def held_response(wave, level, samples=RING_SAMPLES):
     """(read instants, held vout, index of the pulse's read, held vin less its baseline) of a record:
     reads 2 ns before each falling clock edge (through `level`); the pulse is the one read whose
     input stands out from the baseline (the median of the first tenth) by more than half the largest
@@ -56,8 +60,17 @@ def held_response(wave, level):
     instants = falls - EARLY
     vin = np.interp(instants, time, wave["vin"])
     vout = np.interp(instants, time, wave["vout"])
-    start, _, _ = pulse_response(vin, vout)
+    start, _, _ = pulse_response(vin, vout, samples)
     return instants, vout, start, vin - np.median(vin[: len(vin) // 10])
+
+
+def ring_figures(samples):
+    """f0 and Q alone, fitted to the first `samples` reads from the pulse on (the pulse's own read
+    left out, as in figures): the model bench's shorter transistor impulse (meas/modelbench.py)."""
+    wave = table("impulse.txt", ["clk", "vin", "vout", "ready"])
+    _, vout, start, _ = held_response(wave, supply() / 2, samples)
+    f0, q, _, _, _ = fit_ringing(vout[start:start + samples][1:], PERIOD)
+    return {"f0_khz": f0 / 1e3, "q": q, "ring_samples": samples}
 
 
 def figures():

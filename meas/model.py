@@ -111,9 +111,15 @@ def read_samples(path):
     return table[:, 0] * 1e-9, table[:, 1], table[:, 2], table[:, 3]
 
 
-def impulse_figures(u, v):
-    """(f0 in Hz, Q) of the model's impulse, fitted as the transistor impulse is."""
-    _, response, _ = pulse_response(u, v)
+def impulse_figures(u, v, samples=None):
+    """(f0 in Hz, Q) of the model's impulse, fitted as the transistor impulse is: over every sample
+    from the pulse on (at least 24 us), or over the first `samples` of them, as
+    meas/impulse.py ring_figures fits a shorter transistor impulse."""
+    if samples is None:
+        _, response, _ = pulse_response(u, v)
+    else:
+        _, response, _ = pulse_response(u, v, samples)
+        response = response[:samples]
     f0, q, _, _, _ = fit_ringing(response[1:], PERIOD)
     return f0, q
 

@@ -12,9 +12,13 @@ header, the cells and the kit's stdcell netlist put in front of it (the runner, 
   ota      benches/model_ota.sp: A (gain at zero output), VOS (input offset), VSW (the tanh limit
            fitted to the gain against the output), VCM_OFS (output common mode less vcm)
   settle   benches/model_settle.sp: EPS1 and EPS2, the median residue of each integrator's phases
-  impulse  benches/impulse.sp itself, as the impulse bench runs it (meas/impulsebench.py): f0 and Q
-           of the transistors (meas/impulse.py)
-  model    the model with those parameters (meas/model.py): its impulse, fitted the same way, and
+  impulse  benches/impulse.sp itself, as the impulse bench runs it (meas/impulsebench.py), with its
+           record cut to 12 us after the pulse (R38): f0 and Q of the transistors fitted over those
+           96 reads (meas/impulse.py ring_figures). model_f0 compares the model with the
+           transistors, which the specification's 24 us fit does not bind; 12 us read f0 within
+           0.011 kHz of 24 us on the records of a whole run (doc/failures.md, "Run cost")
+  model    the model with those parameters (meas/model.py): its impulse, fitted the same way (the
+           same 96 reads), and
            a 2048-sample coherent tone at the model's f0, 400 mVpp differential out: gain and SFDR
 The share of f0 and Q that the OTAs' finite gain takes (row model_q_gain) is the qgain bench's
 (meas/qgainbench.py), which runs the same caps, ota and settle steps (block_parameters) and no
@@ -41,7 +45,7 @@ from .capacitors import UNIT_F, transfer
 from .caparray import network_of, pin_nets, read_caps, read_couplings
 from . import impulse as transistor_impulse
 from . import model
-from .impulsebench import impulse_run
+from .impulsebench import OPTIONS, RETRY, TRAN, impulse_run
 from .spicerun import Steps, env, main, ngspice, with_dir
 
 TONE_SAMPLES = 2048
@@ -49,6 +53,21 @@ TONE_SETTLE_NS = 100000.0        # 31 ring time constants (2 Q / w0 = 3.2 us) be
 TONE_OUT_PP = 0.4                # V, differential output, peak to peak
 RESOLUTION = 1e-4               # of a phase's step: a tail that moves less counts as settled
 FIT_SPAN = 0.6                   # V, differential output: the tanh fit's span (+-0.3 V per side)
+RING_SAMPLES = 96                # reads after the pulse that f0 and Q are fitted to: 12 us
+RECORD = ("27.6u", "15.6u")      # the impulse deck's record: 3.53 us to the pulse, then 12.07 us
+
+
+def short_record(numerics):
+    """The impulse deck's lines of a numerics table with the record cut to RECORD[1] (each line
+    that names the record must name it once)."""
+    out = {}
+    for old, new in numerics.items():
+        if old.startswith("tran"):
+            if new.split().count(RECORD[0]) != 1:
+                raise MeasureError(f"the impulse's tran line {new!r} does not end its record at {RECORD[0]}")
+            new = " ".join(RECORD[1] if word == RECORD[0] else word for word in new.split())
+        out[old] = new
+    return out
 
 
 # ---- block figures -----------------------------------------------------------------------------
@@ -226,8 +245,9 @@ def run():
 
     # one transistor impulse at this corner: benches/impulse.sp, meas/impulse.py, run as the impulse
     # bench runs it (meas/impulsebench.py: a stopped transient runs once more, tighter)
-    folder, attempts = step("impulse", impulse_run)
-    got = with_dir(folder, transistor_impulse.figures)
+    folder, attempts = step("impulse", lambda: impulse_run(numerics=short_record({OPTIONS: OPTIONS, TRAN: TRAN}),
+                                                           retry=short_record(RETRY)))
+    got = with_dir(folder, lambda: transistor_impulse.ring_figures(RING_SAMPLES))
     f0_t, q_t = got["f0_khz"] * 1e3, got["q"]
 
     # the model
@@ -236,7 +256,7 @@ def run():
         mdir = pfile.parent
         vvp = model.compile_model(mdir)
         _, u, v, _ = model.run_model(vvp, pfile, mdir / "impulse.txt", mode="impulse", amp=0.8, vdda=vdd)
-        f0_m, q_m = model.impulse_figures(u, v)
+        f0_m, q_m = model.impulse_figures(u, v, RING_SAMPLES)
         f = model.coherent_frequency(f0_m, TONE_SAMPLES)
         # the input for 400 mVpp out: first from the capacitors' continuous transfer, then set again
         # from the model's own output in a first run (a low OTA gain takes gain away at f0)

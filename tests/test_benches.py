@@ -355,3 +355,38 @@ def test_tone_window_reads_before_each_falling_edge(run_dir):
     assert 336 * T + 53e-9 < instants[0] < 336 * T + 61e-9
     assert len(instants) == 128 and np.allclose(np.diff(instants), T, atol=8e-9)
     assert vin == pytest.approx(0.2 * np.sin(2 * math.pi * 500e3 * T * np.arange(336, 464)), abs=1e-9)
+
+
+@pytest.mark.parametrize("offset", [+3e-3, -3e-3])
+def test_impulse_ring_figures_over_12_us(run_dir, offset):
+    # the model bench's shorter fit: the first 96 reads from the pulse (12 us) give the capacitor
+    # model's f0 and Q, as the whole record does
+    impulse_record(run_dir, offset, start=16, periods=16 + 100)
+    got = impulse.ring_figures(96)
+    expected = capacitors.figures(UNITS)
+    assert got["f0_khz"] == pytest.approx(expected["f0_khz"], rel=5e-4)
+    assert got["q"] == pytest.approx(expected["q"], rel=5e-4)
+    assert got["ring_samples"] == 96
+    # the whole bench's figures need their 24 us, which this record lacks
+    with pytest.raises(MeasureError, match="needs 192"):
+        impulse.figures()
+
+
+def test_impulse_ring_figures_fit_only_their_reads(run_dir):
+    # a record whose reads after the 96th are spoiled (a step of 0.5 mV) fits as the clean one within
+    # its first 96 reads; over 150 reads the spoiled tail moves the fit
+    impulse_record(run_dir, 0.0, start=16, periods=210)
+    clean = impulse.ring_figures(96)
+    data = np.loadtxt(run_dir / "impulse.txt")
+    spoiled = data[:, 0] > (16 + 100) * T
+    data[spoiled, 5] += 0.5e-3
+    np.savetxt(run_dir / "impulse.txt", data, fmt="%.12e")
+    assert impulse.ring_figures(96) == pytest.approx(clean, rel=1e-9)
+    longer = impulse.ring_figures(150)
+    assert abs(longer["q"] / clean["q"] - 1) > 1e-3 or abs(longer["f0_khz"] / clean["f0_khz"] - 1) > 1e-3
+
+
+def test_impulse_ring_figures_need_their_reads(run_dir):
+    impulse_record(run_dir, 0.0, start=16, periods=16 + 90)
+    with pytest.raises(MeasureError, match="needs 96"):
+        impulse.ring_figures(96)

@@ -208,3 +208,22 @@ def test_coupled_impulse_sample_by_sample(vvp, tmp_path):
     assert np.max(np.abs(v - want)) < 1e-6 * np.max(np.abs(want))
     # and the couplings do move it: the uncoupled steps differ by far more than that
     assert np.max(np.abs(capacitors.charge_steps(capacitors.CHOSEN, u, ub) - want)) > 1e-3 * np.max(np.abs(want))
+
+
+def test_impulse_figures_over_the_first_reads():
+    # a held record: a pulse read at 10, then a free ring of f0 500 kHz and Q 5 for 96 reads and a
+    # spoiled tail; over the first 96 reads the fit gives the pole pair, over every read it does not
+    period, f0, q = 125e-9, 500e3, 5.0
+    w0 = 2 * math.pi * f0
+    sigma = -w0 / (2 * q)
+    n = np.arange(96)
+    ring = np.exp(sigma * period * n) * np.cos(math.sqrt(w0 ** 2 - sigma ** 2) * period * n + 0.3)
+    u = np.zeros(10 + 200)
+    u[10] = 0.8
+    v = np.concatenate([np.zeros(10), ring, 0.02 * np.ones(104)])
+    f, qq = model.impulse_figures(u, v, 96)
+    assert f == pytest.approx(f0, rel=1e-6) and qq == pytest.approx(q, rel=1e-6)
+    f, qq = model.impulse_figures(u, v)
+    assert abs(qq / q - 1) > 1e-3
+    with pytest.raises(MeasureError):
+        model.impulse_figures(u[:80], v[:80], 96)

@@ -145,3 +145,21 @@ def test_a_tail_that_turns_back_within_the_resolution_is_settled(sign):
     assert list(modelbench.residues(t, tail(0.4e-6), [0.1875e-6], [0.25e-6], 1e-3)) == [0.0]
     assert len(modelbench.residues(t, tail(40e-6), [0.1875e-6], [0.25e-6], 1e-3)) == 0
 
+
+
+def test_the_model_benchs_impulse_records_12_us_after_the_pulse():
+    # the record's end only: 3.53 us to the pulse, then 96 reads of 125 ns and some margin
+    lines = {modelbench.OPTIONS: modelbench.OPTIONS, modelbench.TRAN: modelbench.TRAN}
+    short = modelbench.short_record(lines)
+    assert short[modelbench.OPTIONS] == modelbench.OPTIONS
+    words, old = short[modelbench.TRAN].split(), modelbench.TRAN.split()
+    assert words[2] == "15.6u" and old[2] == "27.6u"
+    assert words[:2] == old[:2] and words[3:] == old[3:]
+    assert 3.53 + modelbench.RING_SAMPLES * PERIOD * 1e6 < 15.6 < 3.53 + 12.2
+    # the retry keeps its own tighter options and gets the same record
+    retry = modelbench.short_record(modelbench.RETRY)
+    assert retry[modelbench.OPTIONS] == modelbench.RETRY[modelbench.OPTIONS]
+    assert retry[modelbench.TRAN].split()[2] == "15.6u"
+    # a tran line that does not end at 27.6 us is refused, not left long
+    with pytest.raises(MeasureError):
+        modelbench.short_record({modelbench.TRAN: "tran 1n 30u uic"})
