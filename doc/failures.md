@@ -399,3 +399,34 @@ devices).
   smaller artificial conductance, not a looser tolerance; tt and ff_hot moved under 1 ps and 0.1 nA
   (clkgen bench, schematic, 2026-12-25). Nothing in the macro's benches computes the generator's
   operating point at reltol under 1e-3: the whole-macro transients start from uic.
+- **Where the rejections come from, with the complements as single inverters.** Copies of the tt
+  impulse deck (schematic cells with the extracted array and OTAs, ngspice's chgtol), run to 2.5 and
+  to 4 us and differenced, so that the 12 steady periods between read what a period costs
+  (2026-12-25): 16,208 iterations, 3,444 accepted and 856 rejected timepoints, 71 rejections a
+  period. With the clock generator replaced by eight ideal pulse sources of its phases' timing at tt
+  (0.34 ns linear edges): 11,612 iterations, 3,213 accepted, 312 rejected, 26 a period. With the
+  generator's four delay chains as two inverters each of longer channel (same kind of delay): 14,816
+  iterations, 3,233 accepted, 844 rejected. So about two thirds of the rejections come with the
+  generator's edges, not its delay chains: the eight output drivers' curved edges (0.27-0.46 ns) and
+  the gates that follow them, where an ideal ramp with a corner at each end, which ngspice takes as
+  breakpoints, costs little; the remaining 26 a period are the switches, the OTAs' and the level
+  shifters' own. The shorter chains were not kept: they cut the non-overlap to 1.26 ns at tt and
+  1.12 at ff_hot and the ss_cold operating point of the clkgen bench failed again.
+- **A looser charge tolerance stopped at the bench's reference mirror again.** chgtol 1e-13 with the
+  device cut (`signoff sim signoff/amaquad.toml impulse --corner tt,ss_cold,ff_hot --samples 0` from
+  a copy with the option in the deck and in meas/impulsebench.py, 2026-12-25) stopped at tt with
+  "timestep too small" at node mref, 1.504 us in (4 ns after a clock edge; mref itself steady at
+  0.5085 V); ss_cold and ff_hot ran through. mref is the gate of the bench's PMOS mirror, driven by
+  an ideal 10 uA source: its only conductance is the diode's. Copies of the deck run to 3 us with 10
+  Mohm from mref to vbench, or with 1 pF there, each ran through. Fix in the bench (a reference as a
+  receiver's bias distribution gives it): benches/fixture.spice gives the source 10 Mohm of output
+  resistance and the mirror's gate 1 pF of cap_cmim to its supply; then chgtol 1e-13 ran through at
+  all three corners (same figures as without the mend at ss_cold and ff_hot to every digit).
+- **Neither the looser charge tolerance nor a longer step limit is within the numerics reference.**
+  Against the reference (`make numerics`: 0.25 ns step limit, reltol 1e-4, 2026-12-25, the circuit
+  after the device cut), CI's numerics err by at most +0.0034% on f0, +0.046% on Q and 0.002 dB on
+  gain. chgtol 1e-13 with the bench's mend: 154,428 iterations at tt against 290,836 (0.53 of them),
+  but Q +0.147% and f0 +0.013% at ff_hot and gain +0.047 dB at ss_cold, over the 0.1%, 0.01% and
+  0.01 dB allowed. A 2 ns step limit: 263,798 iterations at tt (0.91), Q +0.23 / +0.20 / +0.40% at
+  tt / ss_cold / ff_hot. Neither is taken. (The reference itself: 735,127 iterations and 4,618 s at
+  tt, beside other runs.)
