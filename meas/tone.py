@@ -1,11 +1,13 @@
 """Figures of the tone bench: THD and gain at f0 from held samples, and the running supply current.
 
 Reads tone.txt (clk, differential input, differential output, i(vdda), i(vddd)) from the run folder.
-The window is the 128 clock periods that start at the first rising clock edge after 42 us: the tone
-starts at 2 us, and the ring that its start leaves at f0 (time constant 2 Q / w0 = 3.18 us) has
-fallen by 110 dB by then. With 16 us of settling (e^-5, the first window) that decaying ring alone
-read as -74 dBc of THD on a linear filter (the model, 2026-12-24), which the transistors' -77.8 dBc
-matched at 400 and 800 mVpp and at reltol 1e-3 and 1e-4 (design review R36).
+The window is the 128 clock periods that start at the first rising clock edge after 26 us. The tone
+starts at 2 us with a kick (benches/tone.sp, R38) that leaves the ring at f0 (time constant 2 Q / w0
+= 3.18 us) 47 dB under the tone at 4 us; by 26 us it lies 106 dB under it, and its leak into the
+harmonic bins (about 33 dB under the ring) 25 dB under the harmonics (-114 dBc), so that it moves
+THD by less than 0.5 dB in any phase. A tone started plainly needed 40 us for that (the window of 42
+to 58 us before the kick): a ring as large as the tone read -74 dBc of THD on a linear filter after
+16 us of settling, which the transistors' -77.8 dBc matched (design review R36).
 """
 import sys
 
@@ -17,7 +19,7 @@ from .spectrum import thd_dbc, tone_gain_db
 from .waveform import mean_over_periods
 
 F0 = 500e3
-WINDOW_START = 42e-6
+WINDOW_START = 26e-6
 PERIODS = 128
 
 

@@ -125,14 +125,15 @@ def test_impulse_without_a_record_fails(run_dir):
         impulse.figures()
 
 
-def tone_record(run_dir, gain, second, idda, iddd, periods=480, ring=0.0):
+def tone_record(run_dir, gain, second, idda, iddd, periods=480, ring=0.0, ring_from=16):
     time, clk = clock_grid(periods)
     n = np.arange(periods)
     vin_samples = 0.2 * np.sin(2 * math.pi * 500e3 * T * n)
     vout_samples = gain * vin_samples + second * np.sin(2 * math.pi * 1e6 * T * n + 0.4)
-    # the ring that the tone's start at 2 us (period 16) leaves at f0, time constant 2 Q / w0
-    after = np.maximum(n - 16, 0) * T
-    vout_samples = vout_samples + np.where(n >= 16, ring * np.exp(-after / 3.18e-6)
+    # the ring that the tone's start leaves at f0 from period ring_from (16: the start at 2 us; 32: the
+    # kick's end at 4 us), time constant 2 Q / w0
+    after = np.maximum(n - ring_from, 0) * T
+    vout_samples = vout_samples + np.where(n >= ring_from, ring * np.exp(-after / 3.18e-6)
                                            * np.sin(2 * math.pi * 497.4e3 * after + 1.1), 0.0)
     vin = held(time, vin_samples, 63.5e-9 - T)
     vout = held(time, vout_samples, 63.5e-9 - T)
@@ -141,22 +142,56 @@ def tone_record(run_dir, gain, second, idda, iddd, periods=480, ring=0.0):
 
 
 def test_tone_figures(run_dir):
+    # known answers: a halved gain or THD term reads 6 dB off, an inverted gain +0.915 dB, a supply
+    # current of the wrong sign -1.3 mA
     tone_record(run_dir, 0.9, 0.002, 1.2e-3, 0.1e-3)
     got = tone.figures()
     assert got["gain_db"] == pytest.approx(20 * math.log10(0.9), abs=1e-3)
     assert got["thd_dbc"] == pytest.approx(20 * math.log10(0.002 / 0.18), abs=0.01)
     assert got["idd_ma"] == pytest.approx(1.3, rel=2e-3)
+    assert got["vout_pp_mv"] == pytest.approx(360, rel=0.01)
 
 
-def test_tone_window_starts_after_the_start_ring(run_dir):
-    # a linear filter: the tone's start leaves a ring at f0 as large as the tone; by 42 us it has
-    # died, so the harmonics read nothing (at 18 us, e^-5 of it read as -74 dBc)
+def test_tone_window_opens_after_the_kicked_start_ring(run_dir):
+    # the kick leaves the ring 47 dB under the tone at 4 us on the transistors (benches/tone.sp): the
+    # window at 26 us reads it alone under -135 dBc, and a harmonic at -114 dBc within 0.5 dB
+    tone_record(run_dir, 1.0, 0.0, 1e-3, 0.0, ring=0.2 * 10 ** (-47 / 20), ring_from=32)
+    assert tone.figures()["thd_dbc"] < -135
+    second = 0.2 * 10 ** (-114 / 20)
+    tone_record(run_dir, 1.0, second, 1e-3, 0.0, ring=0.2 * 10 ** (-47 / 20), ring_from=32)
+    assert tone.figures()["thd_dbc"] == pytest.approx(-114, abs=0.5)
+
+
+def test_tone_window_catches_a_plain_start(run_dir):
+    # a tone started with no kick rings as large as itself: at 26 us that reads as THD far above
+    # the circuit's -114 dBc (-98 dBc), so a bench that lost its kick does not read as a quiet circuit
     tone_record(run_dir, 1.0, 0.0, 1e-3, 0.0, ring=0.2)
-    assert tone.figures()["thd_dbc"] < -100
+    assert tone.figures()["thd_dbc"] > -105
 
 
 def test_tone_needs_its_whole_window(run_dir):
-    tone_record(run_dir, 1.0, 0.0, 1e-3, 0.0, periods=460)
+    # the window runs from period 208 (26 us) through period 335 and its current to 336 T
+    tone_record(run_dir, 1.0, 0.0, 1e-3, 0.0, periods=337)
+    assert tone.figures()["gain_db"] == pytest.approx(0.0, abs=1e-6)
+    tone_record(run_dir, 1.0, 0.0, 1e-3, 0.0, periods=335)
+    with pytest.raises(MeasureError):
+        tone.figures()
+
+
+@pytest.mark.parametrize("garble", ["word", "short row", "no file", "no clock"])
+def test_tone_refuses_a_garbled_record(run_dir, garble):
+    tone_record(run_dir, 1.0, 0.0, 1e-3, 0.0)
+    path = run_dir / "tone.txt"
+    lines = path.read_text().splitlines()
+    if garble == "word":
+        lines[3000] = lines[3000].replace(lines[3000].split()[5], "0.1x", 1)
+    elif garble == "short row":
+        lines[3000] = " ".join(lines[3000].split()[:8])
+    elif garble == "no clock":
+        lines = [" ".join(words[:1] + ["0.0"] + words[2:]) for words in (line.split() for line in lines)]
+    path.write_text("\n".join(lines) + "\n")
+    if garble == "no file":
+        path.unlink()
     with pytest.raises(MeasureError):
         tone.figures()
 
@@ -322,12 +357,13 @@ def test_impulse_held_response_needs_its_24_us(run_dir):
 
 
 def test_tone_window_reads_before_each_falling_edge(run_dir):
-    # the first rising edge at or after 42 us starts the window (period 336, its edge from 0 to 0.3 ns
+    # the first rising edge at or after 26 us starts the window (period 208, its edge from 0 to 0.3 ns
     # crosses mid-supply at 0.15 ns); one read a period, 2 ns before the falling edge (55 to 62.8 ns)
     tone_record(run_dir, 1.0, 0.0, 1e-3, 0.0)
     wave = tone.table("tone.txt", ["clk", "vin", "vout", "idda", "iddd"])
     start, instants, vin, vout = tone.window(wave, 0.6)
-    assert start == pytest.approx(336 * T + 0.15e-9, abs=1e-12)
-    assert 336 * T + 53e-9 < instants[0] < 336 * T + 61e-9
+    assert tone.WINDOW_START == 26e-6
+    assert start == pytest.approx(208 * T + 0.15e-9, abs=1e-12)
+    assert 208 * T + 53e-9 < instants[0] < 208 * T + 61e-9
     assert len(instants) == 128 and np.allclose(np.diff(instants), T, atol=8e-9)
-    assert vin == pytest.approx(0.2 * np.sin(2 * math.pi * 500e3 * T * np.arange(336, 464)), abs=1e-9)
+    assert vin == pytest.approx(0.2 * np.sin(2 * math.pi * 500e3 * T * np.arange(208, 336)), abs=1e-9)

@@ -252,6 +252,28 @@ A short note for each design failure met, with its cause and its fix (or why it 
   the tone fails the old window (-75.6 dBc) and passes the new one (below -100 dBc). With it the
   tone reads THD -112.5 dBc and gain -0.322 dB at tt (`signoff sim signoff/amaquad.toml tone
   --corner tt --samples 0`, inside `make thd-floor`, 2026-12-24, schematic cells, extracted array).
+- **A kick of twice the amplitude for tau ln 2 does not start the tone in its steady state (R38).**
+  The plan (architecture, "After the drawn OTA") took the output's envelope near f0 as a first-order
+  lag, so that twice the amplitude for tau ln 2 (2.2 us) would bring it to the tone's own at once and
+  the window could open some 17 us after the start. The charge equations (meas/capacitors.py,
+  charge_steps, with CA and CB scaled to tt's f0 of 499.68 kHz, C4 to its Q of 5.004 and C1 to its
+  gain) leave the ring at the kick's end 21-24 dB under the tone for any kick length from 2.0 to 2.2
+  us and 34 dB at best for any kick size: the lag is only the response's in-phase part, and its
+  quadrature part, 1 / (2 Q) of it, takes no share of a kick in phase with the tone. Fix: a kick
+  of 2.14 times the amplitude with a phase lead of -0.04 rad for one cycle (2 us, ending on a zero
+  crossing), which nulls that ring in the equations; 0.05% of f0 off leaves -49 dB, 1% of Q -44 dB.
+  On the transistors the ring then reads 47 dB under the tone at 4 us and falls 2.7 dB a microsecond
+  (a copy of benches/tone.sp kicked so, run to 58.1 us, against today's plain start at the same
+  instants, read from both records: `signoff sim signoff/amaquad.toml tone --corner tt --samples 0`,
+  2026-12-25, schematic cells with the extracted array and OTAs). A window opening 17 us after the
+  start (19 us) still read THD 1.3 dB over the plain start's (-112.69 against -114.03 dBc), 18 us
+  after it 0.6 dB (-113.40); from 20 us after the start on, every window read within 0.4 dB of it
+  (-113.98 to -114.42 dBc, the same 0.4 dB spread as windows of one run from 25 to 42 us, which the
+  ring no longer reaches), gain within 0.0001 dB and idd within 0.01%. The window opens at 26 us (24
+  us after the start), where the ring's leak into the harmonic bins (about 33 dB under the ring, on a
+  synthetic record) lies 25 dB under the harmonics, so that it moves THD by less than 0.5 dB in any
+  phase; the record is 42.1 us against 58.1. A circuit change that moves f0 or Q at tt needs kick
+  and lead solved again (benches/tone.sp).
 
 ## Run cost (R33)
 Where an impulse's timepoints go, from a copy of benches/impulse.sp at tt that stopped every 0.25 us
@@ -331,7 +353,6 @@ devices).
   the played-back sequencer read 10,416 iterations and 570 rejections against 10,595 and 590, and
   1 ns source edges on the clock (0.3 ns in benches/fixture.spice) 10,833 and 597 (copies of the
   impulse deck, 2026-12-25).
-
 ## Drawn OTA (R31, R33, R35)
 - **Wide mirror fingers starved the OTA.** The first cut drew the tail xm0 as 2 fingers of 32 um and
   the second-stage loads xm10/xm11 as 4 of 28 um (the schematic: 8 and 14 fingers of 8 um, the bias
