@@ -353,6 +353,22 @@ devices).
   the played-back sequencer read 10,416 iterations and 570 rejections against 10,595 and 590, and
   1 ns source edges on the clock (0.3 ns in benches/fixture.spice) 10,833 and 597 (copies of the
   impulse deck, 2026-12-25).
+- **The wake-up's record cannot be cut: its virtual grounds are still settling at its end (R13,
+  R38).** The wake-up bench reads each virtual ground's common mode at the ready edge against its
+  final value, the mean of the held reads over the record's last 4 clock periods. At tt, pd_skew_ns
+  0, integrator 1's common mode still rises 0.13 mV in the last 0.25 us of the 4.5 us record (302.55,
+  303.11, 303.48, 303.67, 303.81 mV at 3.44 to 4.44 us: a time constant of about 0.56 us), so the
+  settled value lies about 0.2 mV over the final one and vg1_cm_err_mv (13.41 mV) about 0.2 mV under
+  the error against it. The same record cut at 4.0 / 3.5 / 3.0 us reads vg1_cm_err_mv 12.90 / 11.55
+  / 8.30 mV and vg2_cm_err_mv 13.27 / 12.13 / 8.88 against 13.65 (out_cm_offset_mv 3.32 / 3.43 / 3.85
+  against 3.29; ready_us, cm_settle_us and vout_diff_mv the same to their printed digits down to
+  2.75 us): a shorter record would read the pending rows wakeup_vg1_cm and wakeup_vg2_cm lower with
+  the circuit unchanged, which eases them. The record stays 4.5 us (`signoff sim
+  signoff/amaquad.toml wakeup --corner tt --samples 0`, 2026-12-25, schematic cells with the
+  extracted array and OTAs; the records cut after the run, which gives the same points as a shorter
+  run since the step limit is tran's 1 ns either way). Open: a record long enough for the final
+  value to settle within 0.05 mV (about 5.3 us) would read the rows about 0.2 mV higher.
+
 ## Drawn OTA (R31, R33, R35)
 - **Wide mirror fingers starved the OTA.** The first cut drew the tail xm0 as 2 fingers of 32 um and
   the second-stage loads xm10/xm11 as 4 of 28 um (the schematic: 8 and 14 fingers of 8 um, the bias
