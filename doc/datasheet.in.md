@@ -234,9 +234,11 @@ wire loads; they are not drawn.
 ## What is estimated, and what is not done
 
 - Output noise is an estimate (.noise of the frozen network in each phase, in band and folded), stated as such.
-- THD is read at tt only, 40 us after the tone starts (the ring of its start has died): -114.0 dBc
-  at 400 mVpp out; the same bench at 800 mVpp reads -101.9 dBc, and at reltol 1e-4 -114.7 and
-  -102.3 dBc (`make thd-floor`, 2026-12-25, schematic cells with the extracted array and OTAs).
+- THD is read at tt only, 24 us after the tone starts, which is kicked so that the ring of its start
+  lies under the harmonics by then (R38; 40 us after a plain start before): -114.1 dBc at 400 mVpp
+  out (-114.0 with the plain start); with the plain start the same bench at 800 mVpp read -101.9
+  dBc, and at reltol 1e-4 -114.7 and -102.3 dBc (`make thd-floor`, 2026-12-25, schematic cells with
+  the extracted array and OTAs).
 - Only the capacitor array and the OTA are drawn and extracted; the CMFB, bias, clock generator,
   switches, level shifters and sequencer are schematic cells (the sequencer is its synthesised netlist of kit cells in the
   wake-up and power-down benches and in co-simulation elsewhere).
