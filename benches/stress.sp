@@ -6,7 +6,10 @@
 * view, benches/seq_cosim.sp). From 2.1 us, after ready, a tone at f0 drives the input: twice the
 * full-swing amplitude for 2.2 us (the ring time constant is 3.2 us, so the output envelope reaches
 * 1 - exp(-0.69) = 0.5 of twice the final amplitude), then 400 mVpp differential, which holds the
-* output at about 400 mVpp differential (vcm +- 0.1 V a side) for the last 2 us.
+* output at about 400 mVpp differential (vcm +- 0.1 V a side) from 4.3 us: its trough at 4.45 us
+* and its peak at 5.45 us, where the record ends 0.15 us later (5.6 us; 6.4 us before, whose last
+* 0.8 us decided no figure: at ff_hot from either drift the largest voltage came at 2.0 us, in the
+* wake-up, and the output's trough and peak at 4.45 and 5.45 us; 2026-12-25).
 * Devices: in each bootsw (xb5p, xb5n, xb3p, xb3n) and boostline (xbl1, xbl2, xblr) every device with
 * a terminal on a boosted node (ms, mbi, mgc, mt, mp), and the NMOS on the boosted lines (xs5pv,
 * xs5nv, xs3pv, xs3nv, xr1op, xr1on, xr2op, xr2on). The deck writes stress.txt (their terminals' nodes
@@ -14,7 +17,7 @@
 * prints, for each, the largest |v(g) - v(s)|, |v(g) - v(d)|, |v(g) - v(b)| from 0.2 us, and the
 * figures vgs_max_v, vgd_max_v, vgb_max_v (the largest over all those devices), margin_mv = 1000
 * (vdda - the largest of the three), vdd_v, vall_max_v (the largest over the whole run, start
-* included), vod_max, vod_min and vod_pp_mv (the output's swing over the last 2 us).
+* included), vod_max, vod_min and vod_pp_mv (the output's swing over 4.4 to 5.6 us).
 * Step 0.1 ns: method=gear moves the charge of a floating boosted node on a long step over a clock
 * edge (benches/switch.sp), which would read as a false overstress.
 .include ../spice/integrators.spice
@@ -42,7 +45,7 @@ save v(xdut.xint.xnet.xb5p.t) v(xdut.xint.xnet.xb5p.x) v(xdut.xint.xnet.xb5p.y) 
 save v(xdut.xint.xnet.xbl1.y) v(xdut.xint.xnet.xbl2.cb) v(xdut.xint.xnet.xbl2.t) v(xdut.xint.xnet.xbl2.x) v(xdut.xint.xnet.xbl2.y) v(xdut.xint.xnet.xblr.cb)
 save v(xdut.xint.xnet.xblr.t) v(xdut.xint.xnet.xblr.x) v(xdut.xint.xnet.xblr.y)
 save v(ready) v(outp) v(outn) v(xdut.xint.xnet.c5pt) v(xdut.xint.xnet.c3pt) v(xdut.rst_int) v(xdut.p1d) v(xdut.p2d)
-tran 0.1n 6.4u uic
+tran 0.1n 5.6u uic
 * the column order is meas/stress.py's NODES
 wrdata stress.txt v(vdda) v(vcm) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n)
 + v(xdut.xint.g5p) v(xdut.xint.g5n) v(xdut.xint.g3p) v(xdut.xint.g3n) v(xdut.xint.bl1) v(xdut.xint.bl2)

@@ -7,8 +7,9 @@ bench starts with uic, every node but the drifted plates at 0 while the sequence
 initialise, which is no state of the macro), and the largest of the three over the whole run.
 Prints the table, then: vgs_max_v, vgd_max_v, vgb_max_v (the largest over the devices), vall_max_v
 (the whole run's), vdd_v (the highest vdda), margin_mv = 1000 (vdd_v - the largest of vgs, vgd,
-vgb), vod_max and vod_min (the differential output over 4.4 to 6.4 us, its points inside that
-span) and vod_pp_mv, their difference.
+vgb), vod_max and vod_min (the differential output over 4.4 to 5.6 us, its points inside that
+span: the full-swing tone's trough at 4.45 us and its peak at 5.45 us) and vod_pp_mv, their
+difference.
 """
 import sys
 
@@ -57,7 +58,7 @@ DEVICES = (bootsw("xb5p", "g5p", "outp", "c5pb") + bootsw("xb5n", "g5n", "outn",
               ("xr2on", "blr", "vcm", "outn", "vcm", "blr's boost against integrator 2's output")])
 
 WINDOW = 0.2e-6            # the devices are judged from here on (strictly after)
-VOD = (4.4e-6, 6.4e-6)     # the output's swing: the last 2 us of the tone
+VOD = (4.4e-6, 5.6e-6)     # the output's swing: a trough (4.45 us) and a peak (5.45 us) of the full-swing tone
 
 
 def device_stress(wave, devices=DEVICES, window=WINDOW):
