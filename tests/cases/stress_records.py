@@ -59,3 +59,7 @@ def main():
     words[7] = "nan(0x7)"
     text[5] = " ".join(words)
     (HERE / "stress_garbled.txt").write_text("\n".join(text) + "\n")
+
+
+if __name__ == "__main__":
+    main()
