@@ -15,10 +15,6 @@ xdrvp pd pdi vdrv 0 sg13g2_inv_2
 * iref: 10 uA from a kit PMOS mirror (1:1, L = 2 um for output resistance) on the bench's supply;
 * the pin current is measured by viref.
 iset mref 0 10u
-* the reference as a receiver's bias distribution gives it: the current source's output resistance
-* (10 Mohm, a cascoded source's) and the mirror's gate decoupled to its supply (1 pF of cap_cmim)
-rset mref vbench 10meg
-xcref mref vbench cap_cmim w=25.8u l=25.8u
 xmr1 mref mref vbench vbench sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmr2 irefm mref vbench vbench sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 viref irefm iref 0

@@ -455,15 +455,25 @@ devices).
   "timestep too small" at node mref, 1.504 us in (4 ns after a clock edge; mref itself steady at
   0.5085 V); ss_cold and ff_hot ran through. mref is the gate of the bench's PMOS mirror, driven by
   an ideal 10 uA source: its only conductance is the diode's. Copies of the deck run to 3 us with 10
-  Mohm from mref to vbench, or with 1 pF there, each ran through. Fix in the bench (a reference as a
-  receiver's bias distribution gives it): benches/fixture.spice gives the source 10 Mohm of output
-  resistance and the mirror's gate 1 pF of cap_cmim to its supply; then chgtol 1e-13 ran through at
-  all three corners (same figures as without the mend at ss_cold and ff_hot to every digit).
+  Mohm from mref to vbench, or with 1 pF there, each ran through. Tried in the bench (a reference as
+  a receiver's bias distribution gives it: 10 Mohm of source resistance and 1 pF of cap_cmim on the
+  mirror's gate): chgtol 1e-13 then ran through at all three corners (the same figures as without it
+  at ss_cold and ff_hot, to every digit), but chgtol 3e-14 with it stopped at ff_hot 8.50 us in, again
+  at node mref. So a held mref does not remove the stop; the node that ngspice names is where Newton
+  gave up at a step of 1e-21 s, not a node left floating. Cause not isolated; the bench keeps its
+  ideal source (the numerics reference ran with it) and CI keeps ngspice's chgtol.
 - **Neither the looser charge tolerance nor a longer step limit is within the numerics reference.**
   Against the reference (`make numerics`: 0.25 ns step limit, reltol 1e-4, 2026-12-25, the circuit
   after the device cut), CI's numerics err by at most +0.0034% on f0, +0.046% on Q and 0.002 dB on
   gain. chgtol 1e-13 with the bench's mend: 154,428 iterations at tt against 290,836 (0.53 of them),
   but Q +0.147% and f0 +0.013% at ff_hot and gain +0.047 dB at ss_cold, over the 0.1%, 0.01% and
-  0.01 dB allowed. A 2 ns step limit: 263,798 iterations at tt (0.91), Q +0.23 / +0.20 / +0.40% at
-  tt / ss_cold / ff_hot. Neither is taken. (The reference itself: 735,127 iterations and 4,618 s at
-  tt, beside other runs.)
+  0.01 dB allowed (with or without the bench's mend: the same figures). A 2 ns step limit: 263,798 iterations at tt (0.91), Q +0.23 / +0.20 / +0.40% at
+  tt / ss_cold / ff_hot. chgtol 5e-14 (with the bench's mend): 182,506 iterations at tt (0.63), Q
+  +0.114% at ff_hot. chgtol 3e-14: stopped at ff_hot (above). chgtol 2e-14: 241,709 iterations at
+  tt (0.83), gain +0.0105 dB at ss_cold. The ss_cold gain does not move monotonically with chgtol
+  (+0.047, +0.007, +0.015, +0.011 dB at 1e-13, 5e-14, 3e-14, 2e-14): it is the figure most sensitive
+  to the steps after each edge. None is taken: CI keeps ngspice's chgtol and the 1 ns step limit.
+  (The reference itself: 735,127 iterations and 4,618 s at tt, beside other runs.) Runs: `signoff
+  sim signoff/amaquad.toml impulse --corner tt,ss_cold,ff_hot --samples 0` from copies with each
+  option, judged by `python3 -m meas.numerics` against build/numerics, 2026-12-25, schematic cells
+  with the extracted array and OTAs.
