@@ -10,6 +10,9 @@ signoff/amaquad.toml`` of 2026-12-24 05:29 UTC (the whole run) or from the ``sig
 name; the clean-clone CI run of 2026-12-24 17:37 UTC read the same figures to the digits given. "pending" means the row stands in ``signoff/pending``. Lines R31-R36 are findings on the plan's
 section "After the first release": all six are built, with their runs; R31 and R35 with the drawn
 OTA (``layout/ota.tcl``, ``signoff/ota.toml``), from the clean-clone run of 2026-12-25 05:40 UTC (commit 23eafee).
+Lines R37-R43 are findings of the review of the drawn OTA, on the plan's section "After the drawn
+OTA": R38, R40, R42 and R43 are built, with the runs they name (2026-12-25, schematic cells with the
+extracted array and OTAs); R37, R39 and R41 say "not yet built" and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -313,3 +316,78 @@ OTA (``layout/ota.tcl``, ``signoff/ota.toml``), from the clean-clone run of 2026
        drift 0 and 1: margin -27.3 mV both; ``signoff sim``, 2026-12-24, schematic cells with the
        extracted array); rst_droop_mv 2.68287 against 2.683, which the old deck formed from measures
        rounded to 7 digits
+   * - R37
+     - drawing the switches voids the stability rows (benches read switch conductances by instance
+       name)
+     - not yet built: the switches are not drawn yet (the switched-capacitor core is the next block);
+       the benches still read ``@n.xa.xnet...[gds]`` by instance name
+     - open until the switches' layout key lands; listed in ``signoff/pending`` (key switch_probes)
+   * - R38
+     - the cost plan does not reach 12,000 CPU-s, and a smooth tone ramp saves nothing
+     - the tone kicked (``benches/tone.sp``: 2.14 times its amplitude, 0.04 rad ahead, for one cycle,
+       solved on the charge equations at tt's f0 and Q; a kick of twice the amplitude for tau ln 2
+       left the ring only 21-24 dB under the tone) and windowed from 26 us, its record 42.1 us
+       against 58.1; the stress record to 5.6 us; the model bench's own transistor impulse 12 us
+       after the pulse (``meas/modelbench.py``, ``tests/test_modelbench.py``,
+       ``tests/test_benches.py::test_impulse_ring_figures_over_12_us``); 32 devices fewer a run
+       (the clock generator's complements as single inverters, one output a level shifter);
+       ``scripts/cost_table.py`` gives iterations and transistor-iterations
+       (``tests/test_cost_table.py``)
+     - the tone against the 58 us run at tt: thd -114.093 against -114.033 dBc, gain_tt -0.01219
+       against -0.01222 dB, idd 0.917776 against 0.917775 mA (bands 0.5 dB, 0.005 dB, 0.5%: met),
+       470,360 iterations against 647,464; stress at ff_hot every figure the same, 147,250 iterations
+       against 169,042; the model bench at tt model_f0 +0.0701 % as with 24 us, its impulse 164,250
+       iterations against 290,836 (``signoff sim``, 2026-12-25); the wake-up's record stays 4.5 us
+       (a shorter one reads the pending rows wakeup_vg1_cm, wakeup_vg2_cm lower with the circuit
+       unchanged). The whole run's cost and the 12,000 CPU-s budget: README, "Cost of a run"
+       (missed: pending key ci_budget, with the lever for what is left)
+   * - R39
+     - LVS of the drawn switch and CMFB cells fails; the isolated wells have no extracted device
+     - not yet built: neither the switches nor the CMFB is drawn yet
+     - open with the switched-capacitor core; listed in ``signoff/pending`` (key switch_core_lvs)
+   * - R40
+     - a numerics change judged on the impulse alone can void other rows
+     - ``make numerics`` (``numerics/reference.toml``: the impulse at a 0.25 ns step limit and reltol
+       1e-4 at tt, ss_cold, ff_hot; ``meas/numerics.py`` with ``tests/test_numerics.py``); the
+       impulse's retry restores the runs' own options with tighter vntol and abstol whatever the
+       first attempt loosens (``tests/test_impulsebench.py``); candidates chgtol 1e-13, 5e-14,
+       3e-14, 2e-14 and a 2 ns step limit, each at the three corners
+     - the reference (2026-12-25, after the device cut): f0 499.661 / 499.187 / 499.809 kHz, Q
+       4.99887 / 4.93401 / 5.04075, gain 0.3490 / 0.3859 / 0.3126 dB at tt / ss_cold / ff_hot; CI's
+       numerics err by at most +0.0034 % on f0, +0.046 % on Q, 0.002 dB on gain. No candidate is
+       within the tolerances: chgtol 1e-13 Q +0.147 % at ff_hot and gain +0.047 dB at ss_cold;
+       5e-14 Q +0.114 % at ff_hot; 3e-14 stopped at ff_hot (node mref); 2e-14 gain +0.0105 dB at
+       ss_cold; 2 ns Q +0.40 % at ff_hot (``doc/failures.md``, "Run cost (R38, R40)"). CI's
+       numerics stay, so no whole run was needed to admit a change
+   * - R41
+     - a clock-range mode breaks the wake-up at the bottom and settling at the top
+     - not yet built: the macro has no clock-range mode; N_WAKE and N_SETTLE stay fixed for the 8 MHz
+       clock
+     - open; listed in ``signoff/pending`` (key clock_range_mode)
+   * - R42
+     - the OTA's fast-mode phase margin read 54.7 deg at x_ff_hot_low and no row read it
+     - the stability bench's parameter ``fast``; rows of the project's own pm_ota1_fast to
+       pm_cm2_fast (at least 60 deg, three corners) and pm_*_fast_low (ff_hot at vdda 1.08 V, the
+       crossing x_ff_hot_low); ``tests/test_stability_rows.py``; the stability bench by ``signoff
+       sim`` at the three corners and the four crossings (2026-12-25)
+     - met with no circuit change: fast-mode margins 61.8 deg or more (least: OTA1's CM loop at
+       x_ss_bcs; DM 67.1 or more), the normal mode as before. The 54.7 deg was the OTA block bench's
+       bound with CF on an ideal ground through an ideal switch; in the circuit CF reaches OTA2's
+       virtual ground through its switch, and that case is now named pm_fast_gnd_deg
+       (``doc/crossings.md``, ``doc/failures.md``, "Fast mode (R42)")
+   * - R43
+     - from a checkout whose path holds capitals the co-simulation did not load and the impulse ran
+       with no sequencer
+     - ``meas/spicerun.py`` copies a file that a .model line names through $ROOT into the run folder
+       under a lower-case name; a log with "Unable to open input file" or "mismatched
+       XSPICE/co-simulator ... counts" fails its run, naming the cause (the command benches, and
+       ``meas/cosim.py`` for the plain decks' posts); a run whose co-simulation did not load is
+       ended at once (its ngspice was seen to hang); ``tests/test_cosim.py`` runs the sequencer's
+       deck from tmp/CapsA/Amaquad, ``tests/test_spicerun.py``
+     - tests pass (the sequencer wakes from the path with capitals; the old absolute path fails
+       naming the lowercased .vvp); the clean-clone CI run of 2026-12-25 14:31 UTC ran from
+       /tmp/CapsCI/Amaquad (README)
+   * - review note (after R43)
+     - meas/impulsebench.py and meas/modelbench.py import each other
+     - the ngspice runner in a module of its own, ``meas/spicerun.py`` (``tests/test_spicerun.py``)
+     - no import between the two benches but modelbench's use of the impulse bench's run
