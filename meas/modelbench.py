@@ -29,6 +29,9 @@ Cost (`signoff sim signoff/amaquad.toml model --corner C --samples 0`, 2026-12-2
 8-core machine): tt 1,025 CPU-s (impulse 895, settle 121 with a 1.75 us record), ss_cold 908 CPU-s
 (impulse 804, settle 95 with 1.3 us), over the 10-12 CPU-minute aim: the impulse is most of it. In
 the clean-clone CI run of commit 30904b5 (2026-12-24 20:41 UTC): tt 714 CPU-s (impulse 627, settle 79).
+With the 12 us record (R38; `signoff sim signoff/amaquad.toml model --corner tt --samples 0`,
+2026-12-25, beside other runs): the impulse 164,250 iterations against 290,836 for 24 us, model_f0
++0.0701 % as before.
 """
 import math
 import re
