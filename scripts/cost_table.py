@@ -207,13 +207,15 @@ def transistors_by_deck(run):
 
 
 def transistor_iterations(runs, transistors):
-    """Sum over runs and their decks of iterations times the deck's transistors (the one run's)."""
+    """Sum over runs and their decks of iterations times the deck's transistors (the one run's). A
+    second attempt (deck NAME_retry, meas/impulsebench.py) is the deck NAME again."""
     total = 0.0
     for run in runs:
         for deck, iterations in run["decks"].items():
-            if deck not in transistors:
+            same = deck[: -len("_retry")] if deck.endswith("_retry") and deck not in transistors else deck
+            if same not in transistors:
                 raise CostError(f"{run['folder']}: deck {deck} is not in the bench's one run")
-            total += iterations * transistors[deck]
+            total += iterations * transistors[same]
     return total
 
 

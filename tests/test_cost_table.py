@@ -67,6 +67,11 @@ def test_transistor_iterations_of_known_answers(run):
     # a deck that the one run lacks fails
     with pytest.raises(cost_table.CostError):
         cost_table.transistor_iterations(benches["model"]["faults"], {"impulse": 4})
+    # a second attempt counts with its first attempt's deck; a retry of a deck that is not there fails
+    retried = [{"folder": run, "decks": {"impulse": 100, "impulse_retry": 300}}]
+    assert cost_table.transistor_iterations(retried, {"impulse": 4, "settle": 1}) == 1600
+    with pytest.raises(cost_table.CostError):
+        cost_table.transistor_iterations(retried, {"settle": 1})
 
 
 def test_the_typical_run_whatever_the_order(run):
