@@ -55,13 +55,8 @@ xc8 p2db vss cap_cmim w=7.2u l=7.2u
 set num_threads=1
 save vdda#branch v(vdda) v(clk) v(clk_en) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db)
 * reltol 1e-5 for the whole run: at 1e-4 the integration error (tens of aC a period) exceeds the
-* ss_cold parked leakage (under 1 nA), and the ss_cold operating point did not converge (clk node).
-* gmin 1e-15 (ngspice's default 1e-12): with the complements as single inverters (R38) the ss_cold
-* operating point failed again at reltol 1e-5 and 1e-4 (gmin and source stepping, NaN on every node;
-* it converged at 1e-3, which this bench cannot use); a smaller gmin is a smaller artificial
-* conductance on each junction, not a looser tolerance, and the tt and ff_hot figures move by
-* under 1 ps and 0.1 nA with it (clkgen bench, 2026-12-25)
-option reltol=1e-5 gmin=1e-15
+* ss_cold parked leakage (under 1 nA), and the ss_cold operating point did not converge (clk node)
+option reltol=1e-5
 tran 20p 1025n
 let u = v(vdda)
 let n1 = v(p1)/u

@@ -1,16 +1,17 @@
 * clkgen: two-phase non-overlapping clock generator of amaquad, with delayed phases for bottom-plate
-* sampling and complements (IHP SG13G2, sg13_lv devices only).
+* sampling and exact complements for the transmission gates (IHP SG13G2, sg13_lv devices only).
 * Ports: clk (8 MHz CMOS clock, 0.2-0.5 ns edges), clk_en (1 = run, 0 = park), p1 p1b p1d p1db
 * p2 p2b p2d p2db (phases and complements), vdda vss.
 *   p1 is high while clk is high, p2 while clk is low, less the non-overlap; p1d/p2d rise and fall
-*   about 0.9 ns after p1/p2; pXb/pXdb are the complements, one inverter delay ahead of their phase.
+*   about 0.9 ns after p1/p2; pXb/pXdb are the complements with the same edge times.
 *   clk_en = 0 holds every phase low and every complement high; nothing but the first gate's clk
 *   input toggles then, so the block draws leakage only.
 * Topology: g0 = nand(clk, clk_en), gi = not g0; cross-coupled NANDs x1 = nand(gi, fb2) and
 * x2 = nand(g0, clk_en, fb1), each phase's NAND output feeding (a) the early output pair, (b) a
-* long-channel delay and the delayed output pair; fbX is pXdb through a long-channel non-overlap
-* delay, so a phase opens only after the whole other family is closed (pXdb leads pXd by one
-* inverter, some 50-120 ps, well inside that delay: nonoverlap_ns counts from the last line). Every output pair is y -> {complement's driver, inverter z -> phase's driver}.
+* long-channel delay and the delayed output pair; fbX is pXdb (the last line of phase X to close)
+* through a long-channel non-overlap delay, so a phase opens only after the whole other family is
+* closed. Every output pair is y -> {inverter z, pass gate w} -> two equal drivers, z and w held
+* together by a weak cross-coupled pair.
 * Figures (benches/clkgen.sp, 0.3 pF of switch load per line): see the bench header.
 * Diffusions: as=ad=W*0.34u, ps=pd=2*(W+0.34u) (one finger, contact on each side).
 .subckt clkgen clk clk_en p1 p1b p1d p1db p2 p2b p2d p2db vdda vss
@@ -36,25 +37,26 @@ xmx2pa x2 g0 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xmx2pb x2 clk_en vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=1
 xmx2pc x2 fb1 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=1
 * ===== phase 1
-* output pair p1/p1b from x1 (low = phase on). y: 0.5/1u, light load on the NAND; it drives the
-* complement's driver itself and z (inverter 1/2u) the true line's, so the complement leads its phase
-* by z's delay (skew_ns in benches/clkgen.sp). A single inverter a complement (R38): the pass gate
-* and the cross-coupled keeper pair that aligned the two cost 6 devices a pair, 24 in all, and set
-* many of the timepoints after each edge; the complements drive only the CMFBs' PMOS switches (p1b,
-* p2b) and the boost cells' pull-downs (p1db, p2db), which a lead of 52-120 ps leaves alone (skew_ns
-* 79 ps at tt, 120 at ss_cold, 52 at ff_hot against 41, 57 and 29 with the pass gates; nonoverlap
-* 1.58, 1.91, 1.42 ns against 1.79, 2.24, 1.55; edge 0.34, 0.46, 0.27 ns; idd 29.9, 27.1, 33.1 uA
-* against 31.3, 28.2, 35.3; clkgen bench, schematic, 2026-12-25).
+* output pair p1/p1b from x1 (low = phase on). y: 0.5/1u, light load on the NAND.
+* z (inverter 1/2u) and w (always-on pass gate 1/2u, the delay of an inverter without the
+* inversion) are complements that reach the drivers together; the weak cross-coupled pair
+* 0.3/0.6u pulls their crossings together (complement skew about 40 ps).
 xmp1yn yp1 x1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u m=1
 xmp1yp yp1 x1 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=1
 xmp1zn zp1 yp1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=1
 xmp1zp zp1 yp1 vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=1
+xmp1tn yp1 vdda wp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=1
+xmp1tp yp1 vss wp1 vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=1
+xmp1kzn wp1 zp1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u m=1
+xmp1kzp wp1 zp1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u m=1
+xmp1kwn zp1 wp1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u m=1
+xmp1kwp zp1 wp1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u m=1
 * drivers: n 4u, p 9.5u at L 0.15u for 0.3 pF with <= 0.5 ns edges at ss_cold; L 0.15u halves the
 * PMOS off-current (2.2 against 4.3 nA/um at ff_hot) for 14% less drive
 xmp1dn p1 zp1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u m=1
 xmp1dp p1 zp1 vdda vdda sg13_lv_pmos w=9.5u l=0.15u ng=1 as=3.23p ad=3.23p ps=19.68u pd=19.68u m=1
-xmp1bdn p1b yp1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u m=1
-xmp1bdp p1b yp1 vdda vdda sg13_lv_pmos w=9.5u l=0.15u ng=1 as=3.23p ad=3.23p ps=19.68u pd=19.68u m=1
+xmp1bdn p1b wp1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u m=1
+xmp1bdp p1b wp1 vdda vdda sg13_lv_pmos w=9.5u l=0.15u ng=1 as=3.23p ad=3.23p ps=19.68u pd=19.68u m=1
 * delay x1 -> x1d: four inverters 0.3/0.6u at L 0.65u (self-loaded). Long channels are
 * nearly free of velocity saturation, so the delay moves little over corners (0.82 ns ff_hot,
 * 0.87 tt, 0.97 ss_cold) against 2.3:1 for minimum-length gates; 0.5-1.5 ns is asked.
@@ -71,10 +73,16 @@ xmp1dyn yp1d x1d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 xmp1dyp yp1d x1d vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=1
 xmp1dzn zp1d yp1d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=1
 xmp1dzp zp1d yp1d vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=1
+xmp1dtn yp1d vdda wp1d vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=1
+xmp1dtp yp1d vss wp1d vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=1
+xmp1dkzn wp1d zp1d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u m=1
+xmp1dkzp wp1d zp1d vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u m=1
+xmp1dkwn zp1d wp1d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u m=1
+xmp1dkwp zp1d wp1d vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u m=1
 xmp1ddn p1d zp1d vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u m=1
 xmp1ddp p1d zp1d vdda vdda sg13_lv_pmos w=9.5u l=0.15u ng=1 as=3.23p ad=3.23p ps=19.68u pd=19.68u m=1
-xmp1dbdn p1db yp1d vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u m=1
-xmp1dbdp p1db yp1d vdda vdda sg13_lv_pmos w=9.5u l=0.15u ng=1 as=3.23p ad=3.23p ps=19.68u pd=19.68u m=1
+xmp1dbdn p1db wp1d vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u m=1
+xmp1dbdp p1db wp1d vdda vdda sg13_lv_pmos w=9.5u l=0.15u ng=1 as=3.23p ad=3.23p ps=19.68u pd=19.68u m=1
 * non-overlap delay p1db -> fb1: four inverters 0.3/0.6u at L 0.8u. The other phase opens
 * only after this phase's last line (p1d) has fallen and this delay has passed: >= 1 ns at ff_hot.
 xmf10n f10 p1db vss vss sg13_lv_nmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u m=1
@@ -91,10 +99,16 @@ xmp2yn yp2 x2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 xmp2yp yp2 x2 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=1
 xmp2zn zp2 yp2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=1
 xmp2zp zp2 yp2 vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=1
+xmp2tn yp2 vdda wp2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=1
+xmp2tp yp2 vss wp2 vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=1
+xmp2kzn wp2 zp2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u m=1
+xmp2kzp wp2 zp2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u m=1
+xmp2kwn zp2 wp2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u m=1
+xmp2kwp zp2 wp2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u m=1
 xmp2dn p2 zp2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u m=1
 xmp2dp p2 zp2 vdda vdda sg13_lv_pmos w=9.5u l=0.15u ng=1 as=3.23p ad=3.23p ps=19.68u pd=19.68u m=1
-xmp2bdn p2b yp2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u m=1
-xmp2bdp p2b yp2 vdda vdda sg13_lv_pmos w=9.5u l=0.15u ng=1 as=3.23p ad=3.23p ps=19.68u pd=19.68u m=1
+xmp2bdn p2b wp2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u m=1
+xmp2bdp p2b wp2 vdda vdda sg13_lv_pmos w=9.5u l=0.15u ng=1 as=3.23p ad=3.23p ps=19.68u pd=19.68u m=1
 * delay x2 -> x2d: four inverters 0.3/0.6u at L 0.65u, as phase 1
 xmd20n d20 x2 vss vss sg13_lv_nmos w=0.3u l=0.65u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u m=1
 xmd20p d20 x2 vdda vdda sg13_lv_pmos w=0.6u l=0.65u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u m=1
@@ -109,10 +123,16 @@ xmp2dyn yp2d x2d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 xmp2dyp yp2d x2d vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=1
 xmp2dzn zp2d yp2d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=1
 xmp2dzp zp2d yp2d vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=1
+xmp2dtn yp2d vdda wp2d vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=1
+xmp2dtp yp2d vss wp2d vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=1
+xmp2dkzn wp2d zp2d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u m=1
+xmp2dkzp wp2d zp2d vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u m=1
+xmp2dkwn zp2d wp2d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u m=1
+xmp2dkwp zp2d wp2d vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u m=1
 xmp2ddn p2d zp2d vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u m=1
 xmp2ddp p2d zp2d vdda vdda sg13_lv_pmos w=9.5u l=0.15u ng=1 as=3.23p ad=3.23p ps=19.68u pd=19.68u m=1
-xmp2dbdn p2db yp2d vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u m=1
-xmp2dbdp p2db yp2d vdda vdda sg13_lv_pmos w=9.5u l=0.15u ng=1 as=3.23p ad=3.23p ps=19.68u pd=19.68u m=1
+xmp2dbdn p2db wp2d vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u m=1
+xmp2dbdp p2db wp2d vdda vdda sg13_lv_pmos w=9.5u l=0.15u ng=1 as=3.23p ad=3.23p ps=19.68u pd=19.68u m=1
 * non-overlap delay p2db -> fb2: four inverters 0.3/0.6u at L 0.8u, as phase 1
 xmf20n f20 p2db vss vss sg13_lv_nmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u m=1
 xmf20p f20 p2db vdda vdda sg13_lv_pmos w=0.6u l=0.8u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u m=1

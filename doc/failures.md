@@ -435,7 +435,22 @@ devices).
   ramp does not find it at tight tolerance. Fix: the bench's gmin is 1e-15 (ngspice's 1e-12), a
   smaller artificial conductance, not a looser tolerance; tt and ff_hot moved under 1 ps and 0.1 nA
   (clkgen bench, schematic, 2026-12-25). Nothing in the macro's benches computes the generator's
-  operating point at reltol under 1e-3: the whole-macro transients start from uic.
+  operating point at reltol under 1e-3: the whole-macro transients start from uic. The generator and
+  its bench then went back to their pass-gated complements (next note), and the bench to
+  ngspice's gmin, with which the old generator's operating point converges.
+- **Single-inverter complements overstressed the boosted switches.** In the clean-clone run of
+  2026-12-25 14:31 UTC (commit d95631f, the generator's complements as single inverters, 394
+  transistors a whole-macro run) stress_margin read -65.2 mV at ff_hot, drift 0 and 1, against -22.7
+  before: the boosted switches' and boosted lines' top devices (bootsw and boostline mt) reached
+  1.385 V gate-to-bulk at vdda 1.32 V, where xblr.mp's 1.343 V had been the largest; and
+  wakeup_vg1_cm and wakeup_vg2_cm read 14.05 and 14.79 mV at tt against 13.4 and 13.7. Cause: each
+  complement now leads its phase by an inverter's delay (52-120 ps over the corners against 29-57),
+  so the boost cells' pull-downs (p1db, p2db) move before their phases and the boosted gates
+  overshoot. Fix: the pass gates and keepers back (the generator of 2026-12-24); with them and every
+  other change of the run in place, stress_margin reads -24.7 mV at ff_hot (`signoff sim
+  signoff/amaquad.toml stress --corner ff_hot --samples 0`, 2026-12-25). 24 devices a run stay
+  (418 transistors with the level shifters' cut). A designer does not trade 42 mV of overstress for
+  6% of a run's cost.
 - **Where the rejections come from, with the complements as single inverters.** Copies of the tt
   impulse deck (schematic cells with the extracted array and OTAs, ngspice's chgtol), run to 2.5 and
   to 4 us and differenced, so that the 12 steady periods between read what a period costs
