@@ -25,9 +25,9 @@
 * Against the numerics reference (`make numerics`: 0.25 ns, reltol 1e-4; R40) these numerics err by
 * at most 0.0034% on f0, 0.046% on Q and 0.002 dB on gain at tt, ss_cold and ff_hot; chgtol 1e-13
 * to 2e-14 and a 2 ns limit each erred more (or stopped) at some corner, so none is used (2026-12-25,
-* after the clock generator's and the level shifters' device cut: 290,836 iterations at tt, 62,429
-* accepted and 15,291 rejected timepoints; two thirds of the rejections come with the clock
-* generator's edges: Design failures, "Run cost (R38, R40)").
+* with the single-inverter complements of that day's clock generator, since reverted: 290,836
+* iterations at tt, 62,429 accepted and 15,291 rejected timepoints; two thirds of the rejections
+* come with the clock generator's edges: Design failures, "Run cost (R38, R40)").
 .include ../spice/integrators.spice
 .include ../spice/amaquad.spice
 * the sequencer in co-simulation (R14)

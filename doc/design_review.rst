@@ -329,8 +329,9 @@ extracted array and OTAs); R37, R39 and R41 say "not yet built" and stand in ``s
        left the ring only 21-24 dB under the tone) and windowed from 26 us, its record 42.1 us
        against 58.1; the stress record to 5.6 us; the model bench's own transistor impulse 12 us
        after the pulse (``meas/modelbench.py``, ``tests/test_modelbench.py``,
-       ``tests/test_benches.py::test_impulse_ring_figures_over_12_us``); 32 devices fewer a run
-       (the clock generator's complements as single inverters, one output a level shifter);
+       ``tests/test_benches.py::test_impulse_ring_figures_over_12_us``); 8 devices fewer a run (one
+       output a level shifter); the clock generator's complements as single inverters (24 fewer),
+       tried in the clean-clone run of 2026-12-25 14:31 UTC and reverted;
        ``scripts/cost_table.py`` gives iterations and transistor-iterations
        (``tests/test_cost_table.py``)
      - the tone against the 58 us run at tt: thd -114.093 against -114.033 dBc, gain_tt -0.01219
@@ -339,8 +340,12 @@ extracted array and OTAs); R37, R39 and R41 say "not yet built" and stand in ``s
        against 169,042; the model bench at tt model_f0 +0.0701 % as with 24 us, its impulse 164,250
        iterations against 290,836 (``signoff sim``, 2026-12-25); the wake-up's record stays 4.5 us
        (a shorter one reads the pending rows wakeup_vg1_cm, wakeup_vg2_cm lower with the circuit
-       unchanged). The whole run's cost and the 12,000 CPU-s budget: README, "Cost of a run"
-       (missed: pending key ci_budget, with the lever for what is left)
+       unchanged); the single-inverter complements overstressed the boosted switches (stress_margin
+       -65.2 mV at ff_hot against -22.7; -24.7 with the pass gates back, ``signoff sim``). The whole
+       run's cost (14:31 UTC run: 39,822 CPU-s on a machine about 1.8 times slower, 3,662 million
+       transistor-iterations, about 0.89 of the 05:40 UTC run's, 0.94 with the generator's devices
+       back) against 12,000 CPU-s and 0.55: README, "Cost of a run" (missed: pending key ci_budget,
+       with the lever for what is left)
    * - R39
      - LVS of the drawn switch and CMFB cells fails; the isolated wells have no extracted device
      - not yet built: neither the switches nor the CMFB is drawn yet
@@ -352,7 +357,9 @@ extracted array and OTAs); R37, R39 and R41 say "not yet built" and stand in ``s
        impulse's retry restores the runs' own options with tighter vntol and abstol whatever the
        first attempt loosens (``tests/test_impulsebench.py``); candidates chgtol 1e-13, 5e-14,
        3e-14, 2e-14 and a 2 ns step limit, each at the three corners
-     - the reference (2026-12-25, after the device cut): f0 499.661 / 499.187 / 499.809 kHz, Q
+     - the reference (2026-12-25, on the circuit of that day's device cut, single-inverter
+       complements included, which were reverted after; the verdicts below are that circuit's and
+       were not rerun on the final one): f0 499.661 / 499.187 / 499.809 kHz, Q
        4.99887 / 4.93401 / 5.04075, gain 0.3490 / 0.3859 / 0.3126 dB at tt / ss_cold / ff_hot; CI's
        numerics err by at most +0.0034 % on f0, +0.046 % on Q, 0.002 dB on gain. No candidate is
        within the tolerances: chgtol 1e-13 Q +0.147 % at ff_hot and gain +0.047 dB at ss_cold;

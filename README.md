@@ -17,11 +17,11 @@ couplings (the array bench steps the parent's network with every coupling it rea
 supplies may sit apart (level shifters from vddd to vdda on every line that crosses), the real-number
 model (`model/amaquad_model.sv`, with the array's couplings) with its command benches `model` and
 `qgain`, the sequencer's self-checking bench around it, six planted faults and the datasheet
-(`doc/datasheet.md`, made by `make figures` from the last whole runs) are built. The last whole run
-(2026-12-25 05:40 UTC, 3,095 s) ended SIGNOFF OPEN for `signoff/amaquad.toml`: all that fails there
-stands in `signoff/pending` (three project rows, in five row names, unmet after three recorded
-attempts each); SIGNOFF PASS for `signoff/caparray.toml` and `signoff/ota.toml`. Only SIGNOFF PASS
-is signed off.
+(`doc/datasheet.md`, made by `make figures` from the whole run of 2026-12-25 05:40 UTC) are built.
+The last whole run (a clean clone under a path with capitals, 2026-12-25 14:31 UTC, 5,480 s) ended
+SIGNOFF OPEN for `signoff/amaquad.toml`: all that fails there stands in `signoff/pending` (three
+project rows, in five row names, unmet after three recorded attempts each); SIGNOFF PASS for
+`signoff/caparray.toml` and `signoff/ota.toml`. Only SIGNOFF PASS is signed off.
 
 ## Block diagram
 
@@ -60,32 +60,36 @@ Every figure below is from ngspice 45 with the kit's models, on the schematic ce
 array's and the drawn OTA's extracted netlists (signoff's extraction of `build/layout/caparray.gds`;
 the OTA's Magic extraction with its fingers merged, `build/extracted/merged/ota.spice`, in both
 integrators), unless the row says model or RTL. The run: `.ci/run` on a clean clone of the project
-(HOME empty, CI=true), started 2026-12-25 05:40 UTC on this machine (8 cores, nothing else
-running), which ran `signoff run` on the three configurations; the table is typed in from its
-`build/signoff/amaquad/spec/values.csv` and `table.md`. All 20 mismatch samples ran through on the
-first attempt (a transient that stops on a phase edge runs once more with tighter tolerances,
-`meas/impulsebench.py`; printed as tran_attempts). "pending" rows stand in `signoff/pending` with
-their reasons.
+in /tmp/CapsCI/Amaquad (a path with capitals, R43; HOME empty), commit d95631f, started 2026-12-25
+14:31 UTC on this machine (8 cores, nothing else running), which ran `signoff run` on the three
+configurations; the table is typed in from its `build/signoff/amaquad/spec/values.csv` and
+`table.md`. 19 of the 20 mismatch samples ran through on the first attempt; sample 19 stopped at
+11.8 us (node clk) and ran through on its second, tighter attempt (`meas/impulsebench.py`; printed
+as tran_attempts). That run had the clock generator's complements as single inverters; they went
+back to their pass gates after it (they overstressed the boosted switches: stress_margin -65.2 mV
+against -22.7, `doc/failures.md`, "Run cost (R38, R40)"), and the rows that moved were rerun on the
+final circuit with `signoff sim` (2026-12-25): the last lines under the table. "pending" rows stand
+in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | f0 (impulse.f0_khz) | 492.5 to 507.5 kHz | 499.68 | 499.20 | 499.83 | met |
-| f0_mismatch (20 samples at tt) | 492.5 to 507.5 kHz | 499.52 to 499.95 | | | met |
-| q (impulse.q) | 4.5 to 5.5 | 5.004 | 4.936 | 5.045 | met |
-| offset (20 samples at tt, mean +- 3 sigma) | -20 to 20 mV | -1.80 to 1.88 | | | met |
-| thd (tone.thd_dbc; 400 mVpp out, window 40 us after the tone starts) | at most -55 dBc | -114.0 | | | met |
-| gain_tt (tone.gain_db) | -0.5 to 0.5 dB | -0.012 | | | met |
-| gain (impulse.gain_db) | -1 to 1 dB | 0.353 | 0.369 | 0.314 | met |
-| selectivity (impulse.rej_db) | at least 16 dB | 17.48 | 17.48 | 17.45 | met |
-| supply_current (tone.idd_ma) | at most 1.6 mA | 0.918 | | | met |
-| powerdown_current (pd.ipd_ua) | at most 2 uA | | | 1.021 | met |
+| f0_mismatch (20 samples at tt) | 492.5 to 507.5 kHz | 499.55 to 499.82 | | | met |
+| q (impulse.q) | 4.5 to 5.5 | 5.001 | 4.936 | 5.042 | met |
+| offset (20 samples at tt, mean +- 3 sigma) | -20 to 20 mV | -1.80 to 2.28 | | | met |
+| thd (tone.thd_dbc; 400 mVpp out, window 24 us after the kicked tone starts) | at most -55 dBc | -117.1 | | | met |
+| gain_tt (tone.gain_db) | -0.5 to 0.5 dB | -0.015 | | | met |
+| gain (impulse.gain_db) | -1 to 1 dB | 0.349 | 0.388 | 0.311 | met |
+| selectivity (impulse.rej_db) | at least 16 dB | 17.48 | 17.48 | 17.44 | met |
+| supply_current (tone.idd_ma) | at most 1.6 mA | 0.916 | | | met |
+| powerdown_current (pd.ipd_ua) | at most 2 uA | | | 1.000 | met |
 | wakeup_ready, pd_skew_ns 0 / 20 | at most 2 us | 1.500 / 1.480 | 1.501 / 1.481 | 1.500 / 1.480 | met |
 | wakeup_cm, pd_skew_ns 0 / 20 | at most 2 us | 1.436 / 1.416 | 1.561 / 1.541 | 1.561 / 1.541 | met |
 | pm_ota1 (stability) | at least 55 deg | 76.1 | 85.0 | 68.1 | met |
 | pm_ota2 | at least 55 deg | 77.9 | 86.5 | 70.4 | met |
 | pm_cm1 | at least 55 deg | 69.2 | 68.3 | 67.0 | met |
 | pm_cm2 | at least 55 deg | 69.2 | 68.4 | 67.1 | met |
-| model_f0 (model against the transistors) | -1 to 1 % | +0.070 | +0.171 | -0.006 | met |
+| model_f0 (model against the transistors; the model bench's own impulse, 12 us) | -1 to 1 % | +0.070 | +0.173 | -0.007 | met |
 | sfdr (stretch, model only: OTA compression is its one nonlinearity) | at least 55 dB | 121.1 | 119.1 | 118.4 | met (stretch) |
 | noise (stretch; estimate: .noise of each OTA in band plus the sampled noise folded from the frozen network's spectra) | at most 150 uVrms | 189.7 | 159.2 | 215.2 | missed (stretch, pending) |
 | logic_bench (RTL sequencer around the model, Icarus) | 0 failures | 0 | | | met |
@@ -95,14 +99,24 @@ their reasons.
 | setup_fast / hold_fast (fast Liberty, 5% derate) | at least 0 ns | 124.46 / 0.147 | | | met |
 | model_q_gain (project row, qgain bench: the Q share of the OTAs' gain, model) | at least -1 % | -0.389 | -0.404 | -0.595 | met |
 | ring_after_ready (project row, R16; 20 samples, mean +- 3 sigma) | -10 to 10 mV | -0.24 to 0.91 | | | met |
-| stress_margin (project row, R26), drift 0 / 1 | at least 0 mV | | | -22.7 / -22.7 | pending |
-| wakeup_vg1_cm (project row, R13), pd_skew_ns 0 / 20; _drift (drift 1) | at most 10 mV | 13.4 / 13.4; 13.4 | 10.4 / 10.4; 10.4 | 1.2 / 1.2; 1.2 | pending |
-| wakeup_vg2_cm (project row, R13), pd_skew_ns 0 / 20; _drift (drift 1) | at most 10 mV | 13.7 / 13.7; 13.7 | 3.2 / 3.1; 3.1 | 0.9 / 0.9; 0.9 | pending |
-| wakeup_vout_diff (project row, R13), both skews and drift 1 | at most 10 mV | 0.023 | 1.83 | 0.006 | met |
+| stress_margin (project row, R26), drift 0 / 1 | at least 0 mV | | | -65.2 / -65.2 | pending |
+| wakeup_vg1_cm (project row, R13), pd_skew_ns 0 / 20; _drift (drift 1) | at most 10 mV | 14.05 / 14.05; 14.05 | 10.34 / 10.34; 10.34 | 1.99 / 1.99; 1.99 | pending |
+| wakeup_vg2_cm (project row, R13), pd_skew_ns 0 / 20; _drift (drift 1) | at most 10 mV | 14.79 / 14.79; 14.78 | 2.98 / 2.98; 2.98 | 2.33 / 2.33; 2.33 | pending |
+| wakeup_vout_diff (project row, R13), both skews and drift 1 | at most 10 mV | 0.020 | 1.83 | 0.006 | met |
 | lvl_settle (project row, R34: vddd at 0 V, vdda ramped) | at most 1 us | 0.090 | 0.090 | 0.090 | met |
 | lvl_end (project row, R34: the lines' distance from their rails at the end) | at most 100 mV | 0.002 | 0.0002 | 0.019 | met |
-| powerdown_split (project row, R34: vdda 1.32 V, vddd 1.08 V) | at most 2 uA | | | 0.934 | met |
+| powerdown_split (project row, R34: vdda 1.32 V, vddd 1.08 V) | at most 2 uA | | | 0.913 | met |
 | wakeup_ready_split / wakeup_cm_split (project rows, R34: vdda 1.08 V, vddd 1.32 V) | at most 2 us | | 1.500 / 1.561 | | met |
+| pm_ota1_fast / pm_ota2_fast / pm_cm1_fast / pm_cm2_fast (project rows, R42: the fast mode) | at least 60 deg | 74.0 / 85.2 / 66.8 / 67.6 | 83.7 / 95.0 / 66.4 / 67.4 | 67.1 / 78.9 / 64.7 / 65.6 | met |
+| pm_*_fast_low (project rows, R42: ff_hot at vdda 1.08 V, the crossing x_ff_hot_low) | at least 60 deg | | | 67.4 / 79.5 / 63.0 / 63.8 | met |
+
+On the final circuit (pass-gated complements back; `signoff sim signoff/amaquad.toml BENCH --corner C
+--samples 0`, 2026-12-25, schematic cells with the extracted array and OTAs): stress_margin -24.7 mV
+at ff_hot, drift 0 and 1 (pending); at tt wakeup_vg1_cm 13.49 mV, wakeup_vg2_cm 13.53 mV (pending),
+their drift rows 13.47 and 13.52 mV, wakeup_ready 1.500 / 1.480 us, wakeup_cm 1.436 / 1.416 us,
+wakeup_vout_diff 0.023 mV, wakeup_ready_split 1.500 us and wakeup_cm_split 1.436 us at tt with vddd
+1.32 V; the clkgen bench non-overlap 1.78 / 2.23 / 1.55 ns, complement skew 41 / 57 / 29 ps and edges
+0.33 / 0.44 / 0.26 ns at tt / ss_cold / ff_hot. @@IMPULSE@@
 
 The drawn OTA (design review R31, R35; "Drawn blocks" below) moved the filter's figures from those
 of the schematic OTA (clean-clone run of 2026-12-25 02:03 UTC, schematic OTA, extracted array): f0
@@ -195,14 +209,21 @@ THD against amplitude and tolerance at tt (`make thd-floor`, started 2026-12-25 
 other runs, schematic cells with the extracted array and OTAs): -114.0 / -114.7 dBc at 400 mVpp and
 -101.9 / -102.3 dBc at 800 mVpp out (reltol 1e-3 / 1e-4): 12 dB for 6 dB of amplitude, so the
 figure is the circuit's third-order distortion, not the solver's floor (design review R36). The CI
-figure above (-114.0 dBc) is at reltol 1e-3.
+figure above (-117.1 dBc, the kicked tone, with the single-inverter complements of that run) is at
+reltol 1e-3; the kicked tone on the circuit with the pass-gated complements read -114.09 dBc against
+the plain start's -114.03 (`signoff sim signoff/amaquad.toml tone --corner tt --samples 0`,
+2026-12-25).
 
 The specification's crossings (slow and cold at 1.08 V with typical and best-case passives, fast and
 hot at 1.08 V, fast and hot at 1.32 V with worst-case passives) ran outside CI with `make
 crossings`, last on 2026-12-25 with the drawn OTA (`doc/crossings.md`): every block bench works at
 every crossing, the stability rows hold (63.7 deg or more), and the impulse at ff, 1.08 V, 85 C
-reads f0 500.23 kHz, Q 5.102, gain 0.306 dB; its settle_pct there (0.111%) and the OTA's fast-mode
-phase margin (54.7 deg) miss the architecture's aims (0.05%, 60 deg; no row reads them).
+reads f0 500.23 kHz, Q 5.102, gain 0.306 dB; its settle_pct there (0.111%) misses the architecture's
+0.05% (no row reads it). The OTA block bench's fast-mode figure (54.7 deg at ff, 1.08 V, 85 C) puts CF
+on an ideal ground through an ideal switch; the stability bench reads the fast mode on the network
+itself, now as rows of the project's own at 60 deg at every corner and at that crossing
+(pm_*_fast, pm_*_fast_low), 61.8 deg or more at every corner and crossing (`signoff sim`,
+2026-12-25; `doc/crossings.md`, design review R42).
 The supplies' own crossings are rows above (powerdown_split, wakeup_*_split, lvl_settle).
 
 The corners are the specification's: tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs),
@@ -212,46 +233,94 @@ ff_hot (ff, 1.32 V, 85 C, passives bcs); vddd equals vdda there, and the split r
 
 `python3 scripts/cost_table.py build/signoff/amaquad build/signoff/caparray build/signoff/ota` on
 the same run's folders (CPU-s: ngspice's analysis time of each run, or a command bench's own cpu_s,
-8 runs side by side; devices of the flattened circuit of one run):
+8 runs side by side; devices of the flattened circuit of one run; iterations: ngspice's Newton
+iterations, which do not vary with the machine's load as CPU-s do):
 
-| bench | devices (transistors / others) | accepted | rejected | CPU-s of one run | runs in the folder | total CPU-s |
-|---|---:|---:|---:|---:|---|---:|
-| amaquad: flow | - | - | - | not in its log | 1 (1 plain) | not in its log |
-| amaquad: impulse | 426 / 1025 | 61,011 | 15,676 | 734 | 23 (3 plain, 20 mismatch samples) | 15,589 |
-| amaquad: logic | - | - | - | not in its log | 2 (1 plain, 1 fault reruns) | not in its log |
-| amaquad: lvlshift | 680 / 1018 | 2,020 | 6 | 16 | 6 (3 plain, 3 fault reruns) | 91 |
-| amaquad: model | 426 / 1025 | 72,593 | 17,629 | 674 | 3 (3 plain) | 1,972 |
-| amaquad: noise | 452 / 2081 | 0 | 0 | 33 | 3 (3 plain) | 98 |
-| amaquad: pd | 684 / 1022 | 3,743 | 159 | 44 | 2 (2 plain) | 77 |
-| amaquad: qgain | 336 / 1022 | 11,582 | 1,953 | 72 | 6 (3 plain, 3 fault reruns) | 426 |
-| amaquad: stability | 452 / 2078 | 0 | 0 | 9 | 6 (3 plain, 3 fault reruns) | 46 |
-| amaquad: stress | 426 / 1025 | 67,735 | 2,723 | 354 | 2 (2 plain) | 707 |
-| amaquad: tone | 426 / 1025 | 129,693 | 33,467 | 1,409 | 1 (1 plain) | 1,409 |
-| amaquad: wakeup | 684 / 1022 | 9,343 | 2,388 | 153 | 10 (10 plain) | 1,671 |
-| caparray: ratios | 0 / 570 | 0 | 0 | 0 | 23 (3 plain, 20 mismatch samples) | 2 |
-| ota: ota_block | 72 / 267 | 6,014 | 0 | 7 | 3 (3 plain) | 22 |
-| all | | | | | | 22,110 |
+| bench | devices (transistors / others) | accepted | rejected | iterations | CPU-s of one run | runs in the folder | total CPU-s | transistor-iterations (millions) |
+|---|---:|---:|---:|---:|---:|---|---:|---:|
+| amaquad: flow | - | - | - | - | not in its log | 1 (1 plain) | not in its log | - |
+| amaquad: impulse | 394 / 1025 | 62,429 | 15,291 | 290,836 | 1,298 | 23 (3 plain, 20 mismatch samples) | 29,925 | 2,699.7 |
+| amaquad: logic | - | - | - | - | not in its log | 2 (1 plain, 1 fault reruns) | not in its log | - |
+| amaquad: lvlshift | 648 / 1018 | 2,020 | 8 | 4,314 | 28 | 6 (3 plain, 3 fault reruns) | 169 | 17.6 |
+| amaquad: model | 394 / 1025 | 46,984 | 10,724 | 222,922 | 809 | 3 (3 plain) | 2,379 | 235.9 |
+| amaquad: noise | 452 / 2081 | 0 | 0 | 13,192 | 65 | 3 (3 plain) | 199 | 17.2 |
+| amaquad: pd | 652 / 1022 | 3,742 | 158 | 9,668 | 62 | 2 (2 plain) | 114 | 12.2 |
+| amaquad: qgain | 312 / 1022 | 11,784 | 2,141 | 58,672 | 146 | 6 (3 plain, 3 fault reruns) | 802 | 85.8 |
+| amaquad: stability | 452 / 2079 | 0 | 0 | 3,775 | 19 | 10 (7 plain, 3 fault reruns) | 136 | 14.2 |
+| amaquad: stress | 394 / 1025 | 59,241 | 2,178 | 146,307 | 593 | 2 (2 plain) | 1,187 | 115.3 |
+| amaquad: tone | 394 / 1025 | 95,209 | 24,028 | 454,921 | 1,926 | 1 (1 plain) | 1,926 | 179.2 |
+| amaquad: wakeup | 652 / 1022 | 9,392 | 2,190 | 43,084 | 291 | 10 (10 plain) | 2,949 | 279.3 |
+| caparray: ratios | 0 / 570 | 0 | 0 | 126 | 0 | 23 (3 plain, 20 mismatch samples) | 3 | 0.0 |
+| ota: ota_block | 72 / 267 | 6,014 | 0 | 23,024 | 11 | 3 (3 plain) | 33 | 5.1 |
+| all | | | | | | | 39,822 | 3,661.6 |
 
 No CPU-s in the logs of: amaquad: flow, amaquad: logic (not in the total).
 
-Stages of the same run: `signoff/amaquad.toml` spec 2,892 s and faults 144 s; the rest (unit tests,
-the layouts, `signoff/caparray.toml` and `signoff/ota.toml`) 59 s; 3,095 s in all, against the plan's 45 minutes (2,700 s) and the specification's 30-minute aim: missed (pending
-key ci_budget).
+Stages of the same run: `signoff/amaquad.toml` spec 5,159 s and faults 227 s; unit tests 36 s; the
+rest (the layouts, `signoff/caparray.toml` and `signoff/ota.toml`) under a minute; 5,480 s in all
+on 8 cores. This machine ran the same work about 1.8 times slower than the one of the 05:40 UTC run
+(an impulse at tt 1,298 CPU-s for 290,836 iterations, against 734 CPU-s for about 287,000), which
+is why the issue asks for the transistor-iterations beside the CPU-s.
 
-Levers, for the large rows: the impulse (23 runs for the f0, offset and ring rows, about 70% of the
-CPU; one run 734 CPU-s at tt against the plan's 6 minutes) has no safe numerics lever left: its
-rejected timepoints are truncation-error rejections in the 7 ns after each clock edge, and a looser
-charge tolerance or a longer step limit stopped transients or moved Q; a record of 12 us after the
-pulse would take about 0.57 of the CPU and read the same figures within 0.011 kHz, 0.0009 and 0.005
-dB, but the specification fits f0 and Q over 24 us (`doc/failures.md`, "Run cost"). What is left is
-fewer devices a run (the level shifters added 68 transistors, 19%: their unused output drivers are 8
-of them; the clock generator's complement paths as single inverters about 24) and a cheaper
-sequencer view. The model bench runs a transistor impulse of its own at each corner that repeats the
-impulse bench's (a lever: read the impulse bench's record of the same run). The tone is one run, the
-longest single one (it sets the run's tail). The wake-up runs each distinct case once (9 runs, 12
-before). The drawn OTA added 2 transistors (the pair's dummies) and 376 wiring capacitors to each
-whole-macro run, about 6% of an impulse (610 against 649 CPU-s at tt, `signoff sim`, 2026-12-25,
-each beside other runs); unmerged, its 92 fingers an OTA would have added 116 transistors to each.
+Budgets (the plan's "After the drawn OTA", design review R38): the cost table's total at most 12,000
+CPU-s and at most 0.55 of the transistor-iterations of the run of 2026-12-25 05:40 UTC, one impulse
+at most 360 CPU-s at tt, CI at most 30 minutes on 8 cores. All are missed (pending key ci_budget):
+39,822 CPU-s logged; 3,662 million transistor-iterations, about 0.89 of the 05:40 UTC run's (about
+4,130 million, estimated bench by bench from that run's timepoints and this run's iterations per
+timepoint, since that run logged no iterations) against 0.55; one impulse 1,298 CPU-s at tt; CI 91
+minutes. After the run the clock generator's 24 devices came back (418 transistors an impulse
+against 394), about 6% more on each whole-macro bench: about 0.94 of the 05:40 run's
+transistor-iterations.
+
+The numerics reference (`make numerics`, design review R40; 2026-12-25, beside other runs, on the
+circuit of this run, single-inverter complements included; not rerun after their revert): the impulse at a 0.25 ns step limit and reltol 1e-4, against CI's numerics (1 ns,
+reltol 1e-3) and the candidates tried. A numerics change is accepted where each figure's error is no
+larger than CI's, or within 0.01% on f0, 0.1% on Q, 0.01 dB on gain and 0.05 mV on vos, whichever is
+larger, with every transient through on its first attempt (`meas/numerics.py`):
+
+| corner | reference f0 / Q / gain | CI's numerics: errors | chgtol 1e-13 | chgtol 5e-14 | chgtol 3e-14 | chgtol 2e-14 | step limit 2 ns |
+|---|---|---|---|---|---|---|---|
+| tt | 499.661 kHz / 4.99887 / 0.3490 dB | +0.0034% / +0.046% / -0.000 dB | +0.008% / +0.096% / +0.001 dB | +0.004% / +0.080% / +0.001 dB | +0.005% / +0.077% / +0.001 dB | +0.004% / +0.064% / +0.000 dB | **+0.019%** / **+0.233%** / -0.001 dB |
+| ss_cold | 499.187 kHz / 4.93401 / 0.3859 dB | +0.0032% / +0.041% / +0.002 dB | +0.006% / +0.032% / **+0.047 dB** | +0.005% / +0.034% / +0.007 dB | +0.003% / +0.039% / **+0.015 dB** | +0.003% / +0.039% / **+0.0105 dB** | **+0.016%** / **+0.204%** / -0.001 dB |
+| ff_hot | 499.809 kHz / 5.04075 / 0.3126 dB | +0.0032% / +0.032% / -0.002 dB | **+0.013%** / **+0.147%** / -0.000 dB | +0.009% / **+0.114%** / -0.001 dB | stopped at 8.50 us (node mref) | +0.008% / +0.098% / -0.002 dB | **+0.036%** / **+0.396%** / -0.008 dB |
+| iterations at tt | 735,127 | 290,836 | 154,428 (0.53) | 182,506 (0.63) | 225,854 (0.78) | 241,709 (0.83) | 263,798 (0.91) |
+
+Bold: over both CI's error and the tolerance. None is accepted, so CI keeps its numerics and no
+whole run was needed to admit one. The chgtol 1e-13 and 5e-14 runs had 10 Mohm and 1 pF on the
+bench's reference mirror (chgtol 1e-13 had stopped at that node at tt without them; 3e-14 stopped
+there with them, so they were taken out again: `doc/failures.md`, "Run cost (R38, R40)").
+
+Levers, each measured (`doc/failures.md`, "Run cost (R38, R40)"; iterations at tt from `signoff sim`
+runs of 2026-12-25 beside other work, schematic cells with the extracted array and OTAs):
+- Fewer devices a run: the clock generator's complements as single inverters (its pass gates and
+  keepers out, 24 devices) and the level shifters with one output each (8 fewer with rst's
+  complement from a kit inverter): 394 transistors in each whole-macro run against 426, and the
+  impulse f0 499.678 / 499.203 / 499.825 kHz and Q 5.0012 / 4.9360 / 5.0424 against 499.68 / 499.20
+  / 499.83 and 5.004 / 4.936 / 5.045 before, 290,836 iterations at tt (62,429 and 15,291 timepoints
+  against 61,011 and 15,676). The generator's part went back: its complements led their phases by
+  52-120 ps and the boosted switches reached 1.385 V at ff_hot (stress_margin -65.2 mV against
+  -22.7). The level shifters' 8 stay: 418 transistors an impulse.
+- The model bench's own transistor impulse records 12 us after the pulse: 164,250 iterations
+  against 290,836, model_f0 +0.0701 % at tt as with 24 us.
+- The tone kicked (2.14 times its amplitude, 0.04 rad ahead, for one cycle) and windowed from 26 us:
+  a record of 42.1 us against 58.1, 470,360 iterations against 647,464, thd, gain_tt and idd within
+  0.06 dB, 0.00003 dB and 0.0001 % of the 58 us run. The plan's kick (twice the amplitude for tau ln
+  2) left the start's ring only 21-24 dB under the tone.
+- The stress record to 5.6 us (every figure the same): 147,250 iterations against 169,042. The
+  wake-up's record stays 4.5 us: its virtual grounds still settle there, and a shorter record reads
+  the pending rows wakeup_vg1_cm and wakeup_vg2_cm lower with the circuit unchanged.
+- Numerics: none within the reference (above).
+- Where the impulse's rejections come from: over 12 steady periods at tt, 71 rejected timepoints a
+  period; with the clock generator replaced by ideal pulses of its phases' timing, 26, and 0.72 of
+  the iterations; with its delay chains halved, 70. So two thirds of the rejections come with the
+  generator's output edges and the gates that they drive, not its delay chains.
+
+What is left, and its lever: the impulse, 23 runs of 290,836 iterations at tt, 74% of the
+transistor-iterations. Two thirds of its rejected timepoints come with the clock generator's output
+edges (ideal phases read 0.72 of the iterations a period); its levers are the numerics, judged
+against the reference by `make numerics` (chgtol 5e-14 missed only Q at ff_hot, +0.114% against
+0.1%), and the generator's edges. The switched-capacitor core, drawn next, adds its extraction to
+every whole-macro run, so this budget stays open before it is drawn.
 
 ![impulse response at tt](doc/impulse_tt.png)
 
@@ -278,27 +347,19 @@ extract the OTA and merge its fingers), `make plots` (remake every committed PNG
 whole run), `make figures` (remake `doc/datasheet.md` from the last whole runs), `make caps` (the
 capacitor set's f0, Q and gains from the charge equations), `make crossings` (block benches and the
 impulse at the specification's crossings, outside CI; `doc/crossings.md`), `make thd-floor` (the
-tone at two amplitudes and two tolerances, outside CI; design review R36).
+tone at two amplitudes and two tolerances, outside CI; design review R36), `make numerics` (the
+impulse at the numerics reference and at CI's numerics at three corners, each figure's error;
+outside CI, several CPU-hours; design review R40).
 
 CI runs `.ci/run`, which checks that the tools are present, installs Python's venv module from
 Debian's packages if it is missing, calls `make test` and prints its wall time and the core count.
-The clean-clone run above (commit 23eafee) took 3,095 s: unit tests 328 passed;
-`signoff/amaquad.toml` SIGNOFF OPEN (spec 33 of 38 items passed, the other five are the rows of
-`signoff/pending`; faults 4 of 4 caught: pm_ota1 45.5 deg at ff_hot under the halved Miller
-capacitors, model_q_gain -3.57 % at ff_hot under the short second-stage loads, logic_bench 1,410
-failures, lvl_end 1,264 mV at ff_hot), `signoff/caparray.toml` SIGNOFF PASS, `signoff/ota.toml`
-SIGNOFF PASS (its fault caught by lvs: xm1 90 um and xm2 150 um against 120). That misses the plan's
-45 minutes and the specification's 30-minute aim (`signoff/pending`, ci_budget). The run before it
-(2026-12-25 02:03 UTC, 3,455 s, schematic OTA) had one mismatch sample stop at a phase edge;
-`meas/impulsebench.py` now gives such a sample a second, tighter attempt (`doc/failures.md`, "Run
-cost"); in this run none was needed. The commits after it change documents and the datasheet's
-generator (`doc/figures.py`: the OTA's run folder among its defaults, the source label), and the
-tone bench's time-out: a second clean-clone run (06:39 UTC), beside `make thd-floor` and `make
-crossings`, saw the tone pass signoff's default 30 minutes and fail (`doc/failures.md`); the tone
-now has 60. A third clean-clone run (2026-12-25 07:47 UTC, commit 44392cb, beside the last 20
-minutes of `make thd-floor`) took 2,983 s: unit tests 328 passed, `signoff/amaquad.toml` SIGNOFF
-OPEN (spec 33 of 38, the same five pending rows; faults 4 of 4), `signoff/caparray.toml` and
-`signoff/ota.toml` SIGNOFF PASS, with the figures of the table to the digits given.
+The clean-clone run above (2026-12-25 14:31 UTC, commit d95631f, cloned into /tmp/CapsCI/Amaquad
+with HOME empty) took 5,480 s: unit tests 386 passed; `signoff/amaquad.toml` SIGNOFF OPEN (spec 41
+of 46 items passed, the other five are the rows of `signoff/pending`; faults 4 of 4 caught),
+`signoff/caparray.toml` SIGNOFF PASS, `signoff/ota.toml` SIGNOFF PASS. That misses the plan's 45
+minutes and the specification's 30-minute aim (`signoff/pending`, ci_budget). The commits after it
+put the clock generator's pass gates back (rerun with `signoff sim` as above), make the cost table
+count a retried run's deck, and change documents; no whole run was made after them.
 
 ## What is not done, and why
 
@@ -318,9 +379,13 @@ OPEN (spec 33 of 38, the same five pending rows; faults 4 of 4), `signoff/caparr
 - The OTA's DC gain misses the architecture's 66 dB at ff_hot (63.5 dB on its extraction; the
   stretch row ota_gain of `signoff/ota.toml`, pending key ota_gain_stretch); the row it bears on,
   model_q_gain, holds at every corner.
-- CI takes 52 minutes against the plan's 45 and the specification's 30, and one impulse about 12
-  CPU-minutes (8 side by side) against the plan's 6 (pending key ci_budget; levers and attempts
-  above).
+- CI took 91 minutes on this machine (52 on the faster one of the 05:40 UTC run) against the plan's
+  45 and the specification's 30, a whole run about 0.94 of the transistor-iterations of the 05:40 UTC
+  run against 0.55, and one impulse 1,298 CPU-s at tt (8 side by side) against 360 (pending key
+  ci_budget; levers, the numerics reference and attempts in "Cost of a run").
+- Not built yet, each in `signoff/pending`: the switched-capacitor core drawn, its benches reading
+  node voltages instead of switch conductances (R37), its leaf schematics without estimates (R39),
+  its layout fault, a clock-range mode (R41), and the later blocks.
 - The model's Q differs from the transistors' by +1.29 % at ss_cold and -1.14 % at ff_hot, against
   the aim of 1 % (no row reads it; model_f0 holds).
 

@@ -479,8 +479,8 @@ devices).
   ideal source (the numerics reference ran with it) and CI keeps ngspice's chgtol.
 - **Neither the looser charge tolerance nor a longer step limit is within the numerics reference.**
   Against the reference (`make numerics`: 0.25 ns step limit, reltol 1e-4, 2026-12-25, the circuit
-  after the device cut), CI's numerics err by at most +0.0034% on f0, +0.046% on Q and 0.002 dB on
-  gain. chgtol 1e-13 with the bench's mend: 154,428 iterations at tt against 290,836 (0.53 of them),
+  after the device cut, single-inverter complements included; not rerun after their revert), CI's
+  numerics err by at most +0.0034% on f0, +0.046% on Q and 0.002 dB on gain. chgtol 1e-13 with the bench's mend: 154,428 iterations at tt against 290,836 (0.53 of them),
   but Q +0.147% and f0 +0.013% at ff_hot and gain +0.047 dB at ss_cold, over the 0.1%, 0.01% and
   0.01 dB allowed (with or without the bench's mend: the same figures). A 2 ns step limit: 263,798 iterations at tt (0.91), Q +0.23 / +0.20 / +0.40% at
   tt / ss_cold / ff_hot. chgtol 5e-14 (with the bench's mend): 182,506 iterations at tt (0.63), Q
