@@ -141,13 +141,21 @@ def watch(process, log, every=0.5):
     Such a run has no sequencer, and its ngspice was seen to hang there after its last timepoint
     (sleeping, no CPU; the capitals test of tests/test_cosim.py, 2026-12-25), so waiting for it
     could last until signoff's time-out; check_log then names the cause."""
+    seen, carry = 0, ""
     while process.poll() is None:
         try:
             process.wait(timeout=every)
         except subprocess.TimeoutExpired:
-            if any(COSIM_FAILED.search(line) for line in log.read_text(errors="replace").splitlines()):
+            # only what the log gained since the last look, with the end of the last look's text
+            with open(log, "rb") as f:
+                f.seek(seen)
+                raw = f.read()
+            seen += len(raw)
+            new = raw.decode(errors="replace")
+            if COSIM_FAILED.search(carry + new):
                 process.kill()
                 process.wait()
+            carry = (carry + new)[-200:]
     return process.returncode
 
 
