@@ -343,7 +343,7 @@ extracted array and OTAs); R37, R39 and R41 say "not yet built" and stand in ``s
        unchanged); the single-inverter complements overstressed the boosted switches (stress_margin
        -65.2 mV at ff_hot against -22.7; -24.7 with the pass gates back, ``signoff sim``). The whole
        run's cost (14:31 UTC run: 39,822 CPU-s on a machine about 1.8 times slower, 3,662 million
-       transistor-iterations, about 0.89 of the 05:40 UTC run's, 0.94 with the generator's devices
+       transistor-iterations, about 0.89 of the 05:40 UTC run's, 0.97 with the generator's devices
        back) against 12,000 CPU-s and 0.55: README, "Cost of a run" (missed: pending key ci_budget,
        with the lever for what is left)
    * - R39

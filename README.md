@@ -116,7 +116,9 @@ at ff_hot, drift 0 and 1 (pending); at tt wakeup_vg1_cm 13.49 mV, wakeup_vg2_cm 
 their drift rows 13.47 and 13.52 mV, wakeup_ready 1.500 / 1.480 us, wakeup_cm 1.436 / 1.416 us,
 wakeup_vout_diff 0.023 mV, wakeup_ready_split 1.500 us and wakeup_cm_split 1.436 us at tt with vddd
 1.32 V; the clkgen bench non-overlap 1.78 / 2.23 / 1.55 ns, complement skew 41 / 57 / 29 ps and edges
-0.33 / 0.44 / 0.26 ns at tt / ss_cold / ff_hot. @@IMPULSE@@
+0.33 / 0.44 / 0.26 ns at tt / ss_cold / ff_hot. The impulse at tt: f0 499.677 kHz, Q 5.0035, gain 0.352 dB,
+settle_pct 0.026%, on its first attempt, 307,827 iterations (61,401 accepted and 16,880 rejected
+timepoints).
 
 The drawn OTA (design review R31, R35; "Drawn blocks" below) moved the filter's figures from those
 of the schematic OTA (clean-clone run of 2026-12-25 02:03 UTC, schematic OTA, extracted array): f0
@@ -269,8 +271,8 @@ at most 360 CPU-s at tt, CI at most 30 minutes on 8 cores. All are missed (pendi
 4,130 million, estimated bench by bench from that run's timepoints and this run's iterations per
 timepoint, since that run logged no iterations) against 0.55; one impulse 1,298 CPU-s at tt; CI 91
 minutes. After the run the clock generator's 24 devices came back (418 transistors an impulse
-against 394), about 6% more on each whole-macro bench: about 0.94 of the 05:40 run's
-transistor-iterations.
+against 394; the impulse at tt then 307,827 iterations against 290,836): about 0.97 of the 05:40
+run's transistor-iterations, estimated so.
 
 The numerics reference (`make numerics`, design review R40; 2026-12-25, beside other runs, on the
 circuit of this run, single-inverter complements included; not rerun after their revert): the impulse at a 0.25 ns step limit and reltol 1e-4, against CI's numerics (1 ns,
@@ -380,7 +382,7 @@ count a retried run's deck, and change documents; no whole run was made after th
   stretch row ota_gain of `signoff/ota.toml`, pending key ota_gain_stretch); the row it bears on,
   model_q_gain, holds at every corner.
 - CI took 91 minutes on this machine (52 on the faster one of the 05:40 UTC run) against the plan's
-  45 and the specification's 30, a whole run about 0.94 of the transistor-iterations of the 05:40 UTC
+  45 and the specification's 30, a whole run about 0.97 of the transistor-iterations of the 05:40 UTC
   run against 0.55, and one impulse 1,298 CPU-s at tt (8 side by side) against 360 (pending key
   ci_budget; levers, the numerics reference and attempts in "Cost of a run").
 - Not built yet, each in `signoff/pending`: the switched-capacitor core drawn, its benches reading
