@@ -410,10 +410,11 @@ count a retried run's deck, and change documents; no whole run was made after th
 | `spice/` | the blocks (leaf cells listed in `signoff/amaquad.toml`) and the parents |
 | `rtl/`, `mk/`, `scripts/` | the sequencer, its synthesis and its SPICE and co-simulation views; `scripts/cost_table.py` (the README's cost table from a whole run); the OTA layout's steps: `extblock.py` (the rppd marker Magic leaves out), `ota_centroid.py` (the input pair's centroid offset), `merge_fingers.py` (the extraction's fingers merged into multi-finger devices) |
 | `benches/` | ngspice decks: block benches and the whole-macro benches (`fixture.spice` is their common surroundings) |
-| `meas/` | the measurements (ring fit, spectra, settling, averages, capacitor charge equations and the coupled network, per-device stress and switch reads), product code |
+| `meas/` | the measurements (ring fit, spectra, settling, averages, capacitor charge equations and the coupled network, per-device stress and switch reads, the numerics reference's errors `numerics.py`), product code, and the command benches' ngspice runner (`spicerun.py`) |
 | `tests/` | their tests, the sequencer's tests, and the planted faults (`tests/faults/`) |
 | `flow/` | the stock OpenROAD flow's configuration for the sequencer |
 | `layout/` | the Magic Tcl scripts that draw the capacitor array and the OTA (`make layout`, GDS in `build/layout/`) |
 | `crossings/` | the specification's crossing corners for `make crossings` (outside CI) |
+| `numerics/` | the numerics reference's configuration for `make numerics` (outside CI; design review R40) |
 | `doc/` | the design review table, the failure log, the crossings record, the datasheet and its plots |
 | `signoff/` | the sign-off configurations (`amaquad.toml`, kind models; `caparray.toml` and `ota.toml`, the drawn array and OTA, kind analog), the locked limits and the pending list |
