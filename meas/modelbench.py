@@ -34,7 +34,6 @@ With the 12 us record (R38; `signoff sim signoff/amaquad.toml model --corner tt 
 +0.0701 % as before.
 """
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -49,7 +48,7 @@ from .caparray import network_of, pin_nets, read_caps, read_couplings
 from . import impulse as transistor_impulse
 from . import model
 from .impulsebench import OPTIONS, RETRY, TRAN, impulse_run
-from .spicerun import Steps, env, main, ngspice, with_dir
+from .spicerun import Steps, env, main, named, ngspice, with_dir
 
 TONE_SAMPLES = 2048
 TONE_SETTLE_NS = 100000.0        # 31 ring time constants (2 Q / w0 = 3.2 us) before the window
@@ -106,20 +105,6 @@ def read_points(text):
         raise MeasureError("model_ota: a point is repeated")
     order = np.argsort(table_[:, 1])
     return table_[order, 1], table_[order, 2], table_[order, 3]
-
-
-def named(text, name):
-    """The one value printed as `name = value` in a log."""
-    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
-    if len(found) != 1:
-        raise MeasureError(f"{name}: {len(found)} values in the log, expected 1")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise MeasureError(f"{name} = {found[0]} is no number") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} is not finite")
-    return value
 
 
 def ota_figures(vout, vin, gain, span=FIT_SPAN):

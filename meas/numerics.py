@@ -15,12 +15,11 @@ mV on vos), whichever is larger, and its transient ran through on the first atte
 printed and judges nothing (no tolerance is set for it). A corner, a figure or a log that is missing,
 a value that is no finite number, or a name printed twice fails (exit 1).
 """
-import math
-import re
 import sys
 from pathlib import Path
 
 from . import MeasureError
+from .spicerun import named
 
 # figure: (kind of error, tolerance); "rel" in % of the reference, "abs" in the figure's own unit
 FIGURES = {"f0_khz": ("rel", 0.01), "q": ("rel", 0.1), "gain_db": ("abs", 0.01), "vos_mv": ("abs", 0.05),
@@ -34,19 +33,10 @@ def read_log(path, names):
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     text = path.read_text(errors="replace")
-    out = {}
-    for name in names:
-        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
-        if len(found) != 1:
-            raise MeasureError(f"{path}: {len(found)} values of {name}, expected 1")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise MeasureError(f"{path}: {name} = {found[0]} is no number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}: {name} is not finite")
-        out[name] = value
-    return out
+    try:
+        return {name: named(text, name) for name in names}
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
 
 
 def read_bench(folder, corners=None):

@@ -14,6 +14,7 @@ names it relative to that folder; and check_log() fails a run whose co-simulatio
 that cause in its message.
 """
 import filecmp
+import math
 import os
 import re
 import resource
@@ -100,6 +101,20 @@ def assemble(deck, folder):
         out.append(line)
     (folder / "run.sp").write_text("\n".join(out) + "\n")
     return folder / "run.sp"
+
+
+def named(text, name):
+    """The one value printed as `name = value` in a log."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise MeasureError(f"{name}: {len(found)} values in the log, expected 1")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{name} = {found[0]} is no number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
 
 
 def edited(text, edits, what="the deck"):

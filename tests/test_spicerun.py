@@ -139,15 +139,19 @@ def test_main_prints_figures_or_fails(capsys):
     assert spicerun.main(lambda: {"a": float("nan")}, "x") == 1
 
 
-def test_watch_ends_a_run_whose_co_simulation_did_not_load(tmp_path):
-    # a stand-in for the hung ngspice: it writes d_cosim's failure, then sleeps far past the test
+def watched(tmp_path, code):
+    """(log, return code) of a stand-in for ngspice (Python running code) under spicerun.watch."""
     log = tmp_path / "run.log"
     with open(log, "w") as out:
-        process = subprocess.Popen([sys.executable, "-c", "import sys, time; "
-                                    "print('Unable to open input file', flush=True); time.sleep(600)"],
-                                   stdout=out, stderr=subprocess.STDOUT)
-        start = time.time()
-        returncode = spicerun.watch(process, log, every=0.1)
+        process = subprocess.Popen([sys.executable, "-c", code], stdout=out, stderr=subprocess.STDOUT)
+        return log, spicerun.watch(process, log, every=0.1)
+
+
+def test_watch_ends_a_run_whose_co_simulation_did_not_load(tmp_path):
+    # a stand-in for the hung ngspice: it writes d_cosim's failure, then sleeps far past the test
+    start = time.time()
+    log, returncode = watched(tmp_path, "import time; print('Unable to open input file', flush=True); "
+                                        "time.sleep(600)")
     assert time.time() - start < 30
     assert returncode != 0
     with pytest.raises(MeasureError, match="co-simulation did not load"):
@@ -155,10 +159,7 @@ def test_watch_ends_a_run_whose_co_simulation_did_not_load(tmp_path):
 
 
 def test_watch_leaves_a_run_that_loaded_to_its_end(tmp_path):
-    log = tmp_path / "run.log"
-    with open(log, "w") as out:
-        process = subprocess.Popen([sys.executable, "-c", "import time; print('vvp loaded', flush=True); "
-                                    "time.sleep(1.0); print('done', flush=True)"],
-                                   stdout=out, stderr=subprocess.STDOUT)
-        assert spicerun.watch(process, log, every=0.1) == 0
+    log, returncode = watched(tmp_path, "import time; print('vvp loaded', flush=True); time.sleep(1.0); "
+                                        "print('done', flush=True)")
+    assert returncode == 0
     assert log.read_text().split() == ["vvp", "loaded", "done"]
